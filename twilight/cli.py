@@ -1,0 +1,30 @@
+"""The twilight command. Each module adds its own subcommand through register()."""
+
+import argparse
+import importlib
+import sys
+
+COMMANDS = ["stress", "ageing", "characterise", "library", "checks"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="twilight")
+    subparsers = parser.add_subparsers(dest="command", required=True)
+    for module in COMMANDS:
+        try:
+            importlib.import_module(f"twilight.{module}").register(subparsers)
+        except ModuleNotFoundError as error:
+            if error.name != f"twilight.{module}":
+                raise
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args) or 0
+    except Exception as error:
+        if getattr(args, "trace", False):
+            raise
+        print(f"twilight {args.command}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+"""Runs one ngspice deck in its own folder and reads the RESULT lines it echoes.
+
+A deck prints every figure the code reads as `RESULT name value`, one per line,
+from its .control block. A measure that failed leaves the value empty, which
+comes back as None so that the caller decides whether that is a violation or
+an error. Anything else that goes wrong (a non-zero exit, an ngspice error that
+is not a failed measure, a result line we cannot read) raises SpiceError naming
+the run folder.
+"""
+
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+
+FATAL = re.compile(
+    r"(timestep too small|simulation\(s\) aborted|singular matrix|"
+    r"could not find|unknown subckt|unknown model|no such file|"
+    r"fatal|aborted|analysis not run)", re.IGNORECASE)
+MEASURE_ERRORS = re.compile(
+    r"^Error: (measure\s+\S+|&\S+: no such variable|.*\bfailed!?$)", re.IGNORECASE)
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass
+class Result:
+    folder: Path
+    values: dict = field(default_factory=dict)   # name -> list of floats or None, in print order
+
+    def one(self, name):
+        series = self.values.get(name)
+        if not series:
+            raise SpiceError(f"{self.folder}: deck printed no RESULT {name}")
+        if len(series) != 1:
+            raise SpiceError(f"{self.folder}: RESULT {name} printed {len(series)} times, expected once")
+        return series[0]
+
+
+def run(deck, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+
+    log = folder / "run.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.environment(),
+                              stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise SpiceError(f"{folder}: ngspice exited {done.returncode}, see run.log")
+    return parse(text, folder)
+
+
+def parse(text, folder):
+    result = Result(Path(folder))
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if stripped.startswith("RESULT"):
+            words = stripped.split()
+            if len(words) == 2:
+                result.values.setdefault(words[1], []).append(None)
+                continue
+            if len(words) != 3:
+                raise SpiceError(f"{folder}/run.log:{number}: cannot read {stripped!r}")
+            try:
+                value = float(words[2])
+            except ValueError:
+                raise SpiceError(f"{folder}/run.log:{number}: cannot read {stripped!r}") from None
+            result.values.setdefault(words[1], []).append(value)
+        elif MEASURE_ERRORS.match(stripped):
+            continue
+        elif FATAL.search(stripped) or stripped.lower().startswith("error"):
+            raise SpiceError(f"{folder}/run.log:{number}: {stripped}")
+    if not result.values:
+        raise SpiceError(f"{folder}: ngspice printed no RESULT line, see run.log")
+    return result

@@ -4,7 +4,7 @@ import argparse
 import importlib
 import sys
 
-COMMANDS = ["stress", "ageing", "characterise", "library", "checks"]
+COMMANDS = ["stress", "ageing", "liberty", "characterise", "library", "checks"]
 
 
 def main(argv=None):

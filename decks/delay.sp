@@ -1,0 +1,26 @@
+* clock-to-output delay and slew, {cell}, {corner}, clock slew {slew_ps} ps
+.lib cornerMOSlv.lib mos_tt
+.include {netlist}
+.temp 25
+
+* supplies and mission levels
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+{levels}
+
+* stimulus: a clear, then three rising clock edges capturing 1, 0, 1
+{stimulus}
+
+* device under test and loads
+Xdut {ports} {cell}
+{loads}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+{runs}
+echo "RESULT runs {count}"
+.endc
+.end

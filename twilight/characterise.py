@@ -1,0 +1,473 @@
+"""Characterises clock-to-output arcs and input pin capacitance of flip-flops in ngspice.
+
+A job is one ngspice process: one clock slew of one cell at one corner, looping
+over the loads, or one input pin with its side states. Each renders a template
+from decks/ into its own folder build/runs/CELL/CORNER/ARC/POINT, and its
+waveforms are measured here after the function check. A cell that fails the
+function check at a corner is a result (it does not work there); any other
+failure stops that cell's library for that corner.
+"""
+
+import itertools
+import json
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cells, kit, liberty, netlist, spice, waveform
+from .waveform import Edge, NotWorking
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "decks"
+BUILD = ROOT / "build"
+VDD = 1.2
+STEP_LIMITS = (2e-12, 20e-12)   # fixed maximum time step of a transient, by load
+RETRIES = 2
+SETTLE = 1e-9             # capacitance window after a ramp
+CORNER = re.compile(r"^(tt|aged_(\d+(\.\d+)?)y)$")
+
+
+# Load points added to the kit's delay index (pF). Q_N fall transition of sg13g2_dfrbp_1
+# bends between 1 and 23.4 fF, where a straight line between the kit's points misses the
+# midpoint by 7 percent (ci-fresh sign-off run, slew 1.885 ns, 12.2 fF).
+ADDED_LOADS = [0.006, 0.012]
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    years: float
+
+    def netlist(self, cell):
+        if self.years == 0:
+            return kit.stdcell_spice()
+        path = BUILD / "netlist" / self.name / f"{cell}.sp"
+        if not path.is_file():
+            raise CharacteriseError(f"aged netlist missing: {path} (run `twilight age {cell} --years {self.years:g}`)")
+        return path
+
+
+def corner(name):
+    match = CORNER.match(name)
+    if not match:
+        raise CharacteriseError(f"unknown corner {name!r}: expected tt or aged_Ny")
+    return Corner(name, float(match.group(2)) if match.group(2) else 0.0)
+
+
+@dataclass
+class Setup:
+    """What every deck of one run needs: thresholds and the kit's delay index."""
+    thresholds: dict
+    slews: list            # seconds, 20 to 80 percent
+    loads: list            # farads
+
+    def ramp(self, slew):
+        return slew / (self.thresholds["slew_upper"] - self.thresholds["slew_lower"])
+
+
+def setup_from_header(path=None):
+    header = liberty.read_header(path or kit.stdcell_liberty())
+    return Setup(
+        thresholds={
+            "input": header.input_threshold_pct_rise / 100,
+            "output": header.output_threshold_pct_rise / 100,
+            "slew_lower": header.slew_lower_threshold_pct_rise / 100,
+            "slew_upper": header.slew_upper_threshold_pct_rise / 100,
+        },
+        slews=[s * header.time_unit for s in header.transition_index],
+        loads=[c * header.capacitive_load_unit for c in sorted(header.load_index + ADDED_LOADS)],
+    )
+
+
+# deck pieces
+
+def pwl(points):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def ramp_points(level_from, level_to, middle, ramp):
+    return [(middle - ramp / 2, level_from), (middle + ramp / 2, level_to)]
+
+
+def source_name(pin):
+    return f"V{pin}"
+
+
+def clear_pins(cell):
+    """Asynchronous pins and the level that asserts them, from the ff or latch group."""
+    group = cell.ff or cell.latch or {}
+    found = {}
+    for key in ("clear", "preset"):
+        if key in group:
+            text = group[key]
+            match = re.fullmatch(r"(!?)(\w+)", text)
+            if not match:
+                raise CharacteriseError(f"cell {cell.name}: cannot read {key} {text!r}")
+            found[match.group(2)] = 0 if match.group(1) else 1
+    return found
+
+
+def render(template, **fields):
+    text = (DECKS / template).read_text()
+    return text.format(**fields)
+
+
+def ports(subckt):
+    return " ".join(subckt.pins)
+
+
+def level_lines(cell, skip=()):
+    return "\n".join(f"{source_name(pin)} {pin} 0 {VDD * level:g}"
+                     for pin, level in cell.levels.items() if pin not in skip)
+
+
+def load_lines(cell):
+    return "\n".join(f"C{out} {out} 0 1f" for out in cell.outputs)
+
+
+def max_step(load, attempt=0):
+    """A tenth of the output slew we expect at this load, so that 20 and 80 percent
+    crossings are read between close points (a 10 ps step reads a 15 ps slew as 17 ps).
+    A retry shrinks the step by 7 percent a time."""
+    expected_slew = 15e-12 + load * 4e-12 / 1e-15
+    return min(max(0.1 * expected_slew, STEP_LIMITS[0]), STEP_LIMITS[1]) * 0.93 ** attempt
+
+
+def run_with_retry(make_deck, folder):
+    """ngspice can land a time point within rounding of a PWL corner and stop with
+    'Timestep too small' (seen with a 2 ps step at a 2.5 ns ramp's end). Such a run is
+    repeated with a smaller fixed step, at most RETRIES times; every other error stands."""
+    for attempt in range(RETRIES + 1):
+        place = folder if attempt == 0 else folder.with_name(f"{folder.name}.retry{attempt}")
+        try:
+            return spice.run(make_deck(attempt), place), place, attempt
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower() or attempt == RETRIES:
+                raise
+
+
+def alter_block(sources, loads, stop, name, vectors, attempt=0):
+    step = max_step(max(loads.values()), attempt)
+    lines = [f"alter @{source_name(pin).lower()}[pwl] = [ {pwl(points)} ]" for pin, points in sources.items()]
+    lines += [f"alter C{out} = {load:.6g}" for out, load in loads.items()]
+    lines += [f"tran {step / 2:.6g} {stop:.6g} 0 {step:.6g}",
+              f"wrdata {name} {' '.join(vectors)}",
+              "destroy all"]
+    return "\n".join(lines)
+
+
+# clock to output
+
+def half_period(ramp, load):
+    """Half clock period long enough for the slowest output to settle at this load."""
+    return 1e-9 + ramp + load * 15e-9 / 1e-12
+
+
+def delay_plan(cell, setup, slew, load):
+    """Sources and expected edges for one load: a clear, then edges capturing 1, 0, 1."""
+    clears = clear_pins(cell)
+    if cell.kind != "ff" or len(cell.data) < 1:
+        raise CharacteriseError(f"cell {cell.name}: clock-to-output runs are built for flip-flops only")
+    data = cell.data[0]
+    ramp = setup.ramp(slew)
+    fast = setup.ramp(setup.slews[0])
+    half = half_period(ramp, load)
+    release = 0.1e-9
+
+    first = release + 0.5e-9 + ramp
+    edges_at = [first + 2 * half * k for k in range(3)]
+    ends = edges_at[1:] + [edges_at[-1] + 2 * half]
+    stop = ends[-1] + 0.05e-9
+
+    clock = [(0, 0)]
+    for t in edges_at:
+        clock += ramp_points(0, VDD, t, ramp) + ramp_points(VDD, 0, t + half, ramp)
+    clock.append((stop + 1e-9, 0))
+
+    captured = [1, 0, 1]
+    level = [(0, VDD)]
+    for t, now, after in zip(edges_at, captured, captured[1:]):
+        level += ramp_points(now * VDD, after * VDD, t + half / 2, fast)
+    level.append((stop + 1e-9, VDD))
+
+    sources = {cell.clock: clock, data: level}
+    for pin, asserted in clears.items():
+        rest = cell.levels[pin] * VDD
+        sources[pin] = [(0, asserted * VDD)] + ramp_points(asserted * VDD, rest, release, fast) + [(stop + 1e-9, rest)]
+    for pin in cell.data[1:]:
+        raise CharacteriseError(f"cell {cell.name}: second data pin {pin} is not driven by the delay deck yet")
+
+    edges = []
+    for output in cell.outputs:
+        inverted = cell.function[output] == "IQN"
+        for k, t in enumerate(edges_at):
+            rises = (captured[k] == 1) != inverted
+            edges.append(Edge(output, 1 if rises else -1, t, ends[k]))
+    return sources, edges, stop, release + fast
+
+
+def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder):
+    slew = setup.slews[slew_index]
+    plans = []
+    for j, load in enumerate(setup.loads):
+        sources, edges, stop, settle_from = delay_plan(cell, setup, slew, load)
+        plans.append((f"load{j}.txt", sources, load, stop, edges, settle_from))
+    vectors = [f"v({cell.clock})"] + [f"v({out})" for out in cell.outputs]
+    driven = plans[0][1]
+    stimulus = "\n".join(f"{source_name(pin)} {pin} 0 PWL(0 0 1 0)" for pin in driven)
+
+    def deck(attempt):
+        runs = [alter_block(sources, {out: load for out in cell.outputs}, stop, name, vectors, attempt)
+                for name, sources, load, stop, _, _ in plans]
+        return render("delay.sp", cell=cell.name, corner=corner.name, slew_ps=f"{slew * 1e12:.4g}",
+                      netlist=corner.netlist(cell.name), vdd=VDD,
+                      levels=level_lines(cell, skip=driven), stimulus=stimulus,
+                      ports=ports(subckt), loads=load_lines(cell), runs="\n\n".join(runs), count=len(runs))
+
+    started = time.time()
+    result, folder, attempt = run_with_retry(deck, folder)
+    runs = plans
+    if result.one("runs") != len(runs):
+        raise CharacteriseError(f"{folder}: deck reported {result.one('runs')} runs, expected {len(runs)}")
+
+    tables = {}
+    for j, (name, _, _, _, edges, settle_from) in enumerate(plans):
+        wave = waveform.read(folder / name)
+        try:
+            waveform.check_function(wave, edges, VDD, settle_from)
+        except NotWorking as error:
+            raise NotWorking(f"{folder}/{name}: {error}") from None
+        for edge in edges:
+            delay, transition = waveform.delay_and_slew(wave, cell.clock, edge, VDD, setup.thresholds)
+            kind = "rise" if edge.direction > 0 else "fall"
+            entry = tables.setdefault((edge.output, kind), {}).setdefault(j, [])
+            entry.append((delay, transition))
+    return {"tables": tables, "seconds": time.time() - started, "transients": len(runs), "retries": attempt}
+
+
+# input pin capacitance
+
+def side_states(cell, pin):
+    switching = [p for p in [cell.clock] + cell.data if p != pin]
+    return [dict(zip(switching, values)) for values in itertools.product((0, 1), repeat=len(switching))]
+
+
+def resistors_on(path, cell, pin):
+    """TDDB resistors with a terminal on the pin, as (other node, ohms), from an aged netlist."""
+    found = []
+    subckt_lines = Path(path).read_text().splitlines()
+    for number, line in enumerate(subckt_lines, 1):
+        words = line.split()
+        if not words or not words[0].upper().startswith("R"):
+            continue
+        if len(words) != 4:
+            raise CharacteriseError(f"{path}:{number}: cannot read resistor {line.strip()!r}")
+        a, b, value = words[1], words[2], words[3]
+        if pin not in (a, b):
+            continue
+        ohms = float(value.lower().replace("meg", "e6").replace("k", "e3").replace("g", "e9"))
+        found.append((b if a == pin else a, ohms))
+    return found
+
+
+def capacitance_job(cell, subckt, corner, setup, pin, folder):
+    slew = setup.slews[0]
+    ramp = setup.ramp(slew)
+    rest = cell.levels.get(pin, 0)
+    t_first = 0.5e-9
+    t_second = t_first + ramp + SETTLE + 0.5e-9
+    stop = t_second + ramp + SETTLE + 0.1e-9
+
+    resistors = [] if corner.years == 0 else resistors_on(corner.netlist(cell.name), cell, pin)
+    vectors = [f"v({pin})", f"i({source_name(pin)})"] + [f"v(xdut.{node})" for node, _ in resistors]
+
+    runs, states = [], side_states(cell, pin)
+    for k, state in enumerate(states):
+        sources = {pin: [(0, rest * VDD)] + ramp_points(rest * VDD, (1 - rest) * VDD, t_first, ramp)
+                   + ramp_points((1 - rest) * VDD, rest * VDD, t_second, ramp) + [(stop + 1e-9, rest * VDD)]}
+        for other, value in state.items():
+            sources[other] = [(0, value * VDD), (stop + 1e-9, value * VDD)]
+        runs.append(alter_block(sources, {out: 1e-15 for out in cell.outputs}, stop, f"state{k}.txt", vectors))
+
+    switching = [pin] + list(states[0])
+    stimulus = "\n".join(f"{source_name(p)} {p} 0 PWL(0 0 1 0)" for p in switching)
+    deck = render("pin_cap.sp", cell=cell.name, corner=corner.name, pin=pin,
+                  netlist=corner.netlist(cell.name), vdd=VDD,
+                  levels=level_lines(cell, skip=switching), stimulus=stimulus,
+                  ports=ports(subckt), loads=load_lines(cell), runs="\n\n".join(runs), count=len(runs))
+    started = time.time()
+    result = spice.run(deck, folder)
+    if result.one("runs") != len(runs):
+        raise CharacteriseError(f"{folder}: deck reported {result.one('runs')} runs, expected {len(runs)}")
+
+    measured = []
+    for k, state in enumerate(states):
+        wave = waveform.read(folder / f"state{k}.txt")
+        # the source's current is positive into its + terminal, so the pin draws -i
+        drawn = -wave[f"i({source_name(pin)})"]
+        leak = sum((wave[f"v({pin})"] - wave[f"v(xdut.{node})"]) / ohms for node, ohms in resistors)
+        capacitive = drawn - leak if resistors else drawn
+        first = waveform.charge(wave.time, capacitive, t_first - ramp, t_first + ramp + SETTLE) / VDD
+        second = waveform.charge(wave.time, capacitive, t_second - ramp, t_second + ramp + SETTLE) / VDD
+        rise, fall = (first, -second) if rest == 0 else (second, -first)
+        dc = max(abs(waveform.value_at(wave.time, drawn, t_first - ramp)),
+                 abs(waveform.value_at(wave.time, drawn, t_second - ramp)))
+        measured.append({"state": state, "rise": rise, "fall": fall, "dc_current": dc})
+    return {"pin": pin, "states": measured, "seconds": time.time() - started, "transients": len(runs)}
+
+
+# job list
+
+@dataclass
+class Outcome:
+    cell: str
+    corner: str
+    works: bool = True
+    reason: str = ""
+    errors: list = field(default_factory=list)
+    delay: dict = field(default_factory=dict)
+    capacitance: list = field(default_factory=list)
+    seconds: float = 0.0
+    transients: int = 0
+
+
+def jobs_for(cell_names, corner_names, setup):
+    jobs = []
+    for name in cell_names:
+        for corner_name in corner_names:
+            for i in range(len(setup.slews)):
+                jobs.append(("clock_to_output", name, corner_name, i))
+            for pin in cells.get(name).inputs:
+                jobs.append(("pin_capacitance", name, corner_name, pin))
+    return jobs
+
+
+def run_job(job, setup):
+    kind, name, corner_name, point = job
+    cell = cells.get(name)
+    subckt = netlist.read_subckt(kit.stdcell_spice(), name)
+    place = corner(corner_name)
+    base = BUILD / "runs" / name / corner_name / kind
+    if kind == "clock_to_output":
+        return clock_to_output_job(cell, subckt, place, setup, point, base / f"slew{point}")
+    return capacitance_job(cell, subckt, place, setup, point, base / point)
+
+
+def characterise(cell_names, corner_names, workers=None, setup=None):
+    setup = setup or setup_from_header()
+    jobs = jobs_for(cell_names, corner_names, setup)
+    outcomes = {(n, c): Outcome(n, c) for n in cell_names for c in corner_names}
+    workers = workers or os.cpu_count() or 1
+    done = failed = 0
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(run_job, job, setup): job for job in jobs}
+        for future in as_completed(futures):
+            kind, name, corner_name, point = futures[future]
+            outcome = outcomes[(name, corner_name)]
+            try:
+                result = future.result()
+            except NotWorking as error:
+                outcome.works = False
+                outcome.reason = outcome.reason or str(error)
+                failed += 1
+            except (spice.SpiceError, waveform.WaveformError, CharacteriseError,
+                    netlist.NetlistError, kit.KitError) as error:
+                outcome.errors.append(str(error))
+                failed += 1
+            else:
+                outcome.seconds += result["seconds"]
+                outcome.transients += result["transients"]
+                if kind == "clock_to_output":
+                    outcome.delay[point] = result["tables"]
+                else:
+                    outcome.capacitance.append(result)
+            done += 1
+            print(f"\rcharacterise: {done}/{len(jobs)} runs done, {failed} not working or failed",
+                  end="", file=sys.stderr, flush=True)
+    print(file=sys.stderr)
+    return [outcomes[key] for key in sorted(outcomes)], setup
+
+
+# results
+
+def tables_of(outcome, setup):
+    """Liberty tables per output: worst (slowest) side state for each entry."""
+    cell = cells.get(outcome.cell)
+    arcs = []
+    for output in cell.outputs:
+        tables = {}
+        for kind in ("rise", "fall"):
+            delays = [[None] * len(setup.loads) for _ in setup.slews]
+            slews = [[None] * len(setup.loads) for _ in setup.slews]
+            for i in range(len(setup.slews)):
+                for j in range(len(setup.loads)):
+                    states = outcome.delay[i][(output, kind)][j]
+                    delays[i][j] = max(d for d, _ in states)
+                    slews[i][j] = max(s for _, s in states)
+            tables[f"cell_{kind}"] = delays
+            tables[f"{kind}_transition"] = slews
+        arcs.append({"pin": output, "related_pin": cell.clock, "timing_type": "rising_edge",
+                     "timing_sense": "non_unate", "tables": tables})
+    return arcs
+
+
+def capacitance_of(outcome):
+    pins = {}
+    for result in outcome.capacitance:
+        states = result["states"]
+        pins[result["pin"]] = {
+            "rise_capacitance": max(s["rise"] for s in states),
+            "fall_capacitance": max(s["fall"] for s in states),
+            "dc_current": max(s["dc_current"] for s in states),
+        }
+    return pins
+
+
+def write_results(outcomes, setup, folder=BUILD / "char"):
+    written = []
+    for outcome in outcomes:
+        path = Path(folder) / outcome.corner / f"{outcome.cell}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        record = {"cell": outcome.cell, "corner": outcome.corner, "works": outcome.works,
+                  "reason": outcome.reason, "errors": outcome.errors,
+                  "seconds": round(outcome.seconds, 2), "transients": outcome.transients,
+                  "index_1": setup.slews, "index_2": setup.loads}
+        if outcome.works and not outcome.errors:
+            record["arcs"] = tables_of(outcome, setup)
+            record["pins"] = capacitance_of(outcome)
+        path.write_text(json.dumps(record, indent=1) + "\n")
+        written.append(path)
+    return written
+
+
+def command(args):
+    outcomes, setup = characterise(args.cells, args.corners, workers=args.jobs)
+    write_results(outcomes, setup)
+    status = 0
+    for outcome in outcomes:
+        if outcome.errors:
+            status = 1
+            print(f"{outcome.cell} {outcome.corner}: FAILED, {len(outcome.errors)} runs failed; first: {outcome.errors[0]}")
+        elif not outcome.works:
+            print(f"{outcome.cell} {outcome.corner}: does not work: {outcome.reason}")
+        else:
+            print(f"{outcome.cell} {outcome.corner}: characterised, {outcome.transients} transients, "
+                  f"{outcome.seconds:.0f} core seconds")
+    return status
+
+
+def register(subparsers):
+    parser = subparsers.add_parser("characterise", help="run the clock-to-output and capacitance decks")
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--corners", nargs="+", required=True, help="tt, aged_1y, aged_5y, ...")
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: one a core)")
+    parser.set_defaults(run=command)

@@ -45,8 +45,11 @@ class CharacteriseError(Exception):
 class Corner:
     name: str
     years: float
+    path: Path | None = None      # a netlist other than the corner's own, for tests
 
     def netlist(self, cell):
+        if self.path is not None:
+            return self.path
         if self.years == 0:
             return kit.stdcell_spice()
         path = BUILD / "netlist" / self.name / f"{cell}.sp"
@@ -154,8 +157,8 @@ def run_with_retry(make_deck, folder):
                 raise
 
 
-def alter_block(sources, loads, stop, name, vectors, attempt=0):
-    step = max_step(max(loads.values()), attempt)
+def alter_block(sources, loads, stop, name, vectors, attempt=0, measured_load=None):
+    step = max_step(max(loads.values()) if measured_load is None else measured_load, attempt)
     lines = [f"alter @{source_name(pin).lower()}[pwl] = [ {pwl(points)} ]" for pin, points in sources.items()]
     lines += [f"alter C{out} = {load:.6g}" for out, load in loads.items()]
     lines += [f"tran {step / 2:.6g} {stop:.6g} 0 {step:.6g}",
@@ -214,19 +217,31 @@ def delay_plan(cell, setup, slew, load):
     return sources, edges, stop, release + fast
 
 
+def output_loads(cell, load):
+    """Load settings for one table load: every output at the load, and for a cell with
+    two outputs each output at the load with the other unloaded. The unloaded twin is a
+    side state: Q of sg13g2_dfrbp_1 rises 10 ps later with Q_N unloaded than with Q_N at 39 fF."""
+    settings = [{out: load for out in cell.outputs}]
+    if len(cell.outputs) > 1:
+        for measured in cell.outputs:
+            settings.append({out: load if out == measured else 0.0 for out in cell.outputs})
+    return settings
+
+
 def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder):
     slew = setup.slews[slew_index]
     plans = []
     for j, load in enumerate(setup.loads):
         sources, edges, stop, settle_from = delay_plan(cell, setup, slew, load)
-        plans.append((f"load{j}.txt", sources, load, stop, edges, settle_from))
+        for k, loads in enumerate(output_loads(cell, load)):
+            plans.append((j, f"load{j}_{k}.txt", sources, loads, stop, edges, settle_from))
     vectors = [f"v({cell.clock})"] + [f"v({out})" for out in cell.outputs]
-    driven = plans[0][1]
+    driven = plans[0][2]
     stimulus = "\n".join(f"{source_name(pin)} {pin} 0 PWL(0 0 1 0)" for pin in driven)
 
     def deck(attempt):
-        runs = [alter_block(sources, {out: load for out in cell.outputs}, stop, name, vectors, attempt)
-                for name, sources, load, stop, _, _ in plans]
+        runs = [alter_block(sources, loads, stop, name, vectors, attempt, setup.loads[j])
+                for j, name, sources, loads, stop, _, _ in plans]
         return render("delay.sp", cell=cell.name, corner=corner.name, slew_ps=f"{slew * 1e12:.4g}",
                       netlist=corner.netlist(cell.name), vdd=VDD,
                       levels=level_lines(cell, skip=driven), stimulus=stimulus,
@@ -234,23 +249,23 @@ def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder):
 
     started = time.time()
     result, folder, attempt = run_with_retry(deck, folder)
-    runs = plans
-    if result.one("runs") != len(runs):
-        raise CharacteriseError(f"{folder}: deck reported {result.one('runs')} runs, expected {len(runs)}")
+    if result.one("runs") != len(plans):
+        raise CharacteriseError(f"{folder}: deck reported {result.one('runs')} runs, expected {len(plans)}")
 
     tables = {}
-    for j, (name, _, _, _, edges, settle_from) in enumerate(plans):
+    for j, name, _, loads, _, edges, settle_from in plans:
         wave = waveform.read(folder / name)
         try:
             waveform.check_function(wave, edges, VDD, settle_from)
         except NotWorking as error:
             raise NotWorking(f"{folder}/{name}: {error}") from None
         for edge in edges:
+            if loads[edge.output] != setup.loads[j]:
+                continue
             delay, transition = waveform.delay_and_slew(wave, cell.clock, edge, VDD, setup.thresholds)
             kind = "rise" if edge.direction > 0 else "fall"
-            entry = tables.setdefault((edge.output, kind), {}).setdefault(j, [])
-            entry.append((delay, transition))
-    return {"tables": tables, "seconds": time.time() - started, "transients": len(runs), "retries": attempt}
+            tables.setdefault((edge.output, kind), {}).setdefault(j, []).append((delay, transition))
+    return {"tables": tables, "seconds": time.time() - started, "transients": len(plans), "retries": attempt}
 
 
 # input pin capacitance

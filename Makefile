@@ -1,0 +1,79 @@
+# twilight-lib: ageing-aware Liberty for the SG13G2 sequential cells
+
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+VENV := .venv
+PY := $(VENV)/bin/python
+TWILIGHT := $(PY) -m twilight.cli
+STAGE := scripts/stage
+JOBS ?= $(shell nproc)
+
+# cells built so far, and the corners of the full library
+CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2
+AGES := 1 5 10
+CORNERS := tt $(foreach y,$(AGES),aged_$(y)y)
+
+# CI sample
+SAMPLE_CELLS := sg13g2_dfrbp_1
+SAMPLE_CORNERS := tt aged_5y
+
+.PHONY: lib test unit sample signoff checks pending reports lock clean
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# main job: every cell built so far, fresh and aged, into build/lib
+lib: $(VENV)/installed
+	$(STAGE) netlists $(MAKE) --no-print-directory netlists NETLIST_CELLS="$(CELLS)" NETLIST_AGES="$(AGES)"
+	$(STAGE) characterise $(TWILIGHT) characterise --cells $(CELLS) --corners $(CORNERS) --jobs $(JOBS)
+	$(STAGE) library $(MAKE) --no-print-directory libraries LIB_CELLS="$(CELLS)" LIB_CORNERS="$(CORNERS)"
+	$(STAGE) end-of-life $(TWILIGHT) checks end-of-life --cells $(CELLS) --jobs $(JOBS)
+
+netlists: $(VENV)/installed
+	for cell in $(NETLIST_CELLS); do for y in $(NETLIST_AGES); do \
+	  $(TWILIGHT) age $$cell --years $$y || exit 1; done; done
+
+libraries: $(VENV)/installed
+	for corner in $(LIB_CORNERS); do $(TWILIGHT) library --corner $$corner --cells $(LIB_CELLS) || exit 1; done
+
+# tests: unit tests, the CI sample characterised afresh, sign-off and our own checks
+test: $(VENV)/installed
+	$(STAGE) unit $(PY) -m pytest -q tests
+	$(STAGE) sample $(MAKE) --no-print-directory sample
+	$(STAGE) signoff-fresh signoff run signoff/ci-fresh.toml
+	$(STAGE) signoff-aged signoff run signoff/ci-aged.toml
+	$(STAGE) checks $(MAKE) --no-print-directory checks
+	$(STAGE) pending $(TWILIGHT) checks pending signoff/pending
+
+unit: $(VENV)/installed
+	$(PY) -m pytest -q tests
+
+sample: $(VENV)/installed
+	$(MAKE) --no-print-directory netlists NETLIST_CELLS="$(SAMPLE_CELLS)" NETLIST_AGES=5
+	$(TWILIGHT) characterise --cells $(SAMPLE_CELLS) --corners $(SAMPLE_CORNERS) --jobs $(JOBS)
+	$(MAKE) --no-print-directory libraries LIB_CELLS="$(SAMPLE_CELLS)" LIB_CORNERS="$(SAMPLE_CORNERS)"
+
+checks: $(VENV)/installed
+	$(TWILIGHT) checks aged-vs-fresh --fresh build/lib/tt --aged build/lib/aged_5y --cells $(SAMPLE_CELLS)
+	$(TWILIGHT) checks yosys-map --libs build/lib/tt build/lib/aged_5y
+
+# full sign-off, after make lib
+signoff:
+	signoff run signoff/fresh.toml
+	signoff run signoff/aged.toml
+
+# generated reports, committed
+reports: $(VENV)/installed
+	for cell in $(CELLS); do $(TWILIGHT) stress $$cell --report reports/stress/$$cell.md || exit 1; done
+	$(TWILIGHT) exponents --report reports/exponents.md
+
+# locked sign-off limits, copied from the specification (outside CI)
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

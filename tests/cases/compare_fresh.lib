@@ -1,0 +1,27 @@
+/* a two-by-two library for the aged-against-fresh check, fresh side */
+library (compare_fresh) {
+  time_unit : "1ns" ;
+  capacitive_load_unit (1, pf) ;
+  cell (ff_x) {
+    pin (CK) {
+      direction : input ;
+    }
+    pin (Q) {
+      direction : output ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (t2x2) {
+          index_1 ("0.01, 0.1") ;
+          index_2 ("0.001, 0.01") ;
+          values ("0.10, 0.20", "0.30, 0.40") ;
+        }
+        rise_transition (t2x2) {
+          index_1 ("0.01, 0.1") ;
+          index_2 ("0.001, 0.01") ;
+          values ("0.05, 0.06", "0.07, 0.08") ;
+        }
+      }
+    }
+  }
+}

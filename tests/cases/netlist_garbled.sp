@@ -1,0 +1,5 @@
+* a device line with a node missing
+.subckt bad_inv Y A VDD VSS
+XN0 Y A VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+XP0 Y A VDD VDD sg13_lv_pmos w=740.00n l=130.00n ng=1
+.ends

@@ -1,0 +1,138 @@
+"""Our own checks: the pending list, aged against fresh, error histograms, the Yosys mapping."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from twilight import checks, liberty
+from twilight.checks import CheckError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# pending list
+
+def test_pending_rows_and_gates(tmp_path):
+    path = write(tmp_path / "pending", "# comment\n"
+                 "aged:liberty:sg13g2_dfrbp_1/aged_10y/present  end of life at 6.6 years\n"
+                 "twilight:build:solver  not built\n"
+                 "ci-fresh:arcs:sg13g2_dfrbp_1/tt/delay/CLK-Q/rise  6 percent off\n"
+                 "twilight:direct-runs:sg13g2_dfrbp_1  not run\n"
+                 "fresh:reference  median too far\n")
+    rows = checks.read_pending(path)
+    assert [r.line for r in rows] == [2, 3, 4, 5, 6]
+    assert [r.key for r in checks.gate_rows(rows)] == [
+        "ci-fresh:arcs:sg13g2_dfrbp_1/tt/delay/CLK-Q/rise", "twilight:direct-runs:sg13g2_dfrbp_1", "fresh:reference"]
+
+
+def test_committed_pending_list_holds_no_gate():
+    rows = checks.read_pending(Path(__file__).parent.parent / "signoff" / "pending")
+    assert rows
+    assert checks.gate_rows(rows) == []
+
+
+@pytest.mark.parametrize("text", ["twilight:build:solver\n", "no_colon_here  a reason\n"])
+def test_garbled_pending_row_fails(tmp_path, text):
+    path = write(tmp_path / "pending", "twilight:build:x  fine\n" + text)
+    with pytest.raises(CheckError, match="pending:2"):
+        checks.read_pending(path)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(CheckError, match="missing"):
+        checks.read_pending(tmp_path / "pending")
+
+
+# aged against fresh
+
+def test_faster_entries_in_both_orders():
+    fresh = liberty.read(CASES / "compare_fresh.lib")
+    aged = liberty.read(CASES / "compare_aged.lib")
+    found = [(f.table, f.index, f.fresh, f.aged) for f in checks.aged_against_fresh(fresh, aged, ["ff_x"])]
+    assert found == [("cell_rise", (0, 1), 0.20, 0.19), ("rise_transition", (1, 0), 0.07, 0.06)]
+    swapped = [(f.table, f.index) for f in checks.aged_against_fresh(aged, fresh, ["ff_x"])]
+    assert swapped == [("cell_rise", (0, 0)), ("cell_rise", (1, 1)), ("rise_transition", (0, 1)), ("rise_transition", (1, 1))]
+
+
+def test_faster_entry_key():
+    fresh = liberty.read(CASES / "compare_fresh.lib")
+    aged = liberty.read(CASES / "compare_aged.lib")
+    first = checks.aged_against_fresh(fresh, aged, ["ff_x"])[0]
+    assert first.key("aged_5y") == "twilight:aged-vs-fresh:ff_x/aged_5y/CK-Q/cell_rise"
+
+
+def test_missing_table_fails(tmp_path):
+    text = (CASES / "compare_aged.lib").read_text()
+    start = text.index("        rise_transition")
+    end = text.index("        }\n", start) + len("        }\n")
+    aged = liberty.parse(text[:start] + text[end:], "cut.lib")
+    with pytest.raises(CheckError, match="different tables"):
+        checks.aged_against_fresh(liberty.read(CASES / "compare_fresh.lib"), aged, ["ff_x"])
+
+
+def test_missing_cell_fails():
+    fresh = liberty.read(CASES / "compare_fresh.lib")
+    with pytest.raises(liberty.LibertyError, match="no group cell"):
+        checks.aged_against_fresh(fresh, fresh, ["ff_y"])
+
+
+# error histograms
+
+def reference_csv(tmp_path, rows):
+    lines = ["cell,arc,timing_type,table,index,own_ps,kit_ps"]
+    lines += [f"c,CLK-Q,rising_edge,{kind},0 {i},{own},{kit}" for i, (kind, own, kit) in enumerate(rows)]
+    return write(tmp_path / "reference.csv", "\n".join(lines) + "\n")
+
+
+def test_histograms_median_worst_and_bins(tmp_path):
+    # errors of -3, +2 exactly (on a bin edge) and +12 percent, in two orders
+    for rows in ([("cell_rise", 97, 100), ("cell_rise", 102, 100), ("cell_rise", 112, 100)],
+                 [("cell_rise", 112, 100), ("cell_rise", 102, 100), ("cell_rise", 97, 100)]):
+        figures = checks.histograms(checks.read_reference(reference_csv(tmp_path, rows)))["cell_rise"]
+        assert figures["count"] == 3
+        assert figures["median"] == pytest.approx(2.0)
+        assert figures["worst"] == pytest.approx(12.0)
+        labels = [checks.bin_label(k) for k, c in enumerate(figures["bins"]) for _ in range(c)]
+        assert labels == ["-5 to -2", "2 to 5", "10 to 20"]
+
+
+def test_worst_keeps_its_sign(tmp_path):
+    rows = [("cell_fall", 80, 100), ("cell_fall", 115, 100)]
+    figures = checks.histograms(checks.read_reference(reference_csv(tmp_path, rows)))["cell_fall"]
+    assert figures["worst"] == pytest.approx(-20.0)
+    assert figures["median"] == pytest.approx(-2.5)
+
+
+@pytest.mark.parametrize("text", [
+    "cell,arc,table\n",
+    "cell,arc,timing_type,table,index,own_ps,kit_ps\nc,CLK-Q,rising_edge,cell_rise,0 0,abc,100\n",
+    "cell,arc,timing_type,table,index,own_ps,kit_ps\nc,CLK-Q,rising_edge,cell_rise,0 0,100,0\n",
+    "cell,arc,timing_type,table,index,own_ps,kit_ps\n",
+])
+def test_garbled_reference_fails(tmp_path, text):
+    with pytest.raises(CheckError):
+        checks.read_reference(write(tmp_path / "reference.csv", text))
+
+
+# Yosys mapping
+
+def test_mapping_fails_without_our_flip_flop(tmp_path):
+    shutil.copy(CASES / "compare_fresh.lib", tmp_path / "only.lib")
+
+    class Args:
+        libs = [tmp_path]
+    with pytest.raises(CheckError, match="cannot be legalized"):
+        checks.run_yosys_map(Args)
+
+
+def test_mapping_fails_on_an_empty_folder(tmp_path):
+    class Args:
+        libs = [tmp_path]
+    with pytest.raises(CheckError, match="no library"):
+        checks.run_yosys_map(Args)

@@ -1,0 +1,40 @@
+"""Reading what an ngspice run printed, and the kit's paths."""
+
+import pytest
+
+from twilight import kit, spice
+from twilight.spice import SpiceError
+
+
+def test_results_in_order_and_failed_measure():
+    text = "RESULT tcq 1.5e-10\nError: measure  bogus  trig(TRIG) : out of interval\nRESULT bogus \nRESULT tcq 2e-10\n"
+    result = spice.parse(text, "run")
+    assert result.values == {"tcq": [1.5e-10, 2e-10], "bogus": [None]}
+    with pytest.raises(SpiceError, match="2 times"):
+        result.one("tcq")
+    with pytest.raises(SpiceError, match="no RESULT missing"):
+        result.one("missing")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("RESULT tcq 1e-10 extra\n", "cannot read"),
+    ("RESULT tcq one\n", "cannot read"),
+    ("RESULT x 1\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\n", "Timestep too small"),
+    ("Error: unknown subckt: xdut\n", "unknown subckt"),
+    ("Circuit: nothing printed\n", "no RESULT line"),
+])
+def test_bad_runs_fail(text, message):
+    with pytest.raises(SpiceError, match=message):
+        spice.parse(text, "run")
+
+
+def test_wrong_kit_name_fails(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.stdcell_spice()
+
+
+def test_missing_kit_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="kit file missing"):
+        kit.stdcell_spice()

@@ -1,0 +1,327 @@
+"""Our own checks on what sign-off does not judge: aged against fresh, mapping, end of life, the pending list."""
+
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from . import LABEL, ageing, cells, kit, liberty, netlist
+from .characterise import BUILD, ROOT, clock_to_output_job, corner, setup_from_header
+from .waveform import NotWorking
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# accuracy gates never stand in the pending list: sign-off's checks and our own
+GATE_CHECKS = {"reference", "arcs"}
+GATE_KEYS = {"direct-runs", "timed-paths", "solver-unseen"}
+PENDING_KEY = re.compile(r"^[A-Za-z0-9_*.-]+:[A-Za-z0-9_.-]+(:\S+)?$")
+
+
+class CheckError(Exception):
+    pass
+
+
+# pending list
+
+@dataclass
+class Row:
+    key: str
+    reason: str
+    line: int
+
+
+def read_pending(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"pending list missing: {path}")
+    rows = []
+    for number, text in enumerate(path.read_text().splitlines(), 1):
+        stripped = text.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        words = stripped.split(None, 1)
+        if len(words) != 2 or not PENDING_KEY.match(words[0]):
+            raise CheckError(f"{path}:{number}: expected 'NAME:CHECK[:ITEM]  reason', got {stripped!r}")
+        rows.append(Row(words[0], words[1], number))
+    return rows
+
+
+def gate_rows(rows):
+    """Rows that hold an accuracy gate, which must never be pending."""
+    found = []
+    for row in rows:
+        parts = row.key.split(":")
+        if parts[0] == "twilight" and parts[1] in GATE_KEYS:
+            found.append(row)
+        elif parts[0] != "twilight" and parts[1] in GATE_CHECKS:
+            found.append(row)
+    return found
+
+
+def run_pending(args):
+    rows = read_pending(args.file)
+    gates = gate_rows(rows)
+    for row in gates:
+        print(f"{args.file}:{row.line}: accuracy gate {row.key} stands in the pending list")
+    print(f"{len(rows)} pending rows, {len(gates)} of them accuracy gates")
+    return 1 if gates else 0
+
+
+# aged against fresh
+
+@dataclass
+class Faster:
+    cell: str
+    pin: str
+    related: str
+    table: str
+    index: tuple
+    fresh: float
+    aged: float
+
+    def key(self, corner_name):
+        return f"twilight:aged-vs-fresh:{self.cell}/{corner_name}/{self.related}-{self.pin}/{self.table}"
+
+
+def library_in(folder):
+    found = sorted(Path(folder).glob("*.lib"))
+    if len(found) != 1:
+        raise CheckError(f"{folder}: expected one library, found {len(found)}")
+    return liberty.read(found[0])
+
+
+def timing_tables(cell_group):
+    tables = {}
+    for pin in cell_group.findall("pin"):
+        for timing in pin.findall("timing"):
+            related = liberty.unquote(timing.simple("related_pin"))
+            kind = timing.simple("timing_type")
+            for table in timing.groups:
+                if table.type in TABLES:
+                    values = [liberty.floats(v) for v in table.complex("values")]
+                    index = (liberty.floats(table.complex("index_1")[0]), liberty.floats(table.complex("index_2")[0]))
+                    tables[(liberty.unquote(pin.names[0]), related, kind, table.type)] = (index, values)
+    return tables
+
+
+def aged_against_fresh(fresh_lib, aged_lib, cell_names):
+    """Every aged entry against its fresh twin; returns the entries that got faster."""
+    faster = []
+    for name in cell_names:
+        fresh = timing_tables(fresh_lib.find("cell", name))
+        aged = timing_tables(aged_lib.find("cell", name))
+        if set(fresh) != set(aged):
+            raise CheckError(f"{name}: fresh and aged libraries hold different tables: "
+                             f"{sorted(set(fresh) ^ set(aged))}")
+        if not fresh:
+            raise CheckError(f"{name}: no timing table to compare")
+        for key in sorted(fresh):
+            (index, before), (aged_index, after) = fresh[key], aged[key]
+            if index != aged_index or [len(r) for r in before] != [len(r) for r in after]:
+                raise CheckError(f"{name} {key}: fresh and aged tables differ in index or size")
+            for i, (row_before, row_after) in enumerate(zip(before, after)):
+                for j, (b, a) in enumerate(zip(row_before, row_after)):
+                    if a < b:
+                        faster.append(Faster(name, key[0], key[1], key[3], (i, j), b, a))
+    return faster
+
+
+def run_aged_vs_fresh(args):
+    fresh_lib, aged_lib = library_in(args.fresh), library_in(args.aged)
+    corner_name = Path(args.aged).name
+    faster = aged_against_fresh(fresh_lib, aged_lib, args.cells)
+    listed = {row.key for row in read_pending(args.pending)}
+    unlisted = 0
+    for entry in faster:
+        key = entry.key(corner_name)
+        mark = "listed" if key in listed else "NOT LISTED"
+        unlisted += key not in listed
+        print(f"faster when aged ({mark}): {key} [{entry.index[0]},{entry.index[1]}] "
+              f"fresh {entry.fresh:g}, aged {entry.aged:g}")
+    print(f"aged against fresh, {corner_name}: {len(faster)} entries faster than fresh, {unlisted} not in {args.pending}")
+    return 1 if unlisted else 0
+
+
+# Yosys mapping
+
+def yosys_map(lib_path, design=ROOT / "designs" / "reg4.v", top="reg4"):
+    """Maps the register with reset onto the library; returns the cells it used."""
+    script = (f"read_verilog {design}; synth -top {top}; "
+              f"dfflibmap -liberty {lib_path}; opt_clean; stat")
+    with tempfile.TemporaryDirectory() as folder:
+        done = subprocess.run(["yosys", "-q", "-p", script + f"; write_verilog -noattr {folder}/mapped.v"],
+                              capture_output=True, text=True, env={**kit.environment(), "TMPDIR": "/tmp"})
+        if done.returncode != 0:
+            raise CheckError(f"yosys failed on {lib_path}: {done.stderr.strip() or done.stdout.strip()}")
+        mapped = Path(folder, "mapped.v").read_text()
+    used = re.findall(r"^\s*(\\?\$?[\w$]+)\s+\S+\s*\(", mapped, re.M)
+    return [u for u in used if u not in ("module",)]
+
+
+def run_yosys_map(args):
+    status = 0
+    for folder in args.libs:
+        libs = sorted(Path(folder).glob("*.lib"))
+        if not libs:
+            raise CheckError(f"{folder}: no library to map onto")
+        for lib in libs:
+            used = yosys_map(lib)
+            ours = [u for u in used if u in cells.load()]
+            generic = [u for u in used if u.startswith(("$", "\\$"))]
+            ok = len(ours) == 4 and not generic
+            status |= not ok
+            print(f"yosys map {lib}: {len(ours)} of 4 registers on our cells ({', '.join(sorted(set(ours))) or 'none'}), "
+                  f"{len(generic)} generic cells left: {'pass' if ok else 'FAIL'}")
+    return status
+
+
+# error histograms against the kit
+
+BINS = [-20, -10, -5, -2, 0, 2, 5, 10, 20]
+
+
+def bin_label(k):
+    if k == 0:
+        return f"below {BINS[0]}"
+    if k == len(BINS):
+        return f"{BINS[-1]} and above"
+    return f"{BINS[k - 1]} to {BINS[k]}"
+
+
+def read_reference(path):
+    """Rows of sign-off's reference table: (table kind, own ps, kit ps)."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"reference table missing: {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split(",") != ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]:
+        raise CheckError(f"{path}:1: unexpected header {lines[:1]}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split(",")
+        try:
+            own, kit_value = float(words[5]), float(words[6])
+        except (IndexError, ValueError):
+            raise CheckError(f"{path}:{number}: cannot read {line!r}") from None
+        if len(words) != 7 or kit_value <= 0:
+            raise CheckError(f"{path}:{number}: cannot read {line!r}")
+        rows.append((words[3], own, kit_value))
+    if not rows:
+        raise CheckError(f"{path}: no rows")
+    return rows
+
+
+def histograms(rows):
+    """Per table kind: entry count, median and worst error in percent, and counts per bin."""
+    result = {}
+    for kind in sorted({r[0] for r in rows}):
+        errors = sorted(100 * (own - kit_value) / kit_value for k, own, kit_value in rows if k == kind)
+        counts = [0] * (len(BINS) + 1)
+        for error in errors:
+            counts[sum(error >= edge for edge in BINS)] += 1
+        middle = len(errors) // 2
+        median = errors[middle] if len(errors) % 2 else (errors[middle - 1] + errors[middle]) / 2
+        worst = max(errors, key=abs)
+        result[kind] = {"count": len(errors), "median": median, "worst": worst, "bins": counts}
+    return result
+
+
+def run_reference_report(args):
+    found = histograms(read_reference(args.csv))
+    lines = [f"Generated by `twilight checks reference-report` from sign-off's reference table of the run "
+             f"`{args.signoff_run}` ({args.csv}): error of our fresh tables against the kit's own at the same points, "
+             "in percent of the kit's value.", "",
+             "| table | entries | median (%) | worst (%) | " + " | ".join(bin_label(k) for k in range(len(BINS) + 1)) + " |",
+             "|---|---|---|---|" + "---|" * (len(BINS) + 1)]
+    for kind, figures in found.items():
+        lines.append(f"| {kind} | {figures['count']} | {figures['median']:.1f} | {figures['worst']:.1f} | "
+                     + " | ".join(str(c) for c in figures["bins"]) + " |")
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+# end of life
+
+def works_at(cell_name, years, setup, folder):
+    """Function check of the clock-to-output deck at the fastest slew, lightest and heaviest load."""
+    place = corner(f"aged_{years:g}y")
+    ageing.write_aged(cell_name, years)
+    reference = replace(setup, slews=setup.slews[:1], loads=[setup.loads[0], setup.loads[-1]])
+    subckt = netlist.read_subckt(kit.stdcell_spice(), cell_name)
+    try:
+        clock_to_output_job(cells.get(cell_name), subckt, place, reference, 0, folder / f"{years:g}y")
+    except NotWorking as error:
+        return False, str(error)
+    return True, ""
+
+
+def end_of_life(cell_name, setup, low=0.0, high=10.0, resolution=0.05):
+    """First age (to the resolution) at which the cell stops working, or None if it works at high."""
+    folder = BUILD / "runs" / cell_name / "end_of_life"
+    if folder.exists():
+        shutil.rmtree(folder)
+    works, reason = works_at(cell_name, high, setup, folder)
+    if works:
+        return None, ""
+    first_reason = reason
+    steps = 0
+    while high - low > resolution:
+        middle = round((low + high) / 2, 4)
+        works, reason = works_at(cell_name, middle, setup, folder)
+        if works:
+            low = middle
+        else:
+            high, first_reason = middle, reason
+        steps += 1
+    return high, first_reason
+
+
+def run_end_of_life(args):
+    setup = setup_from_header()
+    lines = [f"Generated by `twilight checks end-of-life --cells {' '.join(args.cells)}`: ngspice "
+             "bisection over age of the clock-to-output deck (18.6 ps clock slew, 1 fF and 300 fF), "
+             f"to 0.05 years, under the {LABEL}.", "",
+             "| cell | works at 10 years | end of life (years) | first failure seen |", "|---|---|---|---|"]
+    for name in args.cells:
+        age, reason = end_of_life(name, setup)
+        if age is None:
+            lines.append(f"| {name} | yes | beyond 10 | |")
+        else:
+            lines.append(f"| {name} | no | {age:.2f} | {reason.split(': ', 1)[-1]} |")
+        print(lines[-1])
+    Path(args.report).write_text("\n".join(lines) + "\n")
+    return 0
+
+
+def register(subparsers):
+    parser = subparsers.add_parser("checks", help="our own checks")
+    actions = parser.add_subparsers(dest="action", required=True)
+
+    pending = actions.add_parser("pending", help="read the pending list; fail on an accuracy gate in it")
+    pending.add_argument("file")
+    pending.set_defaults(run=run_pending)
+
+    aged = actions.add_parser("aged-vs-fresh", help="every aged delay and slew at least its fresh twin")
+    aged.add_argument("--fresh", required=True, help="folder of the fresh library")
+    aged.add_argument("--aged", required=True, help="folder of one aged library, named after its corner")
+    aged.add_argument("--cells", nargs="+", required=True)
+    aged.add_argument("--pending", default="signoff/pending")
+    aged.set_defaults(run=run_aged_vs_fresh)
+
+    mapping = actions.add_parser("yosys-map", help="map a register with reset onto each library")
+    mapping.add_argument("--libs", nargs="+", required=True, help="folders of libraries")
+    mapping.set_defaults(run=run_yosys_map)
+
+    reference = actions.add_parser("reference-report", help="error histograms per table kind against the kit")
+    reference.add_argument("--csv", default="build/signoff/fresh/models/reference.tt.csv")
+    reference.add_argument("--signoff-run", default="signoff run signoff/fresh.toml", help="the run that wrote the table")
+    reference.add_argument("--out", default="reports/reference_tt.md")
+    reference.set_defaults(run=run_reference_report)
+
+    life = actions.add_parser("end-of-life", help="bisect the age at which each cell stops working")
+    life.add_argument("--cells", nargs="+", required=True)
+    life.add_argument("--report", default="reports/end_of_life.md")
+    life.set_defaults(run=run_end_of_life)

@@ -18,7 +18,7 @@ CORNERS := tt $(foreach y,$(AGES),aged_$(y)y)
 SAMPLE_CELLS := sg13g2_dfrbp_1
 SAMPLE_CORNERS := tt aged_5y
 
-.PHONY: lib test unit sample signoff checks pending reports lock clean
+.PHONY: lib test unit sample signoff checks pending reports lock clean fault-pmos-sign fault-memory-nodes fault-exponents
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -60,6 +60,17 @@ sample: $(VENV)/installed
 checks: $(VENV)/installed
 	$(TWILIGHT) checks aged-vs-fresh --fresh build/lib/tt --aged build/lib/aged_5y --cells $(SAMPLE_CELLS)
 	$(TWILIGHT) checks yosys-map --libs build/lib/tt build/lib/aged_5y
+
+# own tests that sign-off runs on copies with a planted fault (tests/faults)
+fault-pmos-sign: $(VENV)/installed
+	$(PY) -m pytest -q tests/test_ageing.py tests/test_characterise.py \
+	  -k "writer_on_stub or carries_less_current or pmos_sign_point"
+
+fault-memory-nodes: $(VENV)/installed
+	$(PY) -m pytest -q tests/test_stress.py
+
+fault-exponents: $(VENV)/installed
+	$(PY) -m pytest -q tests/test_ageing.py -k "exponents or calibration"
 
 # full sign-off, after make lib
 signoff:

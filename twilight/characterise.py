@@ -391,8 +391,12 @@ def characterise(cell_names, corner_names, workers=None, setup=None):
             try:
                 result = future.result()
             except NotWorking as error:
-                outcome.works = False
-                outcome.reason = outcome.reason or str(error)
+                # a fresh cell that fails its function is a deck or netlist fault, not a result
+                if corner(corner_name).years == 0:
+                    outcome.errors.append(f"fails its function fresh: {error}")
+                else:
+                    outcome.works = False
+                    outcome.reason = outcome.reason or str(error)
                 failed += 1
             except (spice.SpiceError, waveform.WaveformError, CharacteriseError,
                     netlist.NetlistError, kit.KitError) as error:

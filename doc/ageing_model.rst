@@ -1,0 +1,152 @@
+The ageing model
+================
+
+Every aged netlist and library we write rests on the model below. Its constants are an
+assumed ageing model, not foundry data. They come from the ageing paper ("Aging Effects
+Analysis in Flip-Flops", Nunes, Butzen, Reis, Ribas) and from a calibration we chose, not
+from measurements on SG13G2 silicon.
+
+Equations
+---------
+
+Each transistor gets a threshold shift from BTI and HCI and, if it is ever under static
+stress, a resistor from gate to drain that stands for the TDDB tunnelling current. We use
+equations (2) and (3) of the ageing paper as they stand::
+
+    dVth = a*(TSP*t)^n + b*(TSwP*t)^m
+    R_GD = K*(TSP*t)^p
+
+TSP is the fraction of time a device sits with its gate on and its source at the opposite
+rail, and TSwP the weight of the transitions in which an NMOS switches its drain from VDD to
+VSS (the ageing paper, Section II.B). Both come from our stress analysis. We use one a for
+NMOS and PMOS alike, and t is in years.
+
+Exponents
+---------
+
+We refit n, m and p from Tables I and II of the ageing paper, which a script reads out of
+the paper's text into a fixture. The text lost the paper's Fig. 2, so the tables do not say
+which transistor is NMOS and which PMOS. We infer the types from the tables themselves.
+HCI counts only NMOS, so every row with TSwP > 0 is NMOS. The rows with TSwP = 0 take two
+shifts at each TSP, and rows 9, 10, 17 and 18 hold the lower one (a third of the other),
+so we take them as NMOS too. That gives eleven devices of each type, as a transmission-gate
+flip-flop built of complementary pairs should have.
+
+With the types settled the exponents follow from ratios:
+
+==========  ========  ==================================================================
+exponent    value     from
+==========  ========  ==================================================================
+n           0.1667    45.81 mV over 40.81 mV, PMOS rows at TSP 0.5 and 0.25
+p           -5.000    1595.5 kOhm over 51056.7 kOhm, R_GD at TSP 0.5 and 0.25
+m           0.5       the HCI rows, once their NMOS BTI part is taken off
+==========  ========  ==================================================================
+
+The value of m only comes out if the NMOS a is a third of the PMOS a. Under one a the rows
+with TSwP > 0, and rows 9, 10, 17 and 18, sit below their TSwP = 0 twins, and no positive
+b can explain that. `twilight exponents` writes the fit report with every row of Table II,
+its prediction and residual under both readings, and these exponents.
+
+Calibration
+-----------
+
+A fully stressed device (TSP = 1) reaches 50 mV at five years, the paper's figure for five
+years of degradation, so a = 0.050 V / 5^n. A device that switches in every transition
+(TSwP = 1) reaches the same, so b = 0.050 V / 5^m. K is set so that Table II's R_GD holds at
+five years. At TSP = 0.5 the table gives 1595.5 kOhm, so a fully stressed device at five
+years has 1595.5 kOhm x 0.5^5 = 49.9 kOhm. A device with TSP = 0 gets no resistor.
+
+`twilight exponents` writes these figures (a = 38.23 mV, b = 22.36 mV, K = 155.8 MOhm):
+
+=========================  ============  ============  ============
+quantity, fully stressed   1 year        5 years       10 years
+=========================  ============  ============  ============
+BTI shift at TSP = 1       38.2 mV       50.0 mV       56.1 mV
+BTI shift at TSP = 0.5     34.1 mV       44.5 mV       50.0 mV
+R_GD at TSP = 1            156 MOhm      49.9 kOhm     1.56 kOhm
+R_GD at TSP = 0.5          4.99 GOhm     1.60 MOhm     49.9 kOhm
+=========================  ============  ============  ============
+
+One a for both types is the pessimistic choice for NMOS. An NMOS at TSP 0.5 and TSwP 0.25
+gets 69.5 mV at five years, against 40.49 mV for the same stress in row 2 of Table II (from
+`twilight exponents`).
+
+Two readings of K
+~~~~~~~~~~~~~~~~~
+
+Table II does not say at what age it was taken. We read it at five years, because the paper
+calls 50 mV its five-year figure. Our a, however, only reaches the paper's TSP = 0.5 shift of
+45.81 mV at 5.9 years. Anchoring K there gives 116 kOhm at full stress and five years
+instead of 49.9 kOhm (both from `twilight exponents`). The plan estimates that this moves the
+failure of sg13g2_dfrbp_1 from about 6.5 to about 7.5 years. We keep the five-year anchor
+because it is the literal reading of the paper and the pessimistic one.
+
+Past the paper's range
+~~~~~~~~~~~~~~~~~~~~~~
+
+Table II stops at TSP 0.5, so TSP*t reaches 2.5 at most if the table stands for five years.
+Our cells have devices gated by a pin held at its mission level (RESET_B on an NMOS to VSS,
+SCE and its inverse), which gives them TSP = 1. TSP*t then reaches 10 at ten years, four
+times past anything the paper shows, and the p = -5 law is an extrapolation there. It drops
+R_GD by 32 times for every doubling of age, so small changes in the model move the
+end-of-life ages noticeably.
+
+The aged netlist
+----------------
+
+`twilight age CELL --years Y` reads the cell's subcircuit from the kit netlist and its stress
+table from the stress report, and writes the subcircuit again under the same name and pins
+to build/netlist/aged_Yy/CELL.sp. Each device gets its own gate node, GATE__DEVICE, with a DC
+source between it and the gate net, and a resistor from the gate net to its drain where
+TSP > 0. For XN1 of sg13g2_dfrbp_1 at five years::
+
+    XN1 net10 RESET_B__XN1 VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 ad=1.428e-13 ...
+    VXN1_dvth RESET_B__XN1 RESET_B DC -0.0500
+    RXN1_tddb RESET_B net10 49.9k
+
+The source lowers an NMOS gate by dVth and raises a PMOS gate by dVth, so both types get
+weaker. The resistor sits on the gate net, not on the shifted node, because the source only
+stands for a change of threshold while the TDDB current leaves the real gate. Every device parameter
+stays as written, except m=1, which we drop. The header names the cell, the age, the
+constants, the stress report and the label "assumed ageing model, not foundry data". The
+fresh netlist is the kit's subcircuit as it is.
+
+Note that the aged netlist draws DC current into its input pins through the resistors. The
+plan estimates 72 uA by hand and 69 uA in ngspice for RESET_B of sg13g2_dfrbp_1 at five
+years, through the three resistors of XN1, XN7 and XN13. The pin current test in the ageing
+tests holds the ngspice figure to the hand sum over the resistors of the aged netlist, so
+pin capacitance of an aged cell is charge less that current, not charge over swing.
+
+Cells that die before ten years
+-------------------------------
+
+In sg13g2_dfrbp_1 the RESET_B NMOS devices XN1, XN7 and XN13 have their gate at 1 and their
+source at VSS for the whole mission, so TSP = 1. Their resistors feed RESET_B into the stack
+nodes net10, net8 and net11:
+
+=======  ==================
+age      R_GD at TSP = 1
+=======  ==================
+5 years  49.9 kOhm
+7 years  9.27 kOhm
+10 years 1.56 kOhm
+=======  ==================
+
+(from `twilight age sg13g2_dfrbp_1 --years 7`, and the others alike). Once R_GD falls below
+the on-resistance of XN1 (about 2 kOhm), the D input stage can no longer pull its node low.
+The plan estimates that the cell stops capturing a 1 between 6.5 and 7.5 years, and that at
+ten years Q sits near mid-rail. sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1 and
+sg13g2_dllrq_1 have the same reset structure, and sg13g2_sdfbbp_1 has SET_B as well, so we
+expect the same of them. The aged netlists of sg13g2_dfrbp_1 at 5, 7 and 10 years are kept
+as test cases. The characteriser checks the function in every run and treats a dead cell
+as a result, and the end-of-life age of each cell is found by bisection over age.
+
+Clear and preset arcs can get faster
+------------------------------------
+
+Under this model a clear or preset arc can speed up with age. The RESET_B NMOS devices are
+fully stressed and weakened, but they oppose the reset, while the PMOS devices that drive it
+have TSP = 0 and keep their strength, and the resistors feed RESET_B into internal nodes.
+The plan estimates that RESET_B to Q of sg13g2_dfrbp_1 at 2.507 ns slew and 1 fF falls from
+602 ps fresh to 330 ps at five years (design review, R6). The aged-against-fresh check still runs on
+these arcs and lists every faster entry by name with both values.

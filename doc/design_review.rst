@@ -1,0 +1,109 @@
+Design review
+=============
+
+Each row is a case in which the plan failed or could fail, what we did about it,
+and the test or run that covers it. Rows still to be built name the part of the
+library they wait for; that part stands in ``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A PMOS shift of the wrong sign still leaves sg13g2_dfrbp_1 slower than fresh at light load, because the NMOS shifts dominate; sign-off cannot see it since netlist and library flip together.
+     - serious
+     - The writer test checks that every PMOS source raises its gate; a one-device DC run holds aged PMOS and NMOS current below fresh; the cell point is pinned at CLK to Q rising, 18.6 ps, 300 fF.
+     - ``tests/test_ageing.py`` (writer signs, one-device DC), ``tests/test_characterise.py::test_pmos_sign_point`` with ``tests/cases/r1_point.toml``; fault ``pmos_shift_sign`` in ``signoff/ci-aged.toml``
+   * - R2
+     - Under the p = -5 TDDB law the RESET_B NMOS of sg13g2_dfrbp_1 (TSP 1) feed RESET_B into their stack nodes, and the cell stops capturing a 1 between 6.5 and 7.5 years; a bare measure reports a delay for a dead cell.
+     - serious
+     - Every transient checks the function first; a dead cell is a result, left out of that age's library while the others are written; end of life by ngspice bisection over age.
+     - ``tests/test_characterise.py`` (ten-year case must not work, five-year case characterises), ``tests/test_waveform.py`` (glitch and settling limits), ``make lib`` with ``reports/end_of_life.md``
+   * - R3
+     - Setup and hold searches must visit skews where the flip-flop does not capture.
+     - serious
+     - Not built yet: a probe reads the final Q level first and a non-capturing probe is the violating side.
+     - setup and hold, pending
+   * - R4
+     - The paper's setup and hold definitions do not exist for latches.
+     - serious
+     - Not built yet: latch rules declared per cell in ``cells/cells.toml`` (``rule = "latch"``).
+     - the latches, pending
+   * - R5
+     - Equal weights per kept state give a latch's clock a probability of 1/3.
+     - serious
+     - States weigh the probability of their pin values, shared among the memory values kept for them.
+     - ``tests/test_stress.py`` with the latch in ``tests/cases/latch_tg.sp``; fault ``memory_nodes_zero``
+   * - R6
+     - Clear arcs get faster with age, so "every aged arc at least as slow as fresh" fails.
+     - serious
+     - The check stays; each faster entry is named in ``signoff/pending`` with both values. The clear arcs themselves are not built yet.
+     - ``tests/test_checks.py`` (faster entries, both orders); ``make checks`` in CI
+   * - R7
+     - A 4 by 4 constraint table misses 3 ps between points.
+     - serious
+     - Not built yet: constraint index chosen from measured second differences.
+     - setup and hold, pending
+   * - R8
+     - CI does not fit 60 minutes on two cores.
+     - serious
+     - CI sample of sg13g2_dfrbp_1 fresh and at five years, stage times printed, measured under ``taskset -c 0,1``.
+     - ``.ci/run``
+   * - R9
+     - Aged input pins draw DC current through the TDDB resistors, so charge over swing is not a capacitance.
+     - serious
+     - Separate fresh and aged sign-off configurations with capacitance, leakage and energy marked as differing in the aged ones; our figure subtracts the resistor current; DC pin current recorded with every pin.
+     - ``tests/test_ageing.py`` (RESET_B current at five years against the resistors), ``tests/test_characterise.py::test_aged_capacitance_against_netlist_without_resistors``
+   * - R10
+     - Solver tables built on intrinsic capacitances miss most of the charge.
+     - serious
+     - Not built yet.
+     - the solver, pending
+   * - m1
+     - The 0.2 ps parabola residual holds only at 4 ps sample spacing or less.
+     - minor
+     - Not built yet: samples every 2 ps.
+     - setup and hold, pending
+   * - m2
+     - ngspice takes two threads, and runs at 27 C, unless told otherwise.
+     - minor
+     - Every deck sets ``num_threads=1`` and ``.temp 25``.
+     - ``decks/``
+   * - m3
+     - The maximum time step moves measured times by about half a picosecond.
+     - minor
+     - Every transient has a fixed maximum step, a tenth of the output slew expected at its load, between 2 and 20 ps.
+     - ``twilight/characterise.py``; sign-off ``arcs`` in CI
+   * - m4
+     - The kit's 7 by 7 delay index is too coarse between points for some tables.
+     - minor
+     - Load points 6 fF and 12 fF added to the delay index, after sign-off's between-point check missed the Q_N fall transition of sg13g2_dfrbp_1 by 7 percent at 12.2 fF.
+     - ``signoff run signoff/ci-fresh.toml`` in CI
+   * - m5
+     - The budget counted six constrained pins; there are eight.
+     - minor
+     - Budget corrected in the plan.
+     - setup and hold, pending
+   * - m6
+     - The solver's ten-times speed aim did not close in a probe.
+     - minor
+     - Not built yet.
+     - the solver, pending
+   * - m7
+     - K anchored at five years on Table II is not the time frame of our a.
+     - minor
+     - Both readings in ``doc/ageing_model.rst``; the literal, pessimistic anchor is kept.
+     - ``tests/test_ageing.py::test_one_a_and_late_anchor``
+   * - m8
+     - One a for both device types gives an NMOS a 69.5 mV shift where the paper's row 2 has 40.49 mV.
+     - minor
+     - Shown in ``reports/exponents.md``; the pessimistic choice is kept.
+     - ``tests/test_ageing.py::test_one_a_and_late_anchor``

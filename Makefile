@@ -38,7 +38,9 @@ netlists: $(VENV)/installed
 	  $(TWILIGHT) age $$cell --years $$y || exit 1; done; done
 
 libraries: $(VENV)/installed
-	for corner in $(LIB_CORNERS); do $(TWILIGHT) library --corner $$corner --cells $(LIB_CELLS) || exit 1; done
+	for corner in $(LIB_CORNERS); do \
+	  $(TWILIGHT) library --corner $$corner --cells $(LIB_CELLS) || exit 1; \
+	  $(TWILIGHT) library --corner $$corner --cells $(LIB_CELLS) --fastest || exit 1; done
 
 # tests: unit tests, the CI sample characterised afresh, sign-off and our own checks
 test: $(VENV)/installed
@@ -59,7 +61,8 @@ sample: $(VENV)/installed
 
 checks: $(VENV)/installed
 	$(TWILIGHT) checks aged-vs-fresh --fresh build/lib/tt --aged build/lib/aged_5y --cells $(SAMPLE_CELLS)
-	$(TWILIGHT) checks yosys-map --libs build/lib/tt build/lib/aged_5y
+	$(TWILIGHT) checks fastest-twin --libs build/lib/tt build/lib/aged_5y --cells $(SAMPLE_CELLS)
+	$(TWILIGHT) checks yosys-map --libs build/lib/tt build/lib/aged_5y build/lib/tt/fastest build/lib/aged_5y/fastest
 
 # own tests that sign-off runs on copies with a planted fault (tests/faults)
 fault-pmos-sign: $(VENV)/installed

@@ -107,3 +107,79 @@ First review of the plan
      - minor
      - Shown in ``reports/exponents.md``; the pessimistic choice is kept.
      - ``tests/test_ageing.py::test_one_a_and_late_anchor``
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - A cell that the model kills before ten years would hold a pending row that no later work can clear, so no release could be cut; a ten-year corner of dead cells has nothing to sign off, and a latch-only library cannot map a register with reset.
+     - serious
+     - A confirmed end of life is a result in ``reports/end_of_life.md``, not a pending row. Each sign-off configuration names the cells that work at its corners, and a corner where no cell works has none (``aged_10y`` for now). The Yosys check applies where the library holds one of our flip-flops with clear.
+     - ``make lib`` end-of-life stage; ``tests/test_checks.py`` (end of life, mapping)
+   * - S2
+     - Tables of the slowest side state give OpenSTA a late minimum delay, so hold slack comes out high. At 18.6 ps and 39 fF, CLK to Q rising of fresh sg13g2_dfrbp_1 is 280.0 ps with both outputs loaded and 290.2 ps with Q loaded alone.
+     - serious
+     - A twin library per corner holds the fastest side state per entry (``build/lib/CORNER/fastest``). Sign-off judges the slowest library. OpenSTA hold timing with the twin waits for the register bank.
+     - ``tests/test_characterise.py::test_fastest_side_state_against_a_second_simulation``, ``twilight checks fastest-twin`` in CI; register bank, pending
+
+Review of the end-of-life, side-state and twin-library changes
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The end-of-life age belongs to one deck: a cell near its end still captures when data is set up earlier, so the age moves with the deck's setup margin.
+     - serious
+     - The age is taken with the characterisation deck itself (data 1.5 half periods before each edge), so the library and the report agree; the report says so.
+     - ``reports/end_of_life.md``
+   * - E2
+     - A deck or cell-list fault that kills a cell could pass as an end of life.
+     - serious
+     - A fresh cell that fails its function is an error, and so is a cell that works again after failing; the report names the first failure seen.
+     - ``tests/test_characterise.py::test_fresh_cell_that_fails_its_function_is_an_error``, ``tests/test_checks.py`` (end of life)
+   * - E3
+     - A regression that kills a cell early would drop it from the libraries, and a configuration built from what works would shrink with it.
+     - serious
+     - The configurations are committed and name their cells, so sign-off fails on a cell missing from a library; ``ci-aged.toml`` always names the sample at five years.
+     - ``signoff run signoff/ci-aged.toml`` in CI
+   * - E4
+     - If the Yosys check decided from the library alone, a writer that drops the clear would turn a flip-flop library into N/A.
+     - serious
+     - The check decides from ``cells/cells.toml`` and fails when one of our flip-flops with clear lost it. Registers on another cell and generic cells left (read from Yosys statistics, inverters included) fail.
+     - ``tests/test_checks.py`` (mapping)
+   * - E5
+     - The twin library is judged by no sign-off check and could pick the wrong state unseen.
+     - serious
+     - Every twin entry must be at most its main entry over the same tables, and one point is compared with a hand-written deck.
+     - ``twilight checks fastest-twin`` in CI, ``tests/test_characterise.py`` (fastest side state)
+   * - E6
+     - Hold tables in the twin taken from the fastest state would be optimistic, since OpenSTA reads hold from the minimum library.
+     - serious
+     - Not built yet: the twin copies the constraint groups of the main library unchanged.
+     - setup and hold, pending
+   * - E7
+     - Side states beyond the output loads (SET_B, SCE, SCD, the clear arcs) must be the same set for the slowest and the fastest table, and for direct-run checks.
+     - minor
+     - Not built yet: one set of side states per arc, slowest for the main library, fastest for the twin, slowest for direct runs.
+     - clear and preset arcs, sg13g2_sdfbbp_1, setup and hold, pending
+   * - E8
+     - The end-of-life age under the other reading of the K anchor is about a year later.
+     - minor
+     - One anchor is kept (m7); the report labels the assumed ageing model.
+     - ``doc/ageing_model.rst``

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from twilight import ageing, cells, characterise, kit, netlist
+from twilight import ageing, cells, characterise, kit, netlist, spice
 from twilight.characterise import Corner, clock_to_output_job, capacitance_job
 from twilight.waveform import NotWorking
 
@@ -54,6 +54,28 @@ def test_delay_plan_edges(setup):
     assert all(e.end > e.start for e in edges) and stop > max(e.end for e in edges)
     assert set(sources) == {"CLK", "D", "RESET_B"}
     assert sources["RESET_B"][0] == (0, 0)
+
+
+def side_state_outcome(first, second):
+    """One slew, one load, two side states per entry with the given (delay, slew) pairs."""
+    outcome = characterise.Outcome(CELL, "tt")
+    outcome.delay[0] = {(out, kind): {0: [first, second]}
+                        for out in ("Q", "Q_N") for kind in ("rise", "fall")}
+    return outcome
+
+
+@pytest.mark.parametrize("order", ["slow first", "fast first"])
+def test_tables_pick_slowest_and_fastest_side_state(setup, order):
+    slow, fast = (3.0e-10, 4.0e-11), (2.5e-10, 5.0e-11)
+    states = (slow, fast) if order == "slow first" else (fast, slow)
+    outcome = side_state_outcome(*states)
+    one = replace(setup, slews=setup.slews[:1], loads=setup.loads[:1])
+    slowest = characterise.tables_of(outcome, one)
+    fastest = characterise.tables_of(outcome, one, pick=min)
+    assert slowest[0]["tables"]["cell_rise"] == [[3.0e-10]]
+    assert slowest[0]["tables"]["rise_transition"] == [[5.0e-11]]
+    assert fastest[0]["tables"]["cell_fall"] == [[2.5e-10]]
+    assert fastest[0]["tables"]["fall_transition"] == [[4.0e-11]]
 
 
 def test_wrong_corner_name_fails():
@@ -108,3 +130,32 @@ def test_aged_capacitance_against_netlist_without_resistors(setup, subckt, tmp_p
         # a factor of two or a swapped edge would be far outside
         assert a["rise"] == pytest.approx(b["rise"], rel=0.10)
         assert a["fall"] == pytest.approx(b["fall"], rel=0.10)
+
+
+# fastest side state (minimum-delay twin library), against a hand-written deck
+
+def test_fastest_side_state_against_a_second_simulation(setup, subckt, tmp_path):
+    here = point(setup, setup.slews[0], [39e-15])
+    result = clock_to_output_job(cells.get(CELL), subckt, Corner("tt", 0), here, 0, tmp_path / "job")
+    states = [d for d, _ in result["tables"][("Q", "rise")][0]]
+
+    deck = (CASES / "fastest_point.sp").read_text().replace("{netlist}", str(kit.stdcell_spice()))
+    direct = spice.run(deck, tmp_path / "direct")
+    assert direct.one("q_low") < 0.12 and direct.one("q_high") > 1.08
+
+    # both outputs loaded is the fastest state of Q rising; Q alone is about 10 ps slower
+    assert min(states) == pytest.approx(direct.one("clk_to_q"), abs=1e-12)
+    assert max(states) - min(states) > 5e-12
+
+
+# a failed function check: an error fresh, a result when aged
+
+def test_fresh_cell_that_fails_its_function_is_an_error(setup, monkeypatch):
+    def run_job(job, setup):
+        raise NotWorking("Q does not settle")
+    monkeypatch.setattr(characterise, "run_job", run_job)
+    outcomes, _ = characterise.characterise([CELL], ["tt", "aged_5y"], workers=1, setup=setup)
+    fresh, aged = sorted(outcomes, key=lambda o: o.corner != "tt")
+    assert fresh.errors and fresh.errors[0].startswith("fails its function fresh")
+    assert fresh.works
+    assert not aged.errors and not aged.works and aged.reason == "Q does not settle"

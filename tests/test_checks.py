@@ -120,14 +120,100 @@ def test_garbled_reference_fails(tmp_path, text):
         checks.read_reference(write(tmp_path / "reference.csv", text))
 
 
-# Yosys mapping
+# fastest twin
 
-def test_mapping_fails_without_our_flip_flop(tmp_path):
-    shutil.copy(CASES / "compare_fresh.lib", tmp_path / "only.lib")
+def twin_folders(tmp_path, main, twin):
+    (tmp_path / "fastest").mkdir()
+    shutil.copy(CASES / main, tmp_path / "main.lib")
+    shutil.copy(CASES / twin, tmp_path / "fastest" / "twin.lib")
 
     class Args:
         libs = [tmp_path]
-    with pytest.raises(CheckError, match="cannot be legalized"):
+        cells = ["ff_x"]
+    return Args
+
+
+@pytest.mark.parametrize("main, twin", [("compare_fresh.lib", "compare_aged.lib"),
+                                        ("compare_aged.lib", "compare_fresh.lib")])
+def test_twin_slower_than_main_fails_in_both_orders(tmp_path, capsys, main, twin):
+    assert checks.run_fastest_twin(twin_folders(tmp_path, main, twin)) == 1
+    assert "entries slower than the main library: FAIL" in capsys.readouterr().out
+
+
+def test_twin_equal_to_main_passes(tmp_path):
+    assert checks.run_fastest_twin(twin_folders(tmp_path, "compare_fresh.lib", "compare_fresh.lib")) == 0
+
+
+def test_missing_twin_fails(tmp_path):
+    shutil.copy(CASES / "compare_fresh.lib", tmp_path / "main.lib")
+
+    class Args:
+        libs = [tmp_path]
+        cells = ["ff_x"]
+    with pytest.raises(CheckError, match="expected one library, found 0"):
+        checks.run_fastest_twin(Args)
+
+
+# Yosys mapping
+
+def test_mapping_fails_when_our_flip_flop_loses_its_clear(tmp_path):
+    text = (CASES / "clear_ff_other.lib").read_text().replace("other_dfrbp", "sg13g2_dfrbp_1")
+    (tmp_path / "no_clear.lib").write_text(text.replace('      clear : "!RESET_B" ;\n', ""))
+
+    class Args:
+        libs = [tmp_path]
+    with pytest.raises(CheckError, match="its ff group has no clear"):
+        checks.run_yosys_map(Args)
+
+
+def test_mapping_fails_when_registers_land_on_another_cell(tmp_path, capsys):
+    # the same flip-flop under another name and a smaller area takes the registers
+    text = (CASES / "clear_ff_other.lib").read_text()
+    start, end = text.index("  cell (other_dfrbp)"), text.rindex("}")
+    ours = text[start:end].replace("other_dfrbp", "sg13g2_dfrbp_1").replace("area : 10 ;", "area : 100 ;")
+    (tmp_path / "two.lib").write_text(text[:end] + ours + "}\n")
+
+    class Args:
+        libs = [tmp_path]
+    assert checks.run_yosys_map(Args) == 1
+    assert "0 of 4 registers on our cells" in capsys.readouterr().out
+
+
+def test_mapping_fails_with_generic_cells_left(tmp_path, capsys):
+    # an active-high clear needs an inverter that the library does not hold
+    text = (CASES / "clear_ff_other.lib").read_text().replace("other_dfrbp", "sg13g2_dfrbp_1")
+    (tmp_path / "high_clear.lib").write_text(text.replace('clear : "!RESET_B"', 'clear : "RESET_B"'))
+
+    class Args:
+        libs = [tmp_path]
+    assert checks.run_yosys_map(Args) == 1
+    assert "4 generic cells left: FAIL" in capsys.readouterr().out
+
+
+def test_mapping_is_not_asked_of_a_library_without_our_flip_flops(tmp_path, capsys):
+    shutil.copy(CASES / "clear_ff_other.lib", tmp_path / "other.lib")
+
+    class Args:
+        libs = [tmp_path]
+    assert checks.run_yosys_map(Args) == 0
+    assert "N/A" in capsys.readouterr().out
+
+
+def test_mapping_is_not_asked_of_a_latch_library(tmp_path, capsys):
+    shutil.copy(CASES / "latch_only.lib", tmp_path / "latches.lib")
+
+    class Args:
+        libs = [tmp_path]
+    assert checks.run_yosys_map(Args) == 0
+    assert "N/A, the library holds none of our flip-flops with clear" in capsys.readouterr().out
+
+
+def test_mapping_fails_on_a_garbled_library(tmp_path):
+    shutil.copy(CASES / "liberty_garbled.lib", tmp_path / "garbled.lib")
+
+    class Args:
+        libs = [tmp_path]
+    with pytest.raises(CheckError):
         checks.run_yosys_map(Args)
 
 
@@ -136,3 +222,45 @@ def test_mapping_fails_on_an_empty_folder(tmp_path):
         libs = [tmp_path]
     with pytest.raises(CheckError, match="no library"):
         checks.run_yosys_map(Args)
+
+
+# end of life over a stub of the function check
+
+def stub_life(monkeypatch, works, dead_from=None):
+    """works(age) -> bool stands in for the ngspice function check."""
+    asked = []
+
+    def works_at(cell_name, years, setup, folder):
+        asked.append(years)
+        return (True, "") if works(years) else (False, f"Q stuck at {years:g} years")
+
+    monkeypatch.setattr(checks, "works_at", works_at)
+    monkeypatch.setattr(checks, "fresh_works", lambda cell_name, setup, folder: works_at(cell_name, 0.0, setup, folder))
+    return asked
+
+
+def test_end_of_life_bisects_to_the_resolution(monkeypatch):
+    asked = stub_life(monkeypatch, lambda age: age < 6.53)
+    age, reason = checks.end_of_life("sg13g2_dfrbp_1", setup=None)
+    assert 6.53 <= age < 6.53 + 0.05
+    assert reason.startswith("Q stuck at")
+    assert 6.5 in asked and 7.0 in asked
+
+
+def test_end_of_life_just_past_the_last_age(monkeypatch):
+    stub_life(monkeypatch, lambda age: age < 9.97)
+    assert checks.end_of_life("sg13g2_dfrbp_1", setup=None)[0] == pytest.approx(10.0)
+    stub_life(monkeypatch, lambda age: True)
+    assert checks.end_of_life("sg13g2_dfrbp_1", setup=None) == (None, "")
+
+
+def test_end_of_life_fails_on_a_cell_dead_fresh(monkeypatch):
+    stub_life(monkeypatch, lambda age: False)
+    with pytest.raises(CheckError, match="does not work fresh"):
+        checks.end_of_life("sg13g2_dfrbp_1", setup=None)
+
+
+def test_end_of_life_fails_on_a_cell_that_works_again(monkeypatch):
+    stub_life(monkeypatch, lambda age: not 4.0 <= age <= 5.0)
+    with pytest.raises(CheckError, match="stops working at 4 years and works again at 5.5 years"):
+        checks.end_of_life("sg13g2_dfrbp_1", setup=None)

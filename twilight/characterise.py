@@ -381,13 +381,19 @@ def characterise(cell_names, corner_names, workers=None, setup=None):
     jobs = jobs_for(cell_names, corner_names, setup)
     outcomes = {(n, c): Outcome(n, c) for n in cell_names for c in corner_names}
     workers = workers or os.cpu_count() or 1
-    done = failed = 0
+    done = failed = skipped = 0
+
+    # one progress line on a terminal, a line a run in a log
+    start, end = ("\r", "") if sys.stderr.isatty() else ("", "\n")
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run_job, job, setup): job for job in jobs}
         for future in as_completed(futures):
             kind, name, corner_name, point = futures[future]
             outcome = outcomes[(name, corner_name)]
+            if future.cancelled():
+                skipped += 1
+                continue
             try:
                 result = future.result()
             except NotWorking as error:
@@ -397,6 +403,10 @@ def characterise(cell_names, corner_names, workers=None, setup=None):
                 else:
                     outcome.works = False
                     outcome.reason = outcome.reason or str(error)
+                    # the rest of a dead cell's runs at this age are not needed
+                    for other, job in futures.items():
+                        if job[1:3] == (name, corner_name):
+                            other.cancel()
                 failed += 1
             except (spice.SpiceError, waveform.WaveformError, CharacteriseError,
                     netlist.NetlistError, kit.KitError) as error:
@@ -410,16 +420,19 @@ def characterise(cell_names, corner_names, workers=None, setup=None):
                 else:
                     outcome.capacitance.append(result)
             done += 1
-            print(f"\rcharacterise: {done}/{len(jobs)} runs done, {failed} not working or failed",
-                  end="", file=sys.stderr, flush=True)
-    print(file=sys.stderr)
+            print(f"{start}characterise: {done}/{len(jobs)} runs done, {failed} not working or failed, "
+                  f"{skipped} skipped on cells that do not work",
+                  end=end, file=sys.stderr, flush=True)
+    if end != "\n":
+        print(file=sys.stderr)
     return [outcomes[key] for key in sorted(outcomes)], setup
 
 
 # results
 
-def tables_of(outcome, setup):
-    """Liberty tables per output: worst (slowest) side state for each entry."""
+def tables_of(outcome, setup, pick=max):
+    """Liberty tables per output, one side state per entry: pick=max gives the slowest
+    (the library that sign-off and setup use), pick=min the fastest (minimum delays for hold)."""
     cell = cells.get(outcome.cell)
     arcs = []
     for output in cell.outputs:
@@ -430,8 +443,8 @@ def tables_of(outcome, setup):
             for i in range(len(setup.slews)):
                 for j in range(len(setup.loads)):
                     states = outcome.delay[i][(output, kind)][j]
-                    delays[i][j] = max(d for d, _ in states)
-                    slews[i][j] = max(s for _, s in states)
+                    delays[i][j] = pick(d for d, _ in states)
+                    slews[i][j] = pick(s for _, s in states)
             tables[f"cell_{kind}"] = delays
             tables[f"{kind}_transition"] = slews
         arcs.append({"pin": output, "related_pin": cell.clock, "timing_type": "rising_edge",
@@ -462,6 +475,7 @@ def write_results(outcomes, setup, folder=BUILD / "char"):
                   "index_1": setup.slews, "index_2": setup.loads}
         if outcome.works and not outcome.errors:
             record["arcs"] = tables_of(outcome, setup)
+            record["arcs_fastest"] = tables_of(outcome, setup, pick=min)
             record["pins"] = capacitance_of(outcome)
         path.write_text(json.dumps(record, indent=1) + "\n")
         written.append(path)

@@ -1,5 +1,6 @@
 """Our own checks on what sign-off does not judge: aged against fresh, mapping, end of life, the pending list."""
 
+import json
 import re
 import shutil
 import subprocess
@@ -145,20 +146,63 @@ def run_aged_vs_fresh(args):
     return 1 if unlisted else 0
 
 
+# fastest twin against the main library
+
+def run_fastest_twin(args):
+    """The twin in FOLDER/fastest holds the same tables as the main library in FOLDER,
+    and no entry of it is slower."""
+    status = 0
+    for folder in args.libs:
+        main, twin = library_in(folder), library_in(Path(folder) / "fastest")
+        slower = aged_against_fresh(twin, main, args.cells)
+        for entry in slower:
+            print(f"fastest twin slower than main: {entry.cell} {entry.related}-{entry.pin} {entry.table} "
+                  f"[{entry.index[0]},{entry.index[1]}] twin {entry.fresh:g}, main {entry.aged:g}")
+        print(f"fastest twin, {folder}: {len(slower)} entries slower than the main library: "
+              f"{'FAIL' if slower else 'pass'}")
+        status |= bool(slower)
+    return status
+
+
 # Yosys mapping
 
 def yosys_map(lib_path, design=ROOT / "designs" / "reg4.v", top="reg4"):
-    """Maps the register with reset onto the library; returns the cells it used."""
-    script = (f"read_verilog {design}; synth -top {top}; "
-              f"dfflibmap -liberty {lib_path}; opt_clean; stat")
+    """Maps the register with reset onto the library; returns the cells it used, one entry
+    an instance, generic cells ($_NOT_ and the like) included."""
     with tempfile.TemporaryDirectory() as folder:
-        done = subprocess.run(["yosys", "-q", "-p", script + f"; write_verilog -noattr {folder}/mapped.v"],
+        script = (f"read_verilog {design}; synth -top {top}; dfflibmap -liberty {lib_path}; "
+                  f"opt_clean; tee -q -o {folder}/stat.json stat -json")
+        done = subprocess.run(["yosys", "-q", "-p", script],
                               capture_output=True, text=True, env={**kit.environment(), "TMPDIR": "/tmp"})
         if done.returncode != 0:
             raise CheckError(f"yosys failed on {lib_path}: {done.stderr.strip() or done.stdout.strip()}")
-        mapped = Path(folder, "mapped.v").read_text()
-    used = re.findall(r"^\s*(\\?\$?[\w$]+)\s+\S+\s*\(", mapped, re.M)
-    return [u for u in used if u not in ("module",)]
+        try:
+            stat = json.loads(Path(folder, "stat.json").read_text())
+            counts = stat["design"]["num_cells_by_type"]
+        except (OSError, ValueError, KeyError) as error:
+            raise CheckError(f"yosys statistics of {lib_path} unreadable: {error}") from None
+    return [name for name, count in sorted(counts.items()) for _ in range(count)]
+
+
+def clear_flip_flops(lib_path):
+    """Cells of the library that cells/cells.toml declares as flip-flops with clear. Each
+    must carry its clear in the written ff group, so a writer that drops it fails here."""
+    try:
+        library = liberty.read(lib_path)
+    except liberty.LibertyError as error:
+        raise CheckError(str(error)) from None
+    declared = cells.load()
+    found = []
+    for cell in library.findall("cell"):
+        name = liberty.unquote(cell.names[0])
+        entry = declared.get(name)
+        if not (entry and entry.kind == "ff" and "clear" in (entry.ff or {})):
+            continue
+        if not any(a.name == "clear" for ff in cell.findall("ff") for a in ff.attributes):
+            raise CheckError(f"{lib_path}: {name} is a flip-flop with clear in cells/cells.toml, "
+                             "but its ff group has no clear")
+        found.append(name)
+    return found
 
 
 def run_yosys_map(args):
@@ -168,6 +212,10 @@ def run_yosys_map(args):
         if not libs:
             raise CheckError(f"{folder}: no library to map onto")
         for lib in libs:
+            # an aged library may hold only latches once the flip-flops reach end of life
+            if not clear_flip_flops(lib):
+                print(f"yosys map {lib}: N/A, the library holds none of our flip-flops with clear")
+                continue
             used = yosys_map(lib)
             ours = [u for u in used if u in cells.load()]
             generic = [u for u in used if u.startswith(("$", "\\$"))]
@@ -313,7 +361,8 @@ def run_end_of_life(args):
              "function check of the clock-to-output deck (18.6 ps clock slew, 1 fF and 300 fF, data set up "
              "1.5 half periods before each edge) on a half-year grid of ages, then bisection to 0.05 years, "
              f"under the {LABEL}. The age depends on the setup margin of that deck: a cell near its end of "
-             "life still captures with a longer setup.", "",
+             "life still captures with a longer setup. The library uses the same deck, so the two agree. The age is that "
+             "of the K anchor kept in doc/ageing_model.rst; the other reading is not run here.", "",
              "| cell | works at 10 years | end of life (years) | first failure seen |", "|---|---|---|---|"]
     for name in args.cells:
         age, reason = end_of_life(name, setup, jobs=args.jobs)
@@ -344,6 +393,11 @@ def register(subparsers):
     mapping = actions.add_parser("yosys-map", help="map a register with reset onto each library")
     mapping.add_argument("--libs", nargs="+", required=True, help="folders of libraries")
     mapping.set_defaults(run=run_yosys_map)
+
+    fastest = actions.add_parser("fastest-twin", help="the fastest-side-state twin against the main library")
+    fastest.add_argument("--libs", nargs="+", required=True, help="folders of main libraries, each with fastest/")
+    fastest.add_argument("--cells", nargs="+", required=True)
+    fastest.set_defaults(run=run_fastest_twin)
 
     reference = actions.add_parser("reference-report", help="error histograms per table kind against the kit")
     reference.add_argument("--csv", default="build/signoff/fresh/models/reference.tt.csv")

@@ -11,11 +11,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="twilight")
     subparsers = parser.add_subparsers(dest="command", required=True)
     for module in COMMANDS:
-        try:
-            importlib.import_module(f"twilight.{module}").register(subparsers)
-        except ModuleNotFoundError as error:
-            if error.name != f"twilight.{module}":
-                raise
+        importlib.import_module(f"twilight.{module}").register(subparsers)
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0

@@ -17,6 +17,16 @@ Each installs what it needs into a local virtual environment (.venv). Both expec
 the installed ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk), and set PDK to
 ihp-sg13g2 themselves.
 
+## Libraries
+
+`make lib` writes one library per age into build/lib/CORNER (tt, aged_1y, aged_5y,
+aged_10y). Each delay and slew entry holds the slowest of the side states we simulate
+(both outputs loaded, and each output loaded alone). A twin library in
+build/lib/CORNER/fastest holds the fastest side state per entry, for minimum delays in
+hold checks (OpenSTA `read_liberty -min`); sign-off judges the main library. A cell that
+stops working at an age is left out of that age's library, and its end-of-life age
+stands in reports/end_of_life.md. A corner where no cell works gets no library.
+
 ## Tools the project needs
 
 | tool | used for |

@@ -126,7 +126,7 @@ Second review of the plan
      - A confirmed end of life is a result in ``reports/end_of_life.md``, not a pending row. Each sign-off configuration names the cells that work at its corners, and a corner where no cell works has none (``aged_10y`` for now). The Yosys check applies where the library holds one of our flip-flops with clear.
      - ``make lib`` end-of-life stage; ``tests/test_checks.py`` (end of life, mapping)
    * - S2
-     - Tables of the slowest side state give OpenSTA a late minimum delay, so hold slack comes out high. At 18.6 ps and 39 fF, CLK to Q rising of fresh sg13g2_dfrbp_1 is 280.0 ps with both outputs loaded and 290.2 ps with Q loaded alone.
+     - Tables of the slowest side state give OpenSTA a late minimum delay, so hold slack comes out high. In the clock-to-output run of the fastest-side-state test (18.6 ps, 39 fF), CLK to Q rising of fresh sg13g2_dfrbp_1 is 280.0 ps with both outputs loaded and 290.2 ps with Q loaded alone.
      - serious
      - A twin library per corner holds the fastest side state per entry (``build/lib/CORNER/fastest``). Sign-off judges the slowest library. OpenSTA hold timing with the twin waits for the register bank.
      - ``tests/test_characterise.py::test_fastest_side_state_against_a_second_simulation``, ``twilight checks fastest-twin`` in CI; register bank, pending

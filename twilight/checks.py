@@ -361,7 +361,8 @@ def run_end_of_life(args):
              "function check of the clock-to-output deck (18.6 ps clock slew, 1 fF and 300 fF, data set up "
              "1.5 half periods before each edge) on a half-year grid of ages, then bisection to 0.05 years, "
              f"under the {LABEL}. The age depends on the setup margin of that deck: a cell near its end of "
-             "life still captures with a longer setup. The library uses the same deck, so the two agree. The age is that "
+             "life still captures with a longer setup. The library's function check runs the same deck at every slew and "
+             "load, so a cell can fail a library age earlier at a slower slew than this scan shows. The age is that "
              "of the K anchor kept in doc/ageing_model.rst; the other reading is not run here.", "",
              "| cell | works at 10 years | end of life (years) | first failure seen |", "|---|---|---|---|"]
     for name in args.cells:

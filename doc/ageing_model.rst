@@ -134,10 +134,11 @@ age      R_GD at TSP = 1
 
 (from `twilight age sg13g2_dfrbp_1 --years 7`, and the others alike). Once R_GD falls below
 the on-resistance of XN1 (about 2 kOhm), the D input stage can no longer pull its node low.
-The plan estimates that the cell stops capturing a 1 between 6.5 and 7.5 years, and that at
-ten years Q sits near mid-rail. sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1 and
-sg13g2_dllrq_1 have the same reset structure, and sg13g2_sdfbbp_1 has SET_B as well, so we
-expect the same of them. The aged netlists of sg13g2_dfrbp_1 at 5, 7 and 10 years are kept
+The end-of-life scan of `make lib` (reports/end_of_life.md) finds that sg13g2_dfrbp_1 and
+sg13g2_dfrbp_2 stop working at 6.59 years, where Q crosses mid-rail once more than the three
+expected edges. In the ten-year characterisation of the same run Q crosses it 13 times in
+the first transient. sg13g2_dfrbpq_1, sg13g2_sdfbbp_1 and sg13g2_dllrq_1 have the same reset
+structure, and sg13g2_sdfbbp_1 has SET_B as well, so we expect the same of them. The aged netlists of sg13g2_dfrbp_1 at 5, 7 and 10 years are kept
 as test cases. The characteriser checks the function in every run and treats a dead cell
 as a result, and the end-of-life age of each cell is found by bisection over age.
 

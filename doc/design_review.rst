@@ -123,7 +123,7 @@ Second review of the plan
    * - S1
      - A cell that the model kills before ten years would hold a pending row that no later work can clear, so no release could be cut; a ten-year corner of dead cells has nothing to sign off, and a latch-only library cannot map a register with reset.
      - serious
-     - A confirmed end of life is a result in ``reports/end_of_life.md``, not a pending row. Each sign-off configuration names the cells that work at its corners, and a corner where no cell works has none (``aged_10y`` for now). The Yosys check applies where the library holds one of our flip-flops with clear.
+     - A confirmed end of life is a result in ``reports/end_of_life.md``, not a pending row. Each sign-off configuration names the cells that work at its corners, and a corner where no cell works has none. The ``aged_10y`` corner keeps one pending row, which goes once a cell that works at ten years is built and signed off there. The Yosys check applies where the library holds one of our flip-flops with clear.
      - ``make lib`` end-of-life stage; ``tests/test_checks.py`` (end of life, mapping)
    * - S2
      - Tables of the slowest side state give OpenSTA a late minimum delay, so hold slack comes out high. In the clock-to-output run of the fastest-side-state test (18.6 ps, 39 fF), CLK to Q rising of fresh sg13g2_dfrbp_1 is 280.0 ps with both outputs loaded and 290.2 ps with Q loaded alone.

@@ -111,11 +111,11 @@ stays as written, except m=1, which we drop. The header names the cell, the age,
 constants, the stress report and the label "assumed ageing model, not foundry data". The
 fresh netlist is the kit's subcircuit as it is.
 
-Note that the aged netlist draws DC current into its input pins through the resistors. The
-plan estimates 72 uA by hand and 69 uA in ngspice for RESET_B of sg13g2_dfrbp_1 at five
-years, through the three resistors of XN1, XN7 and XN13. The pin current test in the ageing
-tests holds the ngspice figure to the hand sum over the resistors of the aged netlist, so
-pin capacitance of an aged cell is charge less that current, not charge over swing.
+Note that the aged netlist draws DC current into its input pins through the resistors. For
+RESET_B of sg13g2_dfrbp_1 at five years the three resistors of XN1, XN7 and XN13 (49.9 kOhm
+each, from RESET_B at 1.2 V to drains near VSS) sum to 72.1 uA, and the pin current run of
+tests/test_ageing.py gives 69.4 uA, which that test holds to 92 to 100 percent of the sum.
+Pin capacitance of an aged cell is therefore charge less that current, not charge over swing.
 
 Cells that die before ten years
 -------------------------------

@@ -2,6 +2,7 @@
 
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -127,10 +128,7 @@ def twin_folders(tmp_path, main, twin):
     shutil.copy(CASES / main, tmp_path / "main.lib")
     shutil.copy(CASES / twin, tmp_path / "fastest" / "twin.lib")
 
-    class Args:
-        libs = [tmp_path]
-        cells = ["ff_x"]
-    return Args
+    return SimpleNamespace(libs=[tmp_path], cells=["ff_x"])
 
 
 @pytest.mark.parametrize("main, twin", [("compare_fresh.lib", "compare_aged.lib"),
@@ -147,11 +145,9 @@ def test_twin_equal_to_main_passes(tmp_path):
 def test_missing_twin_fails(tmp_path):
     shutil.copy(CASES / "compare_fresh.lib", tmp_path / "main.lib")
 
-    class Args:
-        libs = [tmp_path]
-        cells = ["ff_x"]
+    args = SimpleNamespace(libs=[tmp_path], cells=["ff_x"])
     with pytest.raises(CheckError, match="expected one library, found 0"):
-        checks.run_fastest_twin(Args)
+        checks.run_fastest_twin(args)
 
 
 # Yosys mapping
@@ -160,10 +156,9 @@ def test_mapping_fails_when_our_flip_flop_loses_its_clear(tmp_path):
     text = (CASES / "clear_ff_other.lib").read_text().replace("other_dfrbp", "sg13g2_dfrbp_1")
     (tmp_path / "no_clear.lib").write_text(text.replace('      clear : "!RESET_B" ;\n', ""))
 
-    class Args:
-        libs = [tmp_path]
+    args = SimpleNamespace(libs=[tmp_path])
     with pytest.raises(CheckError, match="its ff group has no clear"):
-        checks.run_yosys_map(Args)
+        checks.run_yosys_map(args)
 
 
 def test_mapping_fails_when_registers_land_on_another_cell(tmp_path, capsys):
@@ -173,9 +168,8 @@ def test_mapping_fails_when_registers_land_on_another_cell(tmp_path, capsys):
     ours = text[start:end].replace("other_dfrbp", "sg13g2_dfrbp_1").replace("area : 10 ;", "area : 100 ;")
     (tmp_path / "two.lib").write_text(text[:end] + ours + "}\n")
 
-    class Args:
-        libs = [tmp_path]
-    assert checks.run_yosys_map(Args) == 1
+    args = SimpleNamespace(libs=[tmp_path])
+    assert checks.run_yosys_map(args) == 1
     assert "0 of 4 registers on our cells" in capsys.readouterr().out
 
 
@@ -184,44 +178,39 @@ def test_mapping_fails_with_generic_cells_left(tmp_path, capsys):
     text = (CASES / "clear_ff_other.lib").read_text().replace("other_dfrbp", "sg13g2_dfrbp_1")
     (tmp_path / "high_clear.lib").write_text(text.replace('clear : "!RESET_B"', 'clear : "RESET_B"'))
 
-    class Args:
-        libs = [tmp_path]
-    assert checks.run_yosys_map(Args) == 1
+    args = SimpleNamespace(libs=[tmp_path])
+    assert checks.run_yosys_map(args) == 1
     assert "4 generic cells left: FAIL" in capsys.readouterr().out
 
 
 def test_mapping_is_not_asked_of_a_library_without_our_flip_flops(tmp_path, capsys):
     shutil.copy(CASES / "clear_ff_other.lib", tmp_path / "other.lib")
 
-    class Args:
-        libs = [tmp_path]
-    assert checks.run_yosys_map(Args) == 0
+    args = SimpleNamespace(libs=[tmp_path])
+    assert checks.run_yosys_map(args) == 0
     assert "N/A" in capsys.readouterr().out
 
 
 def test_mapping_is_not_asked_of_a_latch_library(tmp_path, capsys):
     shutil.copy(CASES / "latch_only.lib", tmp_path / "latches.lib")
 
-    class Args:
-        libs = [tmp_path]
-    assert checks.run_yosys_map(Args) == 0
+    args = SimpleNamespace(libs=[tmp_path])
+    assert checks.run_yosys_map(args) == 0
     assert "N/A, the library holds none of our flip-flops with clear" in capsys.readouterr().out
 
 
 def test_mapping_fails_on_a_garbled_library(tmp_path):
     shutil.copy(CASES / "liberty_garbled.lib", tmp_path / "garbled.lib")
 
-    class Args:
-        libs = [tmp_path]
+    args = SimpleNamespace(libs=[tmp_path])
     with pytest.raises(CheckError):
-        checks.run_yosys_map(Args)
+        checks.run_yosys_map(args)
 
 
 def test_mapping_fails_on_an_empty_folder(tmp_path):
-    class Args:
-        libs = [tmp_path]
+    args = SimpleNamespace(libs=[tmp_path])
     with pytest.raises(CheckError, match="no library"):
-        checks.run_yosys_map(Args)
+        checks.run_yosys_map(args)
 
 
 # end of life over a stub of the function check

@@ -215,7 +215,7 @@ def test_mapping_fails_on_an_empty_folder(tmp_path):
 
 # end of life over a stub of the function check
 
-def stub_life(monkeypatch, works, dead_from=None):
+def stub_life(monkeypatch, works):
     """works(age) -> bool stands in for the ngspice function check."""
     asked = []
 
@@ -224,7 +224,6 @@ def stub_life(monkeypatch, works, dead_from=None):
         return (True, "") if works(years) else (False, f"Q stuck at {years:g} years")
 
     monkeypatch.setattr(checks, "works_at", works_at)
-    monkeypatch.setattr(checks, "fresh_works", lambda cell_name, setup, folder: works_at(cell_name, 0.0, setup, folder))
     return asked
 
 

@@ -295,9 +295,13 @@ def run_reference_report(args):
 # end of life
 
 def works_at(cell_name, years, setup, folder):
-    """Function check of the clock-to-output deck at the fastest slew, lightest and heaviest load."""
-    place = corner(f"aged_{years:g}y")
-    ageing.write_aged(cell_name, years)
+    """Function check of the clock-to-output deck at the fastest slew, lightest and heaviest load;
+    age 0 is the kit's own netlist."""
+    if years:
+        place = corner(f"aged_{years:g}y")
+        ageing.write_aged(cell_name, years)
+    else:
+        place = corner("tt")
     reference = replace(setup, slews=setup.slews[:1], loads=[setup.loads[0], setup.loads[-1]])
     subckt = netlist.read_subckt(kit.stdcell_spice(), cell_name)
     try:
@@ -319,11 +323,8 @@ def end_of_life(cell_name, setup, step=0.5, last=10.0, resolution=0.05, jobs=1):
         shutil.rmtree(folder)
     grid = [round(step * k, 4) for k in range(int(round(last / step)) + 1)]
 
-    def check(age):
-        return works_at(cell_name, age, setup, folder) if age else fresh_works(cell_name, setup, folder)
-
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        results = dict(zip(grid, pool.map(check, grid)))
+        results = dict(zip(grid, pool.map(lambda age: works_at(cell_name, age, setup, folder), grid)))
     if not results[0.0][0]:
         raise CheckError(f"{cell_name} does not work fresh: {results[0.0][1]}")
     failing = [age for age in grid if not results[age][0]]
@@ -343,16 +344,6 @@ def end_of_life(cell_name, setup, step=0.5, last=10.0, resolution=0.05, jobs=1):
         else:
             high, reason = middle, why
     return high, reason
-
-
-def fresh_works(cell_name, setup, folder):
-    reference = replace(setup, slews=setup.slews[:1], loads=[setup.loads[0], setup.loads[-1]])
-    subckt = netlist.read_subckt(kit.stdcell_spice(), cell_name)
-    try:
-        clock_to_output_job(cells.get(cell_name), subckt, corner("tt"), reference, 0, folder / "0y")
-    except NotWorking as error:
-        return False, str(error)
-    return True, ""
 
 
 def run_end_of_life(args):

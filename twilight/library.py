@@ -88,6 +88,8 @@ def add_header(library, header, records):
 
 
 def add_cell(library, record, header, area, years, arcs_key="arcs"):
+    if arcs_key not in record:
+        raise LibraryError(f"{record['cell']} {record['corner']}: no {arcs_key} in the characterisation result")
     cell = cells.get(record["cell"])
     group = library.add_group("cell", [cell.name])
     if years:
@@ -117,8 +119,6 @@ def add_cell(library, record, header, area, years, arcs_key="arcs"):
         pin = group.add_group("pin", [output])
         pin.add_simple("direction", "output")
         pin.add_simple("function", liberty.quote(cell.function[output]))
-        if arcs_key not in record:
-            raise LibraryError(f"{record['cell']} {record['corner']}: no {arcs_key} in the characterisation result")
         for arc in (a for a in record[arcs_key] if a["pin"] == output):
             timing = pin.add_group("timing")
             timing.add_simple("related_pin", liberty.quote(arc["related_pin"]))

@@ -1,16 +1,19 @@
 """Deck plans, the function check on aged cells (R2), the PMOS-sign point (R1) and aged capacitance (R9)."""
 
+import re
 import tomllib
+from contextlib import nullcontext
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from twilight import ageing, cells, characterise, kit, netlist, spice
+from twilight import ageing, cells, characterise, cli, kit, liberty, netlist, spice
 from twilight.characterise import Corner, clock_to_output_job, capacitance_job
 from twilight.waveform import NotWorking
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 CELL = "sg13g2_dfrbp_1"
 
 
@@ -159,3 +162,120 @@ def test_fresh_cell_that_fails_its_function_is_an_error(setup, monkeypatch):
     assert fresh.errors and fresh.errors[0].startswith("fails its function fresh")
     assert fresh.works
     assert not aged.errors and not aged.works and aged.reason == "Q does not settle"
+
+
+# clock phase against the settle time of the five-year library
+
+def settle_times(path):
+    """Delay plus twice the transition, slowest output and edge, per (slew, load) entry."""
+    aged = liberty.read(path)
+    time_unit = liberty.unit_factor(aged.simple("time_unit"), "s")
+    [cell] = aged.findall("cell")
+    settle = None
+    for pin in cell.findall("pin"):
+        for timing in pin.findall("timing"):
+            for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+                rows = [[d + 2 * s for d, s in zip(liberty.floats(a), liberty.floats(b))]
+                        for a, b in zip(timing.find(delay).complex("values"), timing.find(transition).complex("values"))]
+                settle = rows if settle is None else [[max(x, y) for x, y in zip(r, q)] for r, q in zip(settle, rows)]
+    return [[value * time_unit for value in row] for row in settle]
+
+
+def test_delay_plan_clock_rises_in_order_and_windows_hold_the_settle_time(setup):
+    cell = cells.get(CELL)
+    settle = settle_times(ROOT / "libs" / "twilight_sg13g2_typ_1p20V_25C_aged_5y.lib")
+    assert len(settle) == len(setup.slews) and len(settle[0]) == len(setup.loads)
+    for i, slew in enumerate(setup.slews):
+        for j in (0, len(setup.loads) - 1):
+            sources, edges, stop, _ = characterise.delay_plan(cell, setup, slew, setup.loads[j])
+            for pin, points in sources.items():
+                times = [t for t, _ in points]
+                assert all(b > a for a, b in zip(times, times[1:])), f"{pin} PWL times do not rise at slew {i}, load {j}"
+            for edge in edges:
+                for until in (edge.end, *edge.holds):
+                    assert until - edge.start > settle[i][j], \
+                        f"{edge.output} has {until - edge.start:.4g} s to settle at slew {i}, load {j}"
+
+
+# progress line
+
+def test_progress_counts_failed_and_resumed_jobs(setup, monkeypatch, capsys):
+    def run_job(job, setup):
+        kind, _, _, point = job
+        if point in (1, "D"):
+            raise spice.SpiceError(f"{kind} {point}: ngspice exited 1")
+        if point == 2:
+            raise NotWorking("Q does not settle")
+        if kind == "clock_to_output":
+            return {"tables": {}, "seconds": 1.0, "transients": 3, "resumed": point in (0, 4)}
+        return {"pin": point, "states": [], "seconds": 1.0, "transients": 2, "resumed": False}
+    monkeypatch.setattr(characterise, "run_job", run_job)
+    outcomes, _ = characterise.characterise([CELL], ["tt"], workers=1, setup=setup)
+    assert len(outcomes[0].errors) == 3 and outcomes[0].resumed == 2 and outcomes[0].jobs == 10
+    last = capsys.readouterr().err.strip().splitlines()[-1]
+    assert last == ("characterise: 10/10 runs done, 2 resumed, 3 not working or failed, "
+                    "0 skipped on cells that do not work")
+
+
+# capacitance of a pin resting high
+
+def test_fresh_reset_fall_capacitance_is_positive_and_near_its_rise(setup, subckt, tmp_path):
+    result = capacitance_job(cells.get(CELL), subckt, Corner("tt", 0), setup, "RESET_B", tmp_path)
+    assert len(result["states"]) == 4
+    for state in result["states"]:
+        assert state["rise"] > 0 and state["fall"] > 0
+        assert state["fall"] == pytest.approx(state["rise"], rel=0.10)
+
+
+# bad requests stop before any job
+
+@pytest.fixture
+def no_jobs(tmp_path, monkeypatch):
+    """A build folder of its own and a run_job that only counts its calls."""
+    started = []
+    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    monkeypatch.setattr(characterise, "run_job", lambda job, setup: started.append(job))
+    return started
+
+
+def stopped(no_jobs, tmp_path, capsys, argv, pattern, status=1):
+    with pytest.raises(SystemExit) if status == 2 else nullcontext():
+        assert cli.main(["characterise", *argv]) == status
+    assert re.search(pattern, capsys.readouterr().err)
+    assert not no_jobs and not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("argv, pattern", [
+    (["--cells", CELL, "--corners", "tt", "ff"], r"unknown corner 'ff'"),
+    (["--cells", CELL, "sg13g2_nosuch_1", "--corners", "tt"], r"cells\.toml: unknown cell sg13g2_nosuch_1"),
+    (["--cells", CELL, "sg13g2_dlhq_1", "--corners", "tt"], r"cell sg13g2_dlhq_1: clock-to-output runs are built for flip-flops"),
+    (["--cells", CELL, CELL, "--corners", "tt"], rf"cell {CELL} given twice"),
+    (["--cells", CELL, "--corners", "tt", "aged_5y"], rf"aged netlist missing: .*netlist/aged_5y/{CELL}\.sp"),
+])
+def test_bad_request_runs_and_writes_nothing(no_jobs, tmp_path, capsys, argv, pattern):
+    stopped(no_jobs, tmp_path, capsys, argv, pattern)
+
+
+@pytest.mark.parametrize("count", ["0", "-1", "two"])
+def test_job_count_must_be_positive(no_jobs, tmp_path, capsys, count):
+    stopped(no_jobs, tmp_path, capsys, ["--cells", CELL, "--corners", "tt", "--jobs", count],
+            rf"argument --jobs: '?{count}'?", status=2)
+
+
+def test_job_count_checked_outside_the_command_line(no_jobs, setup):
+    with pytest.raises(characterise.CharacteriseError, match="at least 1, got 0"):
+        characterise.characterise([CELL], ["tt"], workers=0, setup=setup)
+    assert not no_jobs
+
+
+def test_cell_list_pin_missing_from_the_subcircuit(no_jobs, tmp_path, capsys, monkeypatch):
+    case = CASES / "cells_extra_pin.toml"
+    monkeypatch.setattr(cells, "CELLS_FILE", case)
+    stopped(no_jobs, tmp_path, capsys, ["--cells", CELL, "--corners", "tt"],
+            rf"{case}: cell {CELL}: pin SET_B is not a signal pin of subcircuit {CELL}")
+
+
+def test_request_with_one_slew_and_one_load_passes(setup):
+    one = replace(setup, slews=setup.slews[-1:], loads=setup.loads[-1:])
+    characterise.check_request([CELL], ["tt"], 1, one)
+    assert len(characterise.jobs_for([CELL], ["tt"], one)) == 1 + len(cells.get(CELL).inputs)

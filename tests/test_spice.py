@@ -38,3 +38,22 @@ def test_missing_kit_file_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match="kit file missing"):
         kit.stdcell_spice()
+
+
+def test_ngspice_runs_under_its_death_signal():
+    line = spice.command()
+    assert line[:4] == [str(spice.SETPRIV), "--pdeathsig", "KILL", "ngspice"]
+
+
+def test_missing_setpriv_fails_before_the_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "SETPRIV", tmp_path / "setpriv")
+    with pytest.raises(SpiceError, match=f"{tmp_path / 'setpriv'} missing"):
+        spice.run("* nothing\n.end\n", tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+def test_missing_ngspice_fails_before_the_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError, match="ngspice not found on PATH"):
+        spice.run("* nothing\n.end\n", tmp_path / "run")
+    assert not (tmp_path / "run").exists()

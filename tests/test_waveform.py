@@ -77,6 +77,32 @@ def test_function_check_wrong_edge_order():
         waveform.check_function(flop_wave(), swapped, VDD, settle_from=0)
 
 
+def sagging_wave(rises, level):
+    """Q rises (or falls) at 150 ps, sags towards mid-rail to level at 500 ps and is back on
+    its rail by 800 ps, without crossing 0.6 V."""
+    time = np.arange(0, 900 * PS, 1 * PS)
+    clock = ramp(time, 90 * PS, 20 * PS, 0, VDD) - ramp(time, 290 * PS, 20 * PS, 0, VDD)
+    rail = VDD if rises else 0.0
+    edge = ramp(time, 150 * PS, 100 * PS, VDD - rail, rail)
+    sag = np.interp(time, [300 * PS, 500 * PS, 800 * PS], [0, level - rail, 0])
+    return Waveform(time, {"v(clk)": clock, "v(q)": edge + sag}, "synthetic")
+
+
+@pytest.mark.parametrize("rises, level, holds, message", [
+    (True, 1.09, True, ""), (True, 1.07, False, "holds 1.070 V"),
+    (False, 0.11, True, ""), (False, 0.13, False, "holds 0.130 V"),
+])
+def test_retention_just_inside_and_past_the_limit(rises, level, holds, message):
+    # the rails' 10 percent bands end at 1.08 V and 0.12 V; only the hold time at 500 ps sees the sag
+    wave = sagging_wave(rises, level)
+    edges = [Edge("Q", 1 if rises else -1, 100 * PS, 890 * PS, holds=(500 * PS,))]
+    if holds:
+        waveform.check_function(wave, edges, VDD, settle_from=0)
+    else:
+        with pytest.raises(NotWorking, match=message):
+            waveform.check_function(wave, edges, VDD, settle_from=0)
+
+
 def test_charge_of_constant_current():
     time = np.linspace(0, 1e-9, 11)
     current = np.full(11, 2e-6)

@@ -25,6 +25,10 @@ FULL_SHIFT = 0.050
 ANCHOR_YEARS = 5.0
 YEARS = (1, 5, 10)
 
+# Oldest age the model is used at. It is the last library age and the end of the end-of-life
+# scan, and at TSP = 1 it already puts TSP*t at 10, four times the 2.5 that Table II reaches.
+MAX_YEARS = 10.0
+
 # A row fits equation (2) when it is within this of the prediction. Table II gives
 # hundredths of a millivolt, and the fitted rows come out within a few thousandths.
 FITS_MV = 0.05
@@ -277,10 +281,20 @@ def aged_lines(subckt, rows, years, model):
 
 
 def write_aged(cell, years, stress_path=None, netlist_path=None, out=None, model=None):
-    from . import stress
+    """Writes the aged netlist of a cell and returns its path.
 
+    A cell of cells/cells.toml has its pins checked against the subcircuit. Any other
+    subcircuit is accepted only from a netlist given here, as `twilight stress --netlist` does.
+    """
+    from . import cells, stress
+
+    listed = cells.load()
+    if cell not in listed and netlist_path is None:
+        cells.get(cell)
     if not (isinstance(years, (int, float)) and math.isfinite(years) and years > 0):
         raise AgeingError(f"age must be a positive number of years, got {years!r}")
+    if years > MAX_YEARS:
+        raise AgeingError(f"age {years:.10g} years is past the model's limit of {MAX_YEARS:g} years")
     stress_path = Path(stress_path or ROOT / "reports" / "stress" / f"{cell}.md")
     netlist_path = Path(netlist_path or kit.stdcell_spice())
     out = Path(out or ROOT / "build" / "netlist" / corner(years) / f"{cell}.sp")
@@ -289,6 +303,8 @@ def write_aged(cell, years, stress_path=None, netlist_path=None, out=None, model
     if not stress_path.is_file():
         raise AgeingError(f"stress report missing: {stress_path}")
     subckt = netlist.read_subckt(netlist_path, cell)
+    if cell in listed:
+        cells.check_pins(listed[cell], subckt)
     rows = stress.read_report(stress_path)
     body = aged_lines(subckt, rows, years, model)
 
@@ -302,8 +318,14 @@ def write_aged(cell, years, stress_path=None, netlist_path=None, out=None, model
         "* each gate sits behind a DC source (NMOS lowered, PMOS raised by dVth), and R_GD runs",
         "* from the gate net to the drain of every device with TSP > 0",
     ]
+    # written aside and renamed, so that a failed write leaves no half netlist under the real name
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(header + body) + "\n")
+    partial = out.with_name(out.name + ".partial")
+    try:
+        partial.write_text("\n".join(header + body) + "\n")
+        partial.replace(out)
+    finally:
+        partial.unlink(missing_ok=True)
     return out
 
 
@@ -438,6 +460,8 @@ def _years(text):
         years = math.nan
     if not (math.isfinite(years) and years > 0):
         raise argparse.ArgumentTypeError(f"age must be a positive number of years, got {text!r}")
+    if years > MAX_YEARS:
+        raise argparse.ArgumentTypeError(f"age {text} years is past the model's limit of {MAX_YEARS:g} years")
     return years
 
 

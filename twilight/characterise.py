@@ -5,20 +5,26 @@ over the loads, or one input pin with its side states. Each renders a template
 from decks/ into its own folder build/runs/CELL/CORNER/ARC/POINT, and its
 waveforms are measured here after the function check. A cell that fails the
 function check at a corner is a result (it does not work there); any other
-failure stops that cell's library for that corner.
+failure stops that cell's library for that corner. A finished job leaves its
+result in its folder under a key of everything it read, so a rerun after a kill
+takes it from there.
 """
 
+import argparse
+import hashlib
 import itertools
 import json
 import os
 import re
+import shutil
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import cells, kit, liberty, netlist, spice, waveform
+from . import ageing, cells, kit, liberty, netlist, spice, waveform
 from .waveform import Edge, NotWorking
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,6 +35,8 @@ STEP_LIMITS = (2e-12, 20e-12)   # fixed maximum time step of a transient, by loa
 RETRIES = 2
 SETTLE = 1e-9             # capacitance window after a ramp
 CORNER = re.compile(r"^(tt|aged_(\d+(\.\d+)?)y)$")
+DECK_FILES = ("delay.sp", "pin_cap.sp")
+RESULT_FILE = "result.json"
 
 
 # Load points added to the kit's delay index (pF). Q_N fall transition of sg13g2_dfrbp_1
@@ -136,12 +144,12 @@ def load_lines(cell):
     return "\n".join(f"C{out} {out} 0 1f" for out in cell.outputs)
 
 
-def max_step(load, attempt=0):
+def max_step(load):
     """A tenth of the output slew we expect at this load, so that 20 and 80 percent
     crossings are read between close points (a 10 ps step reads a 15 ps slew as 17 ps).
-    A retry shrinks the step by 7 percent a time."""
+    A retry shrinks the step by 7 percent a time (alter_block)."""
     expected_slew = 15e-12 + load * 4e-12 / 1e-15
-    return min(max(0.1 * expected_slew, STEP_LIMITS[0]), STEP_LIMITS[1]) * 0.93 ** attempt
+    return min(max(0.1 * expected_slew, STEP_LIMITS[0]), STEP_LIMITS[1])
 
 
 def run_with_retry(make_deck, folder):
@@ -149,7 +157,7 @@ def run_with_retry(make_deck, folder):
     'Timestep too small' (seen with a 2 ps step at a 2.5 ns ramp's end). Such a run is
     repeated with a smaller fixed step, at most RETRIES times; every other error stands."""
     for attempt in range(RETRIES + 1):
-        place = folder if attempt == 0 else folder.with_name(f"{folder.name}.retry{attempt}")
+        place = folder if attempt == 0 else folder / f"retry{attempt}"
         try:
             return spice.run(make_deck(attempt), place), place, attempt
         except spice.SpiceError as error:
@@ -157,8 +165,8 @@ def run_with_retry(make_deck, folder):
                 raise
 
 
-def alter_block(sources, loads, stop, name, vectors, attempt=0, measured_load=None):
-    step = max_step(max(loads.values()) if measured_load is None else measured_load, attempt)
+def alter_block(sources, loads, stop, name, vectors, attempt=0, measured_load=None, step=None):
+    step = (step or max_step(max(loads.values()) if measured_load is None else measured_load)) * 0.93 ** attempt
     lines = [f"alter @{source_name(pin).lower()}[pwl] = [ {pwl(points)} ]" for pin, points in sources.items()]
     lines += [f"alter C{out} = {load:.6g}" for out, load in loads.items()]
     lines += [f"tran {step / 2:.6g} {stop:.6g} 0 {step:.6g}",
@@ -174,15 +182,19 @@ def half_period(ramp, load):
     return 1e-9 + ramp + load * 15e-9 / 1e-12
 
 
-def delay_plan(cell, setup, slew, load):
-    """Sources and expected edges for one load: a clear, then edges capturing 1, 0, 1."""
+def delay_plan(cell, setup, slew, load, half=None):
+    """Sources and expected edges for one load: a clear, then edges capturing 1, 0, 1.
+
+    Each captured level must still stand at the end of the high phase that follows its
+    edge and at the next edge. half sets the clock phase (the end-of-life scan stops
+    the clock this way); by default it follows the slew and load."""
     clears = clear_pins(cell)
     if cell.kind != "ff" or len(cell.data) < 1:
         raise CharacteriseError(f"cell {cell.name}: clock-to-output runs are built for flip-flops only")
     data = cell.data[0]
     ramp = setup.ramp(slew)
     fast = setup.ramp(setup.slews[0])
-    half = half_period(ramp, load)
+    half = half or half_period(ramp, load)
     release = 0.1e-9
 
     first = release + 0.5e-9 + ramp
@@ -213,7 +225,7 @@ def delay_plan(cell, setup, slew, load):
         inverted = cell.function[output] == "IQN"
         for k, t in enumerate(edges_at):
             rises = (captured[k] == 1) != inverted
-            edges.append(Edge(output, 1 if rises else -1, t, ends[k]))
+            edges.append(Edge(output, 1 if rises else -1, t, ends[k], holds=(t + half,)))
     return sources, edges, stop, release + fast
 
 
@@ -228,11 +240,13 @@ def output_loads(cell, load):
     return settings
 
 
-def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder):
+def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder, half=None, step=None):
+    """Delay and slew tables of one clock slew over the loads. half and step fix the clock
+    phase and the maximum time step, for the end-of-life scan."""
     slew = setup.slews[slew_index]
     plans = []
     for j, load in enumerate(setup.loads):
-        sources, edges, stop, settle_from = delay_plan(cell, setup, slew, load)
+        sources, edges, stop, settle_from = delay_plan(cell, setup, slew, load, half)
         for k, loads in enumerate(output_loads(cell, load)):
             plans.append((j, f"load{j}_{k}.txt", sources, loads, stop, edges, settle_from))
     vectors = [f"v({cell.clock})"] + [f"v({out})" for out in cell.outputs]
@@ -240,7 +254,7 @@ def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder):
     stimulus = "\n".join(f"{source_name(pin)} {pin} 0 PWL(0 0 1 0)" for pin in driven)
 
     def deck(attempt):
-        runs = [alter_block(sources, loads, stop, name, vectors, attempt, setup.loads[j])
+        runs = [alter_block(sources, loads, stop, name, vectors, attempt, setup.loads[j], step)
                 for j, name, sources, loads, stop, _, _ in plans]
         return render("delay.sp", cell=cell.name, corner=corner.name, slew_ps=f"{slew * 1e12:.4g}",
                       netlist=corner.netlist(cell.name), vdd=VDD,
@@ -352,6 +366,9 @@ class Outcome:
     capacitance: list = field(default_factory=list)
     seconds: float = 0.0
     transients: int = 0
+    jobs: int = 0
+    resumed: int = 0
+    sources: dict = field(default_factory=dict)
 
 
 def jobs_for(cell_names, corner_names, setup):
@@ -365,23 +382,164 @@ def jobs_for(cell_names, corner_names, setup):
     return jobs
 
 
+def check_request(cell_names, corner_names, workers, setup):
+    """Names, job count, cell list against the kit's subcircuits and the delay plan of every
+    cell, all before the first job, so that a wrong name leaves nothing behind."""
+    if workers is not None and (isinstance(workers, bool) or not isinstance(workers, int) or workers < 1):
+        raise CharacteriseError(f"jobs must be a whole number of ngspice processes of at least 1, got {workers!r}")
+    for what, names in (("cell", list(cell_names)), ("corner", list(corner_names))):
+        if not names:
+            raise CharacteriseError(f"no {what} to characterise")
+        doubled = sorted({name for name in names if names.count(name) > 1})
+        if doubled:
+            raise CharacteriseError(f"{what} {', '.join(doubled)} given twice")
+    for corner_name in corner_names:
+        corner(corner_name)
+    for name in cell_names:
+        cell = cells.get(name)
+        cells.check_pins(cell, netlist.read_subckt(kit.stdcell_spice(), name))
+        delay_plan(cell, setup, setup.slews[0], setup.loads[0])
+
+
+def check_netlists(cell_names, corner_names):
+    """Every netlist the decks will include is there and its TDDB resistors read."""
+    for name in cell_names:
+        cell = cells.get(name)
+        for corner_name in corner_names:
+            place = corner(corner_name)
+            path = place.netlist(name)
+            if place.years:
+                for pin in cell.inputs:
+                    resistors_on(path, cell, pin)
+    ageing.load()
+
+
+# what a result is computed from
+
+def sha256(data):
+    return hashlib.sha256(data.encode() if isinstance(data, str) else data).hexdigest()
+
+
+def sources(cell_name, corner_name):
+    """The netlist the decks of a cell and corner include, with the sha256 of it, of the
+    ageing constants and of every deck template. A record carries these, and the library
+    writer refuses a record whose hashes no longer match."""
+    path = Path(corner(corner_name).netlist(cell_name))
+    digests = {"netlist": sha256(path.read_bytes()), "ageing constants": sha256(ageing.load().constants())}
+    for name in DECK_FILES:
+        digests[f"decks/{name}"] = sha256((DECKS / name).read_bytes())
+    return {"netlist": str(path), "sha256": digests}
+
+
+def job_key(job, cell, subckt, setup, found):
+    """sha256 of everything a job's result depends on. The code that writes the decks and
+    measures the waveforms is in it too, so that a changed measurement is never resumed."""
+    code = {name: sha256((Path(__file__).parent / name).read_bytes())
+            for name in ("characterise.py", "waveform.py", "spice.py")}
+    text = json.dumps({"job": list(job), "cell": asdict(cell), "ports": subckt.pins, "setup": asdict(setup),
+                       "sources": found["sha256"], "code": code}, sort_keys=True)
+    return sha256(text)
+
+
+# finished jobs
+
+def job_folder(job):
+    kind, name, corner_name, point = job
+    return BUILD / "runs" / name / corner_name / kind / (f"slew{point}" if kind == "clock_to_output" else point)
+
+
+def encode(kind, result):
+    if kind != "clock_to_output":
+        return result
+    tables = [{"output": output, "kind": edge, "load": j, "states": states}
+              for (output, edge), by_load in result["tables"].items() for j, states in by_load.items()]
+    return dict(result, tables=tables)
+
+
+def decode(kind, stored):
+    if kind != "clock_to_output":
+        return stored
+    tables = {}
+    for entry in stored["tables"]:
+        tables.setdefault((entry["output"], entry["kind"]), {})[entry["load"]] = [tuple(s) for s in entry["states"]]
+    return dict(stored, tables=tables)
+
+
+def save_result(folder, key, content):
+    """Written aside and renamed once the job is complete, so that a kill never leaves a
+    partial result under the real name."""
+    folder.mkdir(parents=True, exist_ok=True)
+    with tempfile.NamedTemporaryFile("w", dir=folder, prefix=f"{RESULT_FILE}.", suffix=".partial",
+                                     delete=False) as handle:
+        json.dump(dict(content, key=key), handle)
+        handle.flush()
+        os.fsync(handle.fileno())
+    os.replace(handle.name, folder / RESULT_FILE)
+
+
+def stored_result(folder, key):
+    """The result a finished job left under this key, or None."""
+    try:
+        stored = json.loads((folder / RESULT_FILE).read_text())
+    except (FileNotFoundError, ValueError):
+        return None
+    return stored if isinstance(stored, dict) and stored.get("key") == key else None
+
+
 def run_job(job, setup):
+    """One job, or the result it left in its folder when it finished under the same key."""
     kind, name, corner_name, point = job
     cell = cells.get(name)
     subckt = netlist.read_subckt(kit.stdcell_spice(), name)
     place = corner(corner_name)
-    base = BUILD / "runs" / name / corner_name / kind
-    if kind == "clock_to_output":
-        return clock_to_output_job(cell, subckt, place, setup, point, base / f"slew{point}")
-    return capacitance_job(cell, subckt, place, setup, point, base / point)
+    found = sources(name, corner_name)
+    key = job_key(job, cell, subckt, setup, found)
+    folder = job_folder(job)
+
+    stored = stored_result(folder, key)
+    if stored is not None and "not_working" in stored:
+        error = NotWorking(stored["not_working"])
+        error.sources, error.resumed = found, True
+        raise error
+    if stored is not None:
+        return dict(decode(kind, stored["result"]), sources=found, resumed=True)
+
+    # anything else in the folder is from a killed run or other inputs
+    if folder.exists():
+        shutil.rmtree(folder)
+    try:
+        if kind == "clock_to_output":
+            result = clock_to_output_job(cell, subckt, place, setup, point, folder)
+        else:
+            result = capacitance_job(cell, subckt, place, setup, point, folder)
+    except NotWorking as error:
+        save_result(folder, key, {"not_working": str(error)})
+        error.sources, error.resumed = found, False
+        raise
+    save_result(folder, key, {"result": encode(kind, result)})
+    return dict(result, sources=found, resumed=False)
+
+
+def take_sources(outcome, found, what):
+    """Every job of a cell and corner must have read the same files."""
+    if not found:
+        return
+    if not outcome.sources:
+        outcome.sources = found
+    elif found != outcome.sources:
+        outcome.errors.append(f"{outcome.cell} {outcome.corner} {what}: the netlist, ageing constants "
+                              "or decks changed while the jobs ran")
 
 
 def characterise(cell_names, corner_names, workers=None, setup=None):
     setup = setup or setup_from_header()
+    check_request(cell_names, corner_names, workers, setup)
     jobs = jobs_for(cell_names, corner_names, setup)
     outcomes = {(n, c): Outcome(n, c) for n in cell_names for c in corner_names}
+    for job in jobs:
+        outcomes[job[1:3]].jobs += 1
     workers = workers or os.cpu_count() or 1
-    done = failed = skipped = 0
+    done = resumed = failed = skipped = 0
 
     # one progress line on a terminal, a line a run in a log
     start, end = ("\r", "") if sys.stderr.isatty() else ("", "\n")
@@ -391,37 +549,46 @@ def characterise(cell_names, corner_names, workers=None, setup=None):
         for future in as_completed(futures):
             kind, name, corner_name, point = futures[future]
             outcome = outcomes[(name, corner_name)]
+            what = f"{kind} {point}"
             if future.cancelled():
                 skipped += 1
-                continue
-            try:
-                result = future.result()
-            except NotWorking as error:
-                # a fresh cell that fails its function is a deck or netlist fault, not a result
-                if corner(corner_name).years == 0:
-                    outcome.errors.append(f"fails its function fresh: {error}")
-                else:
-                    outcome.works = False
-                    outcome.reason = outcome.reason or str(error)
-                    # the rest of a dead cell's runs at this age are not needed
-                    for other, job in futures.items():
-                        if job[1:3] == (name, corner_name):
-                            other.cancel()
-                failed += 1
-            except (spice.SpiceError, waveform.WaveformError, CharacteriseError,
-                    netlist.NetlistError, kit.KitError) as error:
-                outcome.errors.append(str(error))
-                failed += 1
             else:
-                outcome.seconds += result["seconds"]
-                outcome.transients += result["transients"]
-                if kind == "clock_to_output":
-                    outcome.delay[point] = result["tables"]
+                try:
+                    result = future.result()
+                except NotWorking as error:
+                    take_sources(outcome, getattr(error, "sources", None), what)
+                    if getattr(error, "resumed", False):
+                        resumed += 1
+                        outcome.resumed += 1
+                    # a fresh cell that fails its function is a deck or netlist fault, not a result
+                    if corner(corner_name).years == 0:
+                        outcome.errors.append(f"fails its function fresh: {error}")
+                    else:
+                        outcome.works = False
+                        outcome.reason = outcome.reason or str(error)
+                        # the rest of a dead cell's runs at this age are not needed
+                        for other, job in futures.items():
+                            if job[1:3] == (name, corner_name):
+                                other.cancel()
+                    failed += 1
+                except (spice.SpiceError, waveform.WaveformError, CharacteriseError, netlist.NetlistError,
+                        kit.KitError, cells.CellError, ageing.AgeingError) as error:
+                    outcome.errors.append(str(error))
+                    failed += 1
                 else:
-                    outcome.capacitance.append(result)
-            done += 1
-            print(f"{start}characterise: {done}/{len(jobs)} runs done, {failed} not working or failed, "
-                  f"{skipped} skipped on cells that do not work",
+                    take_sources(outcome, result.get("sources"), what)
+                    if result.get("resumed"):
+                        resumed += 1
+                        outcome.resumed += 1
+                    outcome.seconds += result["seconds"]
+                    outcome.transients += result["transients"]
+                    if kind == "clock_to_output":
+                        outcome.delay[point] = result["tables"]
+                    else:
+                        outcome.capacitance.append(result)
+                done += 1
+            print(f"{start}characterise: {done}/{len(jobs)} runs done, {resumed} resumed, "
+                  f"{failed} not working or failed, {skipped} skipped on cells that do not work",
                   end=end, file=sys.stderr, flush=True)
     if end != "\n":
         print(file=sys.stderr)
@@ -464,43 +631,66 @@ def capacitance_of(outcome):
     return pins
 
 
-def write_results(outcomes, setup, folder=BUILD / "char"):
-    written = []
+def write_results(outcomes, setup, folder=None):
+    folder = folder or BUILD / "char"
+    records = []
     for outcome in outcomes:
-        path = Path(folder) / outcome.corner / f"{outcome.cell}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
         record = {"cell": outcome.cell, "corner": outcome.corner, "works": outcome.works,
                   "reason": outcome.reason, "errors": outcome.errors,
                   "seconds": round(outcome.seconds, 2), "transients": outcome.transients,
-                  "index_1": setup.slews, "index_2": setup.loads}
+                  "index_1": setup.slews, "index_2": setup.loads, "sources": outcome.sources}
+        if not outcome.errors and not outcome.sources:
+            raise CharacteriseError(f"{outcome.cell} {outcome.corner}: no job reported the files it read, "
+                                    "no result written")
         if outcome.works and not outcome.errors:
             record["arcs"] = tables_of(outcome, setup)
             record["arcs_fastest"] = tables_of(outcome, setup, pick=min)
             record["pins"] = capacitance_of(outcome)
-        path.write_text(json.dumps(record, indent=1) + "\n")
-        written.append(path)
-    return written
+        records.append((Path(folder) / outcome.corner / f"{outcome.cell}.json", record))
+
+    for path, record in records:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_name(path.name + ".partial")
+        partial.write_text(json.dumps(record, indent=1) + "\n")
+        os.replace(partial, path)
+    return [path for path, _ in records]
 
 
 def command(args):
-    outcomes, setup = characterise(args.cells, args.corners, workers=args.jobs)
+    setup = setup_from_header()
+    check_request(args.cells, args.corners, args.jobs, setup)
+    check_netlists(args.cells, args.corners)
+    outcomes, setup = characterise(args.cells, args.corners, workers=args.jobs, setup=setup)
     write_results(outcomes, setup)
     status = 0
     for outcome in outcomes:
+        resumed = f"{outcome.resumed} of {outcome.jobs} jobs resumed"
         if outcome.errors:
             status = 1
-            print(f"{outcome.cell} {outcome.corner}: FAILED, {len(outcome.errors)} runs failed; first: {outcome.errors[0]}")
+            print(f"{outcome.cell} {outcome.corner}: FAILED, {len(outcome.errors)} runs failed, {resumed}; "
+                  f"first: {outcome.errors[0]}")
         elif not outcome.works:
-            print(f"{outcome.cell} {outcome.corner}: does not work: {outcome.reason}")
+            print(f"{outcome.cell} {outcome.corner}: does not work, {resumed}: {outcome.reason}")
         else:
             print(f"{outcome.cell} {outcome.corner}: characterised, {outcome.transients} transients, "
-                  f"{outcome.seconds:.0f} core seconds")
+                  f"{outcome.seconds:.0f} core seconds, {resumed}")
     return status
+
+
+def job_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} ngspice processes; at least 1 is needed")
+    return value
 
 
 def register(subparsers):
     parser = subparsers.add_parser("characterise", help="run the clock-to-output and capacitance decks")
     parser.add_argument("--cells", nargs="+", required=True)
     parser.add_argument("--corners", nargs="+", required=True, help="tt, aged_1y, aged_5y, ...")
-    parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: one a core)")
+    parser.add_argument("--jobs", type=job_count, default=None,
+                        help="ngspice processes at once (default: one a core)")
     parser.set_defaults(run=command)

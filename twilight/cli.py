@@ -9,6 +9,7 @@ COMMANDS = ["stress", "ageing", "liberty", "characterise", "library", "checks"]
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="twilight")
+    parser.add_argument("--trace", action="store_true", help="print the Python traceback on an error")
     subparsers = parser.add_subparsers(dest="command", required=True)
     for module in COMMANDS:
         importlib.import_module(f"twilight.{module}").register(subparsers)
@@ -16,7 +17,7 @@ def main(argv=None):
     try:
         return args.run(args) or 0
     except Exception as error:
-        if getattr(args, "trace", False):
+        if args.trace:
             raise
         print(f"twilight {args.command}: {error}", file=sys.stderr)
         return 1

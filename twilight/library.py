@@ -1,9 +1,11 @@
 """Writes one Liberty library per corner from the characterisation results in build/char."""
 
 import json
+import math
+import os
 from pathlib import Path
 
-from . import LABEL, cells, kit, liberty
+from . import LABEL, ageing, cells, characterise, kit, liberty
 from .characterise import BUILD, corner as parse_corner
 
 LIBRARY_BASE = "twilight_sg13g2_typ_1p20V_25C"
@@ -18,6 +20,8 @@ HEADER_SIMPLE = [
     "default_max_transition", "default_fanout_load", "default_max_fanout", "in_place_swap_mode",
 ]
 HEADER_COMPLEX = ["capacitive_load_unit"]
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+PIN_FIGURES = ("rise_capacitance", "fall_capacitance", "dc_current")
 
 
 class LibraryError(Exception):
@@ -32,6 +36,8 @@ def library_name(corner, fastest=False):
 def lef_areas(path=None):
     """Cell area in square microns from each MACRO's SIZE in the kit LEF."""
     path = Path(path or kit.stdcell_lef())
+    if not path.is_file():
+        raise LibraryError(f"LEF missing: {path}")
     areas, macro = {}, None
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
@@ -131,17 +137,140 @@ def add_cell(library, record, header, area, years, arcs_key="arcs"):
                 table.add_complex("values", table_rows(arc["tables"][kind], time_unit))
 
 
+def record_path(corner, cell):
+    return BUILD / "char" / corner / f"{cell}.json"
+
+
 def read_record(corner, cell):
-    path = BUILD / "char" / corner / f"{cell}.json"
+    path = record_path(corner, cell)
     if not path.is_file():
         raise LibraryError(f"characterisation result missing: {path}")
     try:
         record = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise LibraryError(f"{path}:{error.lineno}: {error.msg}") from None
-    if record.get("cell") != cell or record.get("corner") != corner:
-        raise LibraryError(f"{path}: holds {record.get('cell')} at {record.get('corner')}")
+    if not isinstance(record, dict) or record.get("cell") != cell or record.get("corner") != corner:
+        found = record if not isinstance(record, dict) else f"{record.get('cell')} at {record.get('corner')}"
+        raise LibraryError(f"{path}: holds {found}, not {cell} at {corner}")
     return record
+
+
+# record checks
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_index(path, record, name):
+    values = record.get(name)
+    if (not isinstance(values, list) or not values or not all(is_number(v) and v > 0 for v in values)
+            or any(b <= a for a, b in zip(values, values[1:]))):
+        raise LibraryError(f"{path}: cell {record['cell']}: {name} is not a rising list of positive numbers: {values!r}")
+
+
+def check_outcome(path, record):
+    if not isinstance(record.get("works"), bool):
+        raise LibraryError(f"{path}: cell {record['cell']}: works is {record.get('works')!r}, not true or false")
+    if not isinstance(record.get("errors"), list):
+        raise LibraryError(f"{path}: cell {record['cell']}: errors is {record.get('errors')!r}, not a list")
+    if not record["works"] and not record.get("reason"):
+        raise LibraryError(f"{path}: cell {record['cell']}: does not work, and gives no reason")
+    if not record["works"] or record["errors"]:
+        held = [key for key in ("arcs", "arcs_fastest", "pins") if key in record]
+        if held:
+            raise LibraryError(f"{path}: cell {record['cell']}: does not work or failed, yet holds {', '.join(held)}")
+    check_index(path, record, "index_1")
+    check_index(path, record, "index_2")
+
+
+def check_table(where, values, rows, columns):
+    """Rows are the slews of index_1, columns the loads of index_2."""
+    if not isinstance(values, list) or len(values) != rows:
+        count = len(values) if isinstance(values, list) else values
+        raise LibraryError(f"{where}: {count} rows, index_1 has {rows} slews")
+    for i, row in enumerate(values, 1):
+        if not isinstance(row, list) or len(row) != columns:
+            count = len(row) if isinstance(row, list) else row
+            raise LibraryError(f"{where}: row {i} has {count} values, index_2 has {columns} loads")
+        for value in row:
+            if not is_number(value) or value <= 0:
+                raise LibraryError(f"{where}: row {i} holds {value!r}, not a positive number")
+
+
+def check_arcs(path, record, cell, key):
+    arcs = record.get(key)
+    if not isinstance(arcs, list):
+        raise LibraryError(f"{path}: cell {cell.name}: no {key} in the characterisation result")
+    rows, columns = len(record["index_1"]), len(record["index_2"])
+    for number, arc in enumerate(arcs, 1):
+        if not isinstance(arc, dict):
+            raise LibraryError(f"{path}: cell {cell.name}: {key} entry {number} is {arc!r}")
+        pin = arc.get("pin")
+        where = f"{path}: cell {cell.name}, pin {pin}, arc {arc.get('related_pin')} {arc.get('timing_type')} ({key})"
+        if pin not in cell.outputs:
+            raise LibraryError(f"{where}: {pin} is not an output of the cell")
+        if arc.get("related_pin") != cell.clock:
+            raise LibraryError(f"{where}: related pin is not the clock {cell.clock}")
+        for name in ("timing_type", "timing_sense"):
+            if not isinstance(arc.get(name), str) or not arc[name]:
+                raise LibraryError(f"{where}: no {name}")
+        tables = arc.get("tables")
+        if not isinstance(tables, dict):
+            raise LibraryError(f"{where}: no tables")
+        for kind in TABLES:
+            if kind not in tables:
+                raise LibraryError(f"{where}, table {kind}: missing")
+            check_table(f"{where}, table {kind}", tables[kind], rows, columns)
+        extra = sorted(set(tables) - set(TABLES))
+        if extra:
+            raise LibraryError(f"{where}: unknown table {', '.join(extra)}")
+    for output in cell.outputs:
+        count = sum(1 for arc in arcs if arc["pin"] == output)
+        if count != 1:
+            raise LibraryError(f"{path}: cell {cell.name}, pin {output}: {count} arcs in {key}, expected 1")
+
+
+def check_pins(path, record, cell):
+    pins = record.get("pins")
+    if not isinstance(pins, dict):
+        raise LibraryError(f"{path}: cell {cell.name}: no pins in the characterisation result")
+    for name in cell.inputs:
+        if name not in pins:
+            raise LibraryError(f"{path}: cell {cell.name}, pin {name}: no capacitance")
+        figures = pins[name]
+        for figure in PIN_FIGURES:
+            value = figures.get(figure) if isinstance(figures, dict) else None
+            # a capacitance must be positive; dc_current may be zero
+            if not is_number(value) or value < 0 or (value == 0 and figure != "dc_current"):
+                raise LibraryError(f"{path}: cell {cell.name}, pin {name}: {figure} is {value!r}")
+    extra = sorted(set(pins) - set(cell.inputs))
+    if extra:
+        raise LibraryError(f"{path}: cell {cell.name}: pin {', '.join(extra)} is not an input of the cell")
+
+
+def check_working(path, record, cell):
+    for key in ("arcs", "arcs_fastest"):
+        check_arcs(path, record, cell, key)
+    check_pins(path, record, cell)
+
+
+def check_sources(path, record):
+    """The record's netlist, ageing constants and deck templates hash as they do now."""
+    stored = record.get("sources")
+    if not isinstance(stored, dict) or not isinstance(stored.get("sha256"), dict):
+        raise LibraryError(f"{path}: no source hashes; rerun `twilight characterise` for it")
+    try:
+        current = characterise.sources(record["cell"], record["corner"])
+    except (characterise.CharacteriseError, ageing.AgeingError, OSError) as error:
+        raise LibraryError(f"{path}: cannot hash what the record was computed from: {error}") from None
+    for name, digest in current["sha256"].items():
+        if stored["sha256"].get(name) != digest:
+            what = f"netlist {current['netlist']}" if name == "netlist" else name
+            raise LibraryError(f"{path}: stale, the sha256 of the {what} differs from the one it was "
+                               f"characterised with; rerun `twilight characterise`")
+    extra = sorted(set(stored["sha256"]) - set(current["sha256"]))
+    if extra:
+        raise LibraryError(f"{path}: stale, it carries hashes of {', '.join(extra)}, which characterise no longer reads")
 
 
 def build(corner, cell_names, out=None, fastest=False):
@@ -149,16 +278,26 @@ def build(corner, cell_names, out=None, fastest=False):
 
     fastest=True writes the twin library whose delay and slew entries hold the fastest side
     state, for minimum delays (OpenSTA read_liberty -min) in hold checks; the default holds
-    the slowest side state, which sign-off judges."""
+    the slowest side state, which sign-off judges. Every record is checked in full before
+    anything is written."""
     years = parse_corner(corner).years
     header = liberty.read_header()
     areas = lef_areas()
-    records = [read_record(corner, name) for name in cell_names]
+    records = []
+    for name in cell_names:
+        record = read_record(corner, name)
+        path = record_path(corner, name)
+        check_outcome(path, record)
+        if record["works"] and not record["errors"]:
+            check_working(path, record, cells.get(name))
+        records.append(record)
 
     failed = [r for r in records if r["errors"]]
     if failed:
         raise LibraryError("characterisation failed, no library written: "
                            + "; ".join(f"{r['cell']} {r['corner']}: {r['errors'][0]}" for r in failed))
+    for record in records:
+        check_sources(record_path(corner, record["cell"]), record)
     working = [r for r in records if r["works"]]
     left_out = {r["cell"]: r["reason"] for r in records if not r["works"]}
     if not working:
@@ -183,7 +322,9 @@ def build(corner, cell_names, out=None, fastest=False):
     path.parent.mkdir(parents=True, exist_ok=True)
     generator = (f"Generated by `twilight library --corner {corner} --cells {' '.join(cell_names)}"
                  f"{' --fastest' if fastest else ''}` from ngspice runs in build/char/{corner}")
-    path.write_text(liberty.write(library, comment=generator))
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(liberty.write(library, comment=generator))
+    os.replace(partial, path)
     return path, left_out
 
 

@@ -1,9 +1,17 @@
 """Reads one subcircuit of a SPICE netlist: its pins and its MOS devices."""
 
+import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+POSITIVE = ("w", "l")
+
+# scale suffixes, meg and mil before m
+SCALES = (("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
+          ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18))
+NUMBER = re.compile(r"([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)([A-Za-z]*)")
 
 
 class NetlistError(Exception):
@@ -22,9 +30,7 @@ class Device:
     params: dict = field(default_factory=dict)   # as written, in file order
 
     def size(self, key):
-        return float(self.params[key].rstrip("umnp")) * {
-            "u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12,
-        }.get(self.params[key][-1], 1.0)
+        return spice_number(self.params[key])
 
 
 @dataclass
@@ -41,8 +47,32 @@ class Subckt:
         raise KeyError(name)
 
 
+def spice_number(text):
+    """Value of a SPICE number such as 0.42u, 1.5Meg or 1.4e-13, with the scale suffix read
+    as SPICE reads it (case-insensitive) and any letters after the suffix ignored (0.42um).
+
+    Letters that do not begin with a scale suffix raise ValueError, because a device
+    parameter has no unit of its own to carry.
+    """
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    value, letters = float(match.group(1)), match.group(2).lower()
+    if letters:
+        for suffix, scale in SCALES:
+            if letters.startswith(suffix):
+                value *= scale
+                break
+        else:
+            raise ValueError(f"no scale suffix in {text!r}")
+    if not math.isfinite(value):
+        raise ValueError(f"not a finite number: {text!r}")
+    return value
+
+
 def _logical_lines(path):
-    """Lines with '+' continuations joined, each with its first line number."""
+    """Lines with '+' continuations joined, each with its first line number and its
+    physical lines as (number, text) pieces."""
     lines = []
     with open(path) as handle:
         for number, raw in enumerate(handle, 1):
@@ -51,9 +81,10 @@ def _logical_lines(path):
             if stripped.startswith("+"):
                 if not lines:
                     raise NetlistError(f"{path}:{number}: continuation with no line before it")
-                lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
+                first, joined, pieces = lines[-1]
+                lines[-1] = (first, joined + " " + stripped[1:], pieces + [(number, stripped[1:])])
                 continue
-            lines.append((number, text))
+            lines.append((number, text, [(number, text)]))
     return lines
 
 
@@ -63,7 +94,7 @@ def read_subckt(path, name):
         raise NetlistError(f"netlist missing: {path}")
 
     inside = None
-    for number, text in _logical_lines(path):
+    for number, text, pieces in _logical_lines(path):
         words = text.split("$")[0].split()
         if not words or words[0].startswith("*"):
             continue
@@ -85,28 +116,40 @@ def read_subckt(path, name):
             return inside
         if keyword.startswith("."):
             raise NetlistError(f"{path}:{number}: unexpected {words[0]} inside {name}")
-        inside.devices.append(_device(path, number, words))
+        inside.devices.append(_device(path, number, words, pieces))
 
     if inside is not None:
         raise NetlistError(f"{path}: subcircuit {name} has no .ends (file truncated?)")
     raise NetlistError(f"{path}: no subcircuit {name}")
 
 
-def _device(path, number, words):
-    if not words[0].upper().startswith(("X", "M")):
-        raise NetlistError(f"{path}:{number}: {words[0]} is not a MOS instance")
+def _device(path, number, words, pieces):
+    name = words[0]
+    if not name.upper().startswith(("X", "M")) or "=" in name:
+        raise NetlistError(f"{path}:{number}: {name} is not a MOS instance")
     nodes = [w for w in words[1:] if "=" not in w]
     params = {}
     for word in words[1:]:
-        if "=" in word:
-            key, _, value = word.partition("=")
-            if not key or not value:
-                raise NetlistError(f"{path}:{number}: cannot read parameter {word!r}")
-            params[key.lower()] = value
+        if "=" not in word:
+            continue
+        line = next((line for line, piece in pieces if word in piece.split()), number)
+        key, _, value = word.partition("=")
+        if not key or not value:
+            raise NetlistError(f"{path}:{line}: cannot read parameter {word!r} of {name}")
+        key = key.lower()
+        if key in params:
+            raise NetlistError(f"{path}:{line}: {name} has {key}= twice")
+        try:
+            size = spice_number(value)
+        except ValueError:
+            raise NetlistError(f"{path}:{line}: {name} has {key}={value}, which is not a number") from None
+        if key in POSITIVE and not size > 0:
+            raise NetlistError(f"{path}:{line}: {name} has {key}={value}, which is not positive")
+        params[key] = value
     if len(nodes) != 5 or nodes[4] not in MOS_MODELS:
         raise NetlistError(f"{path}:{number}: expected 'NAME d g s b sg13_lv_nmos|pmos ...', got {' '.join(words[:6])!r}")
-    for key in ("w", "l"):
+    for key in POSITIVE:
         if key not in params:
-            raise NetlistError(f"{path}:{number}: {words[0]} has no {key}=")
+            raise NetlistError(f"{path}:{number}: {name} has no {key}=")
     drain, gate, source, bulk, model = nodes
-    return Device(words[0], MOS_MODELS[model], drain, gate, source, bulk, model, params)
+    return Device(name, MOS_MODELS[model], drain, gate, source, bulk, model, params)

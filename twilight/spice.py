@@ -5,7 +5,8 @@ from its .control block. A measure that failed leaves the value empty, which
 comes back as None so that the caller decides whether that is a violation or
 an error. Anything else that goes wrong (a non-zero exit, an ngspice error that
 is not a failed measure, a result line we cannot read) raises SpiceError naming
-the run folder.
+the run folder. ngspice runs under setpriv with a death signal, so it ends with
+the thread that started it when our process is killed.
 """
 
 import re
@@ -22,6 +23,10 @@ FATAL = re.compile(
     r"fatal|aborted|analysis not run)", re.IGNORECASE)
 MEASURE_ERRORS = re.compile(
     r"^Error: (measure\s+\S+|&\S+: no such variable|.*\bfailed!?$)", re.IGNORECASE)
+
+# util-linux. preexec_fn could set the death signal too, but it is not safe with threads.
+SETPRIV = Path("/usr/bin/setpriv")
+NGSPICE = "ngspice"
 
 
 class SpiceError(Exception):
@@ -42,15 +47,25 @@ class Result:
         return series[0]
 
 
+def command():
+    """The ngspice command line, with its death signal."""
+    if not SETPRIV.is_file():
+        raise SpiceError(f"{SETPRIV} missing (util-linux); it ends ngspice with its parent")
+    if shutil.which(NGSPICE) is None:
+        raise SpiceError(f"{NGSPICE} not found on PATH")
+    return [str(SETPRIV), "--pdeathsig", "KILL", NGSPICE, "-b", "deck.sp"]
+
+
 def run(deck, folder):
     folder = Path(folder)
+    line = command()
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.spiceinit(), folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)
 
     log = folder / "run.log"
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.environment(),
+        done = subprocess.run(line, cwd=folder, env=kit.environment(),
                               stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     if done.returncode != 0:

@@ -347,6 +347,7 @@ def _switches(device, transition):
 def analyse_cell(name, spice=None):
     cell = cells.get(name)
     subckt = netlist.read_subckt(spice or kit.stdcell_spice(), name)
+    cells.check_pins(cell, subckt)
     return analyse(subckt, cell.clock, cell.data, cell.levels, cell.probability)
 
 
@@ -392,14 +393,6 @@ def _length_um(text):
     return float(text) * 1e-6
 
 
-def _length_spice(text):
-    # the short heading writes lengths as in SPICE (420.00n, 1.12u)
-    match = re.fullmatch(r"([0-9.]+(?:[eE][-+]?[0-9]+)?)([unp]?)", text)
-    if not match:
-        raise ValueError(text)
-    return float(match.group(1)) * {"u": 1e-6, "n": 1e-9, "p": 1e-12, "": 1.0}[match.group(2)]
-
-
 def read_report(path):
     path = Path(path)
     if not path.is_file():
@@ -408,7 +401,8 @@ def read_report(path):
     lengths = None
     for start, line in enumerate(lines):
         if line.strip() in (HEADING, SHORT_HEADING):
-            lengths = _length_um if line.strip() == HEADING else _length_spice
+            # the short heading writes lengths as in SPICE (420.00n, 1.12u)
+            lengths = _length_um if line.strip() == HEADING else netlist.spice_number
             break
     if lengths is None:
         raise StressError(f"{path}: no stress table (expected the heading {HEADING})")

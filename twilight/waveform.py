@@ -78,15 +78,16 @@ class Edge:
     start: float            # trigger's 50 percent time
     end: float              # next trigger, by when the output must have settled
     trigger: int = 1        # direction of the trigger's edge
+    holds: tuple = ()       # later times at which the reached level must still stand
 
 
 def check_function(wave, edges, vdd, settle_from):
     """The output crosses 50 percent once per expected edge, in its window, and settles.
 
     Before each edge the output must sit within 10 percent of the rail it leaves,
-    and at the end of its window within 10 percent of the rail it reaches. Any
-    crossing of 50 percent after settle_from that is not an expected edge means the
-    cell does not work.
+    and at the end of its window and at each of its hold times within 10 percent of
+    the rail it reaches. Any crossing of 50 percent after settle_from that is not an
+    expected edge means the cell does not work.
     """
     for output in sorted({edge.output for edge in edges}):
         mine = sorted((edge for edge in edges if edge.output == output), key=lambda e: e.start)
@@ -105,6 +106,13 @@ def check_function(wave, edges, vdd, settle_from):
             if low > 0.1 * vdd or high < 0.9 * vdd:
                 raise NotWorking(f"{output} goes from {before:.3f} V to {after:.3f} V around "
                                  f"{edge.start * 1e9:.4f} ns, not within 10 percent of the rails")
+
+            # retention of the captured level
+            for when in edge.holds:
+                level = value_at(wave.time, values, when)
+                if (level < 0.9 * vdd) if edge.direction > 0 else (level > 0.1 * vdd):
+                    raise NotWorking(f"{output} holds {level:.3f} V at {when * 1e9:.4f} ns after its "
+                                     f"{'rise' if edge.direction > 0 else 'fall'}, not within 10 percent of the rail")
 
 
 def delay_and_slew(wave, trigger, edge, vdd, thresholds):

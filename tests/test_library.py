@@ -1,0 +1,209 @@
+"""The library writer against bad, stale and not-working characterisation records."""
+
+import json
+import shutil
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from twilight import ageing, cells, characterise, library
+from twilight.library import LibraryError
+
+CASES = Path(__file__).parent / "cases"
+CELL = "sg13g2_dfrbp_1"
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    """A build folder of its own, with the five-year case netlist as the aged one."""
+    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    monkeypatch.setattr(library, "BUILD", tmp_path)
+    aged = tmp_path / "netlist" / "aged_5y" / f"{CELL}.sp"
+    aged.parent.mkdir(parents=True)
+    shutil.copy(CASES / "sg13g2_dfrbp_1_aged_5y.sp", aged)
+    return tmp_path
+
+
+@pytest.fixture(scope="module")
+def setup():
+    """Two slews and three loads, so that rows and columns differ."""
+    full = characterise.setup_from_header()
+    return replace(full, slews=full.slews[:2], loads=full.loads[:3])
+
+
+def outcome(setup, corner="tt"):
+    """A characterised cell with made-up tables: two side states per entry."""
+    made = characterise.Outcome(CELL, corner, jobs=5)
+    for i in range(len(setup.slews)):
+        made.delay[i] = {(output, kind): {j: [(1e-10 * (1 + i + j), 2e-11 * (1 + i + j)),
+                                              (1.1e-10 * (1 + i + j), 1.9e-11 * (1 + i + j))]
+                                          for j in range(len(setup.loads))}
+                         for output in ("Q", "Q_N") for kind in ("rise", "fall")}
+    made.capacitance = [{"pin": pin, "states": [{"state": {}, "rise": 2e-15, "fall": 2.1e-15, "dc_current": 1e-9}]}
+                        for pin in cells.get(CELL).inputs]
+    made.sources = characterise.sources(CELL, corner)
+    return made
+
+
+def written(build, setup, corner="tt"):
+    [path] = characterise.write_results([outcome(setup, corner)], setup, folder=build / "char")
+    return path
+
+
+def change(path, edit):
+    record = json.loads(path.read_text())
+    edit(record)
+    path.write_text(json.dumps(record))
+
+
+def refused(build, corner, pattern):
+    with pytest.raises(LibraryError, match=pattern):
+        library.build(corner, [CELL])
+    assert not (build / "lib").exists()
+
+
+# records that pass
+
+def test_record_writes_its_library(build, setup):
+    written(build, setup)
+    path, left_out = library.build("tt", [CELL])
+    assert path == build / "lib" / "tt" / f"{library.library_name('tt')}.lib" and not left_out
+    assert "cell (sg13g2_dfrbp_1)" in path.read_text()
+
+
+def test_pin_without_leakage_passes(build, setup):
+    path = written(build, setup)
+    change(path, lambda r: r["pins"]["D"].update(dc_current=0.0))
+    assert library.build("tt", [CELL])[0].is_file()
+
+
+def test_asked_path_is_the_only_file_written(build, setup, tmp_path_factory):
+    written(build, setup)
+    asked = tmp_path_factory.mktemp("asked") / "asked.lib"
+    path, _ = library.build("tt", [CELL], out=asked)
+    assert path == asked and asked.is_file()
+    assert not (build / "lib").exists()
+    assert list(asked.parent.iterdir()) == [asked]
+
+
+def test_record_of_a_cell_that_does_not_work(build, setup):
+    dead = characterise.Outcome(CELL, "aged_5y", works=False, reason="Q holds 0.700 V at 3.1 ns after its rise",
+                                sources=characterise.sources(CELL, "aged_5y"))
+    [path] = characterise.write_results([dead], setup, folder=build / "char")
+    record = json.loads(path.read_text())
+    assert not record["works"] and not record["errors"]
+    assert "arcs" not in record and "arcs_fastest" not in record and "pins" not in record
+    assert library.build("aged_5y", [CELL]) == (None, {CELL: "Q holds 0.700 V at 3.1 ns after its rise"})
+    assert not (build / "lib").exists()
+
+
+# table and pin shapes
+
+def test_row_of_three_values_names_record_cell_pin_arc_and_table(build):
+    path = build / "char" / "tt" / f"{CELL}.json"
+    path.parent.mkdir(parents=True)
+    shutil.copy(CASES / "record_short_row.json", path)
+    refused(build, "tt", rf"{path}: cell {CELL}, pin Q, arc CLK rising_edge \(arcs\), table cell_rise: "
+                         r"row 2 has 3 values, index_2 has 2 loads")
+
+
+@pytest.mark.parametrize("edit, pattern", [
+    (lambda r: r["arcs"][0]["tables"].update(cell_fall=[list(c) for c in zip(*r["arcs"][0]["tables"]["cell_fall"])]),
+     r"pin Q, arc CLK rising_edge \(arcs\), table cell_fall: 3 rows, index_1 has 2 slews"),
+    (lambda r: r["arcs_fastest"][1]["tables"]["rise_transition"][0].pop(),
+     r"pin Q_N, arc CLK rising_edge \(arcs_fastest\), table rise_transition: row 1 has 2 values, index_2 has 3"),
+    (lambda r: r["arcs"][1]["tables"]["fall_transition"][1].__setitem__(2, -1e-11),
+     r"pin Q_N, .* table fall_transition: row 2 holds -1e-11"),
+    (lambda r: r["arcs"][0]["tables"]["cell_rise"][0].__setitem__(0, 0.0), r"pin Q, .* table cell_rise: row 1 holds 0.0"),
+    (lambda r: r["arcs"][0]["tables"].pop("cell_rise"), r"pin Q, .* table cell_rise: missing"),
+    (lambda r: r["arcs"].pop(), r"pin Q_N: 0 arcs in arcs, expected 1"),
+    (lambda r: r["arcs"][0].update(related_pin="D"), r"pin Q, arc D .* not the clock CLK"),
+    (lambda r: r["pins"].pop("RESET_B"), r"pin RESET_B: no capacitance"),
+    (lambda r: r["pins"]["D"].update(fall_capacitance=-2.1e-15), r"pin D: fall_capacitance is -2.1e-15"),
+    (lambda r: r["pins"]["CLK"].pop("rise_capacitance"), r"pin CLK: rise_capacitance is None"),
+    (lambda r: r["pins"]["CLK"].update(dc_current=-1e-12), r"pin CLK: dc_current is -1e-12"),
+    (lambda r: r["pins"].update(SET_B=r["pins"]["D"]), r"pin SET_B is not an input"),
+    (lambda r: r.update(index_1=r["index_1"][::-1]), r"index_1 is not a rising list"),
+    (lambda r: r.update(works=False, reason="dead"), r"does not work or failed, yet holds arcs"),
+])
+def test_bad_record_is_refused(build, setup, edit, pattern):
+    path = written(build, setup)
+    change(path, edit)
+    refused(build, "tt", rf"{path}: cell {CELL}.*{pattern}")
+
+
+# stale records
+
+def test_record_from_another_netlist_is_refused(build, setup):
+    path = written(build, setup, "aged_5y")
+    aged = build / "netlist" / "aged_5y" / f"{CELL}.sp"
+    aged.write_text(aged.read_text() + "* written again\n")
+    refused(build, "aged_5y", rf"{path}: stale, the sha256 of the netlist {aged} differs")
+
+
+def test_record_under_other_ageing_constants_is_refused(build, setup, monkeypatch):
+    path = written(build, setup)
+    model = ageing.load()
+    monkeypatch.setattr(ageing, "load", lambda: replace(model, a=model.a * 1.01))
+    refused(build, "tt", rf"{path}: stale, the sha256 of the ageing constants differs")
+
+
+def test_record_from_other_decks_is_refused(build, setup, monkeypatch, tmp_path_factory):
+    path = written(build, setup)
+    decks = tmp_path_factory.mktemp("decks")
+    for name in characterise.DECK_FILES:
+        shutil.copy(characterise.DECKS / name, decks)
+    (decks / "pin_cap.sp").write_text((decks / "pin_cap.sp").read_text().replace(".temp 25", ".temp 27"))
+    monkeypatch.setattr(characterise, "DECKS", decks)
+    refused(build, "tt", rf"{path}: stale, the sha256 of the decks/pin_cap.sp differs")
+
+
+def test_record_without_hashes_is_refused(build, setup):
+    path = written(build, setup)
+    change(path, lambda r: r.pop("sources"))
+    refused(build, "tt", rf"{path}: no source hashes")
+
+
+def test_record_without_hashes_is_not_written(build, setup):
+    unhashed = replace(outcome(setup), sources={})
+    with pytest.raises(characterise.CharacteriseError, match=f"{CELL} tt: no job reported"):
+        characterise.write_results([unhashed], setup, folder=build / "char")
+    assert not (build / "char").exists()
+
+
+# LEF areas
+
+def test_lef_area_of_the_kit():
+    assert library.lef_areas()[CELL] == pytest.approx(13.92 * 3.78)
+
+
+def test_garbled_lef_size_names_its_line():
+    path = CASES / "lef_garbled_size.lef"
+    with pytest.raises(LibraryError, match=rf"^{path}:9: cannot read 'SIZE 13.92 3.78 ;'$"):
+        library.lef_areas(path)
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(LibraryError, match=f"LEF missing: {tmp_path / 'none.lef'}"):
+        library.lef_areas(tmp_path / "none.lef")
+
+
+# arcs on the wrong pin or without their timing words
+
+def test_arc_on_an_input_pin_is_refused(build, setup):
+    # the outputs keep one arc each, so only the pin check can see the extra arc
+    path = written(build, setup)
+    change(path, lambda r: r["arcs"].append(dict(r["arcs"][0], pin="D")))
+    refused(build, "tt", rf"{path}: cell {CELL}, pin D, arc CLK rising_edge \(arcs\): D is not an output of the cell")
+
+
+@pytest.mark.parametrize("edit, name", [
+    (lambda arc: arc.update(timing_type=""), "timing_type"),
+    (lambda arc: arc.pop("timing_sense"), "timing_sense"),
+    (lambda arc: arc.update(timing_sense=1), "timing_sense"),
+])
+def test_arc_without_timing_words_is_refused(build, setup, edit, name):
+    path = written(build, setup)
+    change(path, lambda r: edit(r["arcs_fastest"][1]))
+    refused(build, "tt", rf"{path}: cell {CELL}, pin Q_N, .*\(arcs_fastest\): no {name}$")

@@ -77,19 +77,21 @@ Two readings of K
 Table II does not say at what age it was taken. We read it at five years, because the paper
 calls 50 mV its five-year figure. Our a, however, only reaches the paper's TSP = 0.5 shift of
 45.81 mV at 5.9 years. Anchoring K there gives 116 kOhm at full stress and five years
-instead of 49.9 kOhm (both from `twilight exponents`). The plan estimates that this moves the
-failure of sg13g2_dfrbp_1 from about 6.5 to about 7.5 years. We keep the five-year anchor
-because it is the literal reading of the paper and the pessimistic one.
+instead of 49.9 kOhm (both from `twilight exponents`). The end-of-life scan runs both
+anchors, and the later one moves the end of life of sg13g2_dfrbp_1 from 6.56 to 7.78 years
+(reports/end_of_life.md). We keep the five-year anchor because it is the literal reading of
+the paper and the pessimistic one.
 
 Past the paper's range
 ~~~~~~~~~~~~~~~~~~~~~~
 
 Table II stops at TSP 0.5, so TSP*t reaches 2.5 at most if the table stands for five years.
 Our cells have devices gated by a pin held at its mission level (RESET_B on an NMOS to VSS,
-SCE and its inverse), which gives them TSP = 1. TSP*t then reaches 10 at ten years, four
-times past anything the paper shows, and the p = -5 law is an extrapolation there. It drops
-R_GD by 32 times for every doubling of age, so small changes in the model move the
-end-of-life ages noticeably.
+SCE and its inverse), which gives them TSP = 1. At the 6.56-year end of life of
+sg13g2_dfrbp_1, TSP*t is 2.6 times past anything the paper shows, and at ten years four
+times, so the p = -5 law is an extrapolation there. It drops R_GD by 32 times for every
+doubling of age, so small changes in the model move the end-of-life ages noticeably.
+`twilight age` refuses ages past ten years (the last library age) for this reason.
 
 The aged netlist
 ----------------
@@ -121,33 +123,65 @@ Cells that die before ten years
 -------------------------------
 
 In sg13g2_dfrbp_1 the RESET_B NMOS devices XN1, XN7 and XN13 have their gate at 1 and their
-source at VSS for the whole mission, so TSP = 1. Their resistors feed RESET_B into the stack
-nodes net10, net8 and net11:
+source at VSS for the whole mission, so TSP = 1. Their resistors run from RESET_B to the
+stack nodes net10, net8 and net11:
 
-=======  ==================
-age      R_GD at TSP = 1
-=======  ==================
-5 years  49.9 kOhm
-7 years  9.27 kOhm
-10 years 1.56 kOhm
-=======  ==================
+========  ==================
+age       R_GD at TSP = 1
+========  ==================
+5 years   49.9 kOhm
+7 years   9.27 kOhm
+10 years  1.56 kOhm
+========  ==================
 
-(from `twilight age sg13g2_dfrbp_1 --years 7`, and the others alike). Once R_GD falls below
-the on-resistance of XN1 (about 2 kOhm), the D input stage can no longer pull its node low.
-The end-of-life scan of `make lib` (reports/end_of_life.md) finds that sg13g2_dfrbp_1 and
-sg13g2_dfrbp_2 stop working at 6.59 years, where Q crosses mid-rail once more than the three
-expected edges. In the ten-year characterisation of the same run Q crosses it 13 times in
-the first transient. sg13g2_dfrbpq_1, sg13g2_sdfbbp_1 and sg13g2_dllrq_1 have the same reset
-structure, and sg13g2_sdfbbp_1 has SET_B as well, so we expect the same of them. The aged netlists of sg13g2_dfrbp_1 at 5, 7 and 10 years are kept
-as test cases. The characteriser checks the function in every run and treats a dead cell
-as a result, and the end-of-life age of each cell is found by bisection over age.
+(from `twilight age sg13g2_dfrbp_1 --years 7`, and the others alike).
 
-Clear and preset arcs can get faster
-------------------------------------
+The cell does not stop capturing first. It stops holding what it captured. The end-of-life
+scan (`twilight checks end-of-life`, in ``make lib``) runs the clock-to-output deck with the
+clock held 100 ns in each level, as in a register file whose clock is gated, and asks every
+captured level to stand at the end of the high phase after its edge and at the next edge.
+sg13g2_dfrbp_1 and sg13g2_dfrbp_2 both fail it at 6.56 years, and with the library's own
+longest phase (9.68 ns) at the same age (reports/end_of_life.md). A clock stopped for much
+longer than 100 ns may lose data somewhat earlier, which we have not run. A second deck
+written without our templates (``test_retention_against_a_second_simulation`` in
+tests/test_end_of_life.py) shows how: at
+6.6 years a stored 1 holds through the high phase and is lost during the low phase, with net11
+at 0.21 V and the slave node net5 at 0.08 V at the end of it, while at 6.55 years Q is still
+at 1.19 V.
 
-Under this model a clear or preset arc can speed up with age. The RESET_B NMOS devices are
-fully stressed and weakened, but they oppose the reset, while the PMOS devices that drive it
-have TSP = 0 and keep their strength, and the resistors feed RESET_B into internal nodes.
-The plan estimates that RESET_B to Q of sg13g2_dfrbp_1 at 2.507 ns slew and 1 fF falls from
-602 ps fresh to 330 ps at five years (design review, R6). The aged-against-fresh check still runs on
-these arcs and lists every faster entry by name with both values.
+To find the device that fails first, the scan takes each TDDB resistor and each threshold
+shift source out of the aged netlist in turn at the end-of-life age, repeats the check, and
+for each removal that restores function finds the end of life without that part. No single
+device fails first. In sg13g2_dfrbp_1, 14 of the 62 removals restore function at 6.56
+years, and every one of them has its gate or drain on a node of the slave latch (net5, net2
+or net11), which is where the stored 1 is lost. The resistors of XN12, XN13, XP10 and XP12
+and the shift of XN12 each move the end of life furthest, to 6.67 to 6.70 years. XN13 is the only one of these with TSP = 1
+(12.8 kOhm), the others have TSP = 0.5 (410 kOhm). The resistors of XN1 and XN7, which also
+have TSP = 1 but sit in the input stage and the master, restore nothing. sg13g2_dfrbp_2
+gives the same set. The knock-out test in tests/test_end_of_life.py holds the
+sg13g2_dfrbp_1 result at 6.6 years: without XN13's resistor the cell works, without XN1's
+it still fails.
+
+The aged netlists of sg13g2_dfrbp_1 at 5, 6.55, 6.6, 7 and 10 years are kept as test cases.
+sg13g2_dfrbpq_1, sg13g2_sdfbbp_1 and sg13g2_dllrq_1 have RESET_B devices of the same kind,
+but their end of life is not run yet.
+
+What the ages mean for a design
+-------------------------------
+
+A library age is safe to use when it lies before the end of life of every cell the design
+uses. With the cells built so far that means the fresh, one-year and five-year libraries.
+Pick the first library age at or past the design's mission age, so a design with a
+four-year mission times with aged_5y. There is no ten-year library, because no built cell holds its data at ten years
+under this model. A design that needs more than about 6.5 years of mission life cannot use
+these cells under this model, because they lose data before then whatever the clock period.
+
+The ages are pessimistic readings of an assumed model, not predictions for silicon. Both of
+our calibration choices lean the same way: one a for NMOS and PMOS gives an NMOS more shift
+than the paper's rows do, and the five-year K anchor gives lower R_GD than the 5.9-year one,
+which moves the end of life of sg13g2_dfrbp_1 from 7.78 to 6.56 years.
+
+The stress tables assume that RESET_B stays at 1 for the whole mission. A design that
+asserts reset in mission mode gives XN1, XN7 and XN13 a TSP below 1 and therefore a
+different shift, R_GD and end of life. Our stress analysis holds a mission-level pin at one
+value, so such a design is not covered by these libraries.

@@ -183,3 +183,41 @@ Review of the end-of-life, side-state and twin-library changes
      - minor
      - One anchor is kept (m7); the report labels the assumed ageing model.
      - ``doc/ageing_model.rst``
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The end-of-life age of sg13g2_dfrbp_1 was right but its explanation was not: the cell captures, then loses a stored 1 while the clock is low, because XN13's resistor lifts net11; R_GD is 12.8 kOhm there, not 2 kOhm. The age also depends on how long the clock stays still.
+     - serious
+     - The function check asks every captured level to stand at the end of both clock phases after its edge. The end-of-life scan runs a stopped clock (100 ns a level) and the library's longest phase, under both K anchors, and takes each TDDB resistor and shift source out in turn to name the device that fails first. The ageing notes now say only what these runs show.
+     - ``tests/test_end_of_life.py::test_xn13_resistor_fails_first``, ``test_retention_against_a_second_simulation`` (hand-written deck at 6.55 and 6.6 years), ``tests/test_waveform.py`` (retention limits); ``reports/end_of_life.md`` from ``make lib``
+   * - L2
+     - A ten-year corner row that waits for a cell working at ten years could never clear, since every cell may die before then, and would block every release.
+     - serious
+     - A confirmed end of life before ten years is a result. The ten-year row stands per cell only while the cell is unbuilt or its end of life is unconfirmed.
+     - ``signoff/pending``, ``reports/end_of_life.md``
+   * - L3
+     - Bad inputs were accepted or stopped with a bare exception: a non-numeric or suffixed width, an age of a million years, a cell-list pin the subcircuit lacks, an unknown corner, a table row of the wrong length, a stale result record, a killed run that left ngspice running and restarted from nothing.
+     - serious
+     - Each stops with the file and line, or the cell, pin or value, before writing anything. SPICE numbers are read with their scale suffixes, the model stops at ten years, records carry hashes of their netlist, constants and decks, and finished jobs resume after a kill while ngspice ends with its parent.
+     - ``tests/test_netlist.py``, ``test_cells.py``, ``test_ageing.py``, ``test_stress.py``, ``test_cli.py``, ``test_characterise.py``, ``test_library.py``, ``test_resume.py``
+   * - L4
+     - Thirteen random mutants survived the unit tests, and one hung the end-of-life bisection, which had no step limit.
+     - minor
+     - The bisection stops after a fixed count of steps and fails. Each real survivor has a test that kills it.
+     - ``tests/test_end_of_life.py::test_bisection_stops_at_its_step_limit`` and the tests listed with L3
+   * - L5
+     - A login shell that names another kit in PDK failed 19 unit tests and errored 11.
+     - minor
+     - The tests set PDK themselves, and the README says what a direct call needs.
+     - ``tests/conftest.py``

@@ -83,6 +83,24 @@ def test_missing_cell_fails():
         checks.aged_against_fresh(fresh, fresh, ["ff_y"])
 
 
+def aged_vs_fresh_folders(tmp_path):
+    for name, case in (("tt", "compare_fresh.lib"), ("aged_5y", "compare_aged.lib")):
+        (tmp_path / name).mkdir()
+        shutil.copy(CASES / case, tmp_path / name / case)
+    return tmp_path / "tt", tmp_path / "aged_5y"
+
+
+@pytest.mark.parametrize("listed, status", [(0, 1), (1, 1), (2, 0)])
+def test_aged_vs_fresh_status_fails_until_every_faster_entry_is_listed(tmp_path, capsys, listed, status):
+    fresh, aged = aged_vs_fresh_folders(tmp_path)
+    keys = ["twilight:aged-vs-fresh:ff_x/aged_5y/CK-Q/cell_rise",
+            "twilight:aged-vs-fresh:ff_x/aged_5y/CK-Q/rise_transition"]
+    pending = write(tmp_path / "pending", "".join(f"{key}  faster when aged\n" for key in keys[:listed]))
+    args = SimpleNamespace(fresh=fresh, aged=aged, cells=["ff_x"], pending=pending)
+    assert checks.run_aged_vs_fresh(args) == status
+    assert f"2 entries faster than fresh, {2 - listed} not in" in capsys.readouterr().out
+
+
 # error histograms
 
 def reference_csv(tmp_path, rows):
@@ -211,44 +229,3 @@ def test_mapping_fails_on_an_empty_folder(tmp_path):
     args = SimpleNamespace(libs=[tmp_path])
     with pytest.raises(CheckError, match="no library"):
         checks.run_yosys_map(args)
-
-
-# end of life over a stub of the function check
-
-def stub_life(monkeypatch, works):
-    """works(age) -> bool stands in for the ngspice function check."""
-    asked = []
-
-    def works_at(cell_name, years, setup, folder):
-        asked.append(years)
-        return (True, "") if works(years) else (False, f"Q stuck at {years:g} years")
-
-    monkeypatch.setattr(checks, "works_at", works_at)
-    return asked
-
-
-def test_end_of_life_bisects_to_the_resolution(monkeypatch):
-    asked = stub_life(monkeypatch, lambda age: age < 6.53)
-    age, reason = checks.end_of_life("sg13g2_dfrbp_1", setup=None)
-    assert 6.53 <= age < 6.53 + 0.05
-    assert reason.startswith("Q stuck at")
-    assert 6.5 in asked and 7.0 in asked
-
-
-def test_end_of_life_just_past_the_last_age(monkeypatch):
-    stub_life(monkeypatch, lambda age: age < 9.97)
-    assert checks.end_of_life("sg13g2_dfrbp_1", setup=None)[0] == pytest.approx(10.0)
-    stub_life(monkeypatch, lambda age: True)
-    assert checks.end_of_life("sg13g2_dfrbp_1", setup=None) == (None, "")
-
-
-def test_end_of_life_fails_on_a_cell_dead_fresh(monkeypatch):
-    stub_life(monkeypatch, lambda age: False)
-    with pytest.raises(CheckError, match="does not work fresh"):
-        checks.end_of_life("sg13g2_dfrbp_1", setup=None)
-
-
-def test_end_of_life_fails_on_a_cell_that_works_again(monkeypatch):
-    stub_life(monkeypatch, lambda age: not 4.0 <= age <= 5.0)
-    with pytest.raises(CheckError, match="stops working at 4 years and works again at 5.5 years"):
-        checks.end_of_life("sg13g2_dfrbp_1", setup=None)

@@ -15,17 +15,57 @@ The ageing constants are an assumed ageing model, not foundry data
 
 Each installs what it needs into a local virtual environment (.venv). Both expect
 the installed ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk), and set PDK to
-ihp-sg13g2 themselves.
+ihp-sg13g2 themselves. `make lib` runs one ngspice process per core unless JOBS is
+set (`make lib JOBS=4`).
+
+A direct call of a verb needs the same environment, because a login shell may name
+another kit in PDK and the package then stops with "PDK is ...":
+
+    export PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk
+    .venv/bin/twilight stress sg13g2_dfrbp_1
+
+The unit tests set PDK themselves, so `.venv/bin/python -m pytest tests` runs in any shell.
+
+## Verbs
+
+`make lib` runs them in this order. Times are for sg13g2_dfrbp_1 on this project's
+8-core build machine, from the runs named in the last column.
+
+| verb | writes | about | run |
+|---|---|---|---|
+| `twilight stress CELL` | CSV to standard output, or `--report reports/stress/CELL.md` | 0.4 s | `time twilight stress sg13g2_dfrbp_1` |
+| `twilight age CELL --years Y` | build/netlist/aged_Yy/CELL.sp | 0.4 s | `time twilight age sg13g2_dfrbp_1 --years 5` |
+| `twilight characterise --cells CELL --corners tt aged_5y` | build/runs/CELL/CORNER (decks, logs, waveforms), build/char/CORNER/CELL.json | 2.7 min a corner with `--jobs 8` (470 core seconds) | `time twilight characterise --cells sg13g2_dfrbp_1 --corners tt --jobs 8` |
+| `twilight library --corner CORNER --cells CELL` | build/lib/CORNER/*.lib, with `--fastest` build/lib/CORNER/fastest/*.lib | 3 s | `time twilight library --corner tt --cells sg13g2_dfrbp_1` |
+| `twilight checks end-of-life --cells CELL` | reports/end_of_life.md, runs in build/runs/CELL/end_of_life (about 270 ngspice runs a cell) | 15 min with `--jobs 6` | `twilight checks end-of-life --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 --jobs 6`, 31 min for both cells |
+
+The other checks (`twilight checks aged-vs-fresh`, `fastest-twin`, `yosys-map`,
+`pending`) read libraries and print their verdicts, each in a few seconds.
+
+A characterise job leaves its result in its run folder once it has finished. If a run is
+stopped or killed, the same command started again takes the finished jobs from there and
+runs only the others, and its ngspice processes end with it. A changed netlist, ageing
+constant, deck or measurement code makes every job run again, and `twilight library`
+refuses a result whose netlist, constants or decks have changed since.
 
 ## Libraries
 
-`make lib` writes one library per age into build/lib/CORNER (tt, aged_1y, aged_5y,
-aged_10y). Each delay and slew entry holds the slowest of the side states we simulate
-(both outputs loaded, and each output loaded alone). A twin library in
-build/lib/CORNER/fastest holds the fastest side state per entry, for minimum delays in
-hold checks (OpenSTA `read_liberty -min`); sign-off judges the main library. A cell that
-stops working at an age is left out of that age's library, and its end-of-life age
-stands in reports/end_of_life.md. A corner where no cell works gets no library.
+`make lib` writes one library per age into build/lib/CORNER. Each delay and slew entry
+holds the slowest of the side states we simulate (both outputs loaded, and each output
+loaded alone). A twin library in build/lib/CORNER/fastest holds the fastest side state
+per entry, for minimum delays in hold checks (OpenSTA `read_liberty -min`); sign-off
+judges the main library.
+
+| corner | library | why |
+|---|---|---|
+| tt | yes | fresh |
+| aged_1y | yes | every built cell works |
+| aged_5y | yes | every built cell works |
+| aged_10y | no | sg13g2_dfrbp_1 and sg13g2_dfrbp_2 stop holding a stored 1 at 6.56 years, so no built cell works at ten years |
+
+A cell that stops working at an age is left out of that age's library, and a corner
+where no cell works gets no library. The end-of-life ages, the device that fails first,
+and what they mean for a design are in reports/end_of_life.md and doc/ageing_model.rst.
 
 ## Tools the project needs
 
@@ -36,6 +76,7 @@ stands in reports/end_of_life.md. A corner where no cell works gets no library.
 | OpenSTA (`sta`) | read by sign-off |
 | `signoff` | the project's sign-off: `signoff run signoff/NAME.toml` |
 | python3 (3.11 or newer), make, patch | the package, the job and the planted faults |
+| setpriv (util-linux) | starts each ngspice run with a death signal, so it ends with a killed `twilight` |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending with its reason, and is not a

@@ -197,7 +197,7 @@ Review of the first landing
      - Fix, or reason for none
      - Covered by
    * - L1
-     - The end-of-life age of sg13g2_dfrbp_1 was right but its explanation was not: the cell captures, then loses a stored 1 while the clock is low, because XN13's resistor lifts net11; R_GD is 12.8 kOhm there, not 2 kOhm. The age also depends on how long the clock stays still.
+     - The end-of-life age of sg13g2_dfrbp_1 was right but its explanation was not. The cell captures, then its slave latch loses a stored 1 while the clock is low, with net11 lifted through XN13's resistor (12.8 kOhm at the end of life, not 2 kOhm). The age also depends on how long the clock stays still.
      - serious
      - The function check asks every captured level to stand at the end of both clock phases after its edge. The end-of-life scan runs a stopped clock (100 ns a level) and the library's longest phase, under both K anchors, and takes each TDDB resistor and shift source out in turn to name the device that fails first. The ageing notes now say only what these runs show.
      - ``tests/test_end_of_life.py::test_xn13_resistor_fails_first``, ``test_retention_against_a_second_simulation`` (hand-written deck at 6.55 and 6.6 years), ``tests/test_waveform.py`` (retention limits); ``reports/end_of_life.md`` from ``make lib``

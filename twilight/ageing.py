@@ -441,15 +441,15 @@ def report(fitted, tables=TABLES):
 
 def register(subparsers):
     parser = subparsers.add_parser("exponents", help="fit the ageing exponents to the paper's Tables I and II")
-    parser.add_argument("--report", default=REPORT, type=Path)
+    parser.add_argument("--report", default=REPORT, type=Path, help="report to write (reports/exponents.md)")
     parser.set_defaults(run=_run_exponents)
 
     parser = subparsers.add_parser("age", help="write one aged cell netlist")
-    parser.add_argument("cell")
-    parser.add_argument("--years", required=True, type=_years)
-    parser.add_argument("--stress", type=Path)
-    parser.add_argument("--netlist", type=Path)
-    parser.add_argument("--out", type=Path)
+    parser.add_argument("cell", help="a cell of cells/cells.toml, or a subcircuit of --netlist")
+    parser.add_argument("--years", required=True, type=_years, help=f"age, above 0 and at most {MAX_YEARS:g} years")
+    parser.add_argument("--stress", type=Path, help="stress report (default reports/stress/CELL.md)")
+    parser.add_argument("--netlist", type=Path, help="SPICE file holding the cell (default the kit netlist)")
+    parser.add_argument("--out", type=Path, help="aged netlist to write (default build/netlist/aged_Yy/CELL.sp)")
     parser.set_defaults(run=_run_age)
 
 

@@ -657,10 +657,8 @@ def write_results(outcomes, setup, folder=None):
 
 
 def command(args):
-    setup = setup_from_header()
-    check_request(args.cells, args.corners, args.jobs, setup)
     check_netlists(args.cells, args.corners)
-    outcomes, setup = characterise(args.cells, args.corners, workers=args.jobs, setup=setup)
+    outcomes, setup = characterise(args.cells, args.corners, workers=args.jobs)
     write_results(outcomes, setup)
     status = 0
     for outcome in outcomes:
@@ -688,9 +686,14 @@ def job_count(text):
 
 
 def register(subparsers):
-    parser = subparsers.add_parser("characterise", help="run the clock-to-output and capacitance decks")
-    parser.add_argument("--cells", nargs="+", required=True)
-    parser.add_argument("--corners", nargs="+", required=True, help="tt, aged_1y, aged_5y, ...")
+    parser = subparsers.add_parser("characterise", help="run the clock-to-output and capacitance decks",
+                                   description="Runs every job of the cells and corners in ngspice, each in its own "
+                                   "folder build/runs/CELL/CORNER/ARC/POINT, and writes one result record a cell and "
+                                   "corner to build/char/CORNER/CELL.json. A rerun takes finished jobs from their "
+                                   "folders.")
+    parser.add_argument("--cells", nargs="+", required=True, help="cells of cells/cells.toml")
+    parser.add_argument("--corners", nargs="+", required=True,
+                        help="tt, or aged_Ny with its netlist from `twilight age` (aged_1y, aged_5y, ...)")
     parser.add_argument("--jobs", type=job_count, default=None,
                         help="ngspice processes at once (default: one a core)")
     parser.set_defaults(run=command)

@@ -341,9 +341,9 @@ def command(args):
 
 def register(subparsers):
     parser = subparsers.add_parser("library", help="write the Liberty library of one corner")
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--cells", nargs="+", required=True)
-    parser.add_argument("--out", default=None)
+    parser.add_argument("--corner", required=True, help="tt or aged_Ny, read from build/char/CORNER")
+    parser.add_argument("--cells", nargs="+", required=True, help="cells of cells/cells.toml")
+    parser.add_argument("--out", default=None, help="library to write (default build/lib/CORNER/NAME.lib)")
     parser.add_argument("--fastest", action="store_true",
                         help="the fastest side state per entry, into build/lib/CORNER/fastest (minimum delays)")
     parser.set_defaults(run=command)

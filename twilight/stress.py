@@ -467,11 +467,14 @@ def register(subparsers):
     parser.add_argument("cell", nargs="?", help="a cell of cells/cells.toml, read from the kit SPICE")
     parser.add_argument("--netlist", type=Path, help="any SPICE file, with --cell, --clock and --data")
     parser.add_argument("--cell", dest="subckt", help="subcircuit name in --netlist")
-    parser.add_argument("--clock")
-    parser.add_argument("--data", action="append", default=[])
-    parser.add_argument("--level", action="append", type=_level, default=[])
-    parser.add_argument("--probability", action="append", type=_chance, default=[])
-    parser.add_argument("--report", type=Path, help="write the markdown report here instead of CSV")
+    parser.add_argument("--clock", help="clock pin of the subcircuit in --netlist")
+    parser.add_argument("--data", action="append", default=[], help="a switching data pin, once per pin")
+    parser.add_argument("--level", action="append", type=_level, default=[],
+                        help="PIN=0 or PIN=1, a pin held in mission mode, once per pin")
+    parser.add_argument("--probability", action="append", type=_chance, default=[],
+                        help="PIN=P, signal probability of a switching pin, once per pin")
+    parser.add_argument("--report", type=Path,
+                        help="write the markdown report here (reports/stress/CELL.md) instead of CSV to standard output")
     parser.set_defaults(run=_run)
 
 

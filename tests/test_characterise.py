@@ -279,3 +279,16 @@ def test_request_with_one_slew_and_one_load_passes(setup):
     one = replace(setup, slews=setup.slews[-1:], loads=setup.loads[-1:])
     characterise.check_request([CELL], ["tt"], 1, one)
     assert len(characterise.jobs_for([CELL], ["tt"], one)) == 1 + len(cells.get(CELL).inputs)
+
+
+@pytest.mark.parametrize("value, ohms", [("49.9k", 49.9e3), ("1.6Meg", 1.6e6), ("4.99G", 4.99e9), ("1.2T", 1.2e12),
+                                         ("abc", None)])
+def test_resistors_on_a_pin_read_spice_numbers(tmp_path, value, ohms):
+    path = tmp_path / "aged.sp"
+    path.write_text(f"* aged\nRXN1_tddb RESET_B net10 {value}\nRXP1_tddb D net3 1k\n")
+    cell = cells.get(CELL)
+    if ohms is None:
+        with pytest.raises(characterise.CharacteriseError, match=f"{path}:2: cannot read resistor"):
+            characterise.resistors_on(path, cell, "RESET_B")
+        return
+    assert characterise.resistors_on(path, cell, "RESET_B") == [("net10", pytest.approx(ohms))]

@@ -302,7 +302,10 @@ def resistors_on(path, cell, pin):
         a, b, value = words[1], words[2], words[3]
         if pin not in (a, b):
             continue
-        ohms = float(value.lower().replace("meg", "e6").replace("k", "e3").replace("g", "e9"))
+        try:
+            ohms = netlist.spice_number(value)
+        except ValueError:
+            raise CharacteriseError(f"{path}:{number}: cannot read resistor {line.strip()!r}") from None
         found.append((b if a == pin else a, ohms))
     return found
 

@@ -31,6 +31,7 @@ lib: $(VENV)/installed
 	$(STAGE) netlists $(MAKE) --no-print-directory netlists NETLIST_CELLS="$(CELLS)" NETLIST_AGES="$(AGES)"
 	$(STAGE) characterise $(TWILIGHT) characterise --cells $(CELLS) --corners $(CORNERS) --jobs $(JOBS)
 	$(STAGE) library $(MAKE) --no-print-directory libraries LIB_CELLS="$(CELLS)" LIB_CORNERS="$(CORNERS)"
+	$(STAGE) output-loading $(TWILIGHT) checks output-loading --cells $(CELLS) --corners $(CORNERS)
 	$(STAGE) end-of-life $(TWILIGHT) checks end-of-life --cells $(CELLS) --jobs $(JOBS)
 
 netlists: $(VENV)/installed
@@ -63,6 +64,7 @@ checks: $(VENV)/installed
 	$(TWILIGHT) checks aged-vs-fresh --fresh build/lib/tt --aged build/lib/aged_5y --cells $(SAMPLE_CELLS)
 	$(TWILIGHT) checks fastest-twin --libs build/lib/tt build/lib/aged_5y --cells $(SAMPLE_CELLS)
 	$(TWILIGHT) checks yosys-map --libs build/lib/tt build/lib/aged_5y build/lib/tt/fastest build/lib/aged_5y/fastest
+	$(TWILIGHT) checks output-loading --cells $(SAMPLE_CELLS) --corners $(SAMPLE_CORNERS) --out build/output_loading.md
 
 # own tests that sign-off runs on copies with a planted fault (tests/faults)
 fault-pmos-sign: $(VENV)/installed

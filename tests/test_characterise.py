@@ -59,26 +59,67 @@ def test_delay_plan_edges(setup):
     assert sources["RESET_B"][0] == (0, 0)
 
 
-def side_state_outcome(first, second):
-    """One slew, one load, two side states per entry with the given (delay, slew) pairs."""
+# other-output states
+
+def test_output_loads_of_a_two_output_cell():
+    cell = cells.get(CELL)
+    runs = characterise.output_loads(cell, 39e-15, 300e-15)
+    assert runs == [
+        ({"Q": 39e-15, "Q_N": 0.0}, {"Q": ("open",)}),
+        ({"Q": 0.0, "Q_N": 39e-15}, {"Q_N": ("open",)}),
+        ({"Q": 39e-15, "Q_N": 39e-15}, {"Q": ("equal",), "Q_N": ("equal",)}),
+        ({"Q": 39e-15, "Q_N": 300e-15}, {"Q": ("largest",)}),
+        ({"Q": 300e-15, "Q_N": 39e-15}, {"Q_N": ("largest",)}),
+    ]
+    # at the largest load the equal run is the largest-load run too
+    last = characterise.output_loads(cell, 300e-15, 300e-15)
+    assert len(last) == 3 and last[2][1] == {"Q": ("equal", "largest"), "Q_N": ("equal", "largest")}
+
+
+def test_output_loads_of_a_one_output_cell():
+    cell = replace(cells.get(CELL), outputs=["Q"])
+    assert characterise.output_loads(cell, 39e-15, 300e-15) == [({"Q": 39e-15}, {"Q": ("open",)})]
+
+
+def labelled_outcome(states):
+    """One slew, one load, the given (state, delay, slew) edges in every entry."""
     outcome = characterise.Outcome(CELL, "tt")
-    outcome.delay[0] = {(out, kind): {0: [first, second]}
-                        for out in ("Q", "Q_N") for kind in ("rise", "fall")}
+    outcome.delay[0] = {(out, kind): {0: list(states)} for out in ("Q", "Q_N") for kind in ("rise", "fall")}
     return outcome
 
 
-@pytest.mark.parametrize("order", ["slow first", "fast first"])
-def test_tables_pick_slowest_and_fastest_side_state(setup, order):
-    slow, fast = (3.0e-10, 4.0e-11), (2.5e-10, 5.0e-11)
-    states = (slow, fast) if order == "slow first" else (fast, slow)
-    outcome = side_state_outcome(*states)
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_main_table_takes_the_slowest_open_edge_and_the_twin_the_fastest_of_all(setup, order):
+    # equal is slower than open here, and largest faster, so neither table can hold the other's pick
+    states = [("open", 3.0e-10, 4.0e-11), ("open", 3.1e-10, 4.2e-11),
+              ("equal", 3.3e-10, 3.9e-11), ("largest", 2.5e-10, 5.0e-11)]
+    if order == "reversed":
+        states.reverse()
     one = replace(setup, slews=setup.slews[:1], loads=setup.loads[:1])
-    slowest = characterise.tables_of(outcome, one)
-    fastest = characterise.tables_of(outcome, one, pick=min)
-    assert slowest[0]["tables"]["cell_rise"] == [[3.0e-10]]
-    assert slowest[0]["tables"]["rise_transition"] == [[5.0e-11]]
-    assert fastest[0]["tables"]["cell_fall"] == [[2.5e-10]]
-    assert fastest[0]["tables"]["fall_transition"] == [[4.0e-11]]
+    main = characterise.tables_of(labelled_outcome(states), one)
+    twin = characterise.tables_of(labelled_outcome(states), one, fastest=True)
+    assert main[0]["tables"]["cell_rise"] == [[3.1e-10]]
+    assert main[0]["tables"]["rise_transition"] == [[4.2e-11]]
+    assert twin[0]["tables"]["cell_fall"] == [[2.5e-10]]
+    assert twin[0]["tables"]["fall_transition"] == [[3.9e-11]]
+
+
+def test_other_output_states_keep_both_edges(setup):
+    states = [("open", 3.0e-10, 4e-11), ("open", 3.1e-10, 4e-11), ("equal", 2.9e-10, 4e-11),
+              ("largest", 2.5e-10, 4e-11), ("largest", 2.4e-10, 4e-11)]
+    one = replace(setup, slews=setup.slews[:1], loads=setup.loads[:1])
+    found = {(e["pin"], e["kind"], e["state"]): e for e in characterise.other_output_of(labelled_outcome(states), one)}
+    assert len(found) == 12
+    assert found[("Q", "rise", "open")]["slowest"] == [[3.1e-10]]
+    assert found[("Q", "rise", "largest")]["fastest"] == [[2.4e-10]]
+
+
+@pytest.mark.parametrize("missing", ["open", "largest"])
+def test_entry_without_a_state_fails(setup, missing):
+    states = [(state, 3.0e-10, 4e-11) for state in ("open", "equal", "largest") if state != missing]
+    one = replace(setup, slews=setup.slews[:1], loads=setup.loads[:1])
+    with pytest.raises(characterise.CharacteriseError, match=f"no run with the other output {missing}"):
+        characterise.tables_of(labelled_outcome(states), one, fastest=True)
 
 
 def test_wrong_corner_name_fails():
@@ -110,7 +151,7 @@ def test_pmos_sign_point(setup, subckt, tmp_path):
     delays = {}
     for name, corner in (("fresh", Corner("tt", 0)), ("aged", Corner(f"aged_{case['years']}y", case["years"], netlist_path))):
         result = clock_to_output_job(cells.get(CELL), subckt, corner, here, 0, tmp_path / name)
-        delays[name] = max(d for d, _ in result["tables"][(case["output"], case["edge"])][0])
+        delays[name] = max(d for state, d, _ in result["tables"][(case["output"], case["edge"])][0] if state == "open")
     assert delays["aged"] > delays["fresh"], \
         f"aged PMOS is not weaker: CLK to Q rise at 300 fF is {delays['aged']:.4g} s aged, {delays['fresh']:.4g} s fresh"
 
@@ -135,20 +176,72 @@ def test_aged_capacitance_against_netlist_without_resistors(setup, subckt, tmp_p
         assert a["fall"] == pytest.approx(b["fall"], rel=0.10)
 
 
-# fastest side state (minimum-delay twin library), against a hand-written deck
+# other-output states against a hand-written deck
 
-def test_fastest_side_state_against_a_second_simulation(setup, subckt, tmp_path):
-    here = point(setup, setup.slews[0], [39e-15])
-    result = clock_to_output_job(cells.get(CELL), subckt, Corner("tt", 0), here, 0, tmp_path / "job")
-    states = [d for d, _ in result["tables"][("Q", "rise")][0]]
+TWO = "sg13g2_dfrbp_2"
 
-    deck = (CASES / "fastest_point.sp").read_text().replace("{netlist}", str(kit.stdcell_spice()))
-    direct = spice.run(deck, tmp_path / "direct")
-    assert direct.one("q_low") < 0.12 and direct.one("q_high") > 1.08
 
-    # both outputs loaded is the fastest state of Q rising; Q alone is about 10 ps slower
-    assert min(states) == pytest.approx(direct.one("clk_to_q"), abs=1e-12)
-    assert max(states) - min(states) > 5e-12
+def hand_run(folder, loads):
+    """The deck of tests/cases/other_output.sp with a capacitor per loaded output; others open."""
+    lines = "\n".join(f"C{pin} {pin} 0 {value * 1e15:g}f" for pin, value in loads.items())
+    deck = (CASES / "other_output.sp").read_text().format(cell=TWO, netlist=kit.stdcell_spice(), loads=lines)
+    result = spice.run(deck, folder)
+    assert result.one("q_one") > 1.08 and result.one("q_zero") < 0.12
+    return result
+
+
+def main_entry(result, output, kind, state="open"):
+    return max(d for s, d, _ in result["tables"][(output, kind)][0] if s == state)
+
+
+def test_open_and_equal_states_against_a_second_simulation(setup, tmp_path):
+    """sg13g2_dfrbp_2 at 18.6 ps and 64.8 fF, every output edge with the other output open,
+    and Q with Q_N equally loaded (the loading of sign-off's direct runs)."""
+    load = 64.8e-15
+    here = point(setup, setup.slews[0], [load])
+    subckt = netlist.read_subckt(kit.stdcell_spice(), TWO)
+    result = clock_to_output_job(cells.get(TWO), subckt, Corner("tt", 0), here, 0, tmp_path / "job")
+
+    q_alone = hand_run(tmp_path / "q", {"Q": load})
+    q_n_alone = hand_run(tmp_path / "q_n", {"Q_N": load})
+    both = hand_run(tmp_path / "both", {"Q": load, "Q_N": load})
+    expected = {
+        ("Q", "rise", "open"): max(q_alone.one("q_rise_1"), q_alone.one("q_rise_2")),
+        ("Q", "fall", "open"): q_alone.one("q_fall"),
+        ("Q_N", "rise", "open"): q_n_alone.one("q_n_rise"),
+        ("Q_N", "fall", "open"): max(q_n_alone.one("q_n_fall_1"), q_n_alone.one("q_n_fall_2")),
+        ("Q", "fall", "equal"): both.one("q_fall"),
+    }
+    for (output, kind, state), direct in expected.items():
+        assert main_entry(result, output, kind, state) == pytest.approx(direct, rel=0.005), (output, kind, state)
+
+    # Q_N equally loaded speeds Q fall by about 11 ps here, so the states are told apart
+    assert expected[("Q", "fall", "open")] - expected[("Q", "fall", "equal")] > 5e-12
+
+
+def test_twin_holds_the_other_output_at_the_largest_load(setup, tmp_path):
+    """sg13g2_dfrbp_2, Q rise, 18.6 ps, Q at 1 fF: Q_N at the largest table load is the fastest."""
+    here = point(setup, setup.slews[0], [1e-15, 300e-15])
+    subckt = netlist.read_subckt(kit.stdcell_spice(), TWO)
+    outcome = characterise.Outcome(TWO, "tt")
+    outcome.delay[0] = clock_to_output_job(cells.get(TWO), subckt, Corner("tt", 0), here, 0, tmp_path / "job")["tables"]
+    main = characterise.tables_of(outcome, here)
+    twin = characterise.tables_of(outcome, here, fastest=True)
+    for main_arc, twin_arc in zip(main, twin):
+        for name, rows in main_arc["tables"].items():
+            for main_row, twin_row in zip(rows, twin_arc["tables"][name]):
+                assert all(t <= m for t, m in zip(twin_row, main_row)), (main_arc["pin"], name)
+
+    # Q_N swept over the review's loads: Q rise falls steadily, and the twin holds the far end
+    sweep = {}
+    for load in (0.0, 1e-15, 20e-15, 300e-15):
+        loads = {"Q": 1e-15} if load == 0 else {"Q": 1e-15, "Q_N": load}
+        run = hand_run(tmp_path / f"q_n_{load * 1e15:g}f", loads)
+        sweep[load] = min(run.one("q_rise_1"), run.one("q_rise_2"))
+    delays = list(sweep.values())
+    assert all(later < earlier for earlier, later in zip(delays, delays[1:])), delays
+    assert twin[0]["tables"]["cell_rise"][0][0] == pytest.approx(sweep[300e-15], rel=0.005)
+    assert main[0]["tables"]["cell_rise"][0][0] - twin[0]["tables"]["cell_rise"][0][0] > 15e-12
 
 
 # a failed function check: an error fresh, a result when aged

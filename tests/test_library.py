@@ -33,11 +33,12 @@ def setup():
 
 
 def outcome(setup, corner="tt"):
-    """A characterised cell with made-up tables: two side states per entry."""
+    """A characterised cell with made-up tables: three other-output states per entry."""
     made = characterise.Outcome(CELL, corner, jobs=5)
     for i in range(len(setup.slews)):
-        made.delay[i] = {(output, kind): {j: [(1e-10 * (1 + i + j), 2e-11 * (1 + i + j)),
-                                              (1.1e-10 * (1 + i + j), 1.9e-11 * (1 + i + j))]
+        made.delay[i] = {(output, kind): {j: [("open", 1e-10 * (1 + i + j), 2e-11 * (1 + i + j)),
+                                              ("equal", 1.1e-10 * (1 + i + j), 1.9e-11 * (1 + i + j)),
+                                              ("largest", 0.9e-10 * (1 + i + j), 1.9e-11 * (1 + i + j))]
                                           for j in range(len(setup.loads))}
                          for output in ("Q", "Q_N") for kind in ("rise", "fall")}
     made.capacitance = [{"pin": pin, "states": [{"state": {}, "rise": 2e-15, "fall": 2.1e-15, "dc_current": 1e-9}]}
@@ -70,6 +71,27 @@ def test_record_writes_its_library(build, setup):
     path, left_out = library.build("tt", [CELL])
     assert path == build / "lib" / "tt" / f"{library.library_name('tt')}.lib" and not left_out
     assert "cell (sg13g2_dfrbp_1)" in path.read_text()
+
+
+def test_libraries_state_the_output_loading(build, setup):
+    written(build, setup)
+    main = library.build("tt", [CELL])[0].read_text()
+    twin = library.build("tt", [CELL], fastest=True)[0].read_text()
+    assert "each delay and transition with every other output unloaded" in main
+    # the largest load of this setup is its third, 12 fF
+    assert "at the largest table load (12 fF), for minimum delays only" in twin
+
+
+def test_cells_of_other_indices_are_refused(build, setup):
+    written(build, setup)
+    other = replace(setup, loads=setup.loads[:2] + [2 * setup.loads[2]])
+    made = outcome(other)
+    made.cell = "sg13g2_dfrbp_2"
+    made.sources = characterise.sources("sg13g2_dfrbp_2", "tt")
+    characterise.write_results([made], other, folder=build / "char")
+    with pytest.raises(LibraryError, match="index_2 differs from that of sg13g2_dfrbp_1"):
+        library.build("tt", [CELL, "sg13g2_dfrbp_2"])
+    assert not (build / "lib").exists()
 
 
 def test_pin_without_leakage_passes(build, setup):

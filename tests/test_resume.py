@@ -178,7 +178,7 @@ def jobs(tmp_path, monkeypatch):
         calls.append(point)
         if point == 1:
             raise NotWorking("Q does not settle")
-        return {"tables": {("Q", "rise"): {0: [(1.5e-10, 2e-11), (1.4e-10, 2.1e-11)]}},
+        return {"tables": {("Q", "rise"): {0: [("open", 1.5e-10, 2e-11), ("open", 1.4e-10, 2.1e-11)]}},
                 "seconds": 2.0, "transients": 3, "retries": 0}
 
     monkeypatch.setattr(characterise, "BUILD", tmp_path)
@@ -193,7 +193,7 @@ def test_finished_job_is_read_back(jobs):
     again = characterise.run_job(job, setup)
     assert calls == [0]
     assert not first["resumed"] and again["resumed"]
-    assert again["tables"] == first["tables"] == {("Q", "rise"): {0: [(1.5e-10, 2e-11), (1.4e-10, 2.1e-11)]}}
+    assert again["tables"] == first["tables"] == {("Q", "rise"): {0: [("open", 1.5e-10, 2e-11), ("open", 1.4e-10, 2.1e-11)]}}
     assert again["seconds"] == 2.0 and again["sources"] == first["sources"]
 
 

@@ -229,33 +229,52 @@ def delay_plan(cell, setup, slew, load, half=None):
     return sources, edges, stop, release + fast
 
 
-def output_loads(cell, load):
-    """Load settings for one table load: every output at the load, and for a cell with
-    two outputs each output at the load with the other unloaded. The unloaded twin is a
-    side state: Q of sg13g2_dfrbp_1 rises 10 ps later with Q_N unloaded than with Q_N at 39 fF."""
-    settings = [{out: load for out in cell.outputs}]
-    if len(cell.outputs) > 1:
-        for measured in cell.outputs:
-            settings.append({out: load if out == measured else 0.0 for out in cell.outputs})
-    return settings
+# Other-output states of a delay entry: every other output unloaded (the main library, and
+# the common use), at the table load, and at the largest table load. Loading Q_N speeds
+# both Q edges of sg13g2_dfrbp_2 (reports/output_loading.md), so the fastest twin takes
+# the fastest of the three.
+OPEN, EQUAL, LARGEST = "open", "equal", "largest"
+OTHER_STATES = (OPEN, EQUAL, LARGEST)
+
+
+def output_loads(cell, load, largest):
+    """Runs of one table load, as (load per output, states per measured output).
+
+    A one-output cell has its one run. A cell with more outputs has, per measured
+    output, a run with every other output unloaded and a run with them at the largest
+    table load, and one run with every output at the table load. At the largest load
+    that equal run is the largest-load run as well."""
+    if len(cell.outputs) == 1:
+        return [({cell.outputs[0]: load}, {cell.outputs[0]: (OPEN,)})]
+    runs = [({out: load if out == measured else 0.0 for out in cell.outputs}, {measured: (OPEN,)})
+            for measured in cell.outputs]
+    equal_states = (EQUAL, LARGEST) if load == largest else (EQUAL,)
+    runs.append(({out: load for out in cell.outputs}, {out: equal_states for out in cell.outputs}))
+    if load != largest:
+        runs += [({out: load if out == measured else largest for out in cell.outputs}, {measured: (LARGEST,)})
+                 for measured in cell.outputs]
+    return runs
 
 
 def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder, half=None, step=None):
-    """Delay and slew tables of one clock slew over the loads. half and step fix the clock
-    phase and the maximum time step, for the end-of-life scan."""
+    """Delay and slew tables of one clock slew over the loads, each edge as (other-output
+    state, delay, slew). half and step fix the clock phase and the maximum time step, for
+    the end-of-life scan; otherwise the clock phase follows the largest load of the run, so
+    that an output at the largest load settles too."""
     slew = setup.slews[slew_index]
+    largest = max(setup.loads)
     plans = []
     for j, load in enumerate(setup.loads):
-        sources, edges, stop, settle_from = delay_plan(cell, setup, slew, load, half)
-        for k, loads in enumerate(output_loads(cell, load)):
-            plans.append((j, f"load{j}_{k}.txt", sources, loads, stop, edges, settle_from))
+        for k, (loads, measured) in enumerate(output_loads(cell, load, largest)):
+            sources, edges, stop, settle_from = delay_plan(cell, setup, slew, max(loads.values()), half)
+            plans.append((j, f"load{j}_{k}.txt", sources, loads, measured, stop, edges, settle_from))
     vectors = [f"v({cell.clock})"] + [f"v({out})" for out in cell.outputs]
     driven = plans[0][2]
     stimulus = "\n".join(f"{source_name(pin)} {pin} 0 PWL(0 0 1 0)" for pin in driven)
 
     def deck(attempt):
         runs = [alter_block(sources, loads, stop, name, vectors, attempt, setup.loads[j], step)
-                for j, name, sources, loads, stop, _, _ in plans]
+                for j, name, sources, loads, _, stop, _, _ in plans]
         return render("delay.sp", cell=cell.name, corner=corner.name, slew_ps=f"{slew * 1e12:.4g}",
                       netlist=corner.netlist(cell.name), vdd=VDD,
                       levels=level_lines(cell, skip=driven), stimulus=stimulus,
@@ -267,18 +286,19 @@ def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder, half=No
         raise CharacteriseError(f"{folder}: deck reported {result.one('runs')} runs, expected {len(plans)}")
 
     tables = {}
-    for j, name, _, loads, _, edges, settle_from in plans:
+    for j, name, _, loads, measured, _, edges, settle_from in plans:
         wave = waveform.read(folder / name)
         try:
             waveform.check_function(wave, edges, VDD, settle_from)
         except NotWorking as error:
             raise NotWorking(f"{folder}/{name}: {error}") from None
         for edge in edges:
-            if loads[edge.output] != setup.loads[j]:
+            if edge.output not in measured:
                 continue
             delay, transition = waveform.delay_and_slew(wave, cell.clock, edge, VDD, setup.thresholds)
             kind = "rise" if edge.direction > 0 else "fall"
-            tables.setdefault((edge.output, kind), {}).setdefault(j, []).append((delay, transition))
+            for state in measured[edge.output]:
+                tables.setdefault((edge.output, kind), {}).setdefault(j, []).append((state, delay, transition))
     return {"tables": tables, "seconds": time.time() - started, "transients": len(plans), "retries": attempt}
 
 
@@ -600,9 +620,22 @@ def characterise(cell_names, corner_names, workers=None, setup=None):
 
 # results
 
-def tables_of(outcome, setup, pick=max):
-    """Liberty tables per output, one side state per entry: pick=max gives the slowest
-    (the library that sign-off and setup use), pick=min the fastest (minimum delays for hold)."""
+def entry_states(outcome, output, kind, i, j):
+    """(state, delay, slew) of every edge of one entry, with a missing state named."""
+    states = outcome.delay[i][(output, kind)][j]
+    cell = cells.get(outcome.cell)
+    expected = OTHER_STATES if len(cell.outputs) > 1 else (OPEN,)
+    missing = [state for state in expected if state not in {s for s, _, _ in states}]
+    if missing:
+        raise CharacteriseError(f"{outcome.cell} {outcome.corner} {output} {kind} [{i},{j}]: "
+                                f"no run with the other output {', '.join(missing)}")
+    return states
+
+
+def tables_of(outcome, setup, fastest=False):
+    """Liberty tables per output. The main library takes the slowest edge with every other
+    output unloaded; the fastest twin (minimum delays for hold) the fastest edge of every
+    other-output state."""
     cell = cells.get(outcome.cell)
     arcs = []
     for output in cell.outputs:
@@ -612,14 +645,38 @@ def tables_of(outcome, setup, pick=max):
             slews = [[None] * len(setup.loads) for _ in setup.slews]
             for i in range(len(setup.slews)):
                 for j in range(len(setup.loads)):
-                    states = outcome.delay[i][(output, kind)][j]
-                    delays[i][j] = pick(d for d, _ in states)
-                    slews[i][j] = pick(s for _, s in states)
+                    states = entry_states(outcome, output, kind, i, j)
+                    if fastest:
+                        delays[i][j] = min(d for _, d, _ in states)
+                        slews[i][j] = min(s for _, _, s in states)
+                    else:
+                        delays[i][j] = max(d for state, d, _ in states if state == OPEN)
+                        slews[i][j] = max(s for state, _, s in states if state == OPEN)
             tables[f"cell_{kind}"] = delays
             tables[f"{kind}_transition"] = slews
         arcs.append({"pin": output, "related_pin": cell.clock, "timing_type": "rising_edge",
                      "timing_sense": "non_unate", "tables": tables})
     return arcs
+
+
+def other_output_of(outcome, setup):
+    """Delay per other-output state, slowest and fastest edge, for the output-loading
+    report; empty for a one-output cell."""
+    cell = cells.get(outcome.cell)
+    if len(cell.outputs) == 1:
+        return []
+    found = []
+    for output in cell.outputs:
+        for kind in ("rise", "fall"):
+            for state in OTHER_STATES:
+                slowest = [[None] * len(setup.loads) for _ in setup.slews]
+                fastest = [[None] * len(setup.loads) for _ in setup.slews]
+                for i in range(len(setup.slews)):
+                    for j in range(len(setup.loads)):
+                        delays = [d for s, d, _ in entry_states(outcome, output, kind, i, j) if s == state]
+                        slowest[i][j], fastest[i][j] = max(delays), min(delays)
+                found.append({"pin": output, "kind": kind, "state": state, "slowest": slowest, "fastest": fastest})
+    return found
 
 
 def capacitance_of(outcome):
@@ -647,7 +704,8 @@ def write_results(outcomes, setup, folder=None):
                                     "no result written")
         if outcome.works and not outcome.errors:
             record["arcs"] = tables_of(outcome, setup)
-            record["arcs_fastest"] = tables_of(outcome, setup, pick=min)
+            record["arcs_fastest"] = tables_of(outcome, setup, fastest=True)
+            record["other_output"] = other_output_of(outcome, setup)
             record["pins"] = capacitance_of(outcome)
         records.append((Path(folder) / outcome.corner / f"{outcome.cell}.json", record))
 

@@ -276,9 +276,10 @@ def check_sources(path, record):
 def build(corner, cell_names, out=None, fastest=False):
     """The library of one corner. Returns (path or None, cells left out with their reason).
 
-    fastest=True writes the twin library whose delay and slew entries hold the fastest side
-    state, for minimum delays (OpenSTA read_liberty -min) in hold checks; the default holds
-    the slowest side state, which sign-off judges. Every record is checked in full before
+    The default holds each output's delay and slew with every other output unloaded, which
+    sign-off judges. fastest=True writes the twin library whose entries hold the fastest of
+    that, every other output at the table load and at the largest table load, for minimum
+    delays (OpenSTA read_liberty -min) in hold checks. Every record is checked in full before
     anything is written."""
     years = parse_corner(corner).years
     header = liberty.read_header()
@@ -307,8 +308,18 @@ def build(corner, cell_names, out=None, fastest=False):
     library = liberty.Group("library", [name])
     text = (f"{LABEL}: SG13G2 sequential cells after {years:g} years" if years
             else "SG13G2 sequential cells, fresh")
+    # one template a table size, and the comment names the largest load: one index for all
+    for record in working[1:]:
+        for axis in ("index_1", "index_2"):
+            if record[axis] != working[0][axis]:
+                raise LibraryError(f"{record['cell']} {corner}: {axis} differs from that of {working[0]['cell']}; "
+                                   "characterise the cells of one library together")
+    largest = max(working[0]["index_2"]) * 1e15
     if fastest:
-        text += "; fastest side state per entry, for minimum delays only"
+        text += ("; each delay and transition the fastest of every other output unloaded, at the table "
+                 f"load and at the largest table load ({largest:g} fF), for minimum delays only")
+    else:
+        text += "; each delay and transition with every other output unloaded"
     library.add_simple("comment", liberty.quote(text))
     add_header(library, header, working)
     for record in working:

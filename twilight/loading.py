@@ -1,0 +1,176 @@
+"""How much loading the other output moves each output of a two-output cell.
+
+Reads the other-output states that `twilight characterise` keeps in each record (every
+other output unloaded, at the table load and at the largest table load) and reports, per
+cell, arc and corner, the largest speed-up (what the fastest twin covers) and the largest
+slow-down (how optimistic the main table, taken unloaded, can be for setup).
+"""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cells
+from .characterise import EQUAL, LARGEST, OPEN, OTHER_STATES
+from .library import LibraryError, check_sources, read_record, record_path
+
+
+class LoadingError(Exception):
+    pass
+
+
+@dataclass
+class Change:
+    """The largest change of one arc, in ps and percent of the unloaded delay."""
+    ps: float
+    percent: float
+    slew: int           # entry, index_1 and index_2 positions
+    load: int
+    state: str
+
+
+@dataclass
+class ArcFigures:
+    pin: str
+    kind: str
+    speeds: Change | None     # None: no entry got faster
+    slows: Change | None      # None: no entry got slower
+    outside: float            # ps the equal-load delay lies beyond the two ends, worst entry
+
+
+def matrix(where, values, rows, columns):
+    if (not isinstance(values, list) or len(values) != rows
+            or any(not isinstance(row, list) or len(row) != columns for row in values)):
+        raise LoadingError(f"{where}: not a {rows} by {columns} table")
+    for row in values:
+        for value in row:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise LoadingError(f"{where}: holds {value!r}, not a positive delay")
+    return values
+
+
+def states_of(record):
+    """{(pin, kind): {state: {"slowest": table, "fastest": table}}}, every state present."""
+    rows, columns = len(record.get("index_1", [])), len(record.get("index_2", []))
+    entries = record.get("other_output")
+    if not isinstance(entries, list) or not entries:
+        raise LoadingError(f"{record.get('cell')} {record.get('corner')}: no other-output states in the record; "
+                           "rerun `twilight characterise`")
+    found = {}
+    for entry in entries:
+        if not isinstance(entry, dict) or entry.get("state") not in OTHER_STATES:
+            raise LoadingError(f"{record['cell']} {record['corner']}: cannot read other-output entry {entry!r}")
+        where = f"{record['cell']} {record['corner']} {entry.get('pin')} {entry.get('kind')} {entry['state']}"
+        by_state = found.setdefault((entry.get("pin"), entry.get("kind")), {})
+        if entry["state"] in by_state:
+            raise LoadingError(f"{where}: given twice")
+        by_state[entry["state"]] = {edge: matrix(f"{where} {edge}", entry.get(edge), rows, columns)
+                                    for edge in ("slowest", "fastest")}
+    for key, by_state in found.items():
+        missing = [state for state in OTHER_STATES if state not in by_state]
+        if missing:
+            raise LoadingError(f"{record['cell']} {record['corner']} {key[0]} {key[1]}: no {', '.join(missing)} state")
+    return found
+
+
+def largest_change(candidates):
+    """The candidate of largest positive percent, or None."""
+    best = None
+    for change in candidates:
+        if change.ps > 0 and (best is None or change.percent > best.percent):
+            best = change
+    return best
+
+
+def arc_figures(pin, kind, by_state):
+    speeds, slows, outside = [], [], 0.0
+    open_slow, open_fast = by_state[OPEN]["slowest"], by_state[OPEN]["fastest"]
+    for i, row in enumerate(open_slow):
+        for j, unloaded in enumerate(row):
+            for state in (EQUAL, LARGEST):
+                # the main table takes the slowest edge, the twin the fastest
+                slower = by_state[state]["slowest"][i][j] - unloaded
+                faster = open_fast[i][j] - by_state[state]["fastest"][i][j]
+                slows.append(Change(slower * 1e12, 100 * slower / unloaded, i, j, state))
+                speeds.append(Change(faster * 1e12, 100 * faster / open_fast[i][j], i, j, state))
+            ends = (unloaded, by_state[LARGEST]["slowest"][i][j])
+            middle = by_state[EQUAL]["slowest"][i][j]
+            outside = max(outside, (min(ends) - middle) * 1e12, (middle - max(ends)) * 1e12)
+    return ArcFigures(pin, kind, largest_change(speeds), largest_change(slows), outside)
+
+
+def record_figures(record):
+    cell = cells.get(record["cell"])
+    found = states_of(record)
+    expected = {(pin, kind) for pin in cell.outputs for kind in ("rise", "fall")}
+    if set(found) != expected:
+        raise LoadingError(f"{record['cell']} {record['corner']}: other-output states for "
+                           f"{sorted(found)}, expected {sorted(expected)}")
+    return [arc_figures(pin, kind, found[(pin, kind)]) for pin in cell.outputs for kind in ("rise", "fall")]
+
+
+def describe(change, record):
+    if change is None:
+        return "none", ""
+    slew = record["index_1"][change.slew] * 1e12
+    load = record["index_2"][change.load] * 1e15
+    return f"{change.percent:.2f} % ({change.ps:.1f} ps)", f"{slew:g} ps, {load:g} fF, {change.state}"
+
+
+def report(cell_names, corner_names, command_line):
+    lines = [f"Generated by `{command_line}` from the characterisation records in build/char, written by "
+             "`make lib` (`twilight characterise`). Each output of a two-output cell was run at the table load "
+             "with every other output unloaded (open, the main library), at the table load (equal) and at the "
+             "largest table load (largest). Speeds is the largest drop of the fastest edge from open, which "
+             "the fastest twin takes; slows is the largest rise of the slowest edge over open, which the main "
+             "library leaves out. Percent is of the open delay. Outside is how far the equal-load delay lies "
+             "beyond the open and largest-load delays, worst entry.", "",
+             "| cell | corner | arc | speeds | at | slows | at | outside (ps) |",
+             "|---|---|---|---|---|---|---|---|"]
+    left = []
+    for name in cell_names:
+        cell = cells.get(name)
+        if len(cell.outputs) == 1:
+            left.append(f"{name} has one output, so no other output to load.")
+            continue
+        for corner_name in corner_names:
+            try:
+                record = read_record(corner_name, name)
+                check_sources(record_path(corner_name, name), record)
+            except LibraryError as error:
+                raise LoadingError(str(error)) from None
+            if not record.get("works") or record.get("errors"):
+                left.append(f"{name} at {corner_name}: "
+                            f"{'does not work, ' + record.get('reason', '') if not record.get('works') else 'failed'}.")
+                continue
+            for figures in record_figures(record):
+                speeds, speeds_at = describe(figures.speeds, record)
+                slows, slows_at = describe(figures.slows, record)
+                lines.append(f"| {name} | {corner_name} | {cell.clock} to {figures.pin} {figures.kind} | "
+                             f"{speeds} | {speeds_at} | {slows} | {slows_at} | {figures.outside:.2f} |")
+    if left:
+        lines += [""] + left
+    return "\n".join(lines) + "\n"
+
+
+def command(args):
+    command_line = ("twilight checks output-loading --cells " + " ".join(args.cells)
+                    + " --corners " + " ".join(args.corners))
+    try:
+        text = report(args.cells, args.corners, command_line)
+    except (LoadingError, cells.CellError) as error:
+        print(f"output loading: {error}")
+        return 1
+    Path(args.out).write_text(text)
+    print(text, end="")
+    return 0
+
+
+def register(actions):
+    parser = actions.add_parser("output-loading", help="what loading the other output does to each output",
+                                description="Reads build/char/CORNER/CELL.json and writes the largest speed-up "
+                                "and slow-down of each arc when the other output is loaded, to --out.")
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--out", default="reports/output_loading.md", help="report to write")
+    parser.set_defaults(run=command)

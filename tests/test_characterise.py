@@ -106,12 +106,14 @@ def test_main_table_takes_the_slowest_open_edge_and_the_twin_the_fastest_of_all(
 
 def test_other_output_states_keep_both_edges(setup):
     states = [("open", 3.0e-10, 4e-11), ("open", 3.1e-10, 4e-11), ("equal", 2.9e-10, 4e-11),
-              ("largest", 2.5e-10, 4e-11), ("largest", 2.4e-10, 4e-11)]
+              ("largest", 2.5e-10, 3.5e-11), ("largest", 2.4e-10, 4.5e-11)]
     one = replace(setup, slews=setup.slews[:1], loads=setup.loads[:1])
     found = {(e["pin"], e["kind"], e["state"]): e for e in characterise.other_output_of(labelled_outcome(states), one)}
     assert len(found) == 12
-    assert found[("Q", "rise", "open")]["slowest"] == [[3.1e-10]]
-    assert found[("Q", "rise", "largest")]["fastest"] == [[2.4e-10]]
+    assert found[("Q", "rise", "open")]["delay_max"] == [[3.1e-10]]
+    assert found[("Q", "rise", "largest")]["delay_min"] == [[2.4e-10]]
+    assert found[("Q_N", "fall", "largest")]["transition_max"] == [[4.5e-11]]
+    assert found[("Q_N", "fall", "largest")]["transition_min"] == [[3.5e-11]]
 
 
 @pytest.mark.parametrize("missing", ["open", "largest"])

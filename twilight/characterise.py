@@ -660,8 +660,8 @@ def tables_of(outcome, setup, fastest=False):
 
 
 def other_output_of(outcome, setup):
-    """Delay per other-output state, slowest and fastest edge, for the output-loading
-    report; empty for a one-output cell."""
+    """Delay and transition per other-output state, largest and least over the edges, for
+    the output-loading report; empty for a one-output cell."""
     cell = cells.get(outcome.cell)
     if len(cell.outputs) == 1:
         return []
@@ -669,13 +669,17 @@ def other_output_of(outcome, setup):
     for output in cell.outputs:
         for kind in ("rise", "fall"):
             for state in OTHER_STATES:
-                slowest = [[None] * len(setup.loads) for _ in setup.slews]
-                fastest = [[None] * len(setup.loads) for _ in setup.slews]
+                entry = {"pin": output, "kind": kind, "state": state}
+                for name in ("delay_max", "delay_min", "transition_max", "transition_min"):
+                    entry[name] = [[None] * len(setup.loads) for _ in setup.slews]
                 for i in range(len(setup.slews)):
                     for j in range(len(setup.loads)):
-                        delays = [d for s, d, _ in entry_states(outcome, output, kind, i, j) if s == state]
-                        slowest[i][j], fastest[i][j] = max(delays), min(delays)
-                found.append({"pin": output, "kind": kind, "state": state, "slowest": slowest, "fastest": fastest})
+                        edges = [(d, t) for s, d, t in entry_states(outcome, output, kind, i, j) if s == state]
+                        entry["delay_max"][i][j] = max(d for d, _ in edges)
+                        entry["delay_min"][i][j] = min(d for d, _ in edges)
+                        entry["transition_max"][i][j] = max(t for _, t in edges)
+                        entry["transition_min"][i][j] = min(t for _, t in edges)
+                found.append(entry)
     return found
 
 

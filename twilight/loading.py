@@ -2,7 +2,7 @@
 
 Reads the other-output states that `twilight characterise` keeps in each record (every
 other output unloaded, at the table load and at the largest table load) and reports, per
-cell, arc and corner, the largest speed-up (what the fastest twin covers) and the largest
+cell, table and corner, the largest speed-up (what the fastest twin covers) and the largest
 slow-down (how optimistic the main table, taken unloaded, can be for setup).
 """
 
@@ -11,8 +11,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells
-from .characterise import EQUAL, LARGEST, OPEN, OTHER_STATES
+from .characterise import EQUAL, LARGEST, OPEN, OTHER_STATES, ROOT
 from .library import LibraryError, check_sources, read_record, record_path
+
+
+TABLES = ("delay_max", "delay_min", "transition_max", "transition_min")
 
 
 class LoadingError(Exception):
@@ -32,10 +35,11 @@ class Change:
 @dataclass
 class ArcFigures:
     pin: str
-    kind: str
+    table: str              # cell_rise, rise_transition, ...
     speeds: Change | None     # None: no entry got faster
     slows: Change | None      # None: no entry got slower
-    outside: float            # ps the equal-load delay lies beyond the two ends, worst entry
+    above_equal: Change | None    # open over equal, slowest edges: the main table over sign-off's loading
+    outside: float            # ps the equal-load value lies beyond the two ends, worst entry
 
 
 def matrix(where, values, rows, columns):
@@ -45,12 +49,12 @@ def matrix(where, values, rows, columns):
     for row in values:
         for value in row:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-                raise LoadingError(f"{where}: holds {value!r}, not a positive delay")
+                raise LoadingError(f"{where}: holds {value!r}, not a positive time")
     return values
 
 
 def states_of(record):
-    """{(pin, kind): {state: {"slowest": table, "fastest": table}}}, every state present."""
+    """{(pin, kind): {state: {"delay_max": table, ...}}}, every state present."""
     rows, columns = len(record.get("index_1", [])), len(record.get("index_2", []))
     entries = record.get("other_output")
     if not isinstance(entries, list) or not entries:
@@ -64,8 +68,8 @@ def states_of(record):
         by_state = found.setdefault((entry.get("pin"), entry.get("kind")), {})
         if entry["state"] in by_state:
             raise LoadingError(f"{where}: given twice")
-        by_state[entry["state"]] = {edge: matrix(f"{where} {edge}", entry.get(edge), rows, columns)
-                                    for edge in ("slowest", "fastest")}
+        by_state[entry["state"]] = {name: matrix(f"{where} {name}", entry.get(name), rows, columns)
+                                    for name in TABLES}
     for key, by_state in found.items():
         missing = [state for state in OTHER_STATES if state not in by_state]
         if missing:
@@ -82,21 +86,25 @@ def largest_change(candidates):
     return best
 
 
-def arc_figures(pin, kind, by_state):
-    speeds, slows, outside = [], [], 0.0
-    open_slow, open_fast = by_state[OPEN]["slowest"], by_state[OPEN]["fastest"]
+def arc_figures(pin, table, quantity, by_state):
+    """quantity is delay or transition; the main table takes the largest over the edges,
+    the twin the least."""
+    largest, least = f"{quantity}_max", f"{quantity}_min"
+    speeds, slows, above_equal, outside = [], [], [], 0.0
+    open_slow, open_fast = by_state[OPEN][largest], by_state[OPEN][least]
     for i, row in enumerate(open_slow):
         for j, unloaded in enumerate(row):
             for state in (EQUAL, LARGEST):
-                # the main table takes the slowest edge, the twin the fastest
-                slower = by_state[state]["slowest"][i][j] - unloaded
-                faster = open_fast[i][j] - by_state[state]["fastest"][i][j]
+                slower = by_state[state][largest][i][j] - unloaded
+                faster = open_fast[i][j] - by_state[state][least][i][j]
                 slows.append(Change(slower * 1e12, 100 * slower / unloaded, i, j, state))
                 speeds.append(Change(faster * 1e12, 100 * faster / open_fast[i][j], i, j, state))
-            ends = (unloaded, by_state[LARGEST]["slowest"][i][j])
-            middle = by_state[EQUAL]["slowest"][i][j]
+            gap = unloaded - by_state[EQUAL][largest][i][j]
+            above_equal.append(Change(gap * 1e12, 100 * gap / unloaded, i, j, EQUAL))
+            ends = (unloaded, by_state[LARGEST][largest][i][j])
+            middle = by_state[EQUAL][largest][i][j]
             outside = max(outside, (min(ends) - middle) * 1e12, (middle - max(ends)) * 1e12)
-    return ArcFigures(pin, kind, largest_change(speeds), largest_change(slows), outside)
+    return ArcFigures(pin, table, largest_change(speeds), largest_change(slows), largest_change(above_equal), outside)
 
 
 def record_figures(record):
@@ -106,7 +114,9 @@ def record_figures(record):
     if set(found) != expected:
         raise LoadingError(f"{record['cell']} {record['corner']}: other-output states for "
                            f"{sorted(found)}, expected {sorted(expected)}")
-    return [arc_figures(pin, kind, found[(pin, kind)]) for pin in cell.outputs for kind in ("rise", "fall")]
+    return [arc_figures(pin, table, quantity, found[(pin, kind)])
+            for pin in cell.outputs for kind in ("rise", "fall")
+            for table, quantity in ((f"cell_{kind}", "delay"), (f"{kind}_transition", "transition"))]
 
 
 def describe(change, record):
@@ -121,12 +131,14 @@ def report(cell_names, corner_names, command_line):
     lines = [f"Generated by `{command_line}` from the characterisation records in build/char, written by "
              "`make lib` (`twilight characterise`). Each output of a two-output cell was run at the table load "
              "with every other output unloaded (open, the main library), at the table load (equal) and at the "
-             "largest table load (largest). Speeds is the largest drop of the fastest edge from open, which "
-             "the fastest twin takes; slows is the largest rise of the slowest edge over open, which the main "
-             "library leaves out. Percent is of the open delay. Outside is how far the equal-load delay lies "
-             "beyond the open and largest-load delays, worst entry.", "",
-             "| cell | corner | arc | speeds | at | slows | at | outside (ps) |",
-             "|---|---|---|---|---|---|---|---|"]
+             "largest table load (largest). Per table: speeds is the largest drop of the least value over the "
+             "edges from open, which the fastest twin takes; slows is the largest rise of the largest value "
+             "over open, which the main library leaves out; over equal is the largest drop of the largest "
+             "value from open to equal, which is how far the main table lies above a run that loads every "
+             "output equally, as sign-off's direct runs do. Percent is of the open value. Outside is how far "
+             "the equal-load value lies beyond the open and largest-load values, worst entry.", "",
+             "| cell | corner | pin | table | speeds | at | slows | at | over equal | at | outside (ps) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     left = []
     for name in cell_names:
         cell = cells.get(name)
@@ -139,15 +151,18 @@ def report(cell_names, corner_names, command_line):
                 check_sources(record_path(corner_name, name), record)
             except LibraryError as error:
                 raise LoadingError(str(error)) from None
-            if not record.get("works") or record.get("errors"):
-                left.append(f"{name} at {corner_name}: "
-                            f"{'does not work, ' + record.get('reason', '') if not record.get('works') else 'failed'}.")
+            if record.get("errors"):
+                raise LoadingError(f"{name} at {corner_name}: characterisation failed: {record['errors'][0]}")
+            if not record.get("works"):
+                reason = str(record.get("reason", "")).replace(f"{ROOT}/", "")
+                left.append(f"{name} at {corner_name} does not work: {reason}")
                 continue
             for figures in record_figures(record):
                 speeds, speeds_at = describe(figures.speeds, record)
                 slows, slows_at = describe(figures.slows, record)
-                lines.append(f"| {name} | {corner_name} | {cell.clock} to {figures.pin} {figures.kind} | "
-                             f"{speeds} | {speeds_at} | {slows} | {slows_at} | {figures.outside:.2f} |")
+                above, above_at = describe(figures.above_equal, record)
+                lines.append(f"| {name} | {corner_name} | {figures.pin} | {figures.table} | "
+                             f"{speeds} | {speeds_at} | {slows} | {slows_at} | {above} | {above_at} | {figures.outside:.2f} |")
     if left:
         lines += [""] + left
     return "\n".join(lines) + "\n"

@@ -31,20 +31,24 @@ library comments state their condition.
 Loading Q_N speeds up both edges of Q. In the ``make lib`` run of reports/output_loading.md,
 Q_N at 300 fF brings Q rise of sg13g2_dfrbp_2 (18.6 ps, 1 fF) from 221 to 200 ps, which is
 9.5 percent fresh and 10.2 percent (25.7 ps) at five years. With Q_N at the table load it is
-220.4 ps, so a twin taken with both outputs equally loaded would be 20 ps late for hold there. Delay falls steadily with the Q_N
-load. A hand-written deck at 0, 1, 20 and 300 fF of Q_N shows it at one point, and at every
+220.4 ps, so a twin taken with both outputs equally loaded would be 20 ps late for hold
+there. Delay falls steadily with the Q_N load. The hand-written deck of
+``tests/cases/other_output.sp`` shows it at that point over 0, 1, 20 and 300 fF, and at every
 entry the equal-load delay lies within 0.3 ps of the span between the open and largest-load
 delays.
 
 Loading Q never speeds up Q_N by more than 0.35 percent. It can slow Q_N down, by at most
 0.51 percent (1.4 ps, sg13g2_dfrbp_2 at five years, Q_N fall at 18.6 ps and 39 fF with Q at
 300 fF). That is how far the main table can be optimistic for setup when the other output is
-heavily loaded. In that run no load of Q_N slows Q.
+heavily loaded. In that run no load of Q_N slows the Q delay, but Q_N at the table load
+slows the Q transition by up to 10.1 percent (3.2 ps, sg13g2_dfrbp_2 at five years,
+2.507 ns, 6 fF), so the main table's transition of Q can be optimistic for the next stage
+when Q_N is loaded.
 
-Sign-off's direct runs load every output at the table load, which is our equal state. For
-Q they therefore sit below the main table, by up to 6.3 percent fresh (sg13g2_dfrbp_2, Q
-rise, 18.6 ps, 39 fF) and 6.7 percent at five years. At the entries that sign-off sampled
-in ``signoff run signoff/fresh.toml`` after that ``make lib`` the largest error was
-4.48 percent (sg13g2_dfrbp_2, Q fall, 18.6 ps, 64.8 fF, 269.6 ps against 258.0 ps). A hand-written deck at that point
-gives 269.4 ps with Q_N open and 258.0 ps with Q_N at 64.8 fF, so the gap is the loading,
-not the model.
+Sign-off's arcs decks (build/signoff/NAME/models) load every output at the table load,
+which is our equal state. For Q they therefore sit below the main table, by up to 6.3
+percent fresh (sg13g2_dfrbp_2, Q rise, 18.6 ps, 39 fF) and 6.7 percent at five years. At
+the entries that ``signoff run signoff/fresh.toml`` sampled after that ``make lib``, the
+largest error was 4.48 percent (sg13g2_dfrbp_2, Q fall, 18.6 ps, 64.8 fF, 269.6 ps against
+258.0 ps). The same hand-written deck gives 269.4 ps there with Q_N open and 258.0 ps with
+Q_N at 64.8 fF, so the gap is the loading, not the model.

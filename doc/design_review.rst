@@ -129,7 +129,7 @@ Second review of the plan
      - Tables of the slowest side state give OpenSTA a late minimum delay, so hold slack comes out high. In the clock-to-output run of the fastest-side-state test (18.6 ps, 39 fF), CLK to Q rising of fresh sg13g2_dfrbp_1 is 280.0 ps with both outputs loaded and 290.2 ps with Q loaded alone.
      - serious
      - A twin library per corner holds the fastest side state per entry (``build/lib/CORNER/fastest``). Sign-off judges the slowest library. OpenSTA hold timing with the twin waits for the register bank.
-     - ``tests/test_characterise.py::test_fastest_side_state_against_a_second_simulation``, ``twilight checks fastest-twin`` in CI; register bank, pending
+     - ``tests/test_characterise.py::test_twin_holds_the_other_output_at_the_largest_load``, ``twilight checks fastest-twin`` in CI; register bank, pending
 
 Review of the end-of-life, side-state and twin-library changes
 --------------------------------------------------------------
@@ -167,7 +167,7 @@ Review of the end-of-life, side-state and twin-library changes
      - The twin library is judged by no sign-off check and could pick the wrong state unseen.
      - serious
      - Every twin entry must be at most its main entry over the same tables, and one point is compared with a hand-written deck.
-     - ``twilight checks fastest-twin`` in CI, ``tests/test_characterise.py`` (fastest side state)
+     - ``twilight checks fastest-twin`` in CI, ``tests/test_characterise.py::test_twin_holds_the_other_output_at_the_largest_load``
    * - E6
      - Hold tables in the twin taken from the fastest state would be optimistic, since OpenSTA reads hold from the minimum library.
      - serious
@@ -221,3 +221,41 @@ Review of the first landing
      - minor
      - The tests set PDK themselves, and the README says what a direct call needs.
      - ``tests/conftest.py``
+
+Review of the two-output tables
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - On-grid error against sign-off's direct runs of up to 4.48 percent, half a point from the bound (sg13g2_dfrbp_2, CLK to Q fall, 18.6 ps, 64.8 fF, 269.6 ps against 258.0 ps). Sign-off's decks load every output at the table load, and Q is slower with Q_N open. A hand-written deck gives 269.4 ps with Q_N open and 258.0 ps with Q_N at 64.8 fF.
+     - serious
+     - The main tables keep every other output unloaded, the common use and the slow side for Q, and both library comments state the condition. The gap is the loading, not the model, and is reported per table (up to 6.3 percent fresh and 6.7 percent at five years, at entries sign-off did not sample). Where sign-off's first run misses, its arcs item shows a second ngspice value that our open state meets (sg13g2_dfrbp_2 at one year, Q rise transition, 329.4 ps, 6 fF: table 29.68 ps, ngspice 29.65 to 32.06 ps).
+     - ``tests/test_characterise.py::test_open_and_equal_states_against_a_second_simulation`` (each output edge with the other open, and Q fall with Q_N equal, within 0.5 percent); ``reports/output_loading.md``; ``signoff run signoff/fresh.toml`` after ``make lib``
+   * - T2
+     - A twin taken with both outputs at the table load is 20 ps late for hold (sg13g2_dfrbp_2, Q rise, 18.6 ps, 1 fF: 220.4 ps, against 200.2 ps with Q_N at 300 fF).
+     - serious
+     - The twin takes, per entry, the fastest edge of the other output unloaded, at the table load and at the largest table load.
+     - ``tests/test_characterise.py::test_twin_holds_the_other_output_at_the_largest_load``, ``twilight checks fastest-twin`` in CI
+   * - T3
+     - A twin built from the two ends of the other output's load misses a dip in between.
+     - minor
+     - The equal-load run is in the twin at every entry. The report gives how far it lies outside the two ends (at most 0.3 ps), and one point is swept over 0, 1, 20 and 300 fF. A dip between other loads is not looked for.
+     - ``tests/test_characterise.py::test_twin_holds_the_other_output_at_the_largest_load``, ``reports/output_loading.md``
+   * - T4
+     - The plan's figure that loading Q_N equally slows Q fall by 4.5 percent at 64.8 fF has the wrong sense. It set our table, taken with Q_N open, against sign-off's run with Q_N loaded. Q_N at the table load speeds Q fall there by 4.2 percent.
+     - minor
+     - The documents give the measured sense.
+     - ``tests/test_characterise.py::test_open_and_equal_states_against_a_second_simulation``
+   * - T5
+     - Loading the other output also moves transitions, so the main table's transition can be optimistic for the next stage when Q_N is loaded.
+     - minor
+     - Reported per table. Q_N at the table load slows the Q transition by up to 10.1 percent (3.2 ps, sg13g2_dfrbp_2 at five years, 2.507 ns, 6 fF). No table holds the loaded transition for maximum timing.
+     - ``reports/output_loading.md``

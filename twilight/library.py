@@ -356,5 +356,6 @@ def register(subparsers):
     parser.add_argument("--cells", nargs="+", required=True, help="cells of cells/cells.toml")
     parser.add_argument("--out", default=None, help="library to write (default build/lib/CORNER/NAME.lib)")
     parser.add_argument("--fastest", action="store_true",
-                        help="the fastest side state per entry, into build/lib/CORNER/fastest (minimum delays)")
+                        help="per entry the fastest of the other output unloaded, at the table load and at the "
+                        "largest table load, into build/lib/CORNER/fastest (minimum delays)")
     parser.set_defaults(run=command)

@@ -33,12 +33,12 @@ class Change:
 
 
 @dataclass
-class ArcFigures:
+class TableFigures:
     pin: str
     table: str              # cell_rise, rise_transition, ...
     speeds: Change | None     # None: no entry got faster
     slows: Change | None      # None: no entry got slower
-    above_equal: Change | None    # open over equal, slowest edges: the main table over sign-off's loading
+    above_equal: Change | None    # open over equal, largest over the edges: the main table over sign-off's loading
     outside: float            # ps the equal-load value lies beyond the two ends, worst entry
 
 
@@ -86,7 +86,7 @@ def largest_change(candidates):
     return best
 
 
-def arc_figures(pin, table, quantity, by_state):
+def table_figures(pin, table, quantity, by_state):
     """quantity is delay or transition; the main table takes the largest over the edges,
     the twin the least."""
     largest, least = f"{quantity}_max", f"{quantity}_min"
@@ -104,7 +104,7 @@ def arc_figures(pin, table, quantity, by_state):
             ends = (unloaded, by_state[LARGEST][largest][i][j])
             middle = by_state[EQUAL][largest][i][j]
             outside = max(outside, (min(ends) - middle) * 1e12, (middle - max(ends)) * 1e12)
-    return ArcFigures(pin, table, largest_change(speeds), largest_change(slows), largest_change(above_equal), outside)
+    return TableFigures(pin, table, largest_change(speeds), largest_change(slows), largest_change(above_equal), outside)
 
 
 def record_figures(record):
@@ -114,7 +114,7 @@ def record_figures(record):
     if set(found) != expected:
         raise LoadingError(f"{record['cell']} {record['corner']}: other-output states for "
                            f"{sorted(found)}, expected {sorted(expected)}")
-    return [arc_figures(pin, table, quantity, found[(pin, kind)])
+    return [table_figures(pin, table, quantity, found[(pin, kind)])
             for pin in cell.outputs for kind in ("rise", "fall")
             for table, quantity in ((f"cell_{kind}", "delay"), (f"{kind}_transition", "transition"))]
 

@@ -35,12 +35,14 @@ The unit tests set PDK themselves, so `.venv/bin/python -m pytest tests` runs in
 |---|---|---|---|
 | `twilight stress CELL` | CSV to standard output, or `--report reports/stress/CELL.md` | 0.4 s | `time twilight stress sg13g2_dfrbp_1` |
 | `twilight age CELL --years Y` | build/netlist/aged_Yy/CELL.sp | 0.4 s | `time twilight age sg13g2_dfrbp_1 --years 5` |
-| `twilight characterise --cells CELL --corners tt aged_5y` | build/runs/CELL/CORNER (decks, logs, waveforms), build/char/CORNER/CELL.json | 2.7 min a corner with `--jobs 8` (470 core seconds) | `time twilight characterise --cells sg13g2_dfrbp_1 --corners tt --jobs 8` |
+| `twilight characterise --cells CELL --corners tt aged_5y` | build/runs/CELL/CORNER (decks, logs, waveforms), build/char/CORNER/CELL.json | 6.0 min a corner with `--jobs 8` (1300 core seconds) | `time twilight characterise --cells sg13g2_dfrbp_1 --corners tt --jobs 8` |
 | `twilight library --corner CORNER --cells CELL` | build/lib/CORNER/*.lib, with `--fastest` build/lib/CORNER/fastest/*.lib | 3 s | `time twilight library --corner tt --cells sg13g2_dfrbp_1` |
-| `twilight checks end-of-life --cells CELL` | reports/end_of_life.md, runs in build/runs/CELL/end_of_life (about 270 ngspice runs a cell) | 15 min with `--jobs 6` | `twilight checks end-of-life --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 --jobs 6`, 31 min for both cells |
+| `twilight checks end-of-life --cells CELL` | reports/end_of_life.md, runs in build/runs/CELL/end_of_life (about 270 ngspice runs a cell) | 26 min a cell with `--jobs 7` | the end-of-life stage of `make lib JOBS=7`, 52 min for both cells while a characterise run of 4 jobs shared the machine |
 
 The other checks (`twilight checks aged-vs-fresh`, `fastest-twin`, `yosys-map`,
 `pending`) read libraries and print their verdicts, each in a few seconds.
+`twilight checks output-loading` reads the records in build/char and writes
+reports/output_loading.md in under a second.
 
 A characterise job leaves its result in its run folder once it has finished. If a run is
 stopped or killed, the same command started again takes the finished jobs from there and
@@ -50,11 +52,15 @@ refuses a result whose netlist, constants or decks have changed since.
 
 ## Libraries
 
-`make lib` writes one library per age into build/lib/CORNER. Each delay and slew entry
-holds the slowest of the side states we simulate (both outputs loaded, and each output
-loaded alone). A twin library in build/lib/CORNER/fastest holds the fastest side state
-per entry, for minimum delays in hold checks (OpenSTA `read_liberty -min`); sign-off
-judges the main library.
+`make lib` writes one library per age into build/lib/CORNER. Each delay and transition
+entry is taken with the measured output at the table load and every other output unloaded,
+the common use of Q_N. A twin library in build/lib/CORNER/fastest holds per entry the
+fastest of the other output unloaded, at the table load and at the largest table load
+(300 fF), for minimum delays in hold checks (OpenSTA `read_liberty -min`). Sign-off
+judges the main library. Loading Q_N speeds up Q, which the twin covers. Loading Q slows
+Q_N by at most 0.51 percent (1.4 ps), which is how optimistic the main table can be for setup when
+the other output is heavily loaded. doc/characterisation.rst gives the conditions, and
+reports/output_loading.md the figures per table from `make lib`.
 
 | corner | library | why |
 |---|---|---|
@@ -111,4 +117,4 @@ What is not built or not met yet stands in signoff/pending, which CI prints.
 | reports/ | short generated reports |
 | designs/ | small designs for the Yosys check |
 | tests/ | unit tests, tests/cases (our inputs), tests/fixtures (taken from elsewhere), tests/faults |
-| doc/ | the ageing model and the design review |
+| doc/ | the ageing model, the characterisation conditions and the design review |

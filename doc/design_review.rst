@@ -250,7 +250,7 @@ Review of the two-output tables
      - The equal-load run is in the twin at every entry. The report gives how far it lies outside the two ends (at most 0.3 ps), and one point is swept over 0, 1, 20 and 300 fF. A dip between other loads is not looked for.
      - ``tests/test_characterise.py::test_twin_holds_the_other_output_at_the_largest_load``, ``reports/output_loading.md``
    * - T4
-     - The plan's figure that loading Q_N equally slows Q fall by 4.5 percent at 64.8 fF has the wrong sense. It set our table, taken with Q_N open, against sign-off's run with Q_N loaded. Q_N at the table load speeds Q fall there by 4.2 percent.
+     - The plan's figure that loading Q_N equally slows Q fall by 4.5 percent at 64.8 fF has the wrong sense. 4.5 percent is our table, taken with Q_N open (269.6 ps), over sign-off's run with Q_N loaded (258.0 ps). Q_N at the table load speeds Q fall there by 4.2 percent.
      - minor
      - The documents give the measured sense.
      - ``tests/test_characterise.py::test_open_and_equal_states_against_a_second_simulation``

@@ -45,8 +45,11 @@ slows the Q transition by up to 10.1 percent (3.2 ps, sg13g2_dfrbp_2 at five yea
 2.507 ns, 6 fF), so the main table's transition of Q can be optimistic for the next stage
 when Q_N is loaded.
 
-Sign-off's arcs decks (build/signoff/NAME/models) load every output at the table load,
-which is our equal state. For Q they therefore sit below the main table, by up to 6.3
+Sign-off's arcs decks (build/signoff/NAME/models) first load every output at the table
+load, which is our equal state. Where that run misses the table, a second deck runs the
+other output at the table load, at 1 fF and unloaded, and the item gives the range
+(sg13g2_dfrbp_2 at one year, Q rise transition at 329.4 ps and 6 fF: table 29.68 ps,
+ngspice 29.65 to 32.06 ps). An equal-load run sits below the main table for Q by up to 6.3
 percent fresh (sg13g2_dfrbp_2, Q rise, 18.6 ps, 39 fF) and 6.7 percent at five years. At
 the entries that ``signoff run signoff/fresh.toml`` sampled after that ``make lib``, the
 largest error was 4.48 percent (sg13g2_dfrbp_2, Q fall, 18.6 ps, 64.8 fF, 269.6 ps against

@@ -237,7 +237,7 @@ Review of the two-output tables
    * - T1
      - On-grid error against sign-off's direct runs of up to 4.48 percent, half a point from the bound (sg13g2_dfrbp_2, CLK to Q fall, 18.6 ps, 64.8 fF, 269.6 ps against 258.0 ps). Sign-off's decks load every output at the table load, and Q is slower with Q_N open. A hand-written deck gives 269.4 ps with Q_N open and 258.0 ps with Q_N at 64.8 fF.
      - serious
-     - The main tables keep every other output unloaded, the common use and the slow side for Q, and both library comments state the condition. The gap is the loading, not the model, and is reported per table (up to 6.3 percent fresh and 6.7 percent at five years, at entries sign-off did not sample). Where sign-off's first run misses, its arcs item shows a second ngspice value that our open state meets (sg13g2_dfrbp_2 at one year, Q rise transition, 329.4 ps, 6 fF: table 29.68 ps, ngspice 29.65 to 32.06 ps).
+     - The main tables keep every other output unloaded, the common use and the slow side for Q, and both library comments state the condition. The gap is the loading, not the model, and is reported per table (up to 6.3 percent fresh and 6.7 percent at five years, at entries sign-off did not sample). Where sign-off's first run misses, its decks run the other output again at the table load, at 1 fF and unloaded, and the item's range holds our open state (sg13g2_dfrbp_2 at one year, Q rise transition, 329.4 ps, 6 fF: table 29.68 ps, ngspice 29.65 to 32.06 ps).
      - ``tests/test_characterise.py::test_open_and_equal_states_against_a_second_simulation`` (each output edge with the other open, and Q fall with Q_N equal, within 0.5 percent); ``reports/output_loading.md``; ``signoff run signoff/fresh.toml`` after ``make lib``
    * - T2
      - A twin taken with both outputs at the table load is 20 ps late for hold (sg13g2_dfrbp_2, Q rise, 18.6 ps, 1 fF: 220.4 ps, against 200.2 ps with Q_N at 300 fF).

@@ -75,11 +75,11 @@ def test_just_past_none_is_a_slow_down():
     (lambda r: r["other_output"].pop(2), "no largest state"),
     (lambda r: r["other_output"].append(dict(r["other_output"][0])), "given twice"),
     (lambda r: r["other_output"][0].update(state="loaded"), "cannot read other-output entry"),
-    (lambda r: r["other_output"][1]["delay_max"][1].pop(), "not a 2 by 2 table"),
-    (lambda r: r["other_output"][1].pop("transition_min"), "transition_min: not a 2 by 2 table"),
-    (lambda r: r["other_output"][1]["delay_min"][0].__setitem__(0, "fast"), "holds 'fast'"),
-    (lambda r: r["other_output"][1]["delay_min"][0].__setitem__(0, float("nan")), "holds nan"),
-    (lambda r: r["other_output"][1]["transition_max"][0].__setitem__(0, 0.0), "holds 0.0"),
+    (lambda r: r["other_output"][1]["delay_max"][1].pop(), "delay_max: row 2 has 1 values, index_2 has 2 loads"),
+    (lambda r: r["other_output"][1].pop("transition_min"), "transition_min: None rows, index_1 has 2 slews"),
+    (lambda r: r["other_output"][1]["delay_min"][0].__setitem__(0, "fast"), "row 1 holds 'fast', not a positive number"),
+    (lambda r: r["other_output"][1]["delay_min"][0].__setitem__(0, float("nan")), "row 1 holds nan, not a positive number"),
+    (lambda r: r["other_output"][1]["transition_max"][0].__setitem__(0, 0.0), "row 1 holds 0.0, not a positive number"),
     (lambda r: [r["other_output"].pop() for _ in range(3)], "expected"),
 ])
 def test_missing_or_garbled_states_fail(spoil, message):

@@ -6,13 +6,12 @@ cell, table and corner, the largest speed-up (what the fastest twin covers) and 
 slow-down (how optimistic the main table, taken unloaded, can be for setup).
 """
 
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells
 from .characterise import EQUAL, LARGEST, OPEN, OTHER_STATES, ROOT
-from .library import LibraryError, check_sources, read_record, record_path
+from .library import LibraryError, check_sources, check_table, read_record, record_path
 
 
 TABLES = ("delay_max", "delay_min", "transition_max", "transition_min")
@@ -43,13 +42,11 @@ class TableFigures:
 
 
 def matrix(where, values, rows, columns):
-    if (not isinstance(values, list) or len(values) != rows
-            or any(not isinstance(row, list) or len(row) != columns for row in values)):
-        raise LoadingError(f"{where}: not a {rows} by {columns} table")
-    for row in values:
-        for value in row:
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-                raise LoadingError(f"{where}: holds {value!r}, not a positive time")
+    """One table of rows by columns positive times, checked as the library writer checks its tables."""
+    try:
+        check_table(where, values, rows, columns)
+    except LibraryError as error:
+        raise LoadingError(str(error)) from None
     return values
 
 

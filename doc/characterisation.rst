@@ -28,7 +28,7 @@ The fastest twin in ``build/lib/CORNER/fastest`` takes, per entry, the fastest e
 three states, for minimum delays in hold checks (OpenSTA ``read_liberty -min``). Both
 library comments state their condition.
 
-Loading Q_N speeds up both edges of Q. In the ``make lib`` run of reports/output_loading.md,
+Loading Q_N speeds up both edges of Q. In the characterise run behind reports/output_loading.md,
 Q_N at 300 fF brings Q rise of sg13g2_dfrbp_2 (18.6 ps, 1 fF) from 221 to 200 ps, which is
 9.5 percent fresh and 10.2 percent (25.7 ps) at five years. With Q_N at the table load it is
 220.4 ps, so a twin taken with both outputs equally loaded would be 20 ps late for hold
@@ -51,7 +51,7 @@ other output at the table load, at 1 fF and unloaded, and the item gives the ran
 (sg13g2_dfrbp_2 at one year, Q rise transition at 329.4 ps and 6 fF: table 29.68 ps,
 ngspice 29.65 to 32.06 ps). An equal-load run sits below the main table for Q by up to 6.3
 percent fresh (sg13g2_dfrbp_2, Q rise, 18.6 ps, 39 fF) and 6.7 percent at five years. At
-the entries that ``signoff run signoff/fresh.toml`` sampled after that ``make lib``, the
+the entries that ``signoff run signoff/fresh.toml`` sampled on the libraries of that run, the
 largest error was 4.48 percent (sg13g2_dfrbp_2, Q fall, 18.6 ps, 64.8 fF, 269.6 ps against
 258.0 ps). The same hand-written deck gives 269.4 ps there with Q_N open and 258.0 ps with
 Q_N at 64.8 fF, so the gap is the loading, not the model.

@@ -60,7 +60,7 @@ fastest of the other output unloaded, at the table load and at the largest table
 judges the main library. Loading Q_N speeds up Q, which the twin covers. Loading Q slows
 Q_N by at most 0.51 percent (1.4 ps), which is how optimistic the main table can be for setup when
 the other output is heavily loaded. doc/characterisation.rst gives the conditions, and
-reports/output_loading.md the figures per table from `make lib`.
+reports/output_loading.md the figures per table from its characterise stage.
 
 | corner | library | why |
 |---|---|---|

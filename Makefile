@@ -18,7 +18,8 @@ CORNERS := tt $(foreach y,$(AGES),aged_$(y)y)
 SAMPLE_CELLS := sg13g2_dfrbp_1
 SAMPLE_CORNERS := tt aged_5y
 
-.PHONY: lib test unit sample signoff checks pending reports lock clean fault-pmos-sign fault-memory-nodes fault-exponents
+.PHONY: lib index test unit unit-stage sample sample-stage signoff checks pending reports lock clean fault-pmos-sign fault-memory-nodes \
+	fault-exponents fault-constraint-edges
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -29,10 +30,17 @@ $(VENV)/installed: pyproject.toml
 # main job: every cell built so far, fresh and aged, into build/lib
 lib: $(VENV)/installed
 	$(STAGE) netlists $(MAKE) --no-print-directory netlists NETLIST_CELLS="$(CELLS)" NETLIST_AGES="$(AGES)"
-	$(STAGE) characterise $(TWILIGHT) characterise --cells $(CELLS) --corners $(CORNERS) --jobs $(JOBS)
+	$(STAGE) characterise-fresh $(TWILIGHT) characterise --cells $(CELLS) --corners tt --jobs $(JOBS)
+	$(STAGE) characterise-aged $(TWILIGHT) characterise --cells $(CELLS) --corners $(filter-out tt,$(CORNERS)) --jobs $(JOBS)
 	$(STAGE) library $(MAKE) --no-print-directory libraries LIB_CELLS="$(CELLS)" LIB_CORNERS="$(CORNERS)"
 	$(STAGE) output-loading $(TWILIGHT) checks output-loading --cells $(CELLS) --corners $(CORNERS)
+	$(STAGE) constraint-gate $(TWILIGHT) checks constraint-gate --cells $(CELLS) --corners $(CORNERS) \
+	  --jobs $(JOBS) --out reports/constraint_gate.md
 	$(STAGE) end-of-life $(TWILIGHT) checks end-of-life --cells $(CELLS) --jobs $(JOBS)
+
+# constraint index of the flip-flops from the fresh cells, into cells/constraint_index.toml (outside CI)
+index: $(VENV)/installed
+	$(TWILIGHT) constraint-index --cells $(CELLS) --jobs $(JOBS)
 
 netlists: $(VENV)/installed
 	for cell in $(NETLIST_CELLS); do for y in $(NETLIST_AGES); do \
@@ -43,10 +51,10 @@ libraries: $(VENV)/installed
 	  $(TWILIGHT) library --corner $$corner --cells $(LIB_CELLS) || exit 1; \
 	  $(TWILIGHT) library --corner $$corner --cells $(LIB_CELLS) --fastest || exit 1; done
 
-# tests: unit tests, the CI sample characterised afresh, sign-off and our own checks
+# tests: unit tests, the CI sample characterised afresh, sign-off and our own checks. The unit
+# tests run one process, so the sample shares the machine with them.
 test: $(VENV)/installed
-	$(STAGE) unit $(PY) -m pytest -q tests
-	$(STAGE) sample $(MAKE) --no-print-directory sample
+	$(MAKE) --no-print-directory -j2 unit-stage sample-stage
 	$(STAGE) signoff-fresh signoff run signoff/ci-fresh.toml
 	$(STAGE) signoff-aged signoff run signoff/ci-aged.toml
 	$(STAGE) checks $(MAKE) --no-print-directory checks
@@ -55,9 +63,16 @@ test: $(VENV)/installed
 unit: $(VENV)/installed
 	$(PY) -m pytest -q tests
 
+unit-stage: $(VENV)/installed
+	$(STAGE) unit $(PY) -m pytest -q tests
+
+sample-stage: $(VENV)/installed
+	$(STAGE) sample $(MAKE) --no-print-directory sample
+
 sample: $(VENV)/installed
 	$(MAKE) --no-print-directory netlists NETLIST_CELLS="$(SAMPLE_CELLS)" NETLIST_AGES=5
-	$(TWILIGHT) characterise --cells $(SAMPLE_CELLS) --corners $(SAMPLE_CORNERS) --jobs $(JOBS)
+	$(TWILIGHT) characterise --cells $(SAMPLE_CELLS) --corners tt --jobs $(JOBS)
+	$(TWILIGHT) characterise --cells $(SAMPLE_CELLS) --corners $(filter-out tt,$(SAMPLE_CORNERS)) --jobs $(JOBS)
 	$(MAKE) --no-print-directory libraries LIB_CELLS="$(SAMPLE_CELLS)" LIB_CORNERS="$(SAMPLE_CORNERS)"
 
 checks: $(VENV)/installed
@@ -65,6 +80,7 @@ checks: $(VENV)/installed
 	$(TWILIGHT) checks fastest-twin --libs build/lib/tt build/lib/aged_5y --cells $(SAMPLE_CELLS)
 	$(TWILIGHT) checks yosys-map --libs build/lib/tt build/lib/aged_5y build/lib/tt/fastest build/lib/aged_5y/fastest
 	$(TWILIGHT) checks output-loading --cells $(SAMPLE_CELLS) --corners $(SAMPLE_CORNERS) --out build/output_loading.md
+	$(TWILIGHT) checks constraint-gate --cells $(SAMPLE_CELLS) --corners aged_5y --jobs $(JOBS) --out build/constraint_gate.md
 
 # own tests that sign-off runs on copies with a planted fault (tests/faults)
 fault-pmos-sign: $(VENV)/installed
@@ -76,6 +92,9 @@ fault-memory-nodes: $(VENV)/installed
 
 fault-exponents: $(VENV)/installed
 	$(PY) -m pytest -q tests/test_ageing.py -k "exponents or calibration"
+
+fault-constraint-edges: $(VENV)/installed
+	$(PY) -m pytest -q tests/test_constraint.py -k "hand_deck"
 
 # full sign-off, after make lib
 signoff:

@@ -17,6 +17,7 @@ Xdut {ports} {cell}
 
 .control
 set num_threads=1
+set norefvalue
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

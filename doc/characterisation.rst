@@ -55,3 +55,58 @@ the entries that ``signoff run signoff/fresh.toml`` sampled on the libraries of 
 largest error was 4.48 percent (sg13g2_dfrbp_2, Q fall, 18.6 ps, 64.8 fF, 269.6 ps against
 258.0 ps). The same hand-written deck gives 269.4 ps there with Q_N open and 258.0 ps with
 Q_N at 64.8 fF, so the gap is the loading, not the model.
+
+Setup and hold
+--------------
+
+Setup and hold of D follow the ageing paper's definitions (Section II.A). Setup is the setup
+skew at which T_DQ = T_CQ + skew is least, with D held to the end of the run. Hold is the hold
+skew at which T_CQ has grown 5 percent over its value when D never changes after the edge,
+with D set up long before. ``rise_constraint`` is for D rising and ``fall_constraint`` for D
+falling, and Q is read with every output at the smallest table load (1 fF). Sign-off marks both
+as differing in definition, so it checks that the cell works at them but does not compare
+their values.
+
+==================  ======================  ===============================  =================
+constraint          Q starts                D                                probed edge stores
+==================  ======================  ===============================  =================
+setup rise          low                     rises at the skew before         1
+setup fall          high                    falls at the skew before         0
+hold rise           high                    rises at the skew after          0
+hold fall           low                     falls at the skew after          1
+==================  ======================  ===============================  =================
+
+Each probe is one stretch of a transient (``decks/constraint.sp``), and the probes of one round
+of a search follow one another in the same run. A stretch clears the cell, stores the level Q
+must start from on a fast clock edge, and then makes the probed clock edge with the table's
+clock slew and D's change with the table's D slew. The fast edge is there for every probe,
+also those that start low, because sg13g2_dfrbp_1 leaves the node between XN5 and XN6
+floating while the clock is low. In a trial without it, the same probe read T_CQ 0.64 ps apart
+after a capture of 1 and after a capture of 0. The decks fix the maximum step at 5 ps, a third of Q's
+own transition at 1 fF, and write their times with 12 digits, because a round of probes can
+run past 100 ns. They also set ``norefvalue``, since ngspice otherwise prints its progress
+line into the middle of an echoed result line now and then.
+
+A probe first reads Q's final level. Within 10 percent of the stored rail it has captured.
+Anything else, metastable or not, is the violating side of the search and is kept in the
+probe log (``build/runs/CELL/CORNER/constraint/clockJ/probes.json``). T_CQ is taken from the
+clock's 50 percent crossing to Q's last crossing toward the stored level, so a glitch before
+the real edge is not read. Q away from the other rail before the probed edge, a capture
+without a crossing, a failed run or a line we cannot read fails the point.
+
+Setup begins with a coarse sweep: 40 ps steps from -120 to 280 ps when there is no seed, 8 ps
+steps three each side of a value carried over from the point before, and 4 ps steps one each
+side of a value extrapolated from two points before or taken from the same point at another
+age. The sweep moves until its lowest T_DQ has a higher or a failing sample on each side.
+T_DQ is then sampled every 2 ps, two each side of the lowest, and the setup time is the
+vertex of a parabola through the lowest five. The point fails if the vertex lies outside
+those five, the residual is over 0.2 ps, the parabola opens downward or a skew among them
+does not capture. Hold probes the long-hold reference and a bracket (6 ps or 1.6 ps each side
+of a seed, the same two cases as above, or a 40 ps grid from -200 to 200 ps), widened by
+doubling steps until it holds a violating and a meeting skew, and bisects it to 0.1 ps in at
+most 24 steps. The hold time is the meeting end of the last bracket.
+
+A characterise job is one clock slew of the constraint index with every D slew, from the
+fastest. The four searches of a point run in lockstep, one ngspice run a round. An aged
+corner takes its seeds from the fresh record, moved by the shift the point before took, so
+``make lib`` and ``make sample`` characterise the fresh corner first.

@@ -30,8 +30,8 @@ First review of the plan
    * - R3
      - Setup and hold searches must visit skews where the flip-flop does not capture.
      - serious
-     - Not built yet: a probe reads the final Q level first and a non-capturing probe is the violating side.
-     - setup and hold, pending
+     - A probe reads Q's final level first. A probe that does not end within 10 percent of the stored rail is the violating side, kept in the probe log; a missing crossing on a capture, a failed run or an unread line fails the point.
+     - ``tests/test_constraint.py`` (stub with a missing measure and a glitch, each edge of the capture band, the real setup search from 60 to 200 ps against a 0.5 ps sweep of ``tests/cases/setup_sweep.sp``)
    * - R4
      - The paper's setup and hold definitions do not exist for latches.
      - serious
@@ -50,12 +50,12 @@ First review of the plan
    * - R7
      - A 4 by 4 constraint table misses 3 ps between points.
      - serious
-     - Not built yet: constraint index chosen from measured second differences.
-     - setup and hold, pending
+     - The constraint index is chosen from second differences measured on the fresh cells along six lines of 14 candidate slews, 1.25 ps an axis, and reused at every age: 11 by 11 points up to 999.8 ps (``reports/constraint_index.md``). The kit's range to 2.507 ns would need 17 by 13, which CI cannot hold; the library gives D and CLK a max_transition at the index end, and the rest stands in ``signoff/pending``.
+     - ``twilight checks constraint-gate`` on the sample at five years in CI, at every age in ``make lib`` (``reports/constraint_gate.md``); ``tests/test_constraint.py`` (lookup off the grid and in the last interval, index choice just past its bound)
    * - R8
      - CI does not fit 60 minutes on two cores.
      - serious
-     - CI sample of sg13g2_dfrbp_1 fresh and at five years, stage times printed, measured under ``taskset -c 0,1``.
+     - CI sample of sg13g2_dfrbp_1 fresh and at five years, stage times printed, measured under ``taskset -c 0,1``. No direct reruns at grid points; the probes of a search round share one transient, brackets are seeded from the point before or from the fresh table, and the index ends at 999.8 ps.
      - ``.ci/run``
    * - R9
      - Aged input pins draw DC current through the TDDB resistors, so charge over swing is not a capacitance.
@@ -70,8 +70,8 @@ First review of the plan
    * - m1
      - The 0.2 ps parabola residual holds only at 4 ps sample spacing or less.
      - minor
-     - Not built yet: samples every 2 ps.
-     - setup and hold, pending
+     - T_DQ is sampled every 2 ps, two each side of its lowest sample.
+     - ``tests/test_constraint.py::test_setup_fails_just_past_the_residual_limit``
    * - m2
      - ngspice takes two threads, and runs at 27 C, unless told otherwise.
      - minor
@@ -80,8 +80,8 @@ First review of the plan
    * - m3
      - The maximum time step moves measured times by about half a picosecond.
      - minor
-     - Every transient has a fixed maximum step, a tenth of the output slew expected at its load, between 2 and 20 ps.
-     - ``twilight/characterise.py``; sign-off ``arcs`` in CI
+     - Every delay transient has a fixed maximum step, a tenth of the output slew expected at its load, between 2 and 20 ps. Setup and hold runs have a fixed 5 ps, a third of Q's transition at 1 fF.
+     - ``twilight/characterise.py``; sign-off ``arcs`` in CI; ``tests/test_constraint.py`` (the 0.5 ps sweep and the hold deck of ``tests/cases`` run at 4 ps and 2 ps)
    * - m4
      - The kit's 7 by 7 delay index is too coarse between points for some tables.
      - minor
@@ -259,3 +259,56 @@ Review of the two-output tables
      - minor
      - Reported per table. Q_N at the table load slows the Q transition by up to 10.1 percent (3.2 ps, sg13g2_dfrbp_2 at five years, 2.507 ns, 6 fF). No table holds the loaded transition for maximum timing.
      - ``reports/output_loading.md``
+
+Review of setup and hold
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - The plan's seven or eight points an axis miss 3 ps. Measured second differences at 1.25 ps an axis need 11 by 11 points up to 999.8 ps and 17 by 13 up to the kit's 2.507 ns, and the CI sample cannot hold 17 by 13 at two ages in 60 minutes on two cores.
+     - serious
+     - The index ends at 999.8 ps and the library gives D and CLK a max_transition there, so STA flags a slower slew. The slow end stands in ``signoff/pending``.
+     - ``reports/constraint_index.md``; ``twilight checks constraint-gate``
+   * - H2
+     - sg13g2_dfrbp_1 leaves the node between XN5 and XN6 floating while the clock is low, so a probe's T_CQ depends on the probe before it. In a trial without a first edge for the probes that start low, the same probe read 0.64 ps apart after a capture of 1 and after a capture of 0, too rough for the 0.2 ps residual.
+     - serious
+     - Every probe clears the cell and stores its starting level on a fast clock edge of its own, including the probes that start low.
+     - ``tests/test_constraint.py::test_probe_does_not_depend_on_the_probe_before``
+   * - H3
+     - Many probes side by side in one transient, one instance each, take the union of every instance's time points, and one transient a probe pays an ngspice start and an operating point each time.
+     - minor
+     - The probes of a round follow one another in one transient of one instance.
+     - cost per point in the records (``constraint_cost``) and in ``reports/constraint_index.md``
+   * - H4
+     - A round of probes runs past 100 ns, where PWL times written with six digits round to 1 ps and D lands off its skew.
+     - serious
+     - The constraint decks write times with 12 digits.
+     - ``tests/test_constraint.py::test_probe_times_keep_their_digits_late_in_a_run``
+   * - H5
+     - ngspice now and then prints its progress line into the middle of an echoed result line ("RESULT ru Reference value : ..."), which the run reader refuses.
+     - minor
+     - Every deck sets ``norefvalue``.
+     - ``decks/``
+   * - H6
+     - The operating point under the clear has floating nodes; ngspice warns of a singular matrix and solves it by gmin stepping, and the run reader took the warning as fatal.
+     - minor
+     - The reader passes exactly that warning when the next two notes say gmin stepping started and completed.
+     - ``tests/test_spice.py`` (gmin stepping finished, not finished, a singular matrix elsewhere)
+   * - H7
+     - With the first clock edge 0.12 ns after the clear, the five-year sg13g2_dfrbp_1 has not yet taken D into its master and stores nothing, which read as a cell that does not work.
+     - serious
+     - The first edge comes 0.25 ns after the clear, and a probe whose Q is not at its starting rail fails the point instead of declaring the cell dead, so only the function check of the delay runs decides whether a cell works at an age.
+     - ``make sample``; ``tests/test_constraint.py::test_probe_fails_when_q_does_not_start_at_the_other_rail``
+   * - H8
+     - A parabola through five samples 2 ps apart reads a lopsided T_DQ late: 0.3 ps on the stub of the search test, whose least T_DQ lies at 110 ps.
+     - minor
+     - None; the definition fixes the fit. The stub test holds the result to 0.5 ps.
+     - ``tests/test_constraint.py::test_setup_search_on_a_stub_with_a_missing_measure_and_a_glitch``

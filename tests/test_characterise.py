@@ -303,12 +303,16 @@ def test_progress_counts_failed_and_resumed_jobs(setup, monkeypatch, capsys):
             raise NotWorking("Q does not settle")
         if kind == "clock_to_output":
             return {"tables": {}, "seconds": 1.0, "transients": 3, "resumed": point in (0, 4)}
+        if kind == "constraint":
+            return {"values": {}, "seconds": 1.0, "transients": 2, "probes": 4, "resumed": False}
         return {"pin": point, "states": [], "seconds": 1.0, "transients": 2, "resumed": False}
     monkeypatch.setattr(characterise, "run_job", run_job)
-    outcomes, _ = characterise.characterise([CELL], ["tt"], workers=1, setup=setup)
-    assert len(outcomes[0].errors) == 3 and outcomes[0].resumed == 2 and outcomes[0].jobs == 10
+    # seven clock slews, three pins and two constraint columns, of which column 1 fails
+    two = replace(setup, clock_slews=[18.6e-12, 2507.4e-12])
+    outcomes, _ = characterise.characterise([CELL], ["tt"], workers=1, setup=two)
+    assert len(outcomes[0].errors) == 4 and outcomes[0].resumed == 2 and outcomes[0].jobs == 12
     last = capsys.readouterr().err.strip().splitlines()[-1]
-    assert last == ("characterise: 10/10 runs done, 2 resumed, 3 not working or failed, "
+    assert last == ("characterise: 12/12 runs done, 2 resumed, 4 not working or failed, "
                     "0 skipped on cells that do not work")
 
 
@@ -371,9 +375,12 @@ def test_cell_list_pin_missing_from_the_subcircuit(no_jobs, tmp_path, capsys, mo
 
 
 def test_request_with_one_slew_and_one_load_passes(setup):
-    one = replace(setup, slews=setup.slews[-1:], loads=setup.loads[-1:])
+    one = replace(setup, slews=setup.slews[-1:], loads=setup.loads[-1:], clock_slews=setup.clock_slews[:2])
     characterise.check_request([CELL], ["tt"], 1, one)
-    assert len(characterise.jobs_for([CELL], ["tt"], one)) == 1 + len(cells.get(CELL).inputs)
+    jobs = characterise.jobs_for([CELL], ["tt"], one)
+    assert len(jobs) == 2 + 1 + len(cells.get(CELL).inputs)
+    # the constraint columns, the longest jobs, go first
+    assert [job[0] for job in jobs[:2]] == ["constraint", "constraint"]
 
 
 @pytest.mark.parametrize("value, ohms", [("49.9k", 49.9e3), ("1.6Meg", 1.6e6), ("4.99G", 4.99e9), ("1.2T", 1.2e12),

@@ -27,9 +27,11 @@ def build(tmp_path, monkeypatch):
 
 @pytest.fixture(scope="module")
 def setup():
-    """Two slews and three loads, so that rows and columns differ."""
-    full = characterise.setup_from_header()
-    return replace(full, slews=full.slews[:2], loads=full.loads[:3])
+    """Two slews and three loads, so that rows and columns differ; three D slews and two
+    clock slews for the constraints."""
+    full = characterise.setup_from_header(constraints=False)
+    return replace(full, slews=full.slews[:2], loads=full.loads[:3], d_slews=[18.6e-12, 100e-12, 500e-12],
+                   clock_slews=[18.6e-12, 2507.4e-12])
 
 
 def outcome(setup, corner="tt"):
@@ -43,6 +45,12 @@ def outcome(setup, corner="tt"):
                          for output in ("Q", "Q_N") for kind in ("rise", "fall")}
     made.capacitance = [{"pin": pin, "states": [{"state": {}, "rise": 2e-15, "fall": 2.1e-15, "dc_current": 1e-9}]}
                         for pin in cells.get(CELL).inputs]
+    # setup and hold: value (ps) = 100 * kind + 10 * edge + D slew position, minus the clock slew
+    # position, negative for hold
+    for j in range(len(setup.clock_slews)):
+        made.constraint[j] = {f"{kind} {edge}": [(1 if kind == "setup" else -1) * (100 + 10 * e + i - j) * 1e-12
+                                                 for i in range(len(setup.d_slews))]
+                              for kind in ("setup", "hold") for e, edge in enumerate(("rise", "fall"))}
     made.sources = characterise.sources(CELL, corner)
     return made
 
@@ -229,3 +237,49 @@ def test_arc_without_timing_words_is_refused(build, setup, edit, name):
     path = written(build, setup)
     change(path, lambda r: edit(r["arcs_fastest"][1]))
     refused(build, "tt", rf"{path}: cell {CELL}, pin Q_N, .*\(arcs_fastest\): no {name}$")
+
+
+# setup and hold
+
+def test_constraint_tables_run_by_d_slew_and_clock_slew(build, setup):
+    written(build, setup)
+    text = library.build("tt", [CELL])[0].read_text()
+    assert "lu_table_template (constraint_3x2)" in text
+    assert "variable_1 : constrained_pin_transition ;" in text and "variable_2 : related_pin_transition ;" in text
+    lib = library.liberty.read(build / "lib" / "tt" / f"{library.library_name('tt')}.lib")
+    pin = lib.find("cell", CELL).find("pin", "D")
+    kinds = {t.simple("timing_type"): t for t in pin.findall("timing")}
+    assert sorted(kinds) == ["hold_rising", "setup_rising"]
+    rows = [library.liberty.floats(v) for v in kinds["setup_rising"].find("rise_constraint").complex("values")]
+    assert rows == [[0.1, 0.099], [0.101, 0.1], [0.102, 0.101]]
+    rows = [library.liberty.floats(v) for v in kinds["hold_rising"].find("fall_constraint").complex("values")]
+    assert rows == [[-0.11, -0.109], [-0.111, -0.11], [-0.112, -0.111]]
+    assert "setup and hold of D by the ageing paper's definitions" in text
+    # the constraint index ends at 500 ps of D slew and 2507.4 ps of clock slew
+    cell = lib.find("cell", CELL)
+    assert cell.find("pin", "D").simple("max_transition") == "0.5"
+    assert cell.find("pin", "CLK").simple("max_transition") == "2.5074"
+    assert not [a for a in cell.find("pin", "RESET_B").attributes if a.name == "max_transition"]
+
+
+def test_fastest_twin_carries_the_same_constraints(build, setup):
+    written(build, setup)
+    main = library.liberty.read(library.build("tt", [CELL])[0]).find("cell", CELL).find("pin", "D")
+    twin = library.liberty.read(library.build("tt", [CELL], fastest=True)[0]).find("cell", CELL).find("pin", "D")
+    assert library.liberty.write(main) == library.liberty.write(twin)
+
+
+@pytest.mark.parametrize("edit, pattern", [
+    (lambda r: r.pop("constraints"), "no setup and hold"),
+    (lambda r: r["constraints"].pop(), "constraints miss"),
+    (lambda r: r["constraints"].append(dict(r["constraints"][0])), "repeat a group"),
+    (lambda r: r["constraints"][0].update(timing_type="recovery_rising"), "timing_type is not one of"),
+    (lambda r: r["constraints"][0].update(pin="RESET_B"), "not a data pin"),
+    (lambda r: r["constraints"][0]["tables"].pop("fall_constraint"), "tables must be"),
+    (lambda r: r["constraints"][0]["tables"]["rise_constraint"].pop(), "2 rows, index_1 has 3"),
+    (lambda r: r["constraints"][0]["tables"]["rise_constraint"][0].__setitem__(1, None), "holds None"),
+    (lambda r: r.update(constraint_index_2=[2e-11, 1e-11]), "constraint_index_2 is not a rising list"),
+])
+def test_bad_constraints_are_refused(build, setup, edit, pattern):
+    change(written(build, setup), edit)
+    refused(build, "tt", pattern)

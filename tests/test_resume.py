@@ -43,9 +43,16 @@ def small_kit(place):
 
 
 def tree(place):
-    """Code, decks and cell list with a build/ of their own."""
+    """Code, decks and cell list with a build/ of their own. The copied cell list gives the cell
+    the latch rule, which has no setup and hold search yet, so that the run is five short jobs
+    and not also its constraint columns of tens of seconds each."""
     for name in ("twilight", "decks", "cells"):
         shutil.copytree(ROOT / name, place / name, ignore=shutil.ignore_patterns("__pycache__"))
+    listing = place / "cells" / "cells.toml"
+    text = listing.read_text()
+    start = text.index(f"[{CELL}]")
+    end = text.index('rule = "paper"', start)
+    listing.write_text(text[:end] + 'rule = "latch"' + text[end + len('rule = "paper"'):])
     (place / "tests" / "fixtures").mkdir(parents=True)
     shutil.copy(ageing.TABLES, place / "tests" / "fixtures")
     return place

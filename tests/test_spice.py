@@ -28,6 +28,24 @@ def test_bad_runs_fail(text, message):
         spice.parse(text, "run")
 
 
+GMIN = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+def test_singular_operating_point_that_gmin_stepping_solved_passes():
+    text = "Warning: singular matrix:  check node xdut.net12\n\n" + GMIN + "RESULT runs 1\n"
+    assert spice.parse(text, "run").one("runs") == 1
+
+
+@pytest.mark.parametrize("text", [
+    "Warning: singular matrix:  check node xdut.net12\nRESULT runs 1\n",
+    "Warning: singular matrix:  check node xdut.net12\nNote: Starting dynamic gmin stepping\nRESULT runs 1\n",
+    "singular matrix in the transient\n" + GMIN + "RESULT runs 1\n",
+])
+def test_singular_matrix_without_a_finished_gmin_stepping_fails(text):
+    with pytest.raises(SpiceError, match="singular matrix"):
+        spice.parse(text, "run")
+
+
 def test_wrong_kit_name_fails(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(kit.KitError, match="nokit"):

@@ -19,12 +19,13 @@ import re
 import shutil
 import sys
 import tempfile
+import tomllib
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import ageing, cells, kit, liberty, netlist, spice, waveform
+from . import ageing, cells, constraint, kit, liberty, netlist, spice, waveform
 from .waveform import Edge, NotWorking
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,7 +36,8 @@ STEP_LIMITS = (2e-12, 20e-12)   # fixed maximum time step of a transient, by loa
 RETRIES = 2
 SETTLE = 1e-9             # capacitance window after a ramp
 CORNER = re.compile(r"^(tt|aged_(\d+(\.\d+)?)y)$")
-DECK_FILES = ("delay.sp", "pin_cap.sp")
+DECK_FILES = ("delay.sp", "pin_cap.sp", "constraint.sp")
+INDEX_FILE = ROOT / "cells" / "constraint_index.toml"
 RESULT_FILE = "result.json"
 
 
@@ -79,13 +81,37 @@ class Setup:
     thresholds: dict
     slews: list            # seconds, 20 to 80 percent
     loads: list            # farads
+    d_slews: list = field(default_factory=list)       # constraint index_1, constrained pin transition
+    clock_slews: list = field(default_factory=list)   # constraint index_2, related pin transition
 
     def ramp(self, slew):
         return slew / (self.thresholds["slew_upper"] - self.thresholds["slew_lower"])
 
 
-def setup_from_header(path=None):
+def constraint_index(path=None):
+    """The constraint index of the flip-flops (seconds), from the file `twilight constraint-index` writes."""
+    path = Path(path or INDEX_FILE)
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        raise CharacteriseError(f"constraint index missing: {path} (run `twilight constraint-index`)") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    found = []
+    for key in ("constrained_pin_transition", "related_pin_transition"):
+        values = table.get("paper", {}).get(key)
+        if (not isinstance(values, list) or len(values) < 2 or not all(isinstance(v, (int, float)) for v in values)
+                or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0):
+            raise CharacteriseError(f"{path}: [paper] {key} must be two or more rising slews in ps, got {values!r}")
+        found.append([v * 1e-12 for v in values])
+    return found
+
+
+def setup_from_header(path=None, index=None, constraints=True):
+    """constraints=False leaves the constraint index out, for the runs that choose it."""
     header = liberty.read_header(path or kit.stdcell_liberty())
+    d_slews, clock_slews = constraint_index(index) if constraints else ([], [])
     return Setup(
         thresholds={
             "input": header.input_threshold_pct_rise / 100,
@@ -95,13 +121,15 @@ def setup_from_header(path=None):
         },
         slews=[s * header.time_unit for s in header.transition_index],
         loads=[c * header.capacitive_load_unit for c in sorted(header.load_index + ADDED_LOADS)],
+        d_slews=d_slews,
+        clock_slews=clock_slews,
     )
 
 
 # deck pieces
 
-def pwl(points):
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+def pwl(points, digits=6):
+    return " ".join(f"{t:.{digits}g} {v:.6g}" for t, v in points)
 
 
 def ramp_points(level_from, level_to, middle, ramp):
@@ -302,6 +330,141 @@ def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder, half=No
     return {"tables": tables, "seconds": time.time() - started, "transients": len(plans), "retries": attempt}
 
 
+# setup and hold of D
+
+def constraint_output(cell):
+    found = [out for out in cell.outputs if cell.function[out] == "IQ"]
+    if len(found) != 1:
+        raise CharacteriseError(f"cell {cell.name}: setup and hold are read on the one output with function IQ")
+    return found[0]
+
+
+def constraint_round(cell, subckt, corner, setup, d_slew, clock_slew, requests, folder):
+    """One ngspice run that takes the probes one after another in one transient, the cell's
+    outputs at the smallest table load. Returns one Probe a request."""
+    if cell.kind != "ff" or len(cell.data) != 1:
+        raise CharacteriseError(f"cell {cell.name}: setup and hold probes are built for one-data-pin flip-flops")
+    clears = clear_pins(cell)
+    if len(clears) != 1:
+        raise CharacteriseError(f"cell {cell.name}: setup and hold probes clear the cell through one pin")
+    (clear, asserted), = clears.items()
+    data, output = cell.data[0], constraint_output(cell)
+    d_ramp, clock_ramp, fast = setup.ramp(d_slew), setup.ramp(clock_slew), setup.ramp(setup.slews[0])
+    plan = constraint.segments(requests, d_ramp, clock_ramp, fast)
+    step = constraint.MAX_STEP
+    clock_points, clear_points, data_points = constraint.sources(requests, plan, asserted, cell.levels[clear],
+                                                                 d_ramp, fast, VDD)
+    # probes follow one another for hundreds of nanoseconds, so times keep 12 digits (0.1 fs there)
+    stimulus = "\n".join(f"{source_name(pin)} {pin} 0 PWL({pwl(points, 12)})"
+                          for pin, points in ((cell.clock, clock_points), (clear, clear_points), (data, data_points)))
+    loads = "\n".join(f"C{out} {out} 0 {min(setup.loads):.6g}" for out in cell.outputs)
+
+    def deck(attempt):
+        shrunk = step * 0.93 ** attempt
+        return render("constraint.sp", cell=cell.name, corner=corner.name, d_slew_ps=f"{d_slew * 1e12:.4g}",
+                      clock_slew_ps=f"{clock_slew * 1e12:.4g}", count=len(requests), netlist=corner.netlist(cell.name),
+                      vdd=VDD, levels=level_lines(cell, skip={clear, cell.clock, data}), stimulus=stimulus,
+                      ports=ports(subckt), loads=loads, half_step=f"{shrunk / 2:.6g}", step=f"{shrunk:.6g}",
+                      stop=f"{plan[-1].stop + 0.02e-9:.6g}", vectors=f"v({cell.clock}) v({output})")
+
+    result, folder, _ = run_with_retry(deck, folder)
+    if result.one("runs") != 1:
+        raise CharacteriseError(f"{folder}: deck reported {result.one('runs')} runs, expected 1")
+    wave = waveform.read(folder / "probes.txt")
+    probes = []
+    for number, (request, part) in enumerate(zip(requests, plan)):
+        try:
+            probes.append(constraint.read_probe(wave, cell.clock, output, request, part, VDD, setup.thresholds["input"]))
+        except constraint.SearchError as error:
+            raise constraint.SearchError(f"{folder}, probe {number}: {error}") from None
+    return probes
+
+
+def constraint_point(cell, subckt, corner, setup, d_slew, clock_slew, seeds, folder, near=False, references=None):
+    """Setup and hold of D rising and falling at one point, four searches in lockstep with one
+    ngspice run a round. seeds maps "setup rise" and the like to a first guess; near says the
+    guess is close (extrapolated from two points, or this point at another age or in the
+    library) and takes narrower brackets. references holds the long-hold probes of each hold
+    search taken at another D slew of the same clock slew. Returns ({name: value}, probes a
+    round, {name: log}, long-hold probes)."""
+    names = [f"{kind} {edge}" for kind in constraint.KINDS for edge in constraint.EDGES]
+    searches = []
+    for name in names:
+        kind, _ = name.split()
+        seed = seeds.get(name)
+        if kind == "setup":
+            searches.append(constraint.setup_search(seed, side=constraint.NEAR_SIDE if near else constraint.COARSE_SIDE,
+                                                    step=constraint.NEAR_STEP if near else constraint.COARSE_STEP))
+        else:
+            searches.append(constraint.hold_search(seed, constraint.NEAR_HOLD if near else constraint.HOLD_SIDE,
+                                                   (references or {}).get(name)))
+    rounds = []
+
+    def run_round(asked):
+        requests = [constraint.Request(*names[number].split(), skew) for number, skew in asked]
+        probes = constraint_round(cell, subckt, corner, setup, d_slew, clock_slew, requests,
+                                  folder / f"round{len(rounds)}")
+        rounds.append(len(requests))
+        return probes
+
+    found = constraint.lockstep(searches, run_round)
+    values = {name: float(value) for name, (value, _) in zip(names, found)}
+    logs = {name: [[p.skew, p.captured, p.tcq, p.level] for p in log] for name, (_, log) in zip(names, found)}
+    taken = {name: p for name, (_, log) in zip(names, found) for p in log if p.skew is None}
+    return values, rounds, logs, {**(references or {}), **taken}
+
+
+def extrapolate(xs, ys, x):
+    if not ys:
+        return None
+    if len(ys) == 1:
+        return ys[-1]
+    slope = (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
+    return ys[-1] + slope * (x - xs[-1])
+
+
+def constraint_line(cell, subckt, corner, setup, points, folder, seeds=None, first=None):
+    """Setup and hold along a line of (D slew, clock slew) points, each point's searches
+    seeded from the same point's fresh value when given and otherwise extrapolated from the
+    points before it; first seeds the first point. Returns {name: [value a point]} with the cost."""
+    started = time.time()
+    names = [f"{kind} {edge}" for kind in constraint.KINDS for edge in constraint.EDGES]
+    values = {name: [] for name in names}
+    runs = probes = 0
+    logs = []
+    references = {}
+    for k, (d_slew, clock_slew) in enumerate(points):
+        along = [d for d, _ in points] if len({c for _, c in points}) == 1 else [c for _, c in points]
+        if seeds:
+            # the other age's value, moved by the shift the point before took
+            shift = {name: values[name][-1] - seeds[name][k - 1] if k else 0.0 for name in names}
+            point_seeds = {name: seeds[name][k] + shift[name] for name in names}
+        elif k == 0 and first:
+            point_seeds = dict(first)
+        else:
+            point_seeds = {name: extrapolate(along[:k], values[name], along[k]) for name in names}
+        near = bool(seeds) or k >= 2
+        # one long-hold probe a clock slew serves every point of a column
+        shared = references if len({c for _, c in points}) == 1 else None
+        found, rounds, log, taken = constraint_point(cell, subckt, corner, setup, d_slew, clock_slew, point_seeds,
+                                                     folder / f"point{k}", near=near, references=shared)
+        references = taken
+        for name in names:
+            values[name].append(found[name])
+        runs += len(rounds)
+        probes += sum(rounds)
+        logs.append({"d_slew": d_slew, "clock_slew": clock_slew, "rounds": rounds, "probes": log})
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "probes.json").write_text(json.dumps(logs, indent=1) + "\n")
+    return {"values": values, "seconds": time.time() - started, "transients": runs, "probes": probes}
+
+
+def constraint_job(cell, subckt, corner, setup, column, folder, seeds=None):
+    """Setup and hold of one clock slew over every D slew of the constraint index, from the fastest."""
+    points = [(d_slew, setup.clock_slews[column]) for d_slew in setup.d_slews]
+    return constraint_line(cell, subckt, corner, setup, points, folder, seeds)
+
+
 # input pin capacitance
 
 def side_states(cell, pin):
@@ -387,6 +550,10 @@ class Outcome:
     errors: list = field(default_factory=list)
     delay: dict = field(default_factory=dict)
     capacitance: list = field(default_factory=list)
+    constraint: dict = field(default_factory=dict)
+    probes: int = 0
+    constraint_seconds: float = 0.0
+    constraint_runs: int = 0
     seconds: float = 0.0
     transients: int = 0
     jobs: int = 0
@@ -394,8 +561,17 @@ class Outcome:
     sources: dict = field(default_factory=dict)
 
 
+def has_constraints(cell):
+    return cell.kind == "ff" and cell.rule == "paper"
+
+
 def jobs_for(cell_names, corner_names, setup):
+    """Constraint columns first: they are the longest jobs."""
     jobs = []
+    for name in cell_names:
+        for corner_name in corner_names:
+            if has_constraints(cells.get(name)):
+                jobs += [("constraint", name, corner_name, j) for j in range(len(setup.clock_slews))]
     for name in cell_names:
         for corner_name in corner_names:
             for i in range(len(setup.slews)):
@@ -454,13 +630,14 @@ def sources(cell_name, corner_name):
     return {"netlist": str(path), "sha256": digests}
 
 
-def job_key(job, cell, subckt, setup, found):
+def job_key(job, cell, subckt, setup, found, seeds=None):
     """sha256 of everything a job's result depends on. The code that writes the decks and
-    measures the waveforms is in it too, so that a changed measurement is never resumed."""
+    measures the waveforms is in it too, so that a changed measurement is never resumed,
+    and so are the seeds a constraint column takes from the fresh table."""
     code = {name: sha256((Path(__file__).parent / name).read_bytes())
-            for name in ("characterise.py", "waveform.py", "spice.py")}
+            for name in ("characterise.py", "constraint.py", "waveform.py", "spice.py")}
     text = json.dumps({"job": list(job), "cell": asdict(cell), "ports": subckt.pins, "setup": asdict(setup),
-                       "sources": found["sha256"], "code": code}, sort_keys=True)
+                       "sources": found["sha256"], "code": code, "seeds": seeds}, sort_keys=True)
     return sha256(text)
 
 
@@ -468,7 +645,27 @@ def job_key(job, cell, subckt, setup, found):
 
 def job_folder(job):
     kind, name, corner_name, point = job
-    return BUILD / "runs" / name / corner_name / kind / (f"slew{point}" if kind == "clock_to_output" else point)
+    place = {"clock_to_output": f"slew{point}", "constraint": f"clock{point}"}.get(kind, point)
+    return BUILD / "runs" / name / corner_name / kind / str(place)
+
+
+def fresh_seeds(cell_name, setup, column):
+    """Setup and hold of one clock slew from the fresh record, as seeds for an aged column,
+    or None when there is no fresh record of this index."""
+    path = BUILD / "char" / "tt" / f"{cell_name}.json"
+    try:
+        record = json.loads(path.read_text())
+    except (FileNotFoundError, ValueError):
+        return None
+    if (record.get("constraint_index_1") != setup.d_slews or record.get("constraint_index_2") != setup.clock_slews
+            or not record.get("constraints")):
+        return None
+    seeds = {}
+    for group in record["constraints"]:
+        kind = group["timing_type"].split("_")[0]
+        for edge in constraint.EDGES:
+            seeds[f"{kind} {edge}"] = [row[column] for row in group["tables"][f"{edge}_constraint"]]
+    return seeds
 
 
 def encode(kind, result):
@@ -516,7 +713,8 @@ def run_job(job, setup):
     subckt = netlist.read_subckt(kit.stdcell_spice(), name)
     place = corner(corner_name)
     found = sources(name, corner_name)
-    key = job_key(job, cell, subckt, setup, found)
+    seeds = fresh_seeds(name, setup, point) if kind == "constraint" and place.years else None
+    key = job_key(job, cell, subckt, setup, found, seeds)
     folder = job_folder(job)
 
     stored = stored_result(folder, key)
@@ -533,6 +731,8 @@ def run_job(job, setup):
     try:
         if kind == "clock_to_output":
             result = clock_to_output_job(cell, subckt, place, setup, point, folder)
+        elif kind == "constraint":
+            result = constraint_job(cell, subckt, place, setup, point, folder, seeds)
         else:
             result = capacitance_job(cell, subckt, place, setup, point, folder)
     except NotWorking as error:
@@ -595,7 +795,7 @@ def characterise(cell_names, corner_names, workers=None, setup=None):
                                 other.cancel()
                     failed += 1
                 except (spice.SpiceError, waveform.WaveformError, CharacteriseError, netlist.NetlistError,
-                        kit.KitError, cells.CellError, ageing.AgeingError) as error:
+                        kit.KitError, cells.CellError, ageing.AgeingError, constraint.SearchError) as error:
                     outcome.errors.append(str(error))
                     failed += 1
                 else:
@@ -607,6 +807,11 @@ def characterise(cell_names, corner_names, workers=None, setup=None):
                     outcome.transients += result["transients"]
                     if kind == "clock_to_output":
                         outcome.delay[point] = result["tables"]
+                    elif kind == "constraint":
+                        outcome.constraint[point] = result["values"]
+                        outcome.probes += result["probes"]
+                        outcome.constraint_seconds += result["seconds"]
+                        outcome.constraint_runs += result["transients"]
                     else:
                         outcome.capacitance.append(result)
                 done += 1
@@ -615,6 +820,12 @@ def characterise(cell_names, corner_names, workers=None, setup=None):
                   end=end, file=sys.stderr, flush=True)
     if end != "\n":
         print(file=sys.stderr)
+
+    # a search that failed on a cell that does not work at that age decides nothing
+    for outcome in outcomes.values():
+        if not outcome.works and outcome.errors:
+            outcome.reason += f"; {len(outcome.errors)} other runs failed as well, first: {outcome.errors[0]}"
+            outcome.errors = []
     return [outcomes[key] for key in sorted(outcomes)], setup
 
 
@@ -683,6 +894,25 @@ def other_output_of(outcome, setup):
     return found
 
 
+def constraints_of(outcome, setup):
+    """setup_rising and hold_rising of the data pin, rows by D slew and columns by clock slew,
+    or none for a cell without the paper's rule."""
+    cell = cells.get(outcome.cell)
+    if not has_constraints(cell):
+        return []
+    missing = [j for j in range(len(setup.clock_slews)) if j not in outcome.constraint]
+    if missing:
+        raise CharacteriseError(f"{outcome.cell} {outcome.corner}: no setup and hold for clock slew {missing[0]}")
+    groups = []
+    for kind in constraint.KINDS:
+        tables = {}
+        for edge in constraint.EDGES:
+            tables[f"{edge}_constraint"] = [[outcome.constraint[j][f"{kind} {edge}"][i] for j in range(len(setup.clock_slews))]
+                                            for i in range(len(setup.d_slews))]
+        groups.append({"pin": cell.data[0], "related_pin": cell.clock, "timing_type": f"{kind}_rising", "tables": tables})
+    return groups
+
+
 def capacitance_of(outcome):
     pins = {}
     for result in outcome.capacitance:
@@ -702,7 +932,11 @@ def write_results(outcomes, setup, folder=None):
         record = {"cell": outcome.cell, "corner": outcome.corner, "works": outcome.works,
                   "reason": outcome.reason, "errors": outcome.errors,
                   "seconds": round(outcome.seconds, 2), "transients": outcome.transients,
-                  "index_1": setup.slews, "index_2": setup.loads, "sources": outcome.sources}
+                  "index_1": setup.slews, "index_2": setup.loads, "sources": outcome.sources,
+                  "constraint_index_1": setup.d_slews, "constraint_index_2": setup.clock_slews,
+                  "constraint_cost": {"points": len(setup.d_slews) * len(setup.clock_slews),
+                                      "runs": outcome.constraint_runs, "probes": outcome.probes,
+                                      "seconds": round(outcome.constraint_seconds, 2)}}
         if not outcome.errors and not outcome.sources:
             raise CharacteriseError(f"{outcome.cell} {outcome.corner}: no job reported the files it read, "
                                     "no result written")
@@ -711,6 +945,7 @@ def write_results(outcomes, setup, folder=None):
             record["arcs_fastest"] = tables_of(outcome, setup, fastest=True)
             record["other_output"] = other_output_of(outcome, setup)
             record["pins"] = capacitance_of(outcome)
+            record["constraints"] = constraints_of(outcome, setup)
         records.append((Path(folder) / outcome.corner / f"{outcome.cell}.json", record))
 
     for path, record in records:
@@ -735,8 +970,10 @@ def command(args):
         elif not outcome.works:
             print(f"{outcome.cell} {outcome.corner}: does not work, {resumed}: {outcome.reason}")
         else:
+            points = len(setup.d_slews) * len(setup.clock_slews)
             print(f"{outcome.cell} {outcome.corner}: characterised, {outcome.transients} transients, "
-                  f"{outcome.seconds:.0f} core seconds, {resumed}")
+                  f"{outcome.seconds:.0f} core seconds, {resumed}; setup and hold {outcome.probes} probes in "
+                  f"{outcome.constraint_runs} runs, {outcome.constraint_seconds / points:.1f} core seconds a point")
     return status
 
 

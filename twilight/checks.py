@@ -7,7 +7,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, end_of_life, kit, liberty, loading
+from . import cells, end_of_life, gate, kit, liberty, loading
 from .characterise import ROOT
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -320,6 +320,7 @@ def register(subparsers):
     reference.set_defaults(run=run_reference_report)
 
     loading.register(actions)
+    gate.register(actions)
 
     life = actions.add_parser("end-of-life", help="age at which each cell stops working, and the device that fails first",
                               description="Scans each cell's function over age with a stopped clock and with the "

@@ -21,6 +21,8 @@ HEADER_SIMPLE = [
 ]
 HEADER_COMPLEX = ["capacitive_load_unit"]
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
 PIN_FIGURES = ("rise_capacitance", "fall_capacitance", "dc_current")
 
 
@@ -63,6 +65,15 @@ def template_name(record):
     return f"delay_{len(record['index_1'])}x{len(record['index_2'])}"
 
 
+def constraint_template_name(record):
+    return f"constraint_{len(record['constraint_index_1'])}x{len(record['constraint_index_2'])}"
+
+
+def constraint_indices(record, header):
+    return tuple(liberty.quote(", ".join(number(s / header.time_unit) for s in record[axis]))
+                 for axis in ("constraint_index_1", "constraint_index_2"))
+
+
 def indices(record, header):
     index_1 = liberty.quote(", ".join(number(s / header.time_unit) for s in record["index_1"]))
     index_2 = liberty.quote(", ".join(number(c / header.capacitive_load_unit) for c in record["index_2"]))
@@ -89,6 +100,19 @@ def add_header(library, header, records):
         template.add_simple("variable_1", "input_net_transition")
         template.add_simple("variable_2", "total_output_net_capacitance")
         index_1, index_2 = indices(record, header)
+        template.add_complex("index_1", [index_1])
+        template.add_complex("index_2", [index_2])
+    for record in records:
+        if not record.get("constraints"):
+            continue
+        name = constraint_template_name(record)
+        if name in written:
+            continue
+        written.add(name)
+        template = library.add_group("lu_table_template", [name])
+        template.add_simple("variable_1", "constrained_pin_transition")
+        template.add_simple("variable_2", "related_pin_transition")
+        index_1, index_2 = constraint_indices(record, header)
         template.add_complex("index_1", [index_1])
         template.add_complex("index_2", [index_2])
 
@@ -119,6 +143,20 @@ def add_cell(library, record, header, area, years, arcs_key="arcs"):
         pin.add_simple("capacitance", number(max(rise, fall) / cap_unit))
         pin.add_simple("rise_capacitance", number(rise / cap_unit))
         pin.add_simple("fall_capacitance", number(fall / cap_unit))
+        # setup and hold end at the constraint index, so STA flags a slower slew on their pins
+        if record.get("constraints") and name in (cell.clock, *cell.data):
+            axis = "constraint_index_2" if name == cell.clock else "constraint_index_1"
+            pin.add_simple("max_transition", number(record[axis][-1] / time_unit))
+        for arc in (a for a in record.get("constraints", []) if a["pin"] == name):
+            timing = pin.add_group("timing")
+            timing.add_simple("related_pin", liberty.quote(arc["related_pin"]))
+            timing.add_simple("timing_type", arc["timing_type"])
+            index_1, index_2 = constraint_indices(record, header)
+            for kind in CONSTRAINT_TABLES:
+                table = timing.add_group(kind, [constraint_template_name(record)])
+                table.add_complex("index_1", [index_1])
+                table.add_complex("index_2", [index_2])
+                table.add_complex("values", table_rows(arc["tables"][kind], time_unit))
 
     index_1, index_2 = indices(record, header)
     for output in cell.outputs:
@@ -176,15 +214,16 @@ def check_outcome(path, record):
     if not record["works"] and not record.get("reason"):
         raise LibraryError(f"{path}: cell {record['cell']}: does not work, and gives no reason")
     if not record["works"] or record["errors"]:
-        held = [key for key in ("arcs", "arcs_fastest", "pins") if key in record]
+        held = [key for key in ("arcs", "arcs_fastest", "pins", "constraints") if key in record]
         if held:
             raise LibraryError(f"{path}: cell {record['cell']}: does not work or failed, yet holds {', '.join(held)}")
     check_index(path, record, "index_1")
     check_index(path, record, "index_2")
 
 
-def check_table(where, values, rows, columns):
-    """Rows are the slews of index_1, columns the loads of index_2."""
+def check_table(where, values, rows, columns, positive=True):
+    """Rows are the slews of index_1, columns the loads or slews of index_2. A constraint may
+    be negative."""
     if not isinstance(values, list) or len(values) != rows:
         count = len(values) if isinstance(values, list) else values
         raise LibraryError(f"{where}: {count} rows, index_1 has {rows} slews")
@@ -193,8 +232,8 @@ def check_table(where, values, rows, columns):
             count = len(row) if isinstance(row, list) else row
             raise LibraryError(f"{where}: row {i} has {count} values, index_2 has {columns} loads")
         for value in row:
-            if not is_number(value) or value <= 0:
-                raise LibraryError(f"{where}: row {i} holds {value!r}, not a positive number")
+            if not is_number(value) or (positive and value <= 0):
+                raise LibraryError(f"{where}: row {i} holds {value!r}, not a {'positive ' if positive else ''}number")
 
 
 def check_arcs(path, record, cell, key):
@@ -248,10 +287,45 @@ def check_pins(path, record, cell):
         raise LibraryError(f"{path}: cell {cell.name}: pin {', '.join(extra)} is not an input of the cell")
 
 
+def check_constraints(path, record, cell):
+    """setup_rising and hold_rising of each data pin to the clock, on the record's constraint
+    index, for a flip-flop of the paper's rule; none for any other cell."""
+    groups = record.get("constraints")
+    if not characterise.has_constraints(cell):
+        if groups:
+            raise LibraryError(f"{path}: cell {cell.name}: constraints for a cell without the paper's rule")
+        return
+    if not isinstance(groups, list) or not groups:
+        raise LibraryError(f"{path}: cell {cell.name}: no setup and hold in the characterisation result")
+    check_index(path, record, "constraint_index_1")
+    check_index(path, record, "constraint_index_2")
+    rows, columns = len(record["constraint_index_1"]), len(record["constraint_index_2"])
+    found = set()
+    for number, group in enumerate(groups, 1):
+        if not isinstance(group, dict):
+            raise LibraryError(f"{path}: cell {cell.name}: constraints entry {number} is {group!r}")
+        where = f"{path}: cell {cell.name}, pin {group.get('pin')}, {group.get('timing_type')}"
+        if group.get("pin") not in cell.data or group.get("related_pin") != cell.clock:
+            raise LibraryError(f"{where}: not a data pin against the clock {cell.clock}")
+        if group.get("timing_type") not in CONSTRAINT_TYPES:
+            raise LibraryError(f"{where}: timing_type is not one of {', '.join(CONSTRAINT_TYPES)}")
+        tables = group.get("tables")
+        if not isinstance(tables, dict) or sorted(tables) != sorted(CONSTRAINT_TABLES):
+            raise LibraryError(f"{where}: tables must be {' and '.join(CONSTRAINT_TABLES)}")
+        for kind in CONSTRAINT_TABLES:
+            check_table(f"{where}, table {kind}", tables[kind], rows, columns, positive=False)
+        found.add((group["pin"], group["timing_type"]))
+    expected = {(pin, kind) for pin in cell.data for kind in CONSTRAINT_TYPES}
+    if found != expected or len(groups) != len(expected):
+        missing = sorted(expected - found)
+        raise LibraryError(f"{path}: cell {cell.name}: constraints {'miss ' + str(missing) if missing else 'repeat a group'}")
+
+
 def check_working(path, record, cell):
     for key in ("arcs", "arcs_fastest"):
         check_arcs(path, record, cell, key)
     check_pins(path, record, cell)
+    check_constraints(path, record, cell)
 
 
 def check_sources(path, record):
@@ -310,8 +384,8 @@ def build(corner, cell_names, out=None, fastest=False):
             else "SG13G2 sequential cells, fresh")
     # one template a table size, and the comment names the largest load: one index for all
     for record in working[1:]:
-        for axis in ("index_1", "index_2"):
-            if record[axis] != working[0][axis]:
+        for axis in ("index_1", "index_2", "constraint_index_1", "constraint_index_2"):
+            if record.get(axis) != working[0].get(axis):
                 raise LibraryError(f"{record['cell']} {corner}: {axis} differs from that of {working[0]['cell']}; "
                                    "characterise the cells of one library together")
     largest = max(working[0]["index_2"]) * 1e15
@@ -320,6 +394,9 @@ def build(corner, cell_names, out=None, fastest=False):
                  f"load and at the largest table load ({largest:g} fF), for minimum delays only")
     else:
         text += "; each delay and transition with every other output unloaded"
+    if any(r.get("constraints") for r in working):
+        text += ("; setup and hold of D by the ageing paper's definitions (Section II.A), every output at "
+                 f"{min(working[0]['index_2']) * 1e15:g} fF")
     library.add_simple("comment", liberty.quote(text))
     add_header(library, header, working)
     for record in working:

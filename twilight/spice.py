@@ -69,13 +69,25 @@ def run(deck, folder):
                               stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
-        raise SpiceError(f"{folder}: ngspice exited {done.returncode}, see run.log")
+        fatal = [line.strip() for line in text.splitlines() if FATAL.search(line) and not line.startswith("Note")]
+        cause = f": {fatal[0]}" if fatal else ", see run.log"
+        raise SpiceError(f"{folder}: ngspice exited {done.returncode}{cause}")
     return parse(text, folder)
+
+
+def recovered(lines, at):
+    """A singular matrix in the operating point that ngspice's gmin stepping then solved, as
+    with many probe instances whose floating nodes sit at exactly zero under a clear."""
+    if not lines[at].strip().startswith("Warning: singular matrix"):
+        return False
+    following = [line.strip() for line in lines[at + 1:at + 5] if line.strip()]
+    return following[:2] == ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
 
 
 def parse(text, folder):
     result = Result(Path(folder))
-    for number, line in enumerate(text.splitlines(), 1):
+    lines = text.splitlines()
+    for number, line in enumerate(lines, 1):
         stripped = line.strip()
         if stripped.startswith("RESULT"):
             words = stripped.split()
@@ -90,6 +102,8 @@ def parse(text, folder):
                 raise SpiceError(f"{folder}/run.log:{number}: cannot read {stripped!r}") from None
             result.values.setdefault(words[1], []).append(value)
         elif MEASURE_ERRORS.match(stripped):
+            continue
+        elif recovered(lines, number - 1):
             continue
         elif FATAL.search(stripped) or stripped.lower().startswith("error"):
             raise SpiceError(f"{folder}/run.log:{number}: {stripped}")

@@ -1,0 +1,447 @@
+"""Setup and hold searches on stubs, the probe reading, the table lookup, the index choice,
+and the real searches against independent sweeps and a hand deck."""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from twilight import cells, characterise, constraint, gate, index, kit, netlist, waveform
+from twilight.constraint import PS, Probe, Request, SearchError
+from twilight.waveform import Waveform
+
+CASES = Path(__file__).parent / "cases"
+CELL = "sg13g2_dfrbp_1"
+VDD = 1.2
+FAST = 31e-12
+
+
+# a stub flip-flop: probes as waveforms read by the real probe reader
+
+class Stub:
+    """Setup: captures above FAIL, with T_CQ = 100 ps + 400 ps^2 / (skew - FAIL), so T_DQ is
+    least at FAIL + 20 ps. Hold: meets above HOLD_FAIL with T_CQ = 100 ps + 50 ps^2 / (skew -
+    HOLD_FAIL), so it grows 5 percent at HOLD_FAIL + 10 ps. Below a threshold Q never moves, so
+    its measure goes missing; at GLITCH Q crosses once and comes back before its real edge."""
+    FAIL, HOLD_FAIL = 90 * PS, -30 * PS
+
+    def __init__(self, glitch=None, lose_clock_at=None):
+        self.glitch, self.lose_clock_at = glitch, lose_clock_at
+        self.asked = []
+
+    def tcq(self, request):
+        if request.skew is None:
+            return 100 * PS
+        if request.kind == "setup":
+            gap = request.skew - self.FAIL
+            return 100 * PS + 400 * PS * PS / gap if gap > 0 else None
+        gap = request.skew - self.HOLD_FAIL
+        return 100 * PS + 50 * PS * PS / gap if gap > 0 else None
+
+    def wave(self, request, part):
+        stored = constraint.captured_level(request.kind, request.edge)
+        start = (1 - stored) * VDD
+        end = stored * VDD
+        time = np.linspace(part.start, part.stop, 4001)
+        clock = np.interp(time, [part.edge - FAST / 2, part.edge + FAST / 2], [0, VDD])
+        if self.lose_clock_at is not None and request.skew is not None and abs(request.skew - self.lose_clock_at) < 1e-15:
+            clock = np.zeros_like(time)
+        delay = self.tcq(request)
+        q = np.full_like(time, start)
+        if delay is not None:
+            q = np.interp(time, [part.edge + delay - 10 * PS, part.edge + delay + 10 * PS], [start, end])
+        if self.glitch is not None and request.skew is not None and abs(request.skew - self.glitch) < 1e-15:
+            bump = (time > part.edge + 20 * PS) & (time < part.edge + 40 * PS)
+            q = np.where(bump, end, q)
+        return Waveform(time, {"v(clk)": clock, "v(q)": q}, "stub")
+
+    def run_round(self, requests):
+        plan = constraint.segments(requests, FAST, FAST, FAST)
+        probes = []
+        for request, part in zip(requests, plan):
+            self.asked.append(request)
+            probes.append(constraint.read_probe(self.wave(request, part), "CLK", "Q", request, part, VDD, 0.5))
+        return probes
+
+
+def run_search(stub, kind, edge, seed, **options):
+    search = (constraint.setup_search if kind == "setup" else constraint.hold_search)(seed, **options)
+
+    def run_round(asked):
+        return stub.run_round([Request(kind, edge, skew) for _, skew in asked])
+
+    (value, log), = constraint.lockstep([search], run_round)
+    return value, log
+
+
+@pytest.mark.parametrize("seed", [None, 104 * PS, 160 * PS])
+def test_setup_search_on_a_stub_with_a_missing_measure_and_a_glitch(seed):
+    stub = Stub(glitch=112 * PS)
+    value, log = run_search(stub, "setup", "rise", seed)
+    # the least T_DQ lies at 110 ps; a parabola through five samples 2 ps apart reads this
+    # lopsided curve 0.3 ps late
+    assert value == pytest.approx(110 * PS, abs=0.5 * PS)
+    # the stub was probed on both sides of its failure, and the glitching skew read its real edge
+    assert any(not p.captured for p in log) or seed is not None
+    glitched = [p for p in log if p.skew == pytest.approx(112 * PS, abs=1e-15)]
+    assert glitched and glitched[0].tcq == pytest.approx(stub.tcq(Request("setup", "rise", 112 * PS)), abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("seed", [None, -25 * PS, 40 * PS])
+def test_hold_search_on_a_stub_with_a_missing_measure_and_a_glitch(seed):
+    stub = Stub(glitch=-21 * PS)
+    value, log = run_search(stub, "hold", "fall", seed)
+    assert -20 * PS - 1e-6 * PS <= value <= -20 * PS + constraint.RESOLUTION
+    bisections = [p for p in log if p.skew is not None]
+    assert len(bisections) <= 2 + constraint.MOVES + constraint.BISECTIONS + 17
+
+
+def test_search_fails_on_a_missing_measure_at_a_captured_skew():
+    stub = Stub(lose_clock_at=112 * PS)
+    with pytest.raises(SearchError, match="crosses 0.6 V 0 times"):
+        run_search(stub, "setup", "rise", 112 * PS)
+
+
+def test_unseeded_setup_moves_above_a_grid_that_never_captures():
+    stub = Stub()
+    stub.FAIL = 500 * PS
+    value, _ = run_search(stub, "setup", "rise", None)
+    assert value == pytest.approx(520 * PS, abs=0.5 * PS)
+
+
+def test_search_fails_without_a_capture():
+    stub = Stub()
+    stub.FAIL = 1
+    with pytest.raises(SearchError, match="no capture between"):
+        run_search(stub, "setup", "rise", None)
+
+
+# probe reading
+
+def segment_and_wave(q_points, request=Request("setup", "rise", 100 * PS)):
+    part, = constraint.segments([request], FAST, FAST, FAST)
+    time = np.linspace(part.start, part.stop, 2001)
+    clock = np.interp(time, [part.edge - FAST / 2, part.edge + FAST / 2], [0, VDD])
+    q = np.interp(time, [part.edge + t for t, _ in q_points], [v for _, v in q_points])
+    return part, Waveform(time, {"v(clk)": clock, "v(q)": q}, "case")
+
+
+def test_probe_reads_the_last_crossing_and_the_final_level():
+    part, wave = segment_and_wave([(0, 0), (50e-12, 0), (60e-12, 1.2), (70e-12, 0), (150e-12, 0), (170e-12, 1.2)])
+    probe = constraint.read_probe(wave, "CLK", "Q", Request("setup", "rise", 100 * PS), part, VDD, 0.5)
+    assert probe.captured and probe.tcq == pytest.approx(160e-12, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("final, captured", [(1.081, True), (1.079, False), (0.6, False), (0.0, False)])
+def test_probe_captures_only_within_ten_percent_of_the_stored_rail(final, captured):
+    part, wave = segment_and_wave([(0, 0), (100e-12, 0), (120e-12, final)])
+    probe = constraint.read_probe(wave, "CLK", "Q", Request("setup", "rise", 100 * PS), part, VDD, 0.5)
+    assert probe.captured is captured
+    assert (probe.tcq is None) is (not captured)
+
+
+def test_probe_fails_when_q_does_not_start_at_the_other_rail():
+    part, wave = segment_and_wave([(-1e-9, 1.2), (0, 1.2), (200e-12, 1.2)])
+    with pytest.raises(SearchError, match="before the probed edge"):
+        constraint.read_probe(wave, "CLK", "Q", Request("setup", "rise", 100 * PS), part, VDD, 0.5)
+
+
+def test_probe_fails_on_a_missing_vector():
+    part, wave = segment_and_wave([(0, 0), (100e-12, 1.2)])
+    with pytest.raises(waveform.WaveformError, match="no vector Q_N"):
+        constraint.read_probe(wave, "CLK", "Q_N", Request("setup", "rise", 100 * PS), part, VDD, 0.5)
+
+
+def test_captured_levels_of_the_four_constraints():
+    assert constraint.captured_level("setup", "rise") == 1
+    assert constraint.captured_level("setup", "fall") == 0
+    assert constraint.captured_level("hold", "rise") == 0
+    assert constraint.captured_level("hold", "fall") == 1
+    with pytest.raises(ValueError):
+        constraint.captured_level("removal", "rise")
+
+
+def test_hold_probe_changes_d_back_after_the_edge():
+    request = Request("hold", "rise", -20 * PS)
+    part, = constraint.segments([request], FAST, FAST, FAST)
+    clock, clear, data = constraint.sources([request], [part], 0, 1, FAST, FAST, VDD)
+    levels = [v for _, v in data]
+    # D starts high for the first edge, falls to the stored 0, rises 20 ps before the probed edge
+    assert levels[0] == VDD and 0.0 in levels and levels[-1] == VDD
+    rising = [t for (t, v), (_, w) in zip(data, data[1:]) if v == 0 and w == VDD]
+    assert rising[-1] + FAST / 2 == pytest.approx(part.edge - 20 * PS)
+
+
+# parabola and limits
+
+def probes_on(values, centre=100, step=2):
+    return [Probe((centre + step * (k - len(values) // 2)) * PS, True, (v - (centre + step * (k - len(values) // 2))) * PS,
+                  VDD) for k, v in enumerate(values)]
+
+
+def test_fit_vertex_of_an_exact_parabola():
+    values = [300 + 0.05 * (x - 1.3) ** 2 for x in (-4, -2, 0, 2, 4)]
+    vertex, residual, curvature = constraint.fit_vertex(probes_on(values, centre=0))
+    assert vertex == pytest.approx(1.3 * PS, abs=1e-6 * PS)
+    assert residual < 1e-6 * PS and curvature > 0
+
+
+@pytest.mark.parametrize("residual, fails", [(0.199, False), (0.201, True)])
+def test_setup_fails_just_past_the_residual_limit(residual, fails):
+    # a bump on the middle of the five lowest samples; the residual grows in proportion to it
+    base = {100 + x: 300 + 0.1 * x * x for x in (-24, -16, -8, -4, -2, 0, 2, 4, 8, 16, 24)}
+    bumped = {**base, 100: base[100] + 1.0}
+    _, unit, _ = constraint.fit_vertex([Probe(s * PS, True, (bumped[s] - s) * PS, VDD) for s in (96, 98, 100, 102, 104)])
+    table = {**base, 100: base[100] + residual / (unit / PS)}
+
+    def run_round(asked):
+        return [Probe(s, True, table[round(s / PS)] * PS - s, VDD) for _, s in asked]
+
+    search = constraint.setup_search(100 * PS)
+    if fails:
+        with pytest.raises(SearchError, match="residual"):
+            constraint.lockstep([search], run_round)
+    else:
+        (value, _), = constraint.lockstep([search], run_round)
+        assert value == pytest.approx(100 * PS, abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("growth, meets", [(0.0499, True), (0.05, True), (0.0501, False)])
+def test_hold_limit_is_five_percent(growth, meets):
+    # T_CQ grows 50 percent below 0 ps, by the given share from 0 to 10 ps, 1 percent above
+    def run_round(asked):
+        found = []
+        for _, skew in asked:
+            if skew is None:
+                found.append(Probe(None, True, 100 * PS, VDD))
+                continue
+            share = 0.5 if skew < 0 else growth if skew < 10 * PS else 0.01
+            found.append(Probe(skew, True, 100 * PS * (1 + share), VDD))
+        return found
+
+    (value, _), = constraint.lockstep([constraint.hold_search(5 * PS)], run_round)
+    edge = 0.0 if meets else 10 * PS
+    assert edge - 1e-6 * PS <= value <= edge + constraint.RESOLUTION
+
+
+def test_hold_search_takes_a_given_long_hold_probe():
+    stub = Stub()
+    reference = Probe(None, True, 100 * PS, VDD)
+    search = constraint.hold_search(-25 * PS, reference=reference)
+
+    def run_round(asked):
+        return stub.run_round([Request("hold", "fall", skew) for _, skew in asked])
+
+    (value, log), = constraint.lockstep([search], run_round)
+    assert -20 * PS - 1e-6 * PS <= value <= -20 * PS + constraint.RESOLUTION
+    assert all(request.skew is not None for request in stub.asked)
+
+
+def test_hold_bracket_that_never_forms_fails():
+    def run_round(asked):
+        return [Probe(s, s is None, 100 * PS if s is None else None, VDD) for _, s in asked]
+
+    with pytest.raises(SearchError, match="no violating and meeting"):
+        constraint.lockstep([constraint.hold_search(0.0)], run_round)
+
+
+def test_lockstep_keeps_each_search_to_its_own_probes():
+    def counting(start):
+        first = yield [start, start + 1]
+        second = yield [start + 2]
+        return [p.skew for p in first + second]
+
+    def run_round(asked):
+        return [Probe(skew, True, 0.0, VDD) for _, skew in asked]
+
+    assert constraint.lockstep([counting(10), counting(20)], run_round) == [[10, 11, 12], [20, 21, 22]]
+    with pytest.raises(SearchError, match="round returned"):
+        constraint.lockstep([counting(10)], lambda asked: [])
+
+
+# table lookup of the gate
+
+INDEX_1 = [1.0, 2.0, 4.0]
+INDEX_2 = [10.0, 20.0, 40.0]
+VALUES = [[1.0, 2.0, 5.0], [3.0, 7.0, 11.0], [13.0, 17.0, 23.0]]
+
+
+@pytest.mark.parametrize("x, y, expected", [
+    (1.0, 10.0, 1.0),                                            # grid point
+    (1.5, 15.0, 0.25 * (1 + 2 + 3 + 7)),                         # off the grid in both axes, first interval
+    (3.0, 30.0, 0.25 * (7 + 11 + 17 + 23)),                      # last interval in both axes
+    (3.5, 12.0, 0.25 * 0.8 * 3 + 0.75 * 0.8 * 13 + 0.25 * 0.2 * 7 + 0.75 * 0.2 * 17),   # 11.3
+    (4.0, 40.0, 23.0),                                           # last corner
+])
+def test_bilinear_off_the_grid_and_in_the_last_interval(x, y, expected):
+    assert gate.bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(expected)
+
+
+def test_bilinear_weights_each_axis_by_its_own_index():
+    # the same point read from the transposed table gives the same value, and a lookup that
+    # mixed the axes up would not (every corner differs)
+    transposed = [list(row) for row in zip(*VALUES)]
+    assert gate.bilinear(INDEX_1, INDEX_2, VALUES, 1.5, 30.0) == pytest.approx(0.25 * (2 + 5 + 7 + 11))
+    assert gate.bilinear(INDEX_2, INDEX_1, transposed, 30.0, 1.5) == pytest.approx(0.25 * (2 + 5 + 7 + 11))
+    assert gate.bilinear(INDEX_1, INDEX_2, transposed, 1.5, 30.0) != pytest.approx(0.25 * (2 + 5 + 7 + 11))
+
+
+@pytest.mark.parametrize("index_1, values, x, message", [
+    (INDEX_1, VALUES, 4.01, "outside index_1"),
+    (INDEX_1, VALUES, 0.99, "outside index_1"),
+    ([1.0, 1.0, 4.0], VALUES, 2.0, "not a rising list"),
+    (INDEX_1, VALUES[:2], 2.0, "does not fit"),
+])
+def test_bilinear_refuses_points_outside_and_garbled_tables(index_1, values, x, message):
+    with pytest.raises(gate.GateError, match=message):
+        gate.bilinear(index_1, INDEX_2, values, x, 15.0)
+
+
+def test_gate_points_lie_between_index_points_in_both_axes():
+    found = gate.points([1.0, 2.0, 4.0, 8.0], [10.0, 20.0, 40.0])
+    assert (1.5, 15.0) in found and (6.0, 30.0) in found and (1.5, 30.0) in found and (6.0, 15.0) in found
+    for x, y in found:
+        assert x not in (1.0, 2.0, 4.0, 8.0) and y not in (10.0, 20.0, 40.0)
+
+
+# index choice
+
+def test_largest_error_of_a_parabola_is_its_midpoint_error():
+    xs = [0.0, 1.0, 3.0, 4.0]
+    ys = [x * x for x in xs]
+    error, sample = index.largest_error(xs, ys, 0, 3)
+    assert error == pytest.approx(4.0)      # x^2 against the chord from 0 to 4, at x = 2
+    assert sample in (1, 2)
+
+
+@pytest.mark.parametrize("order", [("bent", "straight"), ("straight", "bent")])
+def test_choose_takes_the_worst_curve_in_either_order(order):
+    xs = [float(x) for x in range(9)]
+    curves = {"straight": [2.0 * x for x in xs], "bent": [0.1e-12 * x * x for x in xs]}
+    picks, reasons = index.choose(xs, {name: curves[name] for name in order}, bound=1.0e-12)
+    # 0.1 x^2 misses a chord of width w by 0.1 w^2 / 4: 4 wide is 0.4, 6 wide is 0.9, 8 wide is 1.6
+    assert picks == [0, 6, 8]
+    assert reasons[0][1] == "bent" and reasons[0][0] == pytest.approx(0.9e-12)
+
+
+@pytest.mark.parametrize("bound, picks", [(0.9e-12 * 1.001, [0, 6, 8]), (0.9e-12 * 0.999, [0, 5, 8])])
+def test_choose_splits_just_past_the_bound(bound, picks):
+    xs = [float(x) for x in range(9)]
+    assert index.choose(xs, {"bent": [0.1e-12 * x * x for x in xs]}, bound=bound)[0] == picks
+
+
+def test_choose_refuses_a_curve_with_a_missing_value():
+    with pytest.raises(index.IndexChoiceError):
+        index.choose([1.0, 2.0, 3.0], {"short": [1.0, 2.0]})
+
+
+def test_constraint_index_file_is_read_and_checked(tmp_path):
+    good = tmp_path / "good.toml"
+    good.write_text("[paper]\nconstrained_pin_transition = [18.6, 50, 2507.4]\nrelated_pin_transition = [18.6, 2507.4]\n")
+    d_slews, clock_slews = characterise.constraint_index(good)
+    assert d_slews == pytest.approx([18.6e-12, 50e-12, 2507.4e-12]) and len(clock_slews) == 2
+    for text, message in (("[paper]\nconstrained_pin_transition = [50, 18.6]\nrelated_pin_transition = [1, 2]\n", "rising"),
+                          ("[paper]\nrelated_pin_transition = [1, 2]\n", "constrained_pin_transition"),
+                          ("[paper\n", "constraint_index|Expected|expected")):
+        bad = tmp_path / "bad.toml"
+        bad.write_text(text)
+        with pytest.raises(characterise.CharacteriseError, match=message):
+            characterise.constraint_index(bad)
+    with pytest.raises(characterise.CharacteriseError, match="missing"):
+        characterise.constraint_index(tmp_path / "none.toml")
+
+
+# real searches on fresh sg13g2_dfrbp_1 at 18.6 ps slews, against decks written apart
+
+def real_search(searches, folder):
+    setup = characterise.setup_from_header(constraints=False)
+    cell = cells.get(CELL)
+    subckt = netlist.read_subckt(kit.stdcell_spice(), CELL)
+    names = list(searches)
+    rounds = []
+
+    def run_round(asked):
+        requests = [Request(*names[number].split(), skew) for number, skew in asked]
+        rounds.append(len(requests))
+        return characterise.constraint_round(cell, subckt, characterise.corner("tt"), setup, 18.6e-12, 18.6e-12,
+                                             requests, folder / f"round{len(rounds)}")
+
+    found = constraint.lockstep(list(searches.values()), run_round)
+    return {name: value for name, (value, _) in zip(names, found)}
+
+
+def hand_deck(template, folder, **fields):
+    text = (CASES / template).read_text().replace("{netlist}", str(kit.stdcell_spice()))
+    for name, value in fields.items():
+        text = text.replace("{" + name + "}", value)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(kit.spiceinit().read_text())
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.environment(),
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:]
+    return done.stdout
+
+
+def test_setup_search_against_a_half_picosecond_sweep(tmp_path):
+    wide = (60 * PS, 200 * PS, 10 * PS)
+    found = real_search({"setup rise": constraint.setup_search(None, wide=wide),
+                         "setup fall": constraint.setup_search(None, wide=wide)}, tmp_path / "search")
+    offsets = [k * 0.5 for k in range(-10, 11)]
+    text = hand_deck("setup_sweep.sp", tmp_path / "sweep", rise=f"{found['setup rise'] / PS:.3f}p",
+                     fall=f"{found['setup fall'] / PS:.3f}p", offsets=" ".join(f"{o:g}p" for o in offsets))
+    rows = [line.split() for line in text.splitlines() if line.startswith("SWEEP")]
+    assert len(rows) == len(offsets)
+    for column, name in ((2, "setup rise"), (3, "setup fall")):
+        skews = np.array([found[name] / PS + o for o in offsets])
+        t_dq = np.array([float(row[column]) / PS for row in rows]) + skews
+        assert all(abs(float(row[column + 2]) - (1.2 if name.endswith("rise") else 0.0)) < 0.12 for row in rows)
+        a, b, _ = np.polyfit(skews, t_dq, 2)
+        vertex = -b / (2 * a)
+        assert skews[0] < vertex < skews[-1], f"{name}: the sweep's least T_DQ lies outside its skews"
+        assert vertex == pytest.approx(found[name] / PS, abs=1.0), name
+
+
+def test_hold_against_a_hand_deck(tmp_path):
+    found = real_search({"hold rise": constraint.hold_search(-15 * PS), "hold fall": constraint.hold_search(-15 * PS)},
+                        tmp_path / "search")
+    rise, fall = found["hold rise"] / PS, found["hold fall"] / PS
+    text = hand_deck("hold_check.sp", tmp_path / "hand", rise_late=f"{rise + 1:.3f}p", rise_early=f"{rise - 1:.3f}p",
+                     fall_late=f"{fall + 1:.3f}p", fall_early=f"{fall - 1:.3f}p")
+    rows = {line.split()[1]: [float(v) for v in line.split()[2:]] for line in text.splitlines() if line.startswith("HOLD")}
+    for edge in ("rise", "fall"):
+        reference, late, early = rows[edge]
+        # 1 ps after our hold T_CQ has grown less than 5 percent, 1 ps before it more
+        assert late / reference - 1 <= constraint.GROWTH, f"hold {edge}: {late / reference - 1:.4f} 1 ps late"
+        assert early / reference - 1 > constraint.GROWTH, f"hold {edge}: {early / reference - 1:.4f} 1 ps early"
+
+
+def test_probe_does_not_depend_on_the_probe_before(tmp_path):
+    # sg13g2_dfrbp_1 keeps a node between XN5 and XN6 floating while the clock is low; every
+    # probe stores its starting level on its own first edge, so the same probe after a capture
+    # of 1, of 0, or a failed capture reads the same T_CQ
+    setup = characterise.setup_from_header(constraints=False)
+    cell = cells.get(CELL)
+    subckt = netlist.read_subckt(kit.stdcell_spice(), CELL)
+    same = Request("setup", "rise", 120 * PS)
+    requests = [same, Request("setup", "fall", 122 * PS), same, Request("hold", "fall", None), same,
+                Request("setup", "fall", 80 * PS), same]
+    probes = characterise.constraint_round(cell, subckt, characterise.corner("tt"), setup, 18.6e-12, 18.6e-12,
+                                           requests, tmp_path)
+    repeated = [p.tcq for r, p in zip(requests, probes) if r is same]
+    assert not probes[5].captured
+    assert max(repeated) - min(repeated) < 0.1 * PS, [t / PS for t in repeated]
+
+
+def test_probe_times_keep_their_digits_late_in_a_run(tmp_path):
+    # a hundred probes in one run reach past 100 ns; the deck must still place D to the femtosecond
+    setup = characterise.setup_from_header(constraints=False)
+    requests = [Request("setup", "rise", (100 + k % 7) * PS) for k in range(100)]
+    fast = setup.ramp(setup.slews[0])
+    plan = constraint.segments(requests, fast, fast, fast)
+    assert plan[-1].stop > 100e-9
+    _, _, data = constraint.sources(requests, plan, 0, 1, fast, fast, VDD)
+    text = characterise.pwl(data, 12)
+    written = [float(word) for word in text.split()[0::2]]
+    assert max(abs(a - b) for a, b in zip(written, (t for t, _ in data))) < 1e-15

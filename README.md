@@ -36,13 +36,16 @@ The unit tests set PDK themselves, so `.venv/bin/python -m pytest tests` runs in
 | `twilight stress CELL` | CSV to standard output, or `--report reports/stress/CELL.md` | 0.4 s | `time twilight stress sg13g2_dfrbp_1` |
 | `twilight age CELL --years Y` | build/netlist/aged_Yy/CELL.sp | 0.4 s | `time twilight age sg13g2_dfrbp_1 --years 5` |
 | `twilight characterise --cells CELL --corners tt aged_5y` | build/runs/CELL/CORNER (decks, logs, waveforms), build/char/CORNER/CELL.json | 6.0 min a corner with `--jobs 8` (1300 core seconds) | `time twilight characterise --cells sg13g2_dfrbp_1 --corners tt --jobs 8` |
+| `twilight constraint-index --cells CELL...` | cells/constraint_index.toml, reports/constraint_index.md; runs in build/runs/CELL/tt/constraint_index | 5 min for both cells with `--jobs 8` (2371 core seconds) | `make index`, run by hand when the cells or the searches change, not by `make lib` |
 | `twilight library --corner CORNER --cells CELL` | build/lib/CORNER/*.lib, with `--fastest` build/lib/CORNER/fastest/*.lib | 3 s | `time twilight library --corner tt --cells sg13g2_dfrbp_1` |
 | `twilight checks end-of-life --cells CELL` | reports/end_of_life.md, runs in build/runs/CELL/end_of_life (about 270 ngspice runs a cell) | 26 min a cell with `--jobs 7` | the end-of-life stage of `make lib JOBS=7`, 52 min for both cells while a characterise run of 4 jobs shared the machine |
 
 The other checks (`twilight checks aged-vs-fresh`, `fastest-twin`, `yosys-map`,
 `pending`) read libraries and print their verdicts, each in a few seconds.
 `twilight checks output-loading` reads the records in build/char and writes
-reports/output_loading.md in under a second.
+reports/output_loading.md in under a second. `twilight checks constraint-gate` searches
+setup and hold afresh at five points between the constraint index points of each library
+and holds the library's value to 3 ps (reports/constraint_gate.md).
 
 A characterise job leaves its result in its run folder once it has finished. If a run is
 stopped or killed, the same command started again takes the finished jobs from there and
@@ -68,6 +71,12 @@ reports/output_loading.md the figures per table from its characterise stage.
 | aged_1y | yes | every built cell works |
 | aged_5y | yes | every built cell works |
 | aged_10y | no | sg13g2_dfrbp_1 and sg13g2_dfrbp_2 stop holding a stored 1 at 6.56 years, so no built cell works at ten years |
+
+Setup and hold of D follow the ageing paper's definitions (Section II.A), with every output
+at 1 fF, on a constraint index of 11 by 11 slews from 18.6 to 999.8 ps chosen from the fresh
+cells' second differences (reports/constraint_index.md). D and CLK carry a max_transition of
+999.8 ps, so that STA flags a slower slew instead of extrapolating. doc/characterisation.rst
+gives the probes and searches.
 
 A cell that stops working at an age is left out of that age's library, and a corner
 where no cell works gets no library. The end-of-life ages, the device that fails first,
@@ -96,8 +105,8 @@ needed.
 
 | cell | kind | built |
 |---|---|---|
-| sg13g2_dfrbp_1 | flip-flop, rising, clear | clock to output, pin capacitance |
-| sg13g2_dfrbp_2 | flip-flop, rising, clear, 2x output | clock to output, pin capacitance |
+| sg13g2_dfrbp_1 | flip-flop, rising, clear | clock to output, setup and hold of D, pin capacitance |
+| sg13g2_dfrbp_2 | flip-flop, rising, clear, 2x output | clock to output, setup and hold of D, pin capacitance |
 | sg13g2_dfrbpq_1 | flip-flop, rising, clear, Q only | not yet |
 | sg13g2_sdfbbp_1 | scan flip-flop, clear and set | not yet |
 | sg13g2_dlhq_1 | latch, transparent high | not yet |
@@ -110,7 +119,7 @@ What is not built or not met yet stands in signoff/pending, which CI prints.
 | folder | holds |
 |---|---|
 | twilight/ | the Python package (`python -m twilight.cli` or `twilight`) |
-| cells/ | cells.toml: pin roles, mission levels, functions |
+| cells/ | cells.toml: pin roles, mission levels, functions; constraint_index.toml, generated |
 | decks/ | SPICE deck templates |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | libs/ | committed Liberty samples of the CI sample, generated |

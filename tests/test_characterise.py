@@ -268,6 +268,8 @@ def settle_times(path):
     [cell] = aged.findall("cell")
     settle = None
     for pin in cell.findall("pin"):
+        if pin.simple("direction") != "output":
+            continue
         for timing in pin.findall("timing"):
             for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
                 rows = [[d + 2 * s for d, s in zip(liberty.floats(a), liberty.floats(b))]

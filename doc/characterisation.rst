@@ -110,3 +110,22 @@ A characterise job is one clock slew of the constraint index with every D slew, 
 fastest. The four searches of a point run in lockstep, one ngspice run a round. An aged
 corner takes its seeds from the fresh record, moved by the shift the point before took, so
 ``make lib`` and ``make sample`` characterise the fresh corner first.
+
+The constraint index comes from ``twilight constraint-index`` (``make index``), which searches
+setup and hold on both fresh cells along six lines of 12 candidate slews from 18.6 to
+541.6 ps: each axis at the fastest, a middle and the slowest slew of the other. On each axis
+the index grows from the fastest slew, each interval as wide as the second differences of
+every curve allow at 1.25 ps, so both axes together take 2.5 of the 3 ps bound. In that run
+(reports/constraint_index.md) it came to 8 D slews by 9 clock slews. The curvature does not
+sit at the fast end only: on the clock axis the widest estimate (1.22 ps) is between 117 and
+216 ps. The index ends at 541.6 ps, below the kit's 2.507 ns, for the CI time (design review,
+H1); the library gives D and CLK a ``max_transition`` there, and the slow end stands in
+``signoff/pending``. Every age reuses the fresh index.
+
+``twilight checks constraint-gate`` holds each library to direct runs. At five fixed points
+between index points (the middle of the first, a middle and the last interval on the
+diagonal, and the first interval of one axis with the last of the other) it searches setup
+and hold afresh on the corner's netlist, seeded with the library's value, and compares with
+the library's value read as STA reads it, bilinear between the neighbouring index points. The
+bound is 3 ps absolute. CI runs it on the sample at five years, and ``make lib`` at every age
+with a library (reports/constraint_gate.md).

@@ -381,8 +381,8 @@ def test_request_with_one_slew_and_one_load_passes(setup):
     characterise.check_request([CELL], ["tt"], 1, one)
     jobs = characterise.jobs_for([CELL], ["tt"], one)
     assert len(jobs) == 2 + 1 + len(cells.get(CELL).inputs)
-    # the constraint columns, the longest jobs, go first
-    assert [job[0] for job in jobs[:2]] == ["constraint", "constraint"]
+    # the fastest clock slew first, then the constraint columns, the longest jobs
+    assert [job[0] for job in jobs[:3]] == ["clock_to_output", "constraint", "constraint"]
 
 
 @pytest.mark.parametrize("value, ohms", [("49.9k", 49.9e3), ("1.6Meg", 1.6e6), ("4.99G", 4.99e9), ("1.2T", 1.2e12),

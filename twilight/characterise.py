@@ -566,15 +566,17 @@ def has_constraints(cell):
 
 
 def jobs_for(cell_names, corner_names, setup):
-    """Constraint columns first: they are the longest jobs."""
-    jobs = []
+    """The fastest clock slew of each cell and corner first, whose function check ends the
+    runs of a cell that does not work there; then the constraint columns, the longest jobs;
+    then the rest."""
+    jobs = [("clock_to_output", name, corner_name, 0) for name in cell_names for corner_name in corner_names]
     for name in cell_names:
         for corner_name in corner_names:
             if has_constraints(cells.get(name)):
                 jobs += [("constraint", name, corner_name, j) for j in range(len(setup.clock_slews))]
     for name in cell_names:
         for corner_name in corner_names:
-            for i in range(len(setup.slews)):
+            for i in range(1, len(setup.slews)):
                 jobs.append(("clock_to_output", name, corner_name, i))
             for pin in cells.get(name).inputs:
                 jobs.append(("pin_capacitance", name, corner_name, pin))

@@ -19,7 +19,7 @@ from .characterise import (BUILD, INDEX_FILE, ROOT, CharacteriseError, constrain
 
 FASTEST, SLOWEST = 18.6e-12, 2507.4e-12      # the kit's delay index ends
 CANDIDATES = 17                              # a step of 1.359 between them
-LARGEST = 1.0e-9         # the index ends at the last candidate up to here
+LARGEST = 0.55e-9        # the index ends at the last candidate up to here
 BOUND = 1.25e-12         # largest interpolation error an axis may add: 2.5 of the 3 ps for both
 REPORT = ROOT / "reports" / "constraint_index.md"
 
@@ -191,10 +191,9 @@ def report(slews, chosen, reasons, curves, seconds, runs, probes, command):
            "sample between the ends is its distance from the straight line, scaled to the middle of the "
            "interval as for a parabola. Between neighbouring candidates the second differences around them "
            "give the curvature, and an interval still over the bound is split evenly.", "",
-           f"The index ends at {slews[-1] * 1e12:.4g} ps, not at the kit's 2.507 ns. Over the kit's whole range "
-           "the same bound asks for 17 by 13 points, and the CI sample, both of its ages characterised afresh, "
-           "then runs past 60 minutes on two cores. The library gives D and the clock a max_transition at the "
-           "index end, so that STA flags a slower slew instead of extrapolating the tables.", ""]
+           f"The candidates end at {slews[-1] * 1e12:.4g} ps, not at the kit's 2.507 ns, for the reasons in "
+           "the design review (doc/design_review.rst, H1); the library gives D and the clock a max_transition at "
+           "the index end, so that STA flags a slower slew instead of extrapolating the tables.", ""]
     for axis in ("constrained_pin_transition", "related_pin_transition"):
         name = "D slew" if axis == "constrained_pin_transition" else "clock slew"
         out += [f"## {axis} ({name})", "",

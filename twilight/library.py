@@ -90,31 +90,24 @@ def add_header(library, header, records):
     for attribute in conditions.attributes:
         copy.add_simple(attribute.name, attribute.values[0])
     library.add_simple("default_operating_conditions", conditions.names[0])
+    # one template a table size: delay tables, then the constraint tables of the cells with them
+    kinds = [(template_name, indices, ("input_net_transition", "total_output_net_capacitance"), False),
+             (constraint_template_name, constraint_indices, ("constrained_pin_transition", "related_pin_transition"), True)]
     written = set()
-    for record in records:
-        name = template_name(record)
-        if name in written:
-            continue
-        written.add(name)
-        template = library.add_group("lu_table_template", [name])
-        template.add_simple("variable_1", "input_net_transition")
-        template.add_simple("variable_2", "total_output_net_capacitance")
-        index_1, index_2 = indices(record, header)
-        template.add_complex("index_1", [index_1])
-        template.add_complex("index_2", [index_2])
-    for record in records:
-        if not record.get("constraints"):
-            continue
-        name = constraint_template_name(record)
-        if name in written:
-            continue
-        written.add(name)
-        template = library.add_group("lu_table_template", [name])
-        template.add_simple("variable_1", "constrained_pin_transition")
-        template.add_simple("variable_2", "related_pin_transition")
-        index_1, index_2 = constraint_indices(record, header)
-        template.add_complex("index_1", [index_1])
-        template.add_complex("index_2", [index_2])
+    for name_of, indices_of, variables, constraint in kinds:
+        for record in records:
+            if constraint and not record.get("constraints"):
+                continue
+            name = name_of(record)
+            if name in written:
+                continue
+            written.add(name)
+            template = library.add_group("lu_table_template", [name])
+            template.add_simple("variable_1", variables[0])
+            template.add_simple("variable_2", variables[1])
+            index_1, index_2 = indices_of(record, header)
+            template.add_complex("index_1", [index_1])
+            template.add_complex("index_2", [index_2])
 
 
 def add_cell(library, record, header, area, years, arcs_key="arcs"):

@@ -35,8 +35,8 @@ The unit tests set PDK themselves, so `.venv/bin/python -m pytest tests` runs in
 |---|---|---|---|
 | `twilight stress CELL` | CSV to standard output, or `--report reports/stress/CELL.md` | 0.4 s | `time twilight stress sg13g2_dfrbp_1` |
 | `twilight age CELL --years Y` | build/netlist/aged_Yy/CELL.sp | 0.4 s | `time twilight age sg13g2_dfrbp_1 --years 5` |
-| `twilight characterise --cells CELL --corners tt aged_5y` | build/runs/CELL/CORNER (decks, logs, waveforms), build/char/CORNER/CELL.json | 6.0 min a corner with `--jobs 8` (1300 core seconds) | `time twilight characterise --cells sg13g2_dfrbp_1 --corners tt --jobs 8` |
-| `twilight constraint-index --cells CELL...` | cells/constraint_index.toml, reports/constraint_index.md; runs in build/runs/CELL/tt/constraint_index | 5 min for both cells with `--jobs 8` (2371 core seconds) | `make index`, run by hand when the cells or the searches change, not by `make lib` |
+| `twilight characterise --cells CELL --corners tt`, then the aged corners | build/runs/CELL/CORNER (decks, logs, waveforms), build/char/CORNER/CELL.json | 12 min a corner with `--jobs 7` (2900 core seconds fresh, 1430 of them for 72 setup and hold points) | `time make sample JOBS=7`, 24.7 min for fresh and five years |
+| `twilight constraint-index --cells CELL...` | cells/constraint_index.toml, reports/constraint_index.md; runs in build/runs/CELL/tt/constraint_index | 7.4 min for both cells with `--jobs 8` (2103 core seconds) | `time twilight constraint-index --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 --jobs 8`; `make index` runs it by hand when the cells or the searches change, `make lib` does not |
 | `twilight library --corner CORNER --cells CELL` | build/lib/CORNER/*.lib, with `--fastest` build/lib/CORNER/fastest/*.lib | 3 s | `time twilight library --corner tt --cells sg13g2_dfrbp_1` |
 | `twilight checks end-of-life --cells CELL` | reports/end_of_life.md, runs in build/runs/CELL/end_of_life (about 270 ngspice runs a cell) | 26 min a cell with `--jobs 7` | the end-of-life stage of `make lib JOBS=7`, 52 min for both cells while a characterise run of 4 jobs shared the machine |
 
@@ -73,10 +73,10 @@ reports/output_loading.md the figures per table from its characterise stage.
 | aged_10y | no | sg13g2_dfrbp_1 and sg13g2_dfrbp_2 stop holding a stored 1 at 6.56 years, so no built cell works at ten years |
 
 Setup and hold of D follow the ageing paper's definitions (Section II.A), with every output
-at 1 fF, on a constraint index of 11 by 11 slews from 18.6 to 999.8 ps chosen from the fresh
-cells' second differences (reports/constraint_index.md). D and CLK carry a max_transition of
-999.8 ps, so that STA flags a slower slew instead of extrapolating. doc/characterisation.rst
-gives the probes and searches.
+at 1 fF, on a constraint index of 8 D slews by 9 clock slews from 18.6 to 541.6 ps chosen
+from the fresh cells' second differences (reports/constraint_index.md). D and CLK carry a
+max_transition of 541.6 ps, so that STA flags a slower slew instead of extrapolating.
+doc/characterisation.rst gives the probes and searches.
 
 A cell that stops working at an age is left out of that age's library, and a corner
 where no cell works gets no library. The end-of-life ages, the device that fails first,

@@ -2,44 +2,39 @@
 
 # Constraint index
 
-Setup and hold of D (the ageing paper's definitions, Section II.A) were searched on the fresh cells at 14 candidate slews from 18.6 to 999.8 ps, along each axis at the fastest, a middle and the slowest slew of the other axis. On each axis the index grows from the fastest slew, each interval as wide as it can be while no curve's second difference puts the error of a straight line between its ends over 1.25 ps. The two axes together then take 2.5 ps of the 3 ps bound on aged setup and hold, which leaves 0.5 ps for search noise and for the aged cell's own curvature. The error of a sample between the ends is its distance from the straight line, scaled to the middle of the interval as for a parabola. Between neighbouring candidates the second differences around them give the curvature, and an interval still over the bound is split evenly.
+Setup and hold of D (the ageing paper's definitions, Section II.A) were searched on the fresh cells at 12 candidate slews from 18.6 to 541.6 ps, along each axis at the fastest, a middle and the slowest slew of the other axis. On each axis the index grows from the fastest slew, each interval as wide as it can be while no curve's second difference puts the error of a straight line between its ends over 1.25 ps. The two axes together then take 2.5 ps of the 3 ps bound on aged setup and hold, which leaves 0.5 ps for search noise and for the aged cell's own curvature. The error of a sample between the ends is its distance from the straight line, scaled to the middle of the interval as for a parabola. Between neighbouring candidates the second differences around them give the curvature, and an interval still over the bound is split evenly.
 
-The index ends at 999.8 ps, not at the kit's 2.507 ns. Over the kit's whole range the same bound asks for 17 by 13 points, and the CI sample, both of its ages characterised afresh, then runs past 60 minutes on two cores. The library gives D and the clock a max_transition at the index end, so that STA flags a slower slew instead of extrapolating the tables.
+The candidates end at 541.6 ps, not at the kit's 2.507 ns, for the reasons in the design review (doc/design_review.rst, H1); the library gives D and the clock a max_transition at the index end, so that STA flags a slower slew instead of extrapolating the tables.
 
 ## constrained_pin_transition (D slew)
 
-Index: 18.6, 63.4, 117, 159, 216, 293.4, 398.6, 541.6, 735.9, 867.8, 999.8 ps.
+Index: 18.6, 86.1, 117, 159, 216, 293.4, 398.6, 541.6 ps.
 
 | interval (ps) | largest error (ps) | set by | at (ps) |
 |---|---|---|---|
-| 18.6 to 63.4 | 1.14 | sg13g2_dfrbp_2 setup fall, clock 18.6 ps | 25.3 |
-| 63.4 to 117 | 0.61 | sg13g2_dfrbp_2 hold rise, clock 159 ps | 86.1 |
+| 18.6 to 86.1 | 0.85 | sg13g2_dfrbp_2 hold rise, clock 117 ps | 63.4 |
+| 86.1 to 117 | 0.23 | sg13g2_dfrbp_1 hold fall, clock 18.6 ps | 117 |
 | 117 to 159 | 0.42 | sg13g2_dfrbp_1 hold fall, clock 18.6 ps | 117 |
 | 159 to 216 | 0.58 | sg13g2_dfrbp_1 hold fall, clock 18.6 ps | 159 |
 | 216 to 293.4 | 0.68 | sg13g2_dfrbp_2 hold fall, clock 18.6 ps | 216 |
 | 293.4 to 398.6 | 0.78 | sg13g2_dfrbp_2 setup rise, clock 18.6 ps | 293.4 |
-| 398.6 to 541.6 | 1.05 | sg13g2_dfrbp_2 setup fall, clock 159 ps | 398.6 |
-| 541.6 to 735.9 | 1.21 | sg13g2_dfrbp_2 setup fall, clock 999.8 ps | 541.6 |
-| 735.9 to 867.8 | 0.36 | sg13g2_dfrbp_2 setup fall, clock 159 ps | 735.9 |
-| 867.8 to 999.8 | 0.36 | sg13g2_dfrbp_2 setup fall, clock 159 ps | 735.9 |
+| 398.6 to 541.6 | 1.02 | sg13g2_dfrbp_2 setup fall, clock 117 ps | 398.6 |
 
 ## related_pin_transition (clock slew)
 
-Index: 18.6, 46.6, 86.1, 159, 216, 293.4, 398.6, 541.6, 638.8, 735.9, 999.8 ps.
+Index: 18.6, 46.6, 86.1, 117, 216, 293.4, 398.6, 470.1, 541.6 ps.
 
 | interval (ps) | largest error (ps) | set by | at (ps) |
 |---|---|---|---|
-| 18.6 to 46.6 | 0.79 | sg13g2_dfrbp_1 hold fall, D 999.8 ps | 25.3 |
-| 46.6 to 86.1 | 1.00 | sg13g2_dfrbp_1 hold rise, D 18.6 ps | 63.4 |
-| 86.1 to 159 | 1.17 | sg13g2_dfrbp_2 hold rise, D 159 ps | 117 |
-| 159 to 216 | 0.43 | sg13g2_dfrbp_2 setup fall, D 159 ps | 159 |
-| 216 to 293.4 | 0.50 | sg13g2_dfrbp_1 hold fall, D 999.8 ps | 216 |
-| 293.4 to 398.6 | 0.53 | sg13g2_dfrbp_1 setup fall, D 18.6 ps | 293.4 |
-| 398.6 to 541.6 | 0.96 | sg13g2_dfrbp_1 hold rise, D 999.8 ps | 541.6 |
-| 541.6 to 638.8 | 0.44 | sg13g2_dfrbp_1 hold rise, D 999.8 ps | 541.6 |
-| 638.8 to 735.9 | 0.44 | sg13g2_dfrbp_1 hold rise, D 999.8 ps | 541.6 |
-| 735.9 to 999.8 | 1.22 | sg13g2_dfrbp_2 hold rise, D 999.8 ps | 735.9 |
+| 18.6 to 46.6 | 0.58 | sg13g2_dfrbp_1 hold fall, D 541.6 ps | 25.3 |
+| 46.6 to 86.1 | 1.09 | sg13g2_dfrbp_2 hold rise, D 18.6 ps | 63.4 |
+| 86.1 to 117 | 0.45 | sg13g2_dfrbp_2 hold rise, D 117 ps | 86.1 |
+| 117 to 216 | 1.22 | sg13g2_dfrbp_2 setup fall, D 18.6 ps | 159 |
+| 216 to 293.4 | 0.46 | sg13g2_dfrbp_2 setup fall, D 117 ps | 216 |
+| 293.4 to 398.6 | 0.70 | sg13g2_dfrbp_1 hold rise, D 541.6 ps | 398.6 |
+| 398.6 to 470.1 | 0.32 | sg13g2_dfrbp_1 hold rise, D 541.6 ps | 398.6 |
+| 470.1 to 541.6 | 0.32 | sg13g2_dfrbp_1 hold rise, D 541.6 ps | 398.6 |
 
 ## Cost
 
-1286 ngspice runs with 5650 probes took 2371 core seconds, 14.1 core seconds a point (four searches a point).
+1061 ngspice runs with 4647 probes took 2103 core seconds, 14.6 core seconds a point (four searches a point).

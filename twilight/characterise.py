@@ -1,9 +1,10 @@
-"""Characterises clock-to-output arcs and input pin capacitance of flip-flops in ngspice.
+"""Characterises clock-to-output arcs, setup and hold of D, and input pin capacitance of flip-flops in ngspice.
 
-A job is one ngspice process: one clock slew of one cell at one corner, looping
-over the loads, or one input pin with its side states. Each renders a template
-from decks/ into its own folder build/runs/CELL/CORNER/ARC/POINT, and its
-waveforms are measured here after the function check. A cell that fails the
+A delay job is one ngspice process: one clock slew of one cell at one corner, looping
+over the loads, or one input pin with its side states. A constraint job is one clock
+slew of the constraint index over every D slew, one ngspice run a search round. Each
+renders a template from decks/ into its own folder build/runs/CELL/CORNER/ARC/POINT,
+and its waveforms are measured here after the function check. A cell that fails the
 function check at a corner is a result (it does not work there); any other
 failure stops that cell's library for that corner. A finished job leaves its
 result in its folder under a key of everything it read, so a rerun after a kill
@@ -567,19 +568,20 @@ def has_constraints(cell):
 
 def jobs_for(cell_names, corner_names, setup):
     """The fastest clock slew of each cell and corner first, whose function check ends the
-    runs of a cell that does not work there; then the constraint columns, the longest jobs;
-    then the rest."""
+    runs of a cell that does not work there; then the constraint columns and the other clock
+    slews, the slowest first, so that no long job is left to run alone at the end; then the
+    pins."""
     jobs = [("clock_to_output", name, corner_name, 0) for name in cell_names for corner_name in corner_names]
     for name in cell_names:
         for corner_name in corner_names:
             if has_constraints(cells.get(name)):
-                jobs += [("constraint", name, corner_name, j) for j in range(len(setup.clock_slews))]
+                jobs += [("constraint", name, corner_name, j) for j in reversed(range(len(setup.clock_slews)))]
     for name in cell_names:
         for corner_name in corner_names:
-            for i in range(1, len(setup.slews)):
-                jobs.append(("clock_to_output", name, corner_name, i))
-            for pin in cells.get(name).inputs:
-                jobs.append(("pin_capacitance", name, corner_name, pin))
+            jobs += [("clock_to_output", name, corner_name, i) for i in reversed(range(1, len(setup.slews)))]
+    for name in cell_names:
+        for corner_name in corner_names:
+            jobs += [("pin_capacitance", name, corner_name, pin) for pin in cells.get(name).inputs]
     return jobs
 
 

@@ -80,9 +80,10 @@ Each probe is one stretch of a transient (``decks/constraint.sp``), and the prob
 of a search follow one another in the same run. A stretch clears the cell, stores the level Q
 must start from on a fast clock edge, and then makes the probed clock edge with the table's
 clock slew and D's change with the table's D slew. The fast edge is there for every probe,
-also those that start low, because sg13g2_dfrbp_1 leaves the node between XN5 and XN6
-floating while the clock is low. In a trial without it, the same probe read T_CQ 0.64 ps apart
-after a capture of 1 and after a capture of 0. The decks fix the maximum step at 5 ps, a third of Q's
+also those that start low, because T_CQ depends on what the probe before left behind. In a
+trial without it, the same probe read T_CQ 0.64 ps apart after a capture of 1 and after a
+capture of 0. From the netlist we take the node between XN5 and XN6 of sg13g2_dfrbp_1, which
+floats while the clock is low, for the one that remembers; no run has singled it out. The decks fix the maximum step at 5 ps, a third of Q's
 own transition at 1 fF, and write their times with 12 digits, because a round of probes can
 run past 100 ns. They also set ``norefvalue``, since ngspice otherwise prints its progress
 line into the middle of an echoed result line now and then.

@@ -51,7 +51,7 @@ First review of the plan
      - A 4 by 4 constraint table misses 3 ps between points.
      - serious
      - The constraint index is chosen from second differences measured on the fresh cells along six lines of 12 candidate slews, 1.25 ps an axis, and reused at every age: 8 D slews by 9 clock slews up to 541.6 ps (``reports/constraint_index.md``). The kit's range to 2.507 ns would need 17 by 13, which CI cannot hold (H1); the library gives D and CLK a max_transition at the index end, and the rest stands in ``signoff/pending``.
-     - ``twilight checks constraint-gate`` on the sample at five years in CI, at every age in ``make lib`` (``reports/constraint_gate.md``); ``tests/test_constraint.py`` (lookup off the grid and in the last interval, index choice just past its bound)
+     - ``twilight checks constraint-gate`` on the sample at five years in CI, and at every age in ``make lib`` (``reports/constraint_gate.md``, once the whole run is redone, pending); ``tests/test_constraint.py`` (lookup off the grid and in the last interval, index choice just past its bound)
    * - R8
      - CI does not fit 60 minutes on two cores.
      - serious
@@ -273,12 +273,12 @@ Review of setup and hold
      - Fix, or reason for none
      - Covered by
    * - H1
-     - The plan's seven or eight points an axis miss 3 ps over the kit's range. Second differences measured along the index lines at 1.25 ps an axis asked for 17 by 13 points up to 2.507 ns (lines to 2.507 ns, five of the six lines of each cell), 11 by 11 up to 999.8 ps and 8 by 9 up to 541.6 ps. A CI run on two cores with the 11 by 11 index had finished 6 of the 21 jobs of the fresh sample after 17 minutes, on course for well over 60 minutes, and was stopped.
+     - The plan's seven or eight points an axis miss 3 ps over the kit's range. Second differences measured along the index lines at 1.25 ps an axis asked for 17 by 13 points up to 2.507 ns (lines to 2.507 ns, five of the six lines of each cell), 11 by 11 up to 999.8 ps and 8 by 9 up to 541.6 ps. A CI run on two cores with the 11 by 11 index, while a ``make lib`` of five jobs shared the machine, had finished 6 of the 21 jobs of the fresh sample after 18 minutes, on course for well over 60 minutes, and was stopped.
      - serious
      - The index ends at 541.6 ps and the library gives D and CLK a max_transition there, so STA flags a slower slew. The slow end stands in ``signoff/pending``.
      - ``reports/constraint_index.md``; ``twilight checks constraint-gate``
    * - H2
-     - sg13g2_dfrbp_1 leaves the node between XN5 and XN6 floating while the clock is low, so a probe's T_CQ depends on the probe before it. In a trial without a first edge for the probes that start low, the same probe read 0.64 ps apart after a capture of 1 and after a capture of 0, too rough for the 0.2 ps residual.
+     - A probe's T_CQ depends on the probe before it. In a trial without a first edge for the probes that start low, the same probe read 0.64 ps apart after a capture of 1 and after a capture of 0, too rough for the 0.2 ps residual. The netlist suggests the node between XN5 and XN6, which floats while the clock is low; no run has singled it out.
      - serious
      - Every probe clears the cell and stores its starting level on a fast clock edge of its own, including the probes that start low.
      - ``tests/test_constraint.py::test_probe_does_not_depend_on_the_probe_before``

@@ -418,9 +418,8 @@ def test_hold_against_a_hand_deck(tmp_path):
 
 
 def test_probe_does_not_depend_on_the_probe_before(tmp_path):
-    # sg13g2_dfrbp_1 keeps a node between XN5 and XN6 floating while the clock is low; every
-    # probe stores its starting level on its own first edge, so the same probe after a capture
-    # of 1, of 0, or a failed capture reads the same T_CQ
+    # every probe stores its starting level on its own first edge, so the same probe after a
+    # capture of 1, of 0, or a failed capture reads the same T_CQ
     setup = characterise.setup_from_header(constraints=False)
     cell = cells.get(CELL)
     subckt = netlist.read_subckt(kit.stdcell_spice(), CELL)

@@ -36,7 +36,7 @@ The unit tests set PDK themselves, so `.venv/bin/python -m pytest tests` runs in
 | `twilight stress CELL` | CSV to standard output, or `--report reports/stress/CELL.md` | 0.4 s | `time twilight stress sg13g2_dfrbp_1` |
 | `twilight age CELL --years Y` | build/netlist/aged_Yy/CELL.sp | 0.4 s | `time twilight age sg13g2_dfrbp_1 --years 5` |
 | `twilight characterise --cells CELL --corners tt`, then the aged corners | build/runs/CELL/CORNER (decks, logs, waveforms), build/char/CORNER/CELL.json | 12 min a corner with `--jobs 7` (2900 core seconds fresh, 1430 of them for 72 setup and hold points) | `time make sample JOBS=7`, 24.7 min for fresh and five years |
-| `twilight constraint-index --cells CELL...` | cells/constraint_index.toml, reports/constraint_index.md; runs in build/runs/CELL/tt/constraint_index | 7.4 min for both cells with `--jobs 8` (2103 core seconds) | `time twilight constraint-index --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 --jobs 8`; `make index` runs it by hand when the cells or the searches change, `make lib` does not |
+| `twilight constraint-index --cells CELL...` | cells/constraint_index.toml, reports/constraint_index.md; runs in build/runs/CELL/tt/constraint_index | 7.4 min for both cells with `--jobs 8` (2103 core seconds) | the run that wrote reports/constraint_index.md, `twilight constraint-index --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 --jobs 8`, timed from its start to its last line; `make index` runs it, `make lib` does not |
 | `twilight library --corner CORNER --cells CELL` | build/lib/CORNER/*.lib, with `--fastest` build/lib/CORNER/fastest/*.lib | 3 s | `time twilight library --corner tt --cells sg13g2_dfrbp_1` |
 | `twilight checks end-of-life --cells CELL` | reports/end_of_life.md, runs in build/runs/CELL/end_of_life (about 270 ngspice runs a cell) | 26 min a cell with `--jobs 7` | the end-of-life stage of `make lib JOBS=7`, 52 min for both cells while a characterise run of 4 jobs shared the machine |
 

@@ -56,7 +56,7 @@ First review of the plan
      - CI does not fit 60 minutes on two cores.
      - serious
      - CI sample of sg13g2_dfrbp_1 fresh and at five years, stage times printed, measured under ``taskset -c 0,1``. No direct reruns at grid points; the probes of a search round share one transient, brackets are seeded from the point before or from the fresh table, and the index ends at 541.6 ps.
-     - ``.ci/run``
+     - ``.ci/run`` at 9062bf0 on a clean clone: 3513 s under ``taskset -c 0,1`` with an empty HOME (unit 895 s beside the sample, sample 3324 s, sign-off 95 s, checks 54 s), 1.4 minutes inside the bound
    * - R9
      - Aged input pins draw DC current through the TDDB resistors, so charge over swing is not a capacitance.
      - serious

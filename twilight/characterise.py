@@ -328,7 +328,8 @@ def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder, half=No
             kind = "rise" if edge.direction > 0 else "fall"
             for state in measured[edge.output]:
                 tables.setdefault((edge.output, kind), {}).setdefault(j, []).append((state, delay, transition))
-    return {"tables": tables, "seconds": time.time() - started, "transients": len(plans), "retries": attempt}
+    return {"tables": tables, "seconds": time.time() - started, "cpu": result.cpu_seconds, "transients": len(plans),
+            "retries": attempt}
 
 
 # setup and hold of D
@@ -375,10 +376,19 @@ def constraint_round(cell, subckt, corner, setup, d_slew, clock_slew, requests, 
     probes = []
     for number, (request, part) in enumerate(zip(requests, plan)):
         try:
-            probes.append(constraint.read_probe(wave, cell.clock, output, request, part, VDD, setup.thresholds["input"]))
+            probe = constraint.read_probe(wave, cell.clock, output, request, part, VDD, setup.thresholds["input"])
         except constraint.SearchError as error:
             raise constraint.SearchError(f"{folder}, probe {number}: {error}") from None
+        probe.simulated = part.stop - part.start
+        probe.cpu = result.cpu_seconds * probe.simulated / (plan[-1].stop - plan[0].start)
+        probes.append(probe)
     return probes
+
+
+def cost_of(probes):
+    """Probes, simulated nanoseconds and ngspice CPU seconds of a list of probes."""
+    return {"probes": len(probes), "simulated_ns": round(sum(p.simulated for p in probes) * 1e9, 3),
+            "cpu_seconds": round(sum(p.cpu for p in probes), 3)}
 
 
 def constraint_point(cell, subckt, corner, setup, d_slew, clock_slew, seeds, folder, near=False, references=None):
@@ -412,7 +422,8 @@ def constraint_point(cell, subckt, corner, setup, d_slew, clock_slew, seeds, fol
     values = {name: float(value) for name, (value, _) in zip(names, found)}
     logs = {name: [[p.skew, p.captured, p.tcq, p.level] for p in log] for name, (_, log) in zip(names, found)}
     taken = {name: p for name, (_, log) in zip(names, found) for p in log if p.skew is None}
-    return values, rounds, logs, {**(references or {}), **taken}
+    cost = {name: cost_of(log) for name, (_, log) in zip(names, found)}
+    return values, rounds, logs, {**(references or {}), **taken}, cost
 
 
 def extrapolate(xs, ys, x):
@@ -432,7 +443,7 @@ def constraint_line(cell, subckt, corner, setup, points, folder, seeds=None, fir
     names = [f"{kind} {edge}" for kind in constraint.KINDS for edge in constraint.EDGES]
     values = {name: [] for name in names}
     runs = probes = 0
-    logs = []
+    logs, points_cost = [], []
     references = {}
     for k, (d_slew, clock_slew) in enumerate(points):
         along = [d for d, _ in points] if len({c for _, c in points}) == 1 else [c for _, c in points]
@@ -447,17 +458,26 @@ def constraint_line(cell, subckt, corner, setup, points, folder, seeds=None, fir
         near = bool(seeds) or k >= 2
         # one long-hold probe a clock slew serves every point of a column
         shared = references if len({c for _, c in points}) == 1 else None
-        found, rounds, log, taken = constraint_point(cell, subckt, corner, setup, d_slew, clock_slew, point_seeds,
-                                                     folder / f"point{k}", near=near, references=shared)
+        found, rounds, log, taken, cost = constraint_point(cell, subckt, corner, setup, d_slew, clock_slew,
+                                                           point_seeds, folder / f"point{k}", near=near,
+                                                           references=shared)
         references = taken
         for name in names:
             values[name].append(found[name])
         runs += len(rounds)
         probes += sum(rounds)
         logs.append({"d_slew": d_slew, "clock_slew": clock_slew, "rounds": rounds, "probes": log})
+        points_cost.append(point_cost(d_slew, clock_slew, rounds, cost))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "probes.json").write_text(json.dumps(logs, indent=1) + "\n")
-    return {"values": values, "seconds": time.time() - started, "transients": runs, "probes": probes}
+    return {"values": values, "seconds": time.time() - started, "transients": runs, "probes": probes,
+            "cpu": sum(p["cpu_seconds"] for p in points_cost), "points": points_cost}
+
+
+def point_cost(d_slew, clock_slew, rounds, searches):
+    """Cost of one point and of each of its searches, for the records."""
+    total = {key: round(sum(c[key] for c in searches.values()), 3) for key in ("probes", "simulated_ns", "cpu_seconds")}
+    return {"d_slew": d_slew, "clock_slew": clock_slew, "rounds": len(rounds), **total, "searches": searches}
 
 
 def constraint_job(cell, subckt, corner, setup, column, folder, seeds=None):
@@ -537,7 +557,8 @@ def capacitance_job(cell, subckt, corner, setup, pin, folder):
         dc = max(abs(waveform.value_at(wave.time, drawn, t_first - ramp)),
                  abs(waveform.value_at(wave.time, drawn, t_second - ramp)))
         measured.append({"state": state, "rise": rise, "fall": fall, "dc_current": dc})
-    return {"pin": pin, "states": measured, "seconds": time.time() - started, "transients": len(runs)}
+    return {"pin": pin, "states": measured, "seconds": time.time() - started, "cpu": result.cpu_seconds,
+            "transients": len(runs)}
 
 
 # job list
@@ -554,8 +575,11 @@ class Outcome:
     constraint: dict = field(default_factory=dict)
     probes: int = 0
     constraint_seconds: float = 0.0
+    constraint_cpu: float = 0.0
     constraint_runs: int = 0
+    constraint_points: list = field(default_factory=list)
     seconds: float = 0.0
+    cpu: float = 0.0
     transients: int = 0
     jobs: int = 0
     resumed: int = 0
@@ -808,6 +832,7 @@ def characterise(cell_names, corner_names, workers=None, setup=None):
                         resumed += 1
                         outcome.resumed += 1
                     outcome.seconds += result["seconds"]
+                    outcome.cpu += result["cpu"]
                     outcome.transients += result["transients"]
                     if kind == "clock_to_output":
                         outcome.delay[point] = result["tables"]
@@ -815,7 +840,9 @@ def characterise(cell_names, corner_names, workers=None, setup=None):
                         outcome.constraint[point] = result["values"]
                         outcome.probes += result["probes"]
                         outcome.constraint_seconds += result["seconds"]
+                        outcome.constraint_cpu += result["cpu"]
                         outcome.constraint_runs += result["transients"]
+                        outcome.constraint_points += result["points"]
                     else:
                         outcome.capacitance.append(result)
                 done += 1
@@ -935,12 +962,17 @@ def write_results(outcomes, setup, folder=None):
     for outcome in outcomes:
         record = {"cell": outcome.cell, "corner": outcome.corner, "works": outcome.works,
                   "reason": outcome.reason, "errors": outcome.errors,
-                  "seconds": round(outcome.seconds, 2), "transients": outcome.transients,
+                  "seconds": round(outcome.seconds, 2), "cpu_seconds": round(outcome.cpu, 2),
+                  "transients": outcome.transients,
                   "index_1": setup.slews, "index_2": setup.loads, "sources": outcome.sources,
                   "constraint_index_1": setup.d_slews, "constraint_index_2": setup.clock_slews,
                   "constraint_cost": {"points": len(setup.d_slews) * len(setup.clock_slews),
                                       "runs": outcome.constraint_runs, "probes": outcome.probes,
-                                      "seconds": round(outcome.constraint_seconds, 2)}}
+                                      "seconds": round(outcome.constraint_seconds, 2),
+                                      "cpu_seconds": round(outcome.constraint_cpu, 2),
+                                      "simulated_ns": round(sum(p["simulated_ns"] for p in outcome.constraint_points), 1),
+                                      "by_point": sorted(outcome.constraint_points,
+                                                         key=lambda p: (p["clock_slew"], p["d_slew"]))}}
         if not outcome.errors and not outcome.sources:
             raise CharacteriseError(f"{outcome.cell} {outcome.corner}: no job reported the files it read, "
                                     "no result written")
@@ -975,9 +1007,12 @@ def command(args):
             print(f"{outcome.cell} {outcome.corner}: does not work, {resumed}: {outcome.reason}")
         else:
             points = len(setup.d_slews) * len(setup.clock_slews)
+            simulated = sum(p["simulated_ns"] for p in outcome.constraint_points)
             print(f"{outcome.cell} {outcome.corner}: characterised, {outcome.transients} transients, "
-                  f"{outcome.seconds:.0f} core seconds, {resumed}; setup and hold {outcome.probes} probes in "
-                  f"{outcome.constraint_runs} runs, {outcome.constraint_seconds / points:.1f} core seconds a point")
+                  f"{outcome.seconds:.0f} s wall summed over jobs, ngspice {outcome.cpu:.0f} s CPU, {resumed}; "
+                  f"setup and hold {outcome.probes} probes in {outcome.constraint_runs} runs, "
+                  f"{outcome.probes / points:.1f} probes, {simulated / points:.1f} ns simulated and "
+                  f"{outcome.constraint_cpu / points:.1f} s ngspice CPU a point")
     return status
 
 

@@ -58,6 +58,8 @@ class Probe:
     captured: bool
     tcq: float | None             # seconds, clock 50 percent to Q 50 percent; None when not captured
     level: float                  # final Q, volts
+    simulated: float = 0.0        # seconds of the transient this probe took
+    cpu: float = 0.0              # its share of the run's ngspice CPU seconds, by simulated time
 
 
 @dataclass

@@ -85,8 +85,8 @@ def direct(cell_name, corner_name, point, seeds, folder):
     subckt = netlist.read_subckt(kit.stdcell_spice(), cell_name)
     if folder.exists():
         shutil.rmtree(folder)
-    values, rounds, _, _ = constraint_point(cell, subckt, corner(corner_name), setup, point[0], point[1], seeds,
-                                         folder, near=True)
+    values, rounds, _, _, _ = constraint_point(cell, subckt, corner(corner_name), setup, point[0], point[1], seeds,
+                                            folder, near=True)
     return values, rounds
 
 

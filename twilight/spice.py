@@ -6,9 +6,12 @@ comes back as None so that the caller decides whether that is a violation or
 an error. Anything else that goes wrong (a non-zero exit, an ngspice error that
 is not a failed measure, a result line we cannot read) raises SpiceError naming
 the run folder. ngspice runs under setpriv with a death signal, so it ends with
-the thread that started it when our process is killed.
+the thread that started it when our process is killed. Each run's CPU seconds are read
+from the kernel when it is reaped, and a run is added to the ledger file named by
+TWILIGHT_LEDGER when that is set, so that a stage can sum the ngspice time it spent.
 """
 
+import os
 import re
 import shutil
 import subprocess
@@ -27,6 +30,7 @@ MEASURE_ERRORS = re.compile(
 # util-linux. preexec_fn could set the death signal too, but it is not safe with threads.
 SETPRIV = Path("/usr/bin/setpriv")
 NGSPICE = "ngspice"
+LEDGER = "TWILIGHT_LEDGER"
 
 
 class SpiceError(Exception):
@@ -37,6 +41,7 @@ class SpiceError(Exception):
 class Result:
     folder: Path
     values: dict = field(default_factory=dict)   # name -> list of floats or None, in print order
+    cpu_seconds: float = 0.0                     # user and system time of the ngspice process
 
     def one(self, name):
         series = self.values.get(name)
@@ -65,14 +70,38 @@ def run(deck, folder):
 
     log = folder / "run.log"
     with open(log, "w") as handle:
-        done = subprocess.run(line, cwd=folder, env=kit.environment(),
-                              stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        returncode, cpu = reaped(subprocess.Popen(line, cwd=folder, env=kit.environment(), stdout=handle,
+                                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL))
+    record(folder, cpu)
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
+    if returncode != 0:
         fatal = [line.strip() for line in text.splitlines() if FATAL.search(line) and not line.startswith("Note")]
         cause = f": {fatal[0]}" if fatal else ", see run.log"
-        raise SpiceError(f"{folder}: ngspice exited {done.returncode}{cause}")
-    return parse(text, folder)
+        raise SpiceError(f"{folder}: ngspice exited {returncode}{cause}")
+    result = parse(text, folder)
+    result.cpu_seconds = cpu
+    return result
+
+
+def reaped(process):
+    """Exit code and CPU seconds of a finished process. setpriv execs ngspice in place, so
+    the usage is ngspice's own."""
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def record(folder, cpu):
+    """One line a run in the stage's ledger: CPU seconds and run folder."""
+    path = os.environ.get(LEDGER)
+    if path:
+        with open(path, "a") as handle:
+            handle.write(f"{cpu:.3f}\t{folder}\n")
 
 
 def recovered(lines, at):

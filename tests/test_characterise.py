@@ -304,10 +304,10 @@ def test_progress_counts_failed_and_resumed_jobs(setup, monkeypatch, capsys):
         if point == 2:
             raise NotWorking("Q does not settle")
         if kind == "clock_to_output":
-            return {"tables": {}, "seconds": 1.0, "transients": 3, "resumed": point in (0, 4)}
+            return {"tables": {}, "seconds": 1.0, "cpu": 0.9, "transients": 3, "resumed": point in (0, 4)}
         if kind == "constraint":
-            return {"values": {}, "seconds": 1.0, "transients": 2, "probes": 4, "resumed": False}
-        return {"pin": point, "states": [], "seconds": 1.0, "transients": 2, "resumed": False}
+            return {"values": {}, "seconds": 1.0, "cpu": 0.9, "transients": 2, "probes": 4, "points": [], "resumed": False}
+        return {"pin": point, "states": [], "seconds": 1.0, "cpu": 0.9, "transients": 2, "resumed": False}
     monkeypatch.setattr(characterise, "run_job", run_job)
     # seven clock slews, three pins and two constraint columns, of which column 1 fails
     two = replace(setup, clock_slews=[18.6e-12, 2507.4e-12])

@@ -14,7 +14,8 @@ CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2
 AGES := 1 5 10
 CORNERS := tt $(foreach y,$(AGES),aged_$(y)y)
 
-# CI sample
+# CI sample: setup and hold at five years only, where the constraint gate judges them; the
+# fresh corner has its delay and capacitance tables
 SAMPLE_CELLS := sg13g2_dfrbp_1
 SAMPLE_CORNERS := tt aged_5y
 
@@ -38,9 +39,10 @@ lib: $(VENV)/installed
 	  --jobs $(JOBS) --out reports/constraint_gate.md
 	$(STAGE) end-of-life $(TWILIGHT) checks end-of-life --cells $(CELLS) --jobs $(JOBS)
 
-# constraint index of the flip-flops from the fresh cells, into cells/constraint_index.toml (outside CI)
+# constraint index of the flip-flops from the fresh and five-year cells, into cells/constraint_index.toml (outside CI)
 index: $(VENV)/installed
-	$(TWILIGHT) constraint-index --cells $(CELLS) --jobs $(JOBS)
+	$(STAGE) netlists $(MAKE) --no-print-directory netlists NETLIST_CELLS="$(CELLS)" NETLIST_AGES=5
+	$(STAGE) constraint-index $(TWILIGHT) constraint-index --cells $(CELLS) --jobs $(JOBS)
 
 netlists: $(VENV)/installed
 	for cell in $(NETLIST_CELLS); do for y in $(NETLIST_AGES); do \
@@ -71,7 +73,7 @@ sample-stage: $(VENV)/installed
 
 sample: $(VENV)/installed
 	$(MAKE) --no-print-directory netlists NETLIST_CELLS="$(SAMPLE_CELLS)" NETLIST_AGES=5
-	$(TWILIGHT) characterise --cells $(SAMPLE_CELLS) --corners tt --jobs $(JOBS)
+	$(TWILIGHT) characterise --cells $(SAMPLE_CELLS) --corners tt --jobs $(JOBS) --no-constraints
 	$(TWILIGHT) characterise --cells $(SAMPLE_CELLS) --corners $(filter-out tt,$(SAMPLE_CORNERS)) --jobs $(JOBS)
 	$(MAKE) --no-print-directory libraries LIB_CELLS="$(SAMPLE_CELLS)" LIB_CORNERS="$(SAMPLE_CORNERS)"
 

@@ -82,11 +82,30 @@ must start from on a fast clock edge, and then makes the probed clock edge with 
 clock slew and D's change with the table's D slew. The fast edge is there for every probe,
 also those that start low, because T_CQ depends on what the probe before left behind. In a
 trial without it, the same probe read T_CQ 0.64 ps apart after a capture of 1 and after a
-capture of 0. From the netlist we take the node between XN5 and XN6 of sg13g2_dfrbp_1, which
-floats while the clock is low, for the one that remembers; no run has singled it out. The decks fix the maximum step at 5 ps, a third of Q's
-own transition at 1 fF, and write their times with 12 digits, because a round of probes can
-run past 100 ns. They also set ``norefvalue``, since ngspice otherwise prints its progress
-line into the middle of an echoed result line now and then.
+capture of 0. The decks fix the maximum step at 5 ps, a third of Q's own transition at 1 fF,
+and write their times with 12 digits, because a round of probes can run past 100 ns. They
+also set ``norefvalue``, since ngspice otherwise prints its progress line into the middle of
+an echoed result line now and then. A larger step does not pay: at the four corners of the
+index at five years, a 10 ps step moved hold by up to 2.8 ps and a 20 ps step by up to 49 ps
+against a 1 ps step with reltol 1e-4, where 5 ps stayed within 0.28 ps; with ``trtol=1`` at
+20 ps most setup fits missed their 0.2 ps residual (trial runs of ``constraint_point`` seeded
+from the index lines, before the clock tail below).
+
+A probe stops a fixed time after its clock edge: the clock tail, which is half the clock ramp
+or 0.2 ns and an eighth of the ramp if that is less, then 0.35 ns for Q to settle. A slow clock
+ramp or a slow change of D still under way at the stop is cut there, because once the clock is
+past its threshold the cell has captured. At 2.507 ns of clock slew T_CQ is 0.47 ns fresh and
+0.67 ns at five years, against 0.72 ns of tail and 0.35 ns after it.
+
+The clock-low time before a hold probe's edge grows with D's slew, since D must sit at its
+stored level when its slow change begins. At five years that time moves T_CQ: the node between
+XN5 and XN6 of sg13g2_dfrbp_1 floats while the clock is low and leaks through XN6's TDDB
+resistor, and T_CQ of hold rise at 18.6 ps falls from 181.45 to 180.86 ps as the low time grows
+from 0.5 ns to 10 ns (0.05 ps fresh). So each hold search takes its own long-hold reference,
+placed as one of its probes at the search's first skew, and a point never compares its probes
+with a reference of another clock-low time. The reference of D at 2.507 ns then lies 0.45 ps
+below that of D at 18.6 ps, which stands in ``signoff/pending`` as a listed miss of the 0.02 ps
+the design asks.
 
 A probe first reads Q's final level. Within 10 percent of the stored rail it has captured.
 Anything else, metastable or not, is the violating side of the search and is kept in the
@@ -95,38 +114,54 @@ clock's 50 percent crossing to Q's last crossing toward the stored level, so a g
 the real edge is not read. Q away from the other rail before the probed edge, a capture
 without a crossing, a failed run or a line we cannot read fails the point.
 
-Setup begins with a coarse sweep: 40 ps steps from -120 to 280 ps when there is no seed, 8 ps
-steps three each side of a value carried over from the point before, and 4 ps steps one each
-side of a value extrapolated from two points before or taken from the same point at another
-age. The sweep moves until its lowest T_DQ has a higher or a failing sample on each side.
-T_DQ is then sampled every 2 ps, two each side of the lowest, and the setup time is the
-vertex of a parabola through the lowest five. The point fails if the vertex lies outside
-those five, the residual is over 0.2 ps, the parabola opens downward or a skew among them
-does not capture. Hold probes the long-hold reference and a bracket (6 ps or 1.6 ps each side
-of a seed, the same two cases as above, or a 40 ps grid from -200 to 200 ps), widened by
-doubling steps until it holds a violating and a meeting skew, and bisects it to 0.1 ps in at
-most 24 steps. The hold time is the meeting end of the last bracket.
+Setup probes T_DQ at its seed and 4 ps each side on a 2 ps lattice. When the seed's sample
+is the lowest of the three, the samples 2 ps each side of it complete five, and the setup time
+is the vertex of a parabola through them: five probes in two rounds. A seed that is not the
+lowest is poor. Its bracket is widened downhill by doubling steps (a sample that does not
+capture counts as higher, and three that all fail move up) and closed by golden section on
+the lattice, and then the lowest sample takes its four neighbours as before. Without a seed a
+40 ps grid from -120 to 280 ps finds the first bracket. The point fails if the vertex lies
+outside the five, the residual is over 0.2 ps, the parabola opens downward or one of the five
+does not capture. Each stage has a limit by count: eight widening rounds, 16 golden-section
+steps and eight fine rounds.
 
-A characterise job is one clock slew of the constraint index with every D slew, from the
-fastest. The four searches of a point run in lockstep, one ngspice run a round. An aged
-corner takes its seeds from the fresh record, moved by the shift the point before took, so
-``make lib`` and ``make sample`` characterise the fresh corner first.
+Hold probes the long-hold reference and a bracket about the seed (1.6 ps each side of a near
+seed, 6 ps of a seed carried over from the point before, or a 40 ps grid from -200 to 200 ps
+without one), widened by doubling steps until it holds a violating and a meeting skew. A root
+finder on the growth of T_CQ over the reference then closes it to 0.1 ps in at most 24 steps:
+each step probes two skews 0.1 ps apart about the Illinois estimate, and bisects instead where
+the violating end did not capture or the step before did not halve the bracket. The hold time
+is the meeting end of the last bracket. A near seed takes five probes in two rounds when its
+estimate lands within 0.05 ps.
+
+A characterise job of the constraint tables is the first row (the fastest D slew at every
+clock slew) or one clock slew's column over every D slew. The first row runs first, and each
+column starts from its value there, so that every column of an age starts from a point
+searched at that age. Along a line a point is seeded from the points before it: carried over
+from one, on a line through two, on a parabola through three. An aged line takes the fresh
+values of the same points, moved by the shift from fresh extrapolated in the same way (the
+first point of the aged row takes the fresh value as it is), so ``make lib`` and ``make sample``
+characterise the fresh corner first. The four searches of a point run in lockstep, one ngspice
+run a round, and each record gives per point and per search the probes, the simulated
+nanoseconds and the ngspice CPU seconds (``constraint_cost`` in build/char/CORNER/CELL.json).
 
 The constraint index comes from ``twilight constraint-index`` (``make index``), which searches
-setup and hold on both fresh cells along six lines of 12 candidate slews from 18.6 to
-541.6 ps: each axis at the fastest, a middle and the slowest slew of the other. On each axis
-the index grows from the fastest slew, each interval as wide as the second differences of
-every curve allow at 1.25 ps, so both axes together take 2.5 of the 3 ps bound. In that run
-(reports/constraint_index.md) it came to 8 D slews by 9 clock slews. The curvature does not
-sit at the fast end only: on the clock axis the widest estimate (1.22 ps) is between 117 and
-216 ps. The index ends at 541.6 ps, below the kit's 2.507 ns, for the CI time (design review,
-H1); the library gives D and CLK a ``max_transition`` there, and the slow end stands in
-``signoff/pending``. Every age reuses the fresh index.
+setup and hold on both cells, fresh and at five years, along six lines of 17 candidate slews
+from 18.6 ps to 2.507 ns, the kit's whole range: each axis at the fastest, a middle and the
+slowest slew of the other. On each axis the index grows from the fastest slew, each interval as
+wide as the second differences of every curve allow at 1.25 ps, so both axes together take 2.5
+of the 3 ps bound. In that run (reports/constraint_index.md) it came to 19 D slews by 20 clock
+slews. The curvature runs through the whole range, and past 400 ps most intervals between
+neighbouring candidates had to be split in two. Every age reuses the index, and D and CLK keep
+the kit's ``max_transition`` of 2.5074 ns, the index end.
 
 ``twilight checks constraint-gate`` holds each library to direct runs. At five fixed points
-between index points (the middle of the first, a middle and the last interval on the
-diagonal, and the first interval of one axis with the last of the other) it searches setup
-and hold afresh on the corner's netlist, seeded with the library's value, and compares with
-the library's value read as STA reads it, bilinear between the neighbouring index points. The
-bound is 3 ps absolute. CI runs it on the sample at five years, and ``make lib`` at every age
-with a library (reports/constraint_gate.md).
+between index points (the middle of the first, a middle and the last interval on the diagonal,
+and the first interval of one axis with the last of the other) and at the middle of each
+table's worst cell by its own second differences, it searches setup and hold afresh on the
+corner's netlist, seeded with the library's value, and compares with the library's value read
+as STA reads it, bilinear between the neighbouring index points. The bound is 3 ps absolute. At
+an age it also searches every point of the first row unseeded, and the library's value there
+must equal it within 0.1 ps, which shows that the seeds do not move the answers. CI runs it on
+the sample at five years, and ``make lib`` at every age with a library
+(reports/constraint_gate.md).

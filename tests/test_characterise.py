@@ -249,7 +249,7 @@ def test_twin_holds_the_other_output_at_the_largest_load(setup, tmp_path):
 # a failed function check: an error fresh, a result when aged
 
 def test_fresh_cell_that_fails_its_function_is_an_error(setup, monkeypatch):
-    def run_job(job, setup):
+    def run_job(job, setup, head=None):
         raise NotWorking("Q does not settle")
     monkeypatch.setattr(characterise, "run_job", run_job)
     outcomes, _ = characterise.characterise([CELL], ["tt", "aged_5y"], workers=1, setup=setup)
@@ -297,7 +297,7 @@ def test_delay_plan_clock_rises_in_order_and_windows_hold_the_settle_time(setup)
 # progress line
 
 def test_progress_counts_failed_and_resumed_jobs(setup, monkeypatch, capsys):
-    def run_job(job, setup):
+    def run_job(job, setup, head=None):
         kind, _, _, point = job
         if point in (1, "D"):
             raise spice.SpiceError(f"{kind} {point}: ngspice exited 1")
@@ -305,17 +305,64 @@ def test_progress_counts_failed_and_resumed_jobs(setup, monkeypatch, capsys):
             raise NotWorking("Q does not settle")
         if kind == "clock_to_output":
             return {"tables": {}, "seconds": 1.0, "cpu": 0.9, "transients": 3, "resumed": point in (0, 4)}
-        if kind == "constraint":
+        if kind in ("constraint", characterise.ROW):
             return {"values": {}, "seconds": 1.0, "cpu": 0.9, "transients": 2, "probes": 4, "points": [], "resumed": False}
         return {"pin": point, "states": [], "seconds": 1.0, "cpu": 0.9, "transients": 2, "resumed": False}
     monkeypatch.setattr(characterise, "run_job", run_job)
-    # seven clock slews, three pins and two constraint columns, of which column 1 fails
+    # seven clock slews, three pins, the first constraint row and two constraint columns, of
+    # which column 1 fails
     two = replace(setup, clock_slews=[18.6e-12, 2507.4e-12])
     outcomes, _ = characterise.characterise([CELL], ["tt"], workers=1, setup=two)
-    assert len(outcomes[0].errors) == 4 and outcomes[0].resumed == 2 and outcomes[0].jobs == 12
+    assert len(outcomes[0].errors) == 4 and outcomes[0].resumed == 2 and outcomes[0].jobs == 13
     last = capsys.readouterr().err.strip().splitlines()[-1]
-    assert last == ("characterise: 12/12 runs done, 2 resumed, 4 not working or failed, "
-                    "0 skipped on cells that do not work")
+    assert last == ("characterise: 13/13 runs done, 2 resumed, 4 not working or failed, "
+                    "0 skipped on cells that do not work or after a failed first row")
+
+
+ROW_VALUES = {"values": {"setup rise": [1.0, 2.0], "setup fall": [3.0, 4.0], "hold rise": [5.0, 6.0],
+                         "hold fall": [7.0, 8.0]}, "seconds": 1.0, "cpu": 1.0, "transients": 1, "probes": 2,
+              "points": []}
+
+
+@pytest.mark.parametrize("workers", [1, 4])
+def test_constraint_columns_start_from_the_first_row(setup, monkeypatch, workers):
+    started = []
+
+    def run_job(job, setup, head=None):
+        started.append((job, head))
+        if job[0] == characterise.ROW:
+            return dict(ROW_VALUES)
+        if job[0] == "constraint":
+            return dict(ROW_VALUES, values={name: [v[job[3]]] for name, v in ROW_VALUES["values"].items()})
+        return {"tables": {}, "states": [], "seconds": 1.0, "cpu": 0.9, "transients": 1}
+    monkeypatch.setattr(characterise, "run_job", run_job)
+    two = replace(setup, clock_slews=[18.6e-12, 2507.4e-12])
+    characterise.characterise([CELL], ["tt"], workers=workers, setup=two)
+    order = [job for job, _ in started]
+    row = order.index((characterise.ROW, CELL, "tt", 0))
+    for column in (0, 1):
+        job, head = next((job, head) for job, head in started if job == ("constraint", CELL, "tt", column))
+        assert order.index(job) > row
+        assert head == {"setup rise": [1.0, 2.0][column], "setup fall": [3.0, 4.0][column],
+                        "hold rise": [5.0, 6.0][column], "hold fall": [7.0, 8.0][column]}
+    assert all(head is None for job, head in started if job[0] != "constraint")
+
+
+def test_failed_first_row_skips_its_columns_only(setup, monkeypatch, capsys):
+    started = []
+
+    def run_job(job, setup, head=None):
+        started.append(job)
+        if job[0] == characterise.ROW:
+            raise characterise.constraint.SearchError("row point 3: no bracket")
+        return {"tables": {}, "states": [], "seconds": 1.0, "cpu": 0.9, "transients": 1}
+    monkeypatch.setattr(characterise, "run_job", run_job)
+    two = replace(setup, clock_slews=[18.6e-12, 2507.4e-12])
+    outcomes, _ = characterise.characterise([CELL], ["tt"], workers=2, setup=two)
+    assert not [job for job in started if job[0] == "constraint"]
+    assert outcomes[0].errors == ["row point 3: no bracket"]
+    assert len(started) == 7 + 3 + 1
+    assert "2 skipped" in capsys.readouterr().err.strip().splitlines()[-1]
 
 
 # capacitance of a pin resting high
@@ -335,7 +382,7 @@ def no_jobs(tmp_path, monkeypatch):
     """A build folder of its own and a run_job that only counts its calls."""
     started = []
     monkeypatch.setattr(characterise, "BUILD", tmp_path)
-    monkeypatch.setattr(characterise, "run_job", lambda job, setup: started.append(job))
+    monkeypatch.setattr(characterise, "run_job", lambda job, setup, head=None: started.append(job))
     return started
 
 
@@ -380,9 +427,9 @@ def test_request_with_one_slew_and_one_load_passes(setup):
     one = replace(setup, slews=setup.slews[-1:], loads=setup.loads[-1:], clock_slews=setup.clock_slews[:2])
     characterise.check_request([CELL], ["tt"], 1, one)
     jobs = characterise.jobs_for([CELL], ["tt"], one)
-    assert len(jobs) == 2 + 1 + len(cells.get(CELL).inputs)
-    # the fastest clock slew first, then the constraint columns, the longest jobs
-    assert [job[0] for job in jobs[:3]] == ["clock_to_output", "constraint", "constraint"]
+    assert len(jobs) == 1 + 2 + 1 + len(cells.get(CELL).inputs)
+    # the fastest clock slew first, then the first constraint row and the columns, the longest jobs
+    assert [job[0] for job in jobs[:4]] == ["clock_to_output", characterise.ROW, "constraint", "constraint"]
 
 
 @pytest.mark.parametrize("value, ohms", [("49.9k", 49.9e3), ("1.6Meg", 1.6e6), ("4.99G", 4.99e9), ("1.2T", 1.2e12),
@@ -396,3 +443,15 @@ def test_resistors_on_a_pin_read_spice_numbers(tmp_path, value, ohms):
             characterise.resistors_on(path, cell, "RESET_B")
         return
     assert characterise.resistors_on(path, cell, "RESET_B") == [("net10", pytest.approx(ohms))]
+
+
+def test_run_without_constraints_has_no_constraint_jobs_and_says_so(setup, monkeypatch, tmp_path):
+    def run_job(job, setup, head=None):
+        assert job[0] not in ("constraint", characterise.ROW)
+        return {"tables": {}, "states": [], "seconds": 1.0, "cpu": 0.9, "transients": 1}
+    monkeypatch.setattr(characterise, "run_job", run_job)
+    jobs = characterise.jobs_for([CELL], ["tt"], setup, constraints=False)
+    assert jobs and not [job for job in jobs if job[0] in ("constraint", characterise.ROW)]
+    outcomes, _ = characterise.characterise([CELL], ["tt"], workers=1, setup=setup, constraints=False)
+    assert outcomes[0].constraints_run is False and not outcomes[0].errors
+    assert characterise.constraints_of(outcomes[0], setup) == []

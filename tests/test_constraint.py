@@ -69,7 +69,7 @@ def run_search(stub, kind, edge, seed, **options):
     search = (constraint.setup_search if kind == "setup" else constraint.hold_search)(seed, **options)
 
     def run_round(asked):
-        return stub.run_round([Request(kind, edge, skew) for _, skew in asked])
+        return stub.run_round([constraint.request(f"{kind} {edge}", item) for _, item in asked])
 
     (value, log), = constraint.lockstep([search], run_round)
     return value, log
@@ -94,7 +94,7 @@ def test_hold_search_on_a_stub_with_a_missing_measure_and_a_glitch(seed):
     value, log = run_search(stub, "hold", "fall", seed)
     assert -20 * PS - 1e-6 * PS <= value <= -20 * PS + constraint.RESOLUTION
     bisections = [p for p in log if p.skew is not None]
-    assert len(bisections) <= 2 + constraint.MOVES + constraint.BISECTIONS + 17
+    assert len(bisections) <= 2 + constraint.MOVES + 2 * constraint.ROOT_STEPS + 17
 
 
 def test_search_fails_on_a_missing_measure_at_a_captured_skew():
@@ -213,7 +213,7 @@ def test_hold_limit_is_five_percent(growth, meets):
     def run_round(asked):
         found = []
         for _, skew in asked:
-            if skew is None:
+            if isinstance(skew, constraint.Long):
                 found.append(Probe(None, True, 100 * PS, VDD))
                 continue
             share = 0.5 if skew < 0 else growth if skew < 10 * PS else 0.01
@@ -225,22 +225,24 @@ def test_hold_limit_is_five_percent(growth, meets):
     assert edge - 1e-6 * PS <= value <= edge + constraint.RESOLUTION
 
 
-def test_hold_search_takes_a_given_long_hold_probe():
+def test_hold_search_takes_its_own_reference_placed_at_its_seed():
     stub = Stub()
-    reference = Probe(None, True, 100 * PS, VDD)
-    search = constraint.hold_search(-25 * PS, reference=reference)
+    search = constraint.hold_search(-25 * PS)
 
     def run_round(asked):
-        return stub.run_round([Request("hold", "fall", skew) for _, skew in asked])
+        return stub.run_round([constraint.request("hold fall", item) for _, item in asked])
 
     (value, log), = constraint.lockstep([search], run_round)
     assert -20 * PS - 1e-6 * PS <= value <= -20 * PS + constraint.RESOLUTION
-    assert all(request.skew is not None for request in stub.asked)
+    references = [request for request in stub.asked if request.skew is None]
+    assert len(references) == 1 and references[0].place == -25 * PS
+    assert stub.asked[0] is references[0]
 
 
 def test_hold_bracket_that_never_forms_fails():
     def run_round(asked):
-        return [Probe(s, s is None, 100 * PS if s is None else None, VDD) for _, s in asked]
+        return [Probe(None, True, 100 * PS, VDD) if isinstance(s, constraint.Long) else Probe(s, False, None, VDD)
+                for _, s in asked]
 
     with pytest.raises(SearchError, match="no violating and meeting"):
         constraint.lockstep([constraint.hold_search(0.0)], run_round)
@@ -305,6 +307,93 @@ def test_gate_points_lie_between_index_points_in_both_axes():
         assert x not in (1.0, 2.0, 4.0, 8.0) and y not in (10.0, 20.0, 40.0)
 
 
+def bent_table(bend_at):
+    """A 4 by 4 table on uneven indices, flat but for a kink at one index point of each axis,
+    every corner different."""
+    index_1, index_2 = [1.0, 2.0, 4.0, 8.0], [10.0, 20.0, 30.0, 50.0]
+    values = [[0.1 * i + 0.01 * j + (0.5 if (i, j) == bend_at else 0.0) for j in range(4)] for i in range(4)]
+    return index_1, index_2, values
+
+
+@pytest.mark.parametrize("bend_at, cells", [((1, 1), {(0, 0), (0, 1), (1, 0), (1, 1)}),
+                                            ((2, 2), {(1, 1), (1, 2), (2, 1), (2, 2)})])
+def test_worst_cell_lies_next_to_the_kink_in_either_place(bend_at, cells):
+    index_1, index_2, values = bent_table(bend_at)
+    estimate, i, j = gate.worst_cell(index_1, index_2, values)
+    assert (i, j) in cells and estimate > 0
+    # the same table flipped in both axes puts the worst cell at the mirrored place
+    flipped = [row[::-1] for row in values[::-1]]
+    mirror_1 = [index_1[-1] + index_1[0] - x for x in index_1[::-1]]
+    mirror_2 = [index_2[-1] + index_2[0] - y for y in index_2[::-1]]
+    _, k, m = gate.worst_cell(mirror_1, mirror_2, flipped)
+    assert (2 - k, 2 - m) in cells
+
+
+def test_gate_adds_the_middle_of_each_tables_worst_cell():
+    index_1, index_2, flat = bent_table(None)
+    _, _, bent = bent_table((2, 1))
+    tables = {"setup rise": (index_1, index_2, flat), "setup fall": (index_1, index_2, flat),
+              "hold rise": (index_1, index_2, bent), "hold fall": (index_1, index_2, flat)}
+    found = dict(gate.gate_points(tables))
+    fixed = gate.points(index_1, index_2)
+    assert [why for why in found.values()].count("fixed") == len(fixed)
+    _, i, j = gate.worst_cell(index_1, index_2, bent)
+    point = (gate.middle(index_1, i), gate.middle(index_2, j))
+    assert point not in fixed and found[point].startswith("worst cell of hold rise")
+    assert point in {(3.0, 15.0), (3.0, 25.0), (6.0, 15.0), (6.0, 25.0)}
+
+
+@pytest.mark.parametrize("offset, verdict", [(0.099e-12, "pass"), (0.101e-12, "MISS"), (-0.101e-12, "MISS")])
+def test_first_row_must_equal_an_unseeded_search(monkeypatch, tmp_path, offset, verdict):
+    # a five-year library of two clock slews: the first-row check compares the grid value itself
+    index_1, index_2 = [18.6e-12, 50e-12], [18.6e-12, 40e-12]
+    tables = {f"{kind} {edge}": (index_1, index_2, [[100e-12 + k * 1e-12, 110e-12 + k * 1e-12],
+                                                     [120e-12 + k * 1e-12, 130e-12 + k * 1e-12]])
+              for k, (kind, edge) in enumerate((k, e) for k in constraint.KINDS for e in constraint.EDGES)}
+    monkeypatch.setattr(gate, "constraint_tables", lambda *args: tables)
+    monkeypatch.setattr(gate.liberty, "read", lambda path: None)
+    monkeypatch.setattr(gate.liberty, "unit_factor", lambda *args: 1e-9)
+    monkeypatch.setattr(gate, "BUILD", tmp_path)
+
+    class Library:
+        def simple(self, name):
+            return "1ns"
+    monkeypatch.setattr(gate.liberty, "read", lambda path: Library())
+
+    def direct(cell_name, corner_name, point, seeds, folder):
+        if seeds:
+            return dict(seeds), [4]
+        values = {name: table[2][0][index_2.index(point[1])] for name, table in tables.items()}
+        values["hold fall"] += offset
+        return values, [40]
+    monkeypatch.setattr(gate, "direct", direct)
+    rows, passed = gate.judge("aged.lib", "aged_5y", [CELL])
+    first = [row for row in rows if row[2] == "first row, unseeded"]
+    assert len(first) == 2 * 4
+    assert {row[7] for row in first if row[3] == "hold fall"} == {verdict}
+    assert passed is (verdict == "pass")
+    fresh_rows, _ = gate.judge("fresh.lib", "tt", [CELL])
+    assert not [row for row in fresh_rows if row[2] == "first row, unseeded"]
+
+
+def test_gate_fails_a_search_that_fails(monkeypatch, tmp_path):
+    index_1, index_2, values = bent_table(None)
+    tables = {f"{kind} {edge}": (index_1, index_2, values) for kind in constraint.KINDS for edge in constraint.EDGES}
+
+    class Library:
+        def simple(self, name):
+            return "1ns"
+    monkeypatch.setattr(gate, "constraint_tables", lambda *args: tables)
+    monkeypatch.setattr(gate.liberty, "read", lambda path: Library())
+    monkeypatch.setattr(gate, "BUILD", tmp_path)
+
+    def direct(*args):
+        raise SearchError("no bracket of least T_DQ after 8 widening rounds")
+    monkeypatch.setattr(gate, "direct", direct)
+    rows, passed = gate.judge("fresh.lib", "tt", [CELL])
+    assert not passed and rows and all(row[5] is None and row[7].startswith("search failed") for row in rows)
+
+
 # index choice
 
 def test_largest_error_of_a_parabola_is_its_midpoint_error():
@@ -362,7 +451,7 @@ def real_search(searches, folder):
     rounds = []
 
     def run_round(asked):
-        requests = [Request(*names[number].split(), skew) for number, skew in asked]
+        requests = [constraint.request(names[number], item) for number, item in asked]
         rounds.append(len(requests))
         return characterise.constraint_round(cell, subckt, characterise.corner("tt"), setup, 18.6e-12, 18.6e-12,
                                              requests, folder / f"round{len(rounds)}")
@@ -444,3 +533,246 @@ def test_probe_times_keep_their_digits_late_in_a_run(tmp_path):
     text = characterise.pwl(data, 12)
     written = [float(word) for word in text.split()[0::2]]
     assert max(abs(a - b) for a, b in zip(written, (t for t, _ in data))) < 1e-15
+
+
+# seeds, step limits and the long-hold reference's place
+
+def parabola_round(least, curvature=0.05, fail_below=None):
+    """A run_round whose T_DQ is a parabola of least value at `least` (ps), and that does not
+    capture below fail_below."""
+    def run_round(asked):
+        found = []
+        for _, skew in asked:
+            if fail_below is not None and skew < fail_below * PS:
+                found.append(Probe(skew, False, None, 0.0))
+                continue
+            t_dq = 300 + curvature * (skew / PS - least) ** 2
+            found.append(Probe(skew, True, t_dq * PS - skew, VDD))
+        return found
+    return run_round
+
+
+def test_good_setup_seed_takes_five_probes_in_two_rounds():
+    rounds = []
+    run_round = parabola_round(100.3)
+
+    def counted(asked):
+        rounds.append(len(asked))
+        return run_round(asked)
+
+    (value, log), = constraint.lockstep([constraint.setup_search(100.9 * PS)], counted)
+    assert value == pytest.approx(100.3 * PS, abs=0.01 * PS)
+    assert rounds == [3, 2] and len(log) == 5
+
+
+@pytest.mark.parametrize("seed", [40.0, 180.0, 95.0])
+def test_poor_setup_seed_falls_back_to_the_bracketed_minimiser(seed):
+    # the seed's three samples fail to capture, or the least lies far to one side
+    (value, log), = constraint.lockstep([constraint.setup_search(seed * PS)], parabola_round(126.5, fail_below=96))
+    assert value == pytest.approx(126.5 * PS, abs=0.01 * PS)
+    assert len(log) <= 22
+
+
+def widening_round(asked):
+    # T_DQ falls without end as the skew grows: no bracket ever forms
+    return [Probe(skew, True, -2 * skew, VDD) for _, skew in asked]
+
+
+@pytest.mark.parametrize("moves, fails", [(constraint.MOVES, True), (constraint.MOVES + 1, False)])
+def test_setup_widening_stops_at_its_round_limit(monkeypatch, moves, fails):
+    # doubling from 4 ps reaches a least T_DQ at 1000 ps after nine widening rounds
+    monkeypatch.setattr(constraint, "MOVES", moves)
+    run_round = parabola_round(1000.0, curvature=1e-4)
+    if fails:
+        with pytest.raises(SearchError, match=f"after {moves} widening rounds"):
+            constraint.lockstep([constraint.setup_search(0.0)], run_round)
+    else:
+        (value, _), = constraint.lockstep([constraint.setup_search(0.0)], run_round)
+        assert value == pytest.approx(1000 * PS, abs=0.5 * PS)
+
+
+def test_setup_minimiser_stops_at_its_step_limit():
+    # the bracket from -4 to 1024 ps needs more golden-section steps than three
+    run_round = parabola_round(700.0, curvature=1e-4)
+    (value, log), = constraint.lockstep([constraint.setup_search(0.0)], run_round)
+    steps = len(log) - 3 - 8
+    with pytest.raises(SearchError, match=f"after {steps - 1} steps"):
+        constraint.lockstep([constraint.setup_search(0.0, steps=steps - 1)], run_round)
+    assert value == pytest.approx(700 * PS, abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("rounds, fails", [(1, True), (2, False)])
+def test_setup_fine_walk_stops_at_its_round_limit(monkeypatch, rounds, fails):
+    # a good seed needs one fine round; a lowest sample at the edge of the seed's span needs two
+    monkeypatch.setattr(constraint, "FINE_ROUNDS", rounds)
+    search = constraint.setup_search(96 * PS)
+    if fails:
+        with pytest.raises(SearchError, match=f"after {rounds} fine rounds"):
+            constraint.lockstep([search], parabola_round(101.0, curvature=0.3))
+    else:
+        (value, _), = constraint.lockstep([search], parabola_round(101.0, curvature=0.3))
+        assert value == pytest.approx(101 * PS, abs=0.01 * PS)
+
+
+def growth_round(root, slope=0.22, fail_below=None):
+    """A run_round whose T_CQ of 200 ps grows linearly as the skew falls, through 5 percent at
+    root (ps); the reference is 200 ps."""
+    def run_round(asked):
+        found = []
+        for _, skew in asked:
+            if isinstance(skew, constraint.Long):
+                found.append(Probe(None, True, 200 * PS, VDD))
+            elif fail_below is not None and skew < fail_below * PS:
+                found.append(Probe(skew, False, None, 0.0))
+            else:
+                found.append(Probe(skew, True, (210 + slope * (root - skew / PS)) * PS, VDD))
+        return found
+    return run_round
+
+
+def test_near_hold_seed_closes_in_five_probes():
+    rounds = []
+    run_round = growth_round(-18.87)
+
+    def counted(asked):
+        rounds.append(len(asked))
+        return run_round(asked)
+
+    (value, log), = constraint.lockstep([constraint.hold_search(-18.3 * PS, constraint.NEAR_HOLD)], counted)
+    assert -18.87 * PS <= value <= -18.77 * PS
+    assert len(log) == 5 and rounds == [3, 2]
+
+
+def test_hold_bisects_where_the_violating_end_does_not_capture():
+    (value, log), = constraint.lockstep([constraint.hold_search(-10 * PS, constraint.NEAR_HOLD)],
+                                        growth_round(-9.0, fail_below=-9.0))
+    assert -9.0 * PS <= value <= -8.9 * PS
+
+
+@pytest.mark.parametrize("steps, fails", [(3, True), (4, False)])
+def test_hold_root_finder_stops_at_its_step_limit(steps, fails):
+    # bisection only, since the violating side never captures: 3.2 ps to 0.1 ps is five halvings
+    # at 0.1 ps, four at 0.2 ps
+    search = constraint.hold_search(-9 * PS, constraint.NEAR_HOLD, resolution=0.2 * PS, steps=steps)
+    run_round = growth_round(-8.3, fail_below=-8.3)
+    if fails:
+        with pytest.raises(SearchError, match=f"after {steps} steps"):
+            constraint.lockstep([search], run_round)
+    else:
+        (value, _), = constraint.lockstep([search], run_round)
+        assert -8.3 * PS <= value <= -8.1 * PS
+
+
+@pytest.mark.parametrize("moves, fails", [(5, True), (6, False)])
+def test_hold_bracket_widening_stops_at_its_round_limit(monkeypatch, moves, fails):
+    # from 1.6 ps each side of -100 ps, doubling steps first meet at 0.8 ps in the fifth widening
+    # round, and the sixth finds the bracket
+    monkeypatch.setattr(constraint, "MOVES", moves)
+    search = constraint.hold_search(-100 * PS, constraint.NEAR_HOLD)
+    if fails:
+        with pytest.raises(SearchError, match=f"after {moves} rounds"):
+            constraint.lockstep([search], growth_round(-30.0))
+    else:
+        (value, _), = constraint.lockstep([search], growth_round(-30.0))
+        assert -30 * PS <= value <= -29.9 * PS
+
+
+def test_long_hold_reference_is_placed_as_a_probe_at_its_skew():
+    slow = 2507.4e-12 / 0.6
+    for skew in (-150 * PS, -19 * PS, 40 * PS):
+        probe, = constraint.segments([Request("hold", "rise", skew)], slow, FAST, FAST)
+        reference, = constraint.segments([constraint.request("hold rise", constraint.Long(skew))], slow, FAST, FAST)
+        assert reference.edge == probe.edge
+    # placed at a fast D slew, the same reference has its edge about 1.9 ns sooner
+    slow_reference, = constraint.segments([constraint.request("hold rise", constraint.Long(-19 * PS))], slow, FAST, FAST)
+    fast_reference, = constraint.segments([constraint.request("hold rise", constraint.Long(-19 * PS))], FAST, FAST, FAST)
+    # the slow probe's D ramp starts 0.35 ns after the clock fall; the fast one waits 0.5 ns
+    expected = FAST / 2 + 0.35e-9 + slow / 2 + 19 * PS - 0.5e-9
+    assert slow_reference.edge - fast_reference.edge == pytest.approx(expected, abs=1e-15)
+
+
+# the long-hold reference at five years against D's slew
+
+@pytest.mark.xfail(strict=True, reason="listed miss, signoff/pending twilight:case:reference-across-d-slews: at five "
+                   "years T_CQ falls with the clock-low time before the edge, which grows with D's slew")
+def test_five_year_reference_holds_between_fast_and_slow_d(tmp_path):
+    # each reference placed as a hold probe at -19 ps of its own D slew
+    setup = characterise.setup_from_header(constraints=False)
+    cell = cells.get(CELL)
+    subckt = netlist.read_subckt(kit.stdcell_spice(), CELL)
+    aged = characterise.Corner("aged_5y", 5.0, CASES / "sg13g2_dfrbp_1_aged_5y.sp")
+    found = {}
+    for d_slew in (18.6e-12, 2507.4e-12):
+        probe, = characterise.constraint_round(cell, subckt, aged, setup, d_slew, 18.6e-12,
+                                               [constraint.request("hold rise", constraint.Long(-19 * PS))],
+                                               tmp_path / f"d{d_slew * 1e12:.0f}")
+        found[d_slew] = probe.tcq
+    assert abs(found[18.6e-12] - found[2507.4e-12]) <= 0.02 * PS, {k * 1e12: v / PS for k, v in found.items()}
+
+
+# seeds along a line, and probes cut where their segment stops
+
+def test_extrapolation_is_exact_on_a_parabola_with_uneven_steps():
+    def curve(x):
+        return 3.0 + 2.0 * x + 0.5 * x * x
+    xs = [1.0, 2.5, 4.0]
+    assert characterise.extrapolate(xs, [curve(x) for x in xs], 6.0) == pytest.approx(curve(6.0))
+    assert characterise.extrapolate(xs[:2], [curve(x) for x in xs[:2]], 4.0) == pytest.approx(16.75)
+    assert characterise.extrapolate(xs[:1], [curve(1.0)], 4.0) == curve(1.0)
+    assert characterise.extrapolate([], [], 4.0) is None
+
+
+def test_line_seeds_extrapolate_the_shift_from_the_other_age():
+    fresh = {"setup rise": [100.0, 110.0, 125.0, 150.0], "hold rise": [-20.0, -25.0, -33.0, -45.0]}
+    aged = {"setup rise": [140.0], "hold rise": [-21.0]}
+    seeds, near = characterise.line_seeds(1, [1.0, 2.0, 3.0, 5.0], aged, fresh)
+    assert seeds == {"setup rise": 150.0, "hold rise": -26.0} and near
+    # shifts of 40, 44 and 50 ps at 1, 2 and 3 lie on a parabola that gives 68 ps at 5
+    aged = {"setup rise": [140.0, 154.0, 175.0], "hold rise": [-21.0, -26.0, -34.0]}
+    seeds, near = characterise.line_seeds(3, [1.0, 2.0, 3.0, 5.0], aged, fresh)
+    assert seeds["setup rise"] == pytest.approx(150.0 + 68.0) and seeds["hold rise"] == pytest.approx(-46.0) and near
+    seeds, near = characterise.line_seeds(0, [1.0, 2.0, 3.0], {"setup rise": [], "hold rise": []}, fresh)
+    assert seeds == {"setup rise": 100.0, "hold rise": -20.0} and not near
+
+
+def test_line_seeds_of_one_age_carry_then_extrapolate():
+    values = {"setup rise": [100.0, 110.0]}
+    assert characterise.line_seeds(0, [1.0, 2.0, 4.0], {"setup rise": []}) == ({"setup rise": None}, False)
+    assert characterise.line_seeds(1, [1.0, 2.0, 4.0], {"setup rise": [100.0]}) == ({"setup rise": 100.0}, False)
+    assert characterise.line_seeds(2, [1.0, 2.0, 4.0], values) == ({"setup rise": 130.0}, True)
+    assert characterise.line_seeds(0, [1.0], {"setup rise": []}, first={"setup rise": 99.0}) == ({"setup rise": 99.0}, True)
+
+
+@pytest.mark.parametrize("d_slew, clock_slew", [(18.6e-12, 18.6e-12), (2507.4e-12, 18.6e-12), (18.6e-12, 2507.4e-12),
+                                                (2507.4e-12, 2507.4e-12)])
+def test_slow_ramps_are_cut_where_their_probe_stops(d_slew, clock_slew):
+    d_ramp, clock_ramp = d_slew / 0.6, clock_slew / 0.6
+    requests = [Request("setup", "rise", 800 * PS), Request("hold", "fall", -300 * PS), Request("hold", "rise", None, 40 * PS),
+                Request("setup", "fall", -50 * PS), Request("hold", "rise", 200 * PS)]
+    plan = constraint.segments(requests, d_ramp, clock_ramp, FAST)
+    clock, clear, data = constraint.sources(requests, plan, 0, 1, d_ramp, FAST, VDD)
+    for points in (clock, clear, data):
+        times = [t for t, _ in points]
+        assert all(b > a for a, b in zip(times, times[1:]))
+    for part in plan:
+        assert part.stop - part.edge == pytest.approx(constraint.clock_tail(clock_ramp) + constraint.SETTLE)
+        # each signal is where its own line puts it at the stop, the next segment starting from there
+        level = np.interp(part.stop, *zip(*clock))
+        assert 0.5 * VDD < level <= VDD
+        assert np.interp(part.edge, *zip(*clock)) == pytest.approx(0.5 * VDD)
+    # a 2.507 ns clock ramp runs on 0.72 ns after its middle, not 2.09 ns
+    if clock_slew > 1e-9:
+        assert constraint.clock_tail(clock_ramp) == pytest.approx(0.2e-9 + clock_ramp / 8)
+    else:
+        assert constraint.clock_tail(clock_ramp) == pytest.approx(clock_ramp / 2)
+
+
+def test_cut_moves_the_last_point_onto_its_line():
+    points = [(0.0, 0.0), (1.0, 0.0), (3.0, 1.2)]
+    assert constraint.cut(points, 2.0) == [(0.0, 0.0), (1.0, 0.0), (2.0, pytest.approx(0.6))]
+    assert constraint.cut(points, 3.0) == points
+    grown = [(0.0, 0.0), (2.0, 0.6)]
+    constraint.extend(grown, [(2.0, 0.6), (2.1, 0.0)])
+    assert grown == [(0.0, 0.0), (2.0, 0.6), (2.1, 0.0)]
+    constraint.extend(grown, [(2.5, 0.0), (2.6, 1.2)])
+    assert grown[-2:] == [(2.5, 0.0), (2.6, 1.2)]

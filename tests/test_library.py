@@ -283,3 +283,21 @@ def test_fastest_twin_carries_the_same_constraints(build, setup):
 def test_bad_constraints_are_refused(build, setup, edit, pattern):
     change(written(build, setup), edit)
     refused(build, "tt", pattern)
+
+
+def test_run_without_constraints_writes_no_setup_and_hold_and_says_so(build, setup):
+    made = outcome(setup)
+    made.constraint, made.constraints_run = {}, False
+    characterise.write_results([made], setup, folder=build / "char")
+    path = library.build("tt", [CELL])[0]
+    text = path.read_text()
+    assert "setup_rising" not in text and "hold_rising" not in text and "constraint_3x2" not in text
+    assert "setup and hold not characterised in this run" in text
+    cell = library.liberty.read(path).find("cell", CELL)
+    assert not [a for a in cell.find("pin", "D").attributes if a.name == "max_transition"]
+
+
+def test_constraints_from_a_run_without_them_are_refused(build, setup):
+    path = written(build, setup)
+    change(path, lambda r: r.update(constraints_run=False))
+    refused(build, "tt", "from a run without setup and hold")

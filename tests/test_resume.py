@@ -140,7 +140,8 @@ def kill_after_a_job(place, pdk_root, sig, before):
 
 def record(place):
     found = json.loads((place / "build" / "char" / "tt" / f"{CELL}.json").read_text())
-    del found["seconds"]
+    # measured times differ from run to run
+    del found["seconds"], found["cpu_seconds"]
     return found
 
 

@@ -22,7 +22,7 @@ import sys
 import tempfile
 import tomllib
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -40,6 +40,7 @@ CORNER = re.compile(r"^(tt|aged_(\d+(\.\d+)?)y)$")
 DECK_FILES = ("delay.sp", "pin_cap.sp", "constraint.sp")
 INDEX_FILE = ROOT / "cells" / "constraint_index.toml"
 RESULT_FILE = "result.json"
+ROW = "constraint_row"
 
 
 # Load points added to the kit's delay index (pF). Q_N fall transition of sg13g2_dfrbp_1
@@ -391,28 +392,24 @@ def cost_of(probes):
             "cpu_seconds": round(sum(p.cpu for p in probes), 3)}
 
 
-def constraint_point(cell, subckt, corner, setup, d_slew, clock_slew, seeds, folder, near=False, references=None):
+def constraint_point(cell, subckt, corner, setup, d_slew, clock_slew, seeds, folder, near=False):
     """Setup and hold of D rising and falling at one point, four searches in lockstep with one
-    ngspice run a round. seeds maps "setup rise" and the like to a first guess; near says the
-    guess is close (extrapolated from two points, or this point at another age or in the
-    library) and takes narrower brackets. references holds the long-hold probes of each hold
-    search taken at another D slew of the same clock slew. Returns ({name: value}, probes a
-    round, {name: log}, long-hold probes)."""
+    ngspice run a round. seeds maps "setup rise" and the like to a first guess; near says a
+    hold seed is close (extrapolated from two points, or moved by the shift of the point
+    before at another age) and takes the narrow bracket. Each hold search takes its own
+    long-hold reference. Returns ({name: value}, probes a round, {name: log}, {name: cost})."""
     names = [f"{kind} {edge}" for kind in constraint.KINDS for edge in constraint.EDGES]
     searches = []
     for name in names:
-        kind, _ = name.split()
         seed = seeds.get(name)
-        if kind == "setup":
-            searches.append(constraint.setup_search(seed, side=constraint.NEAR_SIDE if near else constraint.COARSE_SIDE,
-                                                    step=constraint.NEAR_STEP if near else constraint.COARSE_STEP))
+        if name.startswith("setup"):
+            searches.append(constraint.setup_search(seed))
         else:
-            searches.append(constraint.hold_search(seed, constraint.NEAR_HOLD if near else constraint.HOLD_SIDE,
-                                                   (references or {}).get(name)))
+            searches.append(constraint.hold_search(seed, constraint.NEAR_HOLD if near else constraint.HOLD_SIDE))
     rounds = []
 
     def run_round(asked):
-        requests = [constraint.Request(*names[number].split(), skew) for number, skew in asked]
+        requests = [constraint.request(names[number], item) for number, item in asked]
         probes = constraint_round(cell, subckt, corner, setup, d_slew, clock_slew, requests,
                                   folder / f"round{len(rounds)}")
         rounds.append(len(requests))
@@ -421,52 +418,63 @@ def constraint_point(cell, subckt, corner, setup, d_slew, clock_slew, seeds, fol
     found = constraint.lockstep(searches, run_round)
     values = {name: float(value) for name, (value, _) in zip(names, found)}
     logs = {name: [[p.skew, p.captured, p.tcq, p.level] for p in log] for name, (_, log) in zip(names, found)}
-    taken = {name: p for name, (_, log) in zip(names, found) for p in log if p.skew is None}
     cost = {name: cost_of(log) for name, (_, log) in zip(names, found)}
-    return values, rounds, logs, {**(references or {}), **taken}, cost
+    return values, rounds, logs, cost
 
 
 def extrapolate(xs, ys, x):
+    """The value at x from the points before: none, carried over, a line through two, or a
+    parabola through the last three."""
     if not ys:
         return None
     if len(ys) == 1:
         return ys[-1]
     slope = (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
-    return ys[-1] + slope * (x - xs[-1])
+    if len(ys) == 2:
+        return ys[-1] + slope * (x - xs[-1])
+    before = (ys[-2] - ys[-3]) / (xs[-2] - xs[-3])
+    bend = (slope - before) / (xs[-1] - xs[-3])
+    return ys[-1] + slope * (x - xs[-1]) + bend * (x - xs[-1]) * (x - xs[-2])
 
 
-def constraint_line(cell, subckt, corner, setup, points, folder, seeds=None, first=None):
-    """Setup and hold along a line of (D slew, clock slew) points, each point's searches
-    seeded from the same point's fresh value when given and otherwise extrapolated from the
-    points before it; first seeds the first point. Returns {name: [value a point]} with the cost."""
+def line_seeds(k, along, values, seeds=None, first=None):
+    """Seeds of point k of a line and whether they are near. From another age's values of the
+    same points, moved by the shift from that age extrapolated along the points before (the
+    first point takes none); else first for the first point; else extrapolated from the
+    points before, or carried over from the one before."""
+    names = list(values)
+    if seeds:
+        shift = {name: extrapolate(along[:k], [v - seeds[name][i] for i, v in enumerate(values[name])], along[k])
+                 if k else 0.0 for name in names}
+        return {name: seeds[name][k] + shift[name] for name in names}, k >= 1
+    if k == 0 and first:
+        return dict(first), True
+    return {name: extrapolate(along[:k], values[name], along[k]) for name in names}, k >= 2
+
+
+def constraint_line(cell, subckt, corner, setup, points, folder, seeds=None, first=None, head=None):
+    """Setup and hold along a line of (D slew, clock slew) points, each point seeded by
+    line_seeds. head holds the values of the first point when another line has searched it
+    already. Returns {name: [value a point]} with the cost."""
     started = time.time()
     names = [f"{kind} {edge}" for kind in constraint.KINDS for edge in constraint.EDGES]
     values = {name: [] for name in names}
     runs = probes = 0
     logs, points_cost = [], []
-    references = {}
     for k, (d_slew, clock_slew) in enumerate(points):
+        if k == 0 and head:
+            for name in names:
+                values[name].append(head[name])
+            continue
         along = [d for d, _ in points] if len({c for _, c in points}) == 1 else [c for _, c in points]
-        if seeds:
-            # the other age's value, moved by the shift the point before took
-            shift = {name: values[name][-1] - seeds[name][k - 1] if k else 0.0 for name in names}
-            point_seeds = {name: seeds[name][k] + shift[name] for name in names}
-        elif k == 0 and first:
-            point_seeds = dict(first)
-        else:
-            point_seeds = {name: extrapolate(along[:k], values[name], along[k]) for name in names}
-        near = bool(seeds) or k >= 2
-        # one long-hold probe a clock slew serves every point of a column
-        shared = references if len({c for _, c in points}) == 1 else None
-        found, rounds, log, taken, cost = constraint_point(cell, subckt, corner, setup, d_slew, clock_slew,
-                                                           point_seeds, folder / f"point{k}", near=near,
-                                                           references=shared)
-        references = taken
+        point_seeds, near = line_seeds(k, along, values, seeds, first)
+        found, rounds, log, cost = constraint_point(cell, subckt, corner, setup, d_slew, clock_slew, point_seeds,
+                                                    folder / f"point{k}", near=near)
         for name in names:
             values[name].append(found[name])
         runs += len(rounds)
         probes += sum(rounds)
-        logs.append({"d_slew": d_slew, "clock_slew": clock_slew, "rounds": rounds, "probes": log})
+        logs.append({"d_slew": d_slew, "clock_slew": clock_slew, "seeds": point_seeds, "rounds": rounds, "probes": log})
         points_cost.append(point_cost(d_slew, clock_slew, rounds, cost))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "probes.json").write_text(json.dumps(logs, indent=1) + "\n")
@@ -480,10 +488,18 @@ def point_cost(d_slew, clock_slew, rounds, searches):
     return {"d_slew": d_slew, "clock_slew": clock_slew, "rounds": len(rounds), **total, "searches": searches}
 
 
-def constraint_job(cell, subckt, corner, setup, column, folder, seeds=None):
-    """Setup and hold of one clock slew over every D slew of the constraint index, from the fastest."""
-    points = [(d_slew, setup.clock_slews[column]) for d_slew in setup.d_slews]
+def row_job(cell, subckt, corner, setup, folder, seeds=None):
+    """Setup and hold of the fastest D slew over every clock slew: the first point of each
+    column, searched at the corner's own age so that an aged column starts from it."""
+    points = [(setup.d_slews[0], clock_slew) for clock_slew in setup.clock_slews]
     return constraint_line(cell, subckt, corner, setup, points, folder, seeds)
+
+
+def constraint_job(cell, subckt, corner, setup, column, folder, head, seeds=None):
+    """Setup and hold of one clock slew over every D slew of the constraint index, from the
+    first row's value at the fastest."""
+    points = [(d_slew, setup.clock_slews[column]) for d_slew in setup.d_slews]
+    return constraint_line(cell, subckt, corner, setup, points, folder, seeds, head=head)
 
 
 # input pin capacitance
@@ -578,6 +594,7 @@ class Outcome:
     constraint_cpu: float = 0.0
     constraint_runs: int = 0
     constraint_points: list = field(default_factory=list)
+    constraints_run: bool = True
     seconds: float = 0.0
     cpu: float = 0.0
     transients: int = 0
@@ -590,16 +607,18 @@ def has_constraints(cell):
     return cell.kind == "ff" and cell.rule == "paper"
 
 
-def jobs_for(cell_names, corner_names, setup):
+def jobs_for(cell_names, corner_names, setup, constraints=True):
     """The fastest clock slew of each cell and corner first, whose function check ends the
-    runs of a cell that does not work there; then the constraint columns and the other clock
-    slews, the slowest first, so that no long job is left to run alone at the end; then the
-    pins."""
+    runs of a cell that does not work there; then the first constraint row, whose values
+    start the constraint columns; then the columns and the other clock slews, the slowest
+    first, so that no long job is left to run alone at the end; then the pins. A column runs
+    once the row of its cell and corner has finished."""
     jobs = [("clock_to_output", name, corner_name, 0) for name in cell_names for corner_name in corner_names]
-    for name in cell_names:
-        for corner_name in corner_names:
-            if has_constraints(cells.get(name)):
-                jobs += [("constraint", name, corner_name, j) for j in reversed(range(len(setup.clock_slews)))]
+    constrained = [(name, corner_name) for name in cell_names for corner_name in corner_names
+                   if constraints and has_constraints(cells.get(name))]
+    jobs += [(ROW, name, corner_name, 0) for name, corner_name in constrained]
+    for name, corner_name in constrained:
+        jobs += [("constraint", name, corner_name, j) for j in reversed(range(len(setup.clock_slews)))]
     for name in cell_names:
         for corner_name in corner_names:
             jobs += [("clock_to_output", name, corner_name, i) for i in reversed(range(1, len(setup.slews)))]
@@ -607,6 +626,11 @@ def jobs_for(cell_names, corner_names, setup):
         for corner_name in corner_names:
             jobs += [("pin_capacitance", name, corner_name, pin) for pin in cells.get(name).inputs]
     return jobs
+
+
+def head_of(row, column):
+    """The first row's values at one clock slew, the first point of that column."""
+    return {name: values[column] for name, values in row["values"].items()}
 
 
 def check_request(cell_names, corner_names, workers, setup):
@@ -673,13 +697,14 @@ def job_key(job, cell, subckt, setup, found, seeds=None):
 
 def job_folder(job):
     kind, name, corner_name, point = job
-    place = {"clock_to_output": f"slew{point}", "constraint": f"clock{point}"}.get(kind, point)
-    return BUILD / "runs" / name / corner_name / kind / str(place)
+    place = {"clock_to_output": f"slew{point}", "constraint": f"clock{point}", ROW: "row"}.get(kind, point)
+    return BUILD / "runs" / name / corner_name / ("constraint" if kind == ROW else kind) / str(place)
 
 
-def fresh_seeds(cell_name, setup, column):
-    """Setup and hold of one clock slew from the fresh record, as seeds for an aged column,
-    or None when there is no fresh record of this index."""
+def fresh_seeds(cell_name, setup, job):
+    """Setup and hold from the fresh record along a job's line (the first row, or one clock
+    slew's column), as seeds for the same line at an age, or None when there is no fresh
+    record of this index."""
     path = BUILD / "char" / "tt" / f"{cell_name}.json"
     try:
         record = json.loads(path.read_text())
@@ -688,11 +713,13 @@ def fresh_seeds(cell_name, setup, column):
     if (record.get("constraint_index_1") != setup.d_slews or record.get("constraint_index_2") != setup.clock_slews
             or not record.get("constraints")):
         return None
+    kind, _, _, column = job
     seeds = {}
     for group in record["constraints"]:
-        kind = group["timing_type"].split("_")[0]
+        name = group["timing_type"].split("_")[0]
         for edge in constraint.EDGES:
-            seeds[f"{kind} {edge}"] = [row[column] for row in group["tables"][f"{edge}_constraint"]]
+            rows = group["tables"][f"{edge}_constraint"]
+            seeds[f"{name} {edge}"] = list(rows[0]) if kind == ROW else [row[column] for row in rows]
     return seeds
 
 
@@ -734,15 +761,16 @@ def stored_result(folder, key):
     return stored if isinstance(stored, dict) and stored.get("key") == key else None
 
 
-def run_job(job, setup):
-    """One job, or the result it left in its folder when it finished under the same key."""
+def run_job(job, setup, head=None):
+    """One job, or the result it left in its folder when it finished under the same key. A
+    constraint column takes head, its first point from the row."""
     kind, name, corner_name, point = job
     cell = cells.get(name)
     subckt = netlist.read_subckt(kit.stdcell_spice(), name)
     place = corner(corner_name)
     found = sources(name, corner_name)
-    seeds = fresh_seeds(name, setup, point) if kind == "constraint" and place.years else None
-    key = job_key(job, cell, subckt, setup, found, seeds)
+    seeds = fresh_seeds(name, setup, job) if kind in ("constraint", ROW) and place.years else None
+    key = job_key(job, cell, subckt, setup, found, {"fresh": seeds, "head": head} if head else seeds)
     folder = job_folder(job)
 
     stored = stored_result(folder, key)
@@ -759,8 +787,12 @@ def run_job(job, setup):
     try:
         if kind == "clock_to_output":
             result = clock_to_output_job(cell, subckt, place, setup, point, folder)
+        elif kind == ROW:
+            result = row_job(cell, subckt, place, setup, folder, seeds)
         elif kind == "constraint":
-            result = constraint_job(cell, subckt, place, setup, point, folder, seeds)
+            if head is None:
+                raise CharacteriseError(f"{folder}: a constraint column needs the first row's values")
+            result = constraint_job(cell, subckt, place, setup, point, folder, head, seeds)
         else:
             result = capacitance_job(cell, subckt, place, setup, point, folder)
     except NotWorking as error:
@@ -782,28 +814,49 @@ def take_sources(outcome, found, what):
                               "or decks changed while the jobs ran")
 
 
-def characterise(cell_names, corner_names, workers=None, setup=None):
+def characterise(cell_names, corner_names, workers=None, setup=None, constraints=True):
+    """Every job of the cells and corners; constraints=False leaves setup and hold out."""
     setup = setup or setup_from_header()
     check_request(cell_names, corner_names, workers, setup)
-    jobs = jobs_for(cell_names, corner_names, setup)
-    outcomes = {(n, c): Outcome(n, c) for n in cell_names for c in corner_names}
-    for job in jobs:
+    waiting = jobs_for(cell_names, corner_names, setup, constraints)
+    total = len(waiting)
+    outcomes = {(n, c): Outcome(n, c, constraints_run=constraints) for n in cell_names for c in corner_names}
+    for job in waiting:
         outcomes[job[1:3]].jobs += 1
     workers = workers or os.cpu_count() or 1
+    rows = {}              # first constraint row of each cell and corner, once finished
     done = resumed = failed = skipped = 0
+
+    def ready(job):
+        return job[0] != "constraint" or job[1:3] in rows
+
+    def drop(name, corner_name, kinds=None):
+        """Waiting jobs of a cell and corner that will not run, as a count."""
+        nonlocal waiting
+        kept = [job for job in waiting if job[1:3] != (name, corner_name) or (kinds and job[0] not in kinds)]
+        count = len(waiting) - len(kept)
+        waiting = kept
+        return count
 
     # one progress line on a terminal, a line a run in a log
     start, end = ("\r", "") if sys.stderr.isatty() else ("", "\n")
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run_job, job, setup): job for job in jobs}
-        for future in as_completed(futures):
-            kind, name, corner_name, point = futures[future]
-            outcome = outcomes[(name, corner_name)]
-            what = f"{kind} {point}"
-            if future.cancelled():
-                skipped += 1
-            else:
+        running = {}
+        while waiting or running:
+            # the first ready jobs in list order fill the free workers
+            while len(running) < workers:
+                job = next((job for job in waiting if ready(job)), None)
+                if job is None:
+                    break
+                waiting.remove(job)
+                head = head_of(rows[job[1:3]], job[3]) if job[0] == "constraint" else None
+                running[pool.submit(run_job, job, setup, head)] = job
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in finished:
+                kind, name, corner_name, point = job = running.pop(future)
+                outcome = outcomes[(name, corner_name)]
+                what = f"{kind} {point}"
                 try:
                     result = future.result()
                 except NotWorking as error:
@@ -814,18 +867,20 @@ def characterise(cell_names, corner_names, workers=None, setup=None):
                     # a fresh cell that fails its function is a deck or netlist fault, not a result
                     if corner(corner_name).years == 0:
                         outcome.errors.append(f"fails its function fresh: {error}")
+                        if kind == ROW:
+                            skipped += drop(name, corner_name, ("constraint",))
                     else:
                         outcome.works = False
                         outcome.reason = outcome.reason or str(error)
                         # the rest of a dead cell's runs at this age are not needed
-                        for other, job in futures.items():
-                            if job[1:3] == (name, corner_name):
-                                other.cancel()
+                        skipped += drop(name, corner_name)
                     failed += 1
                 except (spice.SpiceError, waveform.WaveformError, CharacteriseError, netlist.NetlistError,
                         kit.KitError, cells.CellError, ageing.AgeingError, constraint.SearchError) as error:
                     outcome.errors.append(str(error))
                     failed += 1
+                    if kind == ROW:
+                        skipped += drop(name, corner_name, ("constraint",))
                 else:
                     take_sources(outcome, result.get("sources"), what)
                     if result.get("resumed"):
@@ -836,8 +891,11 @@ def characterise(cell_names, corner_names, workers=None, setup=None):
                     outcome.transients += result["transients"]
                     if kind == "clock_to_output":
                         outcome.delay[point] = result["tables"]
-                    elif kind == "constraint":
-                        outcome.constraint[point] = result["values"]
+                    elif kind in ("constraint", ROW):
+                        if kind == ROW:
+                            rows[(name, corner_name)] = result
+                        else:
+                            outcome.constraint[point] = result["values"]
                         outcome.probes += result["probes"]
                         outcome.constraint_seconds += result["seconds"]
                         outcome.constraint_cpu += result["cpu"]
@@ -846,9 +904,9 @@ def characterise(cell_names, corner_names, workers=None, setup=None):
                     else:
                         outcome.capacitance.append(result)
                 done += 1
-            print(f"{start}characterise: {done}/{len(jobs)} runs done, {resumed} resumed, "
-                  f"{failed} not working or failed, {skipped} skipped on cells that do not work",
-                  end=end, file=sys.stderr, flush=True)
+                print(f"{start}characterise: {done}/{total} runs done, {resumed} resumed, "
+                      f"{failed} not working or failed, {skipped} skipped on cells that do not work "
+                      "or after a failed first row", end=end, file=sys.stderr, flush=True)
     if end != "\n":
         print(file=sys.stderr)
 
@@ -929,7 +987,7 @@ def constraints_of(outcome, setup):
     """setup_rising and hold_rising of the data pin, rows by D slew and columns by clock slew,
     or none for a cell without the paper's rule."""
     cell = cells.get(outcome.cell)
-    if not has_constraints(cell):
+    if not has_constraints(cell) or not outcome.constraints_run:
         return []
     missing = [j for j in range(len(setup.clock_slews)) if j not in outcome.constraint]
     if missing:
@@ -966,6 +1024,7 @@ def write_results(outcomes, setup, folder=None):
                   "transients": outcome.transients,
                   "index_1": setup.slews, "index_2": setup.loads, "sources": outcome.sources,
                   "constraint_index_1": setup.d_slews, "constraint_index_2": setup.clock_slews,
+                  "constraints_run": outcome.constraints_run,
                   "constraint_cost": {"points": len(setup.d_slews) * len(setup.clock_slews),
                                       "runs": outcome.constraint_runs, "probes": outcome.probes,
                                       "seconds": round(outcome.constraint_seconds, 2),
@@ -994,7 +1053,7 @@ def write_results(outcomes, setup, folder=None):
 
 def command(args):
     check_netlists(args.cells, args.corners)
-    outcomes, setup = characterise(args.cells, args.corners, workers=args.jobs)
+    outcomes, setup = characterise(args.cells, args.corners, workers=args.jobs, constraints=not args.no_constraints)
     write_results(outcomes, setup)
     status = 0
     for outcome in outcomes:
@@ -1037,4 +1096,7 @@ def register(subparsers):
                         help="tt, or aged_Ny with its netlist from `twilight age` (aged_1y, aged_5y, ...)")
     parser.add_argument("--jobs", type=job_count, default=None,
                         help="ngspice processes at once (default: one a core)")
+    parser.add_argument("--no-constraints", action="store_true",
+                        help="leave setup and hold out, so the records and libraries hold none (the CI sample's "
+                        "fresh corner)")
     parser.set_defaults(run=command)

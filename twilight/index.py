@@ -1,10 +1,11 @@
-"""Chooses the constraint index of the flip-flops from setup and hold measured on the fresh cells.
+"""Chooses the constraint index of the flip-flops from setup and hold measured on the fresh and
+the five-year cells.
 
 Setup and hold are searched along lines of candidate slews, each axis at the fastest, a middle
-and the slowest slew of the other. On each axis the index is grown from the fastest slew, each
-interval as wide as it can be while every curve's second difference inside it puts the largest
-error of a straight line between its ends within the bound. The index goes to
-cells/constraint_index.toml and the reasons to reports/constraint_index.md.
+and the slowest slew of the other, fresh and at five years. On each axis the index is grown
+from the fastest slew, each interval as wide as it can be while every curve's second difference
+inside it puts the largest error of a straight line between its ends within the bound. The
+index goes to cells/constraint_index.toml and the reasons to reports/constraint_index.md.
 """
 
 import json
@@ -14,13 +15,13 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from . import cells, constraint, kit, netlist
-from .characterise import (BUILD, INDEX_FILE, ROOT, CharacteriseError, constraint_line, corner, has_constraints,
-                           job_key, setup_from_header, sources)
+from .characterise import (BUILD, INDEX_FILE, ROOT, CharacteriseError, check_netlists, constraint_line, corner,
+                           has_constraints, job_key, setup_from_header, sources)
 
 FASTEST, SLOWEST = 18.6e-12, 2507.4e-12      # the kit's delay index ends
 CANDIDATES = 17                              # a step of 1.359 between them
-LARGEST = 0.55e-9        # the index ends at the last candidate up to here
 BOUND = 1.25e-12         # largest interpolation error an axis may add: 2.5 of the 3 ps for both
+CORNERS = ("tt", "aged_5y")
 REPORT = ROOT / "reports" / "constraint_index.md"
 
 
@@ -28,11 +29,10 @@ class IndexChoiceError(Exception):
     pass
 
 
-def candidates(count=CANDIDATES, largest=LARGEST):
-    """Slews spread evenly on a log scale over the kit's delay index, up to the largest."""
+def candidates(count=CANDIDATES):
+    """Slews spread evenly on a log scale over the kit's delay index, both ends included."""
     ratio = (SLOWEST / FASTEST) ** (1 / (count - 1))
-    found = [round(FASTEST * ratio ** k * 1e13) / 1e13 for k in range(count)]
-    return [slew for slew in found if slew <= largest]
+    return [round(FASTEST * ratio ** k * 1e13) / 1e13 for k in range(count)]
 
 
 def lines(slews):
@@ -102,14 +102,16 @@ def choose(xs, curves, bound=BOUND):
     return chosen, reasons
 
 
-def line_job(cell_name, setup, number, line, folder, first=None):
-    """One line, its first point seeded from another line's value there when given."""
+def line_job(cell_name, corner_name, setup, number, line, folder, first=None, seeds=None):
+    """One line at one corner: its first point seeded from another line's value there, or
+    every point from the same line fresh."""
     axis, fixed, points = line
     cell = cells.get(cell_name)
     subckt = netlist.read_subckt(kit.stdcell_spice(), cell_name)
-    place = corner("tt")
-    seeds = {"points": points, **({"first": first} if first else {})}
-    key = job_key(("constraint_index", cell_name, "tt", number), cell, subckt, setup, sources(cell_name, "tt"), seeds)
+    place = corner(corner_name)
+    given = {"points": points, **({"first": first} if first else {}), **({"fresh": seeds} if seeds else {})}
+    key = job_key(("constraint_index", cell_name, corner_name, number), cell, subckt, setup,
+                  sources(cell_name, corner_name), given)
     result_file = folder / "result.json"
     try:
         stored = json.loads(result_file.read_text())
@@ -117,43 +119,52 @@ def line_job(cell_name, setup, number, line, folder, first=None):
             return stored["result"]
     except (FileNotFoundError, ValueError):
         pass
-    result = constraint_line(cell, subckt, place, setup, points, folder, first=first)
+    result = constraint_line(cell, subckt, place, setup, points, folder, seeds=seeds, first=first)
     result_file.write_text(json.dumps({"key": key, "result": result}) + "\n")
     return result
 
 
-def first_seeds(point, results, name):
-    """Values another finished line of the cell holds at this point, or None."""
-    for (other, _), ((_, _, points), result) in results.items():
-        if other == name and point in points:
+def first_seeds(point, results, name, corner_name):
+    """Values another finished line of the cell holds at this point and corner, or None."""
+    for (other, place, _), ((_, _, points), result) in results.items():
+        if other == name and place == corner_name and point in points:
             k = points.index(point)
             return {kind: values[k] for kind, values in result["values"].items()}
     return None
 
 
 def measure(cell_names, workers):
-    """The lines through the fastest point first; every other line starts on one of them,
-    where its first point takes their values as seeds."""
+    """Fresh lines through the fastest point first, then the other fresh lines, each starting on
+    one of those where its first point takes their values as seeds; then the five-year lines,
+    seeded from the same fresh line."""
     setup = setup_from_header(constraints=False)
     slews = candidates()
     every = list(enumerate(lines(slews)))
-    waves = [[(n, line) for n, line in every if line[2][0] == (slews[0], slews[0])],
-             [(n, line) for n, line in every if line[2][0] != (slews[0], slews[0])]]
+    fastest = (slews[0], slews[0])
+    waves = [[(n, line, "tt") for n, line in every if line[2][0] == fastest],
+             [(n, line, "tt") for n, line in every if line[2][0] != fastest],
+             [(n, line, corner_name) for corner_name in CORNERS[1:] for n, line in every]]
     results, failed = {}, []
     for wave in waves:
         with ThreadPoolExecutor(max_workers=workers) as pool:
             futures = {}
             for name in cell_names:
-                for number, line in wave:
-                    first = first_seeds(line[2][0], results, name) if line[2][0] != (slews[0], slews[0]) else None
-                    folder = BUILD / "runs" / name / "tt" / "constraint_index" / f"line{number}"
-                    futures[pool.submit(line_job, name, setup, number, line, folder, first)] = (name, number, line)
+                for number, line, corner_name in wave:
+                    first = seeds = None
+                    if corner_name != "tt":
+                        fresh = results.get((name, "tt", number))
+                        seeds = fresh[1]["values"] if fresh else None
+                    elif line[2][0] != fastest:
+                        first = first_seeds(line[2][0], results, name, "tt")
+                    folder = BUILD / "runs" / name / corner_name / "constraint_index" / f"line{number}"
+                    future = pool.submit(line_job, name, corner_name, setup, number, line, folder, first, seeds)
+                    futures[future] = (name, corner_name, number, line)
             for future in as_completed(futures):
-                name, number, line = futures[future]
+                name, corner_name, number, line = futures[future]
                 try:
-                    results[(name, number)] = (line, future.result())
+                    results[(name, corner_name, number)] = (line, future.result())
                 except (CharacteriseError, constraint.SearchError, OSError, ValueError) as error:
-                    failed.append(f"{name} line {number}: {error}")
+                    failed.append(f"{name} {corner_name} line {number}: {error}")
                 print(f"constraint-index: {len(results)} lines done, {len(failed)} failed", flush=True)
     if failed:
         raise IndexChoiceError("; ".join(failed))
@@ -163,37 +174,35 @@ def measure(cell_names, workers):
 def curves_of(slews, results):
     """Per axis, every measured curve by name."""
     by_axis = {"constrained_pin_transition": {}, "related_pin_transition": {}}
-    for (name, number), ((axis, fixed, points), result) in sorted(results.items()):
+    for (name, corner_name, number), ((axis, fixed, points), result) in sorted(results.items()):
         for kind, values in result["values"].items():
             other = "clock" if axis == "constrained_pin_transition" else "D"
-            by_axis[axis][f"{name} {kind}, {other} {fixed * 1e12:.4g} ps"] = values
+            by_axis[axis][f"{name} {corner_name} {kind}, {other} {fixed * 1e12:.4g} ps"] = values
     return by_axis
 
 
 def write_index(chosen, path=INDEX_FILE, command=""):
-    lines_out = [f"# Generated by `{command}` from ngspice runs on the fresh cells;",
+    lines_out = [f"# Generated by `{command}` from ngspice runs on the fresh and five-year cells;",
                  "# reports/constraint_index.md gives the reasons. Slews in ps, 20 to 80 percent.", "", "[paper]"]
     for axis in ("constrained_pin_transition", "related_pin_transition"):
         lines_out.append(f"{axis} = [{', '.join(f'{x * 1e12:.4g}' for x in chosen[axis])}]")
     Path(path).write_text("\n".join(lines_out) + "\n")
 
 
-def report(slews, chosen, reasons, curves, seconds, runs, probes, command):
-    out = [f"<!-- Generated by `{command}` from ngspice runs in build/runs/CELL/tt/constraint_index. -->",
+def report(slews, chosen, reasons, curves, cost, command):
+    out = [f"<!-- Generated by `{command}` from ngspice runs in build/runs/CELL/CORNER/constraint_index. -->",
            "", "# Constraint index", "",
-           "Setup and hold of D (the ageing paper's definitions, Section II.A) were searched on the fresh "
-           f"cells at {len(slews)} candidate slews from {slews[0] * 1e12:.4g} to {slews[-1] * 1e12:.4g} ps, "
-           "along each axis at the fastest, a middle and the slowest slew of the other axis. On each axis the "
-           "index grows from the fastest slew, each interval as wide as it can be while no curve's second "
-           "difference puts the error of a straight line between its ends over "
-           f"{BOUND * 1e12:g} ps. The two axes together then take 2.5 ps of the 3 ps bound on aged setup and "
-           "hold, which leaves 0.5 ps for search noise and for the aged cell's own curvature. The error of a "
-           "sample between the ends is its distance from the straight line, scaled to the middle of the "
-           "interval as for a parabola. Between neighbouring candidates the second differences around them "
-           "give the curvature, and an interval still over the bound is split evenly.", "",
-           f"The candidates end at {slews[-1] * 1e12:.4g} ps, not at the kit's 2.507 ns, for the reasons in "
-           "the design review (doc/design_review.rst, H1); the library gives D and the clock a max_transition at "
-           "the index end, so that STA flags a slower slew instead of extrapolating the tables.", ""]
+           "Setup and hold of D (the ageing paper's definitions, Section II.A) were searched on the fresh and "
+           f"the five-year cells at {len(slews)} candidate slews from {slews[0] * 1e12:.4g} to "
+           f"{slews[-1] * 1e12:.4g} ps, the kit's whole range, along each axis at the fastest, a middle and the "
+           "slowest slew of the other axis. On each axis the index grows from the fastest slew, each interval "
+           "as wide as it can be while no curve's second difference puts the error of a straight line between "
+           f"its ends over {BOUND * 1e12:g} ps. The two axes together then take 2.5 ps of the 3 ps bound on "
+           "aged setup and hold, which leaves 0.5 ps for search noise and for curvature between the measured "
+           "lines. The error of a sample between the ends is its distance from the straight line, scaled to the "
+           "middle of the interval as for a parabola. Between neighbouring candidates the second differences "
+           "around them give the curvature, and an interval still over the bound is split evenly. Every age "
+           "reuses the index.", ""]
     for axis in ("constrained_pin_transition", "related_pin_transition"):
         name = "D slew" if axis == "constrained_pin_transition" else "clock slew"
         out += [f"## {axis} ({name})", "",
@@ -204,10 +213,12 @@ def report(slews, chosen, reasons, curves, seconds, runs, probes, command):
             at = f"{slews[sample] * 1e12:.4g}" if sample is not None else "no sample between"
             out.append(f"| {a * 1e12:.4g} to {b * 1e12:.4g} | {error * 1e12:.2f} | {curve or 'neighbouring candidates'} | {at} |")
         out.append("")
-    out += ["## Cost", "",
-            f"{runs} ngspice runs with {probes} probes took {seconds:.0f} core seconds, "
-            f"{seconds / max(1, sum(len(v) for c in curves.values() for v in c.values()) / 4):.1f} core seconds a point "
-            "(four searches a point).", ""]
+    out += ["## Cost", "", "| corner | points | ngspice runs | probes | probes a point | ngspice CPU (s) | "
+            "CPU a point (s) |", "|---|---|---|---|---|---|---|"]
+    for corner_name, (points, runs, probes, cpu) in cost.items():
+        out.append(f"| {corner_name} | {points} | {runs} | {probes} | {probes / points:.1f} | {cpu:.0f} | "
+                   f"{cpu / points:.1f} |")
+    out.append("")
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(out))
 
@@ -216,17 +227,20 @@ def command(args):
     for name in args.cells:
         if not has_constraints(cells.get(name)):
             raise CharacteriseError(f"cell {name}: the paper's setup and hold rule is for flip-flops")
+    check_netlists(args.cells, CORNERS)
     slews, results = measure(args.cells, args.jobs or os.cpu_count() or 1)
     curves = curves_of(slews, results)
     chosen, reasons = {}, {}
     for axis, found in curves.items():
         chosen[axis], reasons[axis] = choose(slews, found)
     text = f"twilight constraint-index --cells {' '.join(args.cells)}"
-    seconds = sum(r["seconds"] for _, r in results.values())
-    runs = sum(r["transients"] for _, r in results.values())
-    probes = sum(r["probes"] for _, r in results.values())
+    cost = {}
+    for corner_name in CORNERS:
+        found = [r for (_, place, _), (_, r) in results.items() if place == corner_name]
+        cost[corner_name] = (sum(len(r["points"]) for r in found), sum(r["transients"] for r in found),
+                             sum(r["probes"] for r in found), sum(r["cpu"] for r in found))
     write_index(chosen, command=text)
-    report(slews, chosen, reasons, curves, seconds, runs, probes, text)
+    report(slews, chosen, reasons, curves, cost, text)
     for axis in chosen:
         print(f"{axis}: {', '.join(f'{x * 1e12:.4g}' for x in chosen[axis])} ps")
     print(f"wrote {INDEX_FILE} and {REPORT}")
@@ -234,9 +248,11 @@ def command(args):
 
 
 def register(subparsers):
-    parser = subparsers.add_parser("constraint-index", help="choose the constraint index from the fresh cells",
-                                   description="Searches setup and hold along lines of candidate slews on the fresh "
-                                   "cells and writes cells/constraint_index.toml and reports/constraint_index.md.")
+    parser = subparsers.add_parser("constraint-index", help="choose the constraint index from the fresh and five-year cells",
+                                   description="Searches setup and hold along lines of candidate slews on the fresh and "
+                                   "the five-year cells (netlists from `twilight age CELL --years 5`), in "
+                                   "build/runs/CELL/CORNER/constraint_index, and writes cells/constraint_index.toml "
+                                   "and reports/constraint_index.md.")
     parser.add_argument("--cells", nargs="+", required=True, help="flip-flops of cells/cells.toml")
     parser.add_argument("--jobs", type=int, default=None, help="lines at once (default: one a core)")
     parser.set_defaults(run=command)

@@ -284,9 +284,10 @@ def check_constraints(path, record, cell):
     """setup_rising and hold_rising of each data pin to the clock, on the record's constraint
     index, for a flip-flop of the paper's rule; none for any other cell."""
     groups = record.get("constraints")
-    if not characterise.has_constraints(cell):
+    if not characterise.has_constraints(cell) or record.get("constraints_run") is False:
         if groups:
-            raise LibraryError(f"{path}: cell {cell.name}: constraints for a cell without the paper's rule")
+            raise LibraryError(f"{path}: cell {cell.name}: constraints for a cell without the paper's rule "
+                               "or from a run without setup and hold")
         return
     if not isinstance(groups, list) or not groups:
         raise LibraryError(f"{path}: cell {cell.name}: no setup and hold in the characterisation result")
@@ -390,6 +391,8 @@ def build(corner, cell_names, out=None, fastest=False):
     if any(r.get("constraints") for r in working):
         text += ("; setup and hold of D by the ageing paper's definitions (Section II.A), every output at "
                  f"{min(working[0]['index_2']) * 1e15:g} fF")
+    if any(r.get("constraints_run") is False for r in working):
+        text += "; setup and hold not characterised in this run (twilight characterise --no-constraints)"
     library.add_simple("comment", liberty.quote(text))
     add_header(library, header, working)
     for record in working:

@@ -44,8 +44,14 @@ The other checks (`twilight checks aged-vs-fresh`, `fastest-twin`, `yosys-map`,
 `pending`) read libraries and print their verdicts, each in a few seconds.
 `twilight checks output-loading` reads the records in build/char and writes
 reports/output_loading.md in under a second. `twilight checks constraint-gate` searches
-setup and hold afresh at five points between the constraint index points of each library
-and holds the library's value to 3 ps (reports/constraint_gate.md).
+setup and hold afresh at five fixed points between the constraint index points of each
+library and at the middle of each table's worst cell, and holds the library's value to 3 ps;
+at an age it also searches the first row unseeded and holds the library to it within 0.1 ps
+(reports/constraint_gate.md).
+
+Every stage of `make lib` and `make test` prints its wall time, the CPU time of all its
+processes and the ngspice CPU time of the runs that went through twilight's run reader
+(`scripts/stage`, with a ledger a stage in build/stages).
 
 A characterise job leaves its result in its run folder once it has finished. If a run is
 stopped or killed, the same command started again takes the finished jobs from there and
@@ -73,10 +79,10 @@ reports/output_loading.md the figures per table from its characterise stage.
 | aged_10y | no | sg13g2_dfrbp_1 and sg13g2_dfrbp_2 stop holding a stored 1 at 6.56 years, so no built cell works at ten years |
 
 Setup and hold of D follow the ageing paper's definitions (Section II.A), with every output
-at 1 fF, on a constraint index of 8 D slews by 9 clock slews from 18.6 to 541.6 ps chosen
-from the fresh cells' second differences (reports/constraint_index.md). D and CLK carry a
-max_transition of 541.6 ps, so that STA flags a slower slew instead of extrapolating.
-doc/characterisation.rst gives the probes and searches.
+at 1 fF, on a constraint index of 19 D slews by 20 clock slews over the kit's whole range,
+18.6 ps to 2.507 ns, chosen from the second differences of the fresh and five-year cells
+(reports/constraint_index.md). D and CLK carry the kit's max_transition of 2.5074 ns, the
+index end. doc/characterisation.rst gives the probes and searches.
 
 A cell that stops working at an age is left out of that age's library, and a corner
 where no cell works gets no library. The end-of-life ages, the device that fails first,

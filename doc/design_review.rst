@@ -50,13 +50,13 @@ First review of the plan
    * - R7
      - A 4 by 4 constraint table misses 3 ps between points.
      - serious
-     - The constraint index is chosen from second differences measured on the fresh cells along six lines of 12 candidate slews, 1.25 ps an axis, and reused at every age: 8 D slews by 9 clock slews up to 541.6 ps (``reports/constraint_index.md``). The kit's range to 2.507 ns would need 17 by 13, which CI cannot hold (H1); the library gives D and CLK a max_transition at the index end, and the rest stands in ``signoff/pending``.
+     - The constraint index is chosen from second differences measured on the fresh and five-year cells along six lines of 17 candidate slews over the kit's range, 1.25 ps an axis, and reused at every age: 19 D slews by 20 clock slews (``reports/constraint_index.md``, G4).
      - ``twilight checks constraint-gate`` on the sample at five years in CI, and at every age in ``make lib`` (``reports/constraint_gate.md``, once the whole run is redone, pending); ``tests/test_constraint.py`` (lookup off the grid and in the last interval, index choice just past its bound)
    * - R8
      - CI does not fit 60 minutes on two cores.
      - serious
      - CI sample of sg13g2_dfrbp_1 fresh and at five years, stage times printed, measured under ``taskset -c 0,1``. No direct reruns at grid points; the probes of a search round share one transient, brackets are seeded from the point before or from the fresh table, and the index ends at 541.6 ps.
-     - ``.ci/run`` at 9062bf0 on a clean clone: 3513 s under ``taskset -c 0,1`` with an empty HOME (unit 895 s beside the sample, sample 3324 s, sign-off 95 s, checks 54 s), 1.4 minutes inside the bound
+     - ``.ci/run`` on a clean clone under ``taskset -c 0,1`` with an empty HOME; the figures of the last run are in G6
    * - R9
      - Aged input pins draw DC current through the TDDB resistors, so charge over swing is not a capacitance.
      - serious
@@ -275,7 +275,7 @@ Review of setup and hold
    * - H1
      - The plan's seven or eight points an axis miss 3 ps over the kit's range. Second differences measured along the index lines at 1.25 ps an axis asked for 17 by 13 points up to 2.507 ns (lines to 2.507 ns, five of the six lines of each cell), 11 by 11 up to 999.8 ps and 8 by 9 up to 541.6 ps. A CI run on two cores with the 11 by 11 index, while a ``make lib`` of five jobs shared the machine, had finished 6 of the 21 jobs of the fresh sample after 18 minutes, on course for well over 60 minutes, and was stopped.
      - serious
-     - The index ends at 541.6 ps and the library gives D and CLK a max_transition there, so STA flags a slower slew. The slow end stands in ``signoff/pending``.
+     - The index first ended at 541.6 ps with a max_transition there. It now spans the kit's range (G4), at 19 by 20 points.
      - ``reports/constraint_index.md``; ``twilight checks constraint-gate``
    * - H2
      - A probe's T_CQ depends on the probe before it. In a trial without a first edge for the probes that start low, the same probe read 0.64 ps apart after a capture of 1 and after a capture of 0, too rough for the 0.2 ps residual. The netlist suggests the node between XN5 and XN6, which floats while the clock is low; no run has singled it out.
@@ -312,3 +312,46 @@ Review of setup and hold
      - minor
      - None; the definition fixes the fit. The stub test holds the result to 0.5 ps.
      - ``tests/test_constraint.py::test_setup_search_on_a_stub_with_a_missing_measure_and_a_glitch``
+
+Review of the constraint searches and the range
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - The cost figures did not agree with each other (3513 s for a CI run, 1730 s in another run of the same code), so no lever could be priced.
+     - serious
+     - Every stage prints its wall time, the CPU time of all its processes and the ngspice CPU time of its runs, and each record gives probes, simulated nanoseconds and ngspice CPU seconds per constraint point and search. The baseline, at 3a72556 on a clean clone under ``taskset -c 0,1`` with an empty HOME: sample 1437 s (ngspice 2436 s CPU in 1303 runs), unit 371 s beside it, sign-offs 7 and 42 s and checks 22 s, about 1520 s in all; 40.8 probes, 76.9 ns simulated and 8.8 s ngspice CPU a point fresh, 33.7, 65.0 ns and 7.8 s at five years. The 3513 s was not reproduced and its cause was not found.
+     - ``scripts/stage`` lines of ``.ci/run`` and ``make lib``; ``constraint_cost`` in the records
+   * - G2
+     - Probes went to poor seeds: the first point of an aged column started from the fresh value unshifted.
+     - serious
+     - A first row (the fastest D slew) is searched at each age before the columns, which start from it. Setup keeps the lattice path (the seed and 4 ps each side, then 2 ps, five probes) and falls back to downhill widening and golden section on the 2 ps lattice; hold closes with Illinois and two probes 0.1 ps apart about each estimate, bisecting where the violating end did not capture or a step did not halve the bracket. Points along a line are seeded on a parabola through the three before. An aged line seeded from fresh values moved by the shift of the point before took 32.7 probes and 10.9 s a point at five years (``make sample JOBS=8``); moved by the shift extrapolated along the line, 22.6 probes and 7.0 s. In the CI run at the landing commit: 24.4 probes, 68.1 ns and 7.0 s ngspice CPU a point at five years.
+     - ``tests/test_constraint.py`` (five probes for a good seed, poor seeds, a case just past each step limit, shifts along a line); the records
+   * - G3
+     - A hold probe's clock-low time before the edge grows with D's slew, and at five years T_CQ depends on it: hold rise of sg13g2_dfrbp_1 at 18.6 ps, long-hold T_CQ 181.45 ps at a 0.5 ns low time and 180.86 ps at 10 ns; the hold itself moved from -18.91 to -22.19 ps with 2.6 ns more low time for probes and reference alike.
+     - serious
+     - Each hold search takes its own long-hold reference, placed as its probes at the search's first skew. A fixed short low time with D's slow change begun while the clock is high was tried and dropped: it moved hold at D 2.507 ns by 73 ps at five years. The case that the five-year reference agrees within 0.02 ps between D at 18.6 ps and at 2.507 ns fails at 0.45 ps and stays as a listed miss.
+     - ``tests/test_constraint.py::test_five_year_reference_holds_between_fast_and_slow_d`` (listed miss, ``signoff/pending``); ``test_long_hold_reference_is_placed_as_a_probe_at_its_skew``
+   * - G4
+     - The index stopped at 541.6 ps, and was chosen from fresh curvature alone.
+     - serious
+     - ``twilight constraint-index`` runs its lines on both cells fresh and at five years over the kit's whole range; at 1.25 ps an axis it asks for 19 D slews by 20 clock slews, the five-year curves setting most intervals, and D and CLK keep the kit's max_transition of 2.5074 ns. The gate adds the middle of each five-year table's worst cell by its own second differences (estimates up to 1.40 ps) to its five fixed points. Worst gate error 1.09 ps in the CI run.
+     - ``reports/constraint_index.md``; ``twilight checks constraint-gate``; ``tests/test_constraint.py`` (worst cell in both places, gate points)
+   * - G5
+     - A seeded search whose bracket is centred on its seed returns the seed's digits for any root just below it, so an aged point could look unmoved (hold rise at 18.6 ps read -18.8281 ps fresh and at five years).
+     - serious
+     - At every age the gate searches each first-row point again unseeded and holds the library to it within 0.1 ps; worst 0.054 ps at five years in the CI run. The point itself was not stuck: the search of the earlier code gave -18.91 ps unseeded at five years. A second simulation outside the project gave -20.25 ps; with our decks T_CQ grows 4.989 percent at -18.83 ps and 5.157 percent at -20.25 ps, so 0.3 ps of T_CQ between the two sets of decks makes the gap.
+     - ``twilight checks constraint-gate`` (first row, unseeded) in CI and ``make lib``
+   * - G6
+     - The whole range costs too much for CI: the sample fresh and at five years took 6674 s of ngspice CPU in ``make sample JOBS=8`` with the new searches, about 56 minutes of two cores before the unit tests and the gate. A longer maximum step is no way out: 10 ps moved hold by up to 2.8 ps and 20 ps by up to 49 ps, and shorter fixed probe times made a setup fit miss its residual.
+     - serious
+     - The probe stops a fixed clock tail after its edge (half the clock ramp, or 0.2 ns and an eighth of it if less), cutting a slow clock or D ramp that is still running. CI characterises setup and hold at five years only, where the gate judges them, and its fresh sample holds delay and capacitance; ``make lib`` and ``make signoff`` keep setup and hold at every age. CI took 2417 s on two cores (sample 2102 s, unit 323 s beside it, sign-offs 51 s, checks 249 s).
+     - ``.ci/run`` on a clean clone under ``taskset -c 0,1``; ``tests/test_constraint.py::test_slow_ramps_are_cut_where_their_probe_stops``

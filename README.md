@@ -18,6 +18,14 @@ the installed ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk), and set PDK to
 ihp-sg13g2 themselves. `make lib` runs one ngspice process per core unless JOBS is
 set (`make lib JOBS=4`).
 
+The CI sample is sg13g2_dfrbp_1 fresh and at five years, with setup and hold at five years
+only, where the constraint gate judges them; the fresh sample holds the delay and
+capacitance tables. `.ci/run` took 2417 s on two cores (`taskset -c 0,1` on the 8-core build
+machine, empty HOME, clean clone, nothing else on those two cores): sample 2102 s, unit tests
+323 s beside it, sign-offs 51 s, checks 249 s. In that run a five-year setup and hold point
+took 24.4 probes, 68.1 ns of simulated time and 7.0 s of ngspice CPU, against the aim of 24
+probes a seeded point and 40 on average over a corner.
+
 A direct call of a verb needs the same environment, because a login shell may name
 another kit in PDK and the package then stops with "PDK is ...":
 
@@ -35,8 +43,8 @@ The unit tests set PDK themselves, so `.venv/bin/python -m pytest tests` runs in
 |---|---|---|---|
 | `twilight stress CELL` | CSV to standard output, or `--report reports/stress/CELL.md` | 0.4 s | `time twilight stress sg13g2_dfrbp_1` |
 | `twilight age CELL --years Y` | build/netlist/aged_Yy/CELL.sp | 0.4 s | `time twilight age sg13g2_dfrbp_1 --years 5` |
-| `twilight characterise --cells CELL --corners tt`, then the aged corners | build/runs/CELL/CORNER (decks, logs, waveforms), build/char/CORNER/CELL.json | 12 min a corner with `--jobs 7` (2900 core seconds fresh, 1430 of them for 72 setup and hold points) | `time make sample JOBS=7`, 24.7 min for fresh and five years |
-| `twilight constraint-index --cells CELL...` | cells/constraint_index.toml, reports/constraint_index.md; runs in build/runs/CELL/tt/constraint_index | 7.4 min for both cells with `--jobs 8` (2103 core seconds) | the run that wrote reports/constraint_index.md, `twilight constraint-index --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 --jobs 8`, timed from its start to its last line; `make index` runs it, `make lib` does not |
+| `twilight characterise --cells CELL --corners tt`, then the aged corners | build/runs/CELL/CORNER (decks, logs, waveforms), build/char/CORNER/CELL.json | about 8 min a corner with `--jobs 8`: 3000 to 3200 s of ngspice CPU, of which 2500 to 2700 s for the 380 setup and hold points (24 probes and 7 s a point) | the two corners of `make sample JOBS=8` before CI's fresh corner lost its setup and hold, 1052 s for both, while a unit test run shared the machine |
+| `twilight constraint-index --cells CELL...` | cells/constraint_index.toml, reports/constraint_index.md; runs in build/runs/CELL/CORNER/constraint_index | 17 min for both cells fresh and at five years with `--jobs 6` (4059 s of ngspice CPU) | the run that wrote reports/constraint_index.md, `scripts/stage constraint-index twilight constraint-index --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 --jobs 6` on six of the eight cores, while a CI run had the other two; `make index` runs it, `make lib` does not |
 | `twilight library --corner CORNER --cells CELL` | build/lib/CORNER/*.lib, with `--fastest` build/lib/CORNER/fastest/*.lib | 3 s | `time twilight library --corner tt --cells sg13g2_dfrbp_1` |
 | `twilight checks end-of-life --cells CELL` | reports/end_of_life.md, runs in build/runs/CELL/end_of_life (about 270 ngspice runs a cell) | 26 min a cell with `--jobs 7` | the end-of-life stage of `make lib JOBS=7`, 52 min for both cells while a characterise run of 4 jobs shared the machine |
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from twilight import ageing, cells, characterise, cli, kit, liberty, netlist, spice
+from twilight import ageing, cells, characterise, cli, constraint, kit, liberty, netlist, spice
 from twilight.characterise import Corner, clock_to_output_job, capacitance_job
 from twilight.waveform import NotWorking
 
@@ -251,7 +251,7 @@ def test_twin_holds_the_other_output_at_the_largest_load(setup, tmp_path):
 def test_fresh_cell_that_fails_its_function_is_an_error(setup, monkeypatch):
     def run_job(job, setup, head=None):
         raise NotWorking("Q does not settle")
-    monkeypatch.setattr(characterise, "run_job", run_job)
+    monkeypatch.setattr(characterise.jobs, "run_job", run_job)
     outcomes, _ = characterise.characterise([CELL], ["tt", "aged_5y"], workers=1, setup=setup)
     fresh, aged = sorted(outcomes, key=lambda o: o.corner != "tt")
     assert fresh.errors and fresh.errors[0].startswith("fails its function fresh")
@@ -308,7 +308,7 @@ def test_progress_counts_failed_and_resumed_jobs(setup, monkeypatch, capsys):
         if kind in ("constraint", characterise.ROW):
             return {"values": {}, "seconds": 1.0, "cpu": 0.9, "transients": 2, "probes": 4, "points": [], "resumed": False}
         return {"pin": point, "states": [], "seconds": 1.0, "cpu": 0.9, "transients": 2, "resumed": False}
-    monkeypatch.setattr(characterise, "run_job", run_job)
+    monkeypatch.setattr(characterise.jobs, "run_job", run_job)
     # seven clock slews, three pins, the first constraint row and two constraint columns, of
     # which column 1 fails
     two = replace(setup, clock_slews=[18.6e-12, 2507.4e-12])
@@ -335,7 +335,7 @@ def test_constraint_columns_start_from_the_first_row(setup, monkeypatch, workers
         if job[0] == "constraint":
             return dict(ROW_VALUES, values={name: [v[job[3]]] for name, v in ROW_VALUES["values"].items()})
         return {"tables": {}, "states": [], "seconds": 1.0, "cpu": 0.9, "transients": 1}
-    monkeypatch.setattr(characterise, "run_job", run_job)
+    monkeypatch.setattr(characterise.jobs, "run_job", run_job)
     two = replace(setup, clock_slews=[18.6e-12, 2507.4e-12])
     characterise.characterise([CELL], ["tt"], workers=workers, setup=two)
     order = [job for job, _ in started]
@@ -354,9 +354,9 @@ def test_failed_first_row_skips_its_columns_only(setup, monkeypatch, capsys):
     def run_job(job, setup, head=None):
         started.append(job)
         if job[0] == characterise.ROW:
-            raise characterise.constraint.SearchError("row point 3: no bracket")
+            raise constraint.SearchError("row point 3: no bracket")
         return {"tables": {}, "states": [], "seconds": 1.0, "cpu": 0.9, "transients": 1}
-    monkeypatch.setattr(characterise, "run_job", run_job)
+    monkeypatch.setattr(characterise.jobs, "run_job", run_job)
     two = replace(setup, clock_slews=[18.6e-12, 2507.4e-12])
     outcomes, _ = characterise.characterise([CELL], ["tt"], workers=2, setup=two)
     assert not [job for job in started if job[0] == "constraint"]
@@ -381,8 +381,8 @@ def test_fresh_reset_fall_capacitance_is_positive_and_near_its_rise(setup, subck
 def no_jobs(tmp_path, monkeypatch):
     """A build folder of its own and a run_job that only counts its calls."""
     started = []
-    monkeypatch.setattr(characterise, "BUILD", tmp_path)
-    monkeypatch.setattr(characterise, "run_job", lambda job, setup, head=None: started.append(job))
+    monkeypatch.setattr(characterise.corners, "BUILD", tmp_path)
+    monkeypatch.setattr(characterise.jobs, "run_job", lambda job, setup, head=None: started.append(job))
     return started
 
 
@@ -449,7 +449,7 @@ def test_run_without_constraints_has_no_constraint_jobs_and_says_so(setup, monke
     def run_job(job, setup, head=None):
         assert job[0] not in ("constraint", characterise.ROW)
         return {"tables": {}, "states": [], "seconds": 1.0, "cpu": 0.9, "transients": 1}
-    monkeypatch.setattr(characterise, "run_job", run_job)
+    monkeypatch.setattr(characterise.jobs, "run_job", run_job)
     jobs = characterise.jobs_for([CELL], ["tt"], setup, constraints=False)
     assert jobs and not [job for job in jobs if job[0] in ("constraint", characterise.ROW)]
     outcomes, _ = characterise.characterise([CELL], ["tt"], workers=1, setup=setup, constraints=False)

@@ -17,7 +17,7 @@ CELL = "sg13g2_dfrbp_1"
 @pytest.fixture
 def build(tmp_path, monkeypatch):
     """A build folder of its own, with the five-year case netlist as the aged one."""
-    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    monkeypatch.setattr(characterise.corners, "BUILD", tmp_path)
     monkeypatch.setattr(library, "BUILD", tmp_path)
     aged = tmp_path / "netlist" / "aged_5y" / f"{CELL}.sp"
     aged.parent.mkdir(parents=True)
@@ -185,7 +185,7 @@ def test_record_from_other_decks_is_refused(build, setup, monkeypatch, tmp_path_
     for name in characterise.DECK_FILES:
         shutil.copy(characterise.DECKS / name, decks)
     (decks / "pin_cap.sp").write_text((decks / "pin_cap.sp").read_text().replace(".temp 25", ".temp 27"))
-    monkeypatch.setattr(characterise, "DECKS", decks)
+    monkeypatch.setattr(characterise.corners, "DECKS", decks)
     refused(build, "tt", rf"{path}: stale, the sha256 of the decks/pin_cap.sp differs")
 
 

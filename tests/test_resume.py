@@ -189,8 +189,8 @@ def jobs(tmp_path, monkeypatch):
         return {"tables": {("Q", "rise"): {0: [("open", 1.5e-10, 2e-11), ("open", 1.4e-10, 2.1e-11)]}},
                 "seconds": 2.0, "transients": 3, "retries": 0}
 
-    monkeypatch.setattr(characterise, "BUILD", tmp_path)
-    monkeypatch.setattr(characterise, "clock_to_output_job", clock_to_output_job)
+    monkeypatch.setattr(characterise.corners, "BUILD", tmp_path)
+    monkeypatch.setattr(characterise.jobs, "clock_to_output_job", clock_to_output_job)
     return characterise, characterise.setup_from_header(), calls
 
 

@@ -1,0 +1,87 @@
+"""Pieces of the deck templates in decks/, and one ngspice run with its retries."""
+
+import re
+
+from .. import spice
+from . import corners
+from .corners import VDD, CharacteriseError
+
+STEP_LIMITS = (2e-12, 20e-12)   # fixed maximum time step of a transient, by load
+RETRIES = 2
+
+
+def pwl(points, digits=6):
+    return " ".join(f"{t:.{digits}g} {v:.6g}" for t, v in points)
+
+
+def ramp_points(level_from, level_to, middle, ramp):
+    return [(middle - ramp / 2, level_from), (middle + ramp / 2, level_to)]
+
+
+def source_name(pin):
+    return f"V{pin}"
+
+
+def clear_pins(cell):
+    """Asynchronous pins and the level that asserts them, from the ff or latch group."""
+    group = cell.ff or cell.latch or {}
+    found = {}
+    for key in ("clear", "preset"):
+        if key in group:
+            text = group[key]
+            match = re.fullmatch(r"(!?)(\w+)", text)
+            if not match:
+                raise CharacteriseError(f"cell {cell.name}: cannot read {key} {text!r}")
+            found[match.group(2)] = 0 if match.group(1) else 1
+    return found
+
+
+def render(template, **fields):
+    text = (corners.DECKS / template).read_text()
+    return text.format(**fields)
+
+
+def ports(subckt):
+    return " ".join(subckt.pins)
+
+
+def level_lines(cell, skip=()):
+    return "\n".join(f"{source_name(pin)} {pin} 0 {VDD * level:g}"
+                     for pin, level in cell.levels.items() if pin not in skip)
+
+
+def load_lines(cell):
+    return "\n".join(f"C{out} {out} 0 1f" for out in cell.outputs)
+
+
+def max_step(load):
+    """A tenth of the output slew we expect at this load, so that 20 and 80 percent
+    crossings are read between close points (a 10 ps step reads a 15 ps slew as 17 ps).
+    A retry shrinks the step by 7 percent a time (alter_block)."""
+    expected_slew = 15e-12 + load * 4e-12 / 1e-15
+    return min(max(0.1 * expected_slew, STEP_LIMITS[0]), STEP_LIMITS[1])
+
+
+def run_with_retry(make_deck, folder):
+    """ngspice can land a time point within rounding of a PWL corner and stop with
+    'Timestep too small' (seen with a 2 ps step at a 2.5 ns ramp's end). Such a run is
+    repeated with a smaller fixed step, at most RETRIES times; every other error stands."""
+    for attempt in range(RETRIES + 1):
+        place = folder if attempt == 0 else folder / f"retry{attempt}"
+        try:
+            return spice.run(make_deck(attempt), place), place, attempt
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower() or attempt == RETRIES:
+                raise
+
+
+def alter_block(sources, loads, stop, name, vectors, attempt=0, measured_load=None, step=None):
+    step = (step or max_step(max(loads.values()) if measured_load is None else measured_load)) * 0.93 ** attempt
+    lines = [f"alter @{source_name(pin).lower()}[pwl] = [ {pwl(points)} ]" for pin, points in sources.items()]
+    lines += [f"alter C{out} = {load:.6g}" for out, load in loads.items()]
+    lines += [f"tran {step / 2:.6g} {stop:.6g} 0 {step:.6g}",
+              f"wrdata {name} {' '.join(vectors)}",
+              "destroy all"]
+    return "\n".join(lines)
+
+

@@ -21,6 +21,7 @@ set norefvalue
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
+{options}
 tran {half_step} {stop} 0 {step}
 wrdata probes.txt {vectors}
 echo "RESULT runs 1"

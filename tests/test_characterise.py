@@ -455,3 +455,8 @@ def test_run_without_constraints_has_no_constraint_jobs_and_says_so(setup, monke
     outcomes, _ = characterise.characterise([CELL], ["tt"], workers=1, setup=setup, constraints=False)
     assert outcomes[0].constraints_run is False and not outcomes[0].errors
     assert characterise.constraints_of(outcomes[0], setup) == []
+
+
+@pytest.mark.parametrize("load, step", [(1e-15, 2e-12), (6e-15, 3.9e-12), (12e-15, 4e-12), (300e-15, 4e-12)])
+def test_delay_step_follows_the_load_up_to_four_picoseconds(load, step):
+    assert characterise.max_step(load) == pytest.approx(step)

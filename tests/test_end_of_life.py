@@ -43,6 +43,26 @@ def test_age_just_past_the_last_age():
     assert end_of_life.age_of(CELL, check, POOL) == (None, "")
 
 
+@pytest.mark.parametrize("edge", [6.58, 6.70, 7.43, 9.99])
+def test_gallop_from_the_end_of_life_finds_the_first_failure(edge):
+    check, asked = stub(lambda age: age < edge)
+    age = end_of_life.gallop(check, 6.56)
+    assert edge <= age < edge + 0.05
+    # steps of 0.05, 0.1, 0.2 ... years, so a removal that moves the end of life by 0.14 years
+    # takes three checks and a bisection of the last step, not eight from 6.56 to 10
+    assert asked[0] == pytest.approx(6.61)
+    if edge > 6.61:
+        assert asked[1] == pytest.approx(6.71)
+    if edge == 6.70:
+        assert len(asked) == 3
+
+
+def test_gallop_past_the_last_age_gives_none():
+    check, asked = stub(lambda age: True)
+    assert end_of_life.gallop(check, 6.56) is None
+    assert asked == pytest.approx([6.61, 6.71, 6.91, 7.31, 8.11, 9.71, 10.0])
+
+
 def test_age_fails_on_a_cell_dead_fresh():
     check, _ = stub(lambda age: False)
     with pytest.raises(EndOfLifeError, match="does not work fresh"):

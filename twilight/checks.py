@@ -7,7 +7,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, end_of_life, gate, kit, liberty, loading
+from . import cells, end_of_life, gate, kit, liberty, loading, step_error
 from .characterise import ROOT
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -321,6 +321,7 @@ def register(subparsers):
 
     loading.register(actions)
     gate.register(actions)
+    step_error.register(actions)
 
     life = actions.add_parser("end-of-life", help="age at which each cell stops working, and the device that fails first",
                               description="Scans each cell's function over age with a stopped clock and with the "

@@ -25,6 +25,11 @@ from .waveform import NotWorking
 STOPPED_PHASE = 100e-9
 STOPPED_STEP = 500e-12
 
+# The longest library phase runs 58.7 ns a transient. At the library's own steps (2 ps at
+# 1 fF) a check took about 60 s; at 20 ps it makes the same decisions at both anchors'
+# boundaries of both cells (reports/end_of_life.md, from the scan at this step).
+LONGEST_STEP = 20e-12
+
 GRID_STEP = 0.5           # years
 LAST_AGE = 10.0
 RESOLUTION = 0.05
@@ -53,7 +58,7 @@ class Anchor:
 
 def clocks(setup):
     longest = max(half_period(setup.ramp(slew), load) for slew in setup.slews for load in setup.loads)
-    return [Clock("stopped clock", STOPPED_PHASE, STOPPED_STEP), Clock("longest library phase", longest, None)]
+    return [Clock("stopped clock", STOPPED_PHASE, STOPPED_STEP), Clock("longest library phase", longest, LONGEST_STEP)]
 
 
 def anchors():
@@ -141,6 +146,20 @@ def bisect(check, low, high, reason, resolution=RESOLUTION, limit=MAX_BISECTIONS
     return high, reason
 
 
+def gallop(check, works_at_age, resolution=RESOLUTION, last=LAST_AGE):
+    """First failing age above an age that works, to the resolution, or None if the check
+    holds up to the last age: steps of the resolution doubling each time, then bisection
+    of the last step."""
+    low, step = works_at_age, resolution
+    while low < last:
+        high = round(min(low + step, last), 4)
+        works, why = check(high)
+        if not works:
+            return bisect(check, low, high, why, resolution)[0]
+        low, step = high, 2 * step
+    return None
+
+
 def age_of(cell_name, check, pool, step=GRID_STEP, last=LAST_AGE):
     """First age (to the resolution) at which the check fails, or None if it holds to the last.
 
@@ -199,12 +218,11 @@ def removals(cell_name, years, setup, clock, model, pool, folder):
         found.append(Removal(part, device, works, row.tsp, model.r_gd(row.tsp, years),
                              model.dvth(row.tsp, row.tswp, years)))
 
-    # how far each restoring removal moves the end of life
+    # how far each restoring removal moves the end of life: steps that double from the
+    # resolution up to the first failure, then bisection
     def later(removal):
         one = check((removal.part, removal.device))
-        if pool.submit(one, LAST_AGE).result()[0]:
-            return None
-        return bisect(lambda age: pool.submit(one, age).result(), years, LAST_AGE, "")[0]
+        return gallop(lambda age: pool.submit(one, age).result(), years)
 
     restoring = [removal for removal in found if removal.restores]
     with ThreadPoolExecutor(max(1, len(restoring))) as searches:

@@ -6,7 +6,7 @@ from .. import spice
 from . import corners
 from .corners import VDD, CharacteriseError
 
-STEP_LIMITS = (2e-12, 20e-12)   # fixed maximum time step of a transient, by load
+STEP_LIMITS = (2e-12, 4e-12)    # fixed maximum time step of a transient, by load
 RETRIES = 2
 
 
@@ -56,8 +56,10 @@ def load_lines(cell):
 
 def max_step(load):
     """A tenth of the output slew we expect at this load, so that 20 and 80 percent
-    crossings are read between close points (a 10 ps step reads a 15 ps slew as 17 ps).
-    A retry shrinks the step by 7 percent a time (alter_block)."""
+    crossings are read between close points (a 10 ps step reads a 15 ps slew as 17 ps),
+    and at most 4 ps. Against a 1 ps step with reltol 1e-4 at 18.6 ps of clock slew, fresh
+    sg13g2_dfrbp_1 was off by up to 1.0 ps of delay and 0.64 ps of transition from 12 fF up
+    with the old 20 ps ceiling, and by 0.12 and 0.14 ps with 5 ps. A retry shrinks the step by 7 percent a time (alter_block)."""
     expected_slew = 15e-12 + load * 4e-12 / 1e-15
     return min(max(0.1 * expected_slew, STEP_LIMITS[0]), STEP_LIMITS[1])
 

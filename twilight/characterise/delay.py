@@ -88,11 +88,12 @@ def output_loads(cell, load, largest):
     return runs
 
 
-def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder, half=None, step=None):
+def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder, half=None, step=None, options=""):
     """Delay and slew tables of one clock slew over the loads, each edge as (other-output
     state, delay, slew). half and step fix the clock phase and the maximum time step, for
-    the end-of-life scan; otherwise the clock phase follows the largest load of the run, so
-    that an output at the largest load settles too."""
+    the end-of-life scan and the step check, which also gives ngspice options; otherwise the
+    clock phase follows the largest load of the run, so that an output at the largest load
+    settles too."""
     slew = setup.slews[slew_index]
     largest = max(setup.loads)
     plans = []
@@ -110,7 +111,8 @@ def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder, half=No
         return render("delay.sp", cell=cell.name, corner=corner.name, slew_ps=f"{slew * 1e12:.4g}",
                       netlist=corner.netlist(cell.name), vdd=VDD,
                       levels=level_lines(cell, skip=driven), stimulus=stimulus,
-                      ports=ports(subckt), loads=load_lines(cell), runs="\n\n".join(runs), count=len(runs))
+                      ports=ports(subckt), loads=load_lines(cell), runs="\n\n".join([options] * bool(options) + runs),
+                      count=len(runs))
 
     started = time.time()
     result, folder, attempt = run_with_retry(deck, folder)

@@ -15,9 +15,10 @@ def constraint_output(cell):
     return found[0]
 
 
-def constraint_round(cell, subckt, corner, setup, d_slew, clock_slew, requests, folder):
+def constraint_round(cell, subckt, corner, setup, d_slew, clock_slew, requests, folder, precision=None):
     """One ngspice run that takes the probes one after another in one transient, the cell's
-    outputs at the smallest table load. Returns one Probe a request."""
+    outputs at the smallest table load. precision gives the maximum time step and ngspice
+    options in place of the fixed step, for the step check. Returns one Probe a request."""
     if cell.kind != "ff" or len(cell.data) != 1:
         raise CharacteriseError(f"cell {cell.name}: setup and hold probes are built for one-data-pin flip-flops")
     clears = clear_pins(cell)
@@ -27,7 +28,7 @@ def constraint_round(cell, subckt, corner, setup, d_slew, clock_slew, requests, 
     data, output = cell.data[0], constraint_output(cell)
     d_ramp, clock_ramp, fast = setup.ramp(d_slew), setup.ramp(clock_slew), setup.ramp(setup.slews[0])
     plan = constraint.segments(requests, d_ramp, clock_ramp, fast)
-    step = constraint.MAX_STEP
+    step, options = precision or (constraint.MAX_STEP, "")
     clock_points, clear_points, data_points = constraint.sources(requests, plan, asserted, cell.levels[clear],
                                                                  d_ramp, fast, VDD)
     # probes follow one another for hundreds of nanoseconds, so times keep 12 digits (0.1 fs there)
@@ -40,7 +41,7 @@ def constraint_round(cell, subckt, corner, setup, d_slew, clock_slew, requests, 
         return render("constraint.sp", cell=cell.name, corner=corner.name, d_slew_ps=f"{d_slew * 1e12:.4g}",
                       clock_slew_ps=f"{clock_slew * 1e12:.4g}", count=len(requests), netlist=corner.netlist(cell.name),
                       vdd=VDD, levels=level_lines(cell, skip={clear, cell.clock, data}), stimulus=stimulus,
-                      ports=ports(subckt), loads=loads, half_step=f"{shrunk / 2:.6g}", step=f"{shrunk:.6g}",
+                      ports=ports(subckt), loads=loads, half_step=f"{shrunk / 2:.6g}", step=f"{shrunk:.6g}", options=options,
                       stop=f"{plan[-1].stop + 0.02e-9:.6g}", vectors=f"v({cell.clock}) v({output})")
 
     result, folder, _ = run_with_retry(deck, folder)
@@ -65,7 +66,7 @@ def cost_of(probes):
             "cpu_seconds": round(sum(p.cpu for p in probes), 3)}
 
 
-def constraint_point(cell, subckt, corner, setup, d_slew, clock_slew, seeds, folder, near=False):
+def constraint_point(cell, subckt, corner, setup, d_slew, clock_slew, seeds, folder, near=False, precision=None):
     """Setup and hold of D rising and falling at one point, four searches in lockstep with one
     ngspice run a round. seeds maps "setup rise" and the like to a first guess; near says a
     hold seed is close (extrapolated from two points, or moved by the shift of the point
@@ -84,7 +85,7 @@ def constraint_point(cell, subckt, corner, setup, d_slew, clock_slew, seeds, fol
     def run_round(asked):
         requests = [constraint.request(names[number], item) for number, item in asked]
         probes = constraint_round(cell, subckt, corner, setup, d_slew, clock_slew, requests,
-                                  folder / f"round{len(rounds)}")
+                                  folder / f"round{len(rounds)}", precision)
         rounds.append(len(requests))
         return probes
 

@@ -1,0 +1,206 @@
+"""The time step's own error: our decks against the same decks at a 1 ps maximum step with reltol
+1e-4, at a fixed list of reference points. Delay and transition must stay within a tenth of the
+2 ps bound, setup and hold within a tenth of the 3 ps bound."""
+
+import json
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+from . import cells, constraint, kit, netlist, spice, waveform
+from .characterise import BUILD, CharacteriseError, clock_to_output_job, constraint_point, corner, setup_from_header
+from .waveform import NotWorking
+
+REFERENCE_STEP = 1e-12
+REFERENCE_OPTIONS = "option reltol=1e-4"
+BOUNDS = {"delay": 0.2e-12, "transition": 0.2e-12, "setup": 0.3e-12, "hold": 0.3e-12}
+REPORT = Path("reports") / "step_error.md"
+
+
+class StepError(Exception):
+    pass
+
+
+def delay_points(setup):
+    """Fastest and slowest clock slew; the lightest load, a middle one and the largest."""
+    loads = sorted(setup.loads)
+    return [i for i in (0, len(setup.slews) - 1)], [loads[0], loads[len(loads) // 2], loads[-1]]
+
+
+def constraint_points(setup):
+    """Each end of the constraint index, both axes together."""
+    return [(setup.d_slews[0], setup.clock_slews[0]), (setup.d_slews[-1], setup.clock_slews[-1])]
+
+
+def delay_run(cell_name, corner_name, setup, slew_index, loads, folder, reference):
+    """{(output, edge, load, state): (delay, transition)} of one clock slew at the given loads."""
+    cell = cells.get(cell_name)
+    subckt = netlist.read_subckt(kit.stdcell_spice(), cell_name)
+    few = replace(setup, slews=[setup.slews[slew_index]], loads=loads)
+    options = dict(step=REFERENCE_STEP, options=REFERENCE_OPTIONS) if reference else {}
+    result = clock_to_output_job(cell, subckt, corner(corner_name), few, 0, folder, **options)
+    return {(output, edge, loads[j], state): (delay, transition)
+            for (output, edge), by_load in result["tables"].items()
+            for j, states in by_load.items() for state, delay, transition in states}
+
+
+def constraint_run(cell_name, corner_name, setup, point, seeds, folder, reference):
+    """{"setup rise": value, ...} at one point, both runs seeded alike."""
+    cell = cells.get(cell_name)
+    subckt = netlist.read_subckt(kit.stdcell_spice(), cell_name)
+    precision = (REFERENCE_STEP, REFERENCE_OPTIONS) if reference else None
+    values, _, _, _ = constraint_point(cell, subckt, corner(corner_name), setup, point[0], point[1], seeds, folder,
+                                       near=True, precision=precision)
+    return values
+
+
+def compare(ours, reference, kind_of):
+    """Rows of (key, quantity, ours, reference, error, bound, verdict) for every key of ours; a key
+    the reference run lacks, or the other way round, is a failed row."""
+    rows = []
+    for key in sorted(set(ours) | set(reference), key=str):
+        for quantity, index in kind_of(key):
+            if key not in ours or key not in reference:
+                rows.append((key, quantity, None, None, None, BOUNDS[quantity], "missing run"))
+                continue
+            mine, theirs = ours[key], reference[key]
+            if index is not None:
+                mine, theirs = mine[index], theirs[index]
+            error = abs(mine - theirs)
+            rows.append((key, quantity, mine, theirs, error, BOUNDS[quantity],
+                         "pass" if error <= BOUNDS[quantity] else "MISS"))
+    return rows
+
+
+def delay_quantities(key):
+    return [("delay", 0), ("transition", 1)]
+
+
+def constraint_quantities(key):
+    return [(key.split()[0], None)]
+
+
+def passed(rows):
+    """Every figure within its bound, and at least one figure."""
+    return bool(rows) and all(row[-1] == "pass" for row in rows)
+
+
+def run(cell_name, corner_names, workers):
+    """Every reference point at every corner, ours and the reference side by side."""
+    setup = setup_from_header()
+    slews, loads = delay_points(setup)
+    jobs = []
+    for corner_name in corner_names:
+        place = BUILD / "runs" / cell_name / corner_name / "step_error"
+        seeds = library_seeds(cell_name, corner_name)
+        for reference in (False, True):
+            side = "reference" if reference else "ours"
+            for i in slews:
+                jobs.append(("delay", corner_name, i, reference, (delay_run, cell_name, corner_name, setup, i, loads,
+                                                                     place / f"slew{i}_{side}", reference)))
+            for n, point in enumerate(constraint_points(setup)):
+                work = (constraint_run, cell_name, corner_name, setup, point, seeds[n], place / f"point{n}_{side}",
+                        reference)
+                jobs.append(("constraint", corner_name, point, reference, work))
+    found, failures = {}, []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [(job, pool.submit(*job[4])) for job in jobs]
+        for (kind, corner_name, where, reference, _), future in futures:
+            try:
+                found[(kind, corner_name, where, reference)] = future.result()
+            except (CharacteriseError, constraint.SearchError, NotWorking, spice.SpiceError, waveform.WaveformError,
+                    OSError) as error:
+                failures.append(f"{kind} {corner_name} {where}{' reference' if reference else ''}: {error}")
+    rows = []
+    for corner_name in corner_names:
+        for i in slews:
+            ours = found.get(("delay", corner_name, i, False), {})
+            reference = found.get(("delay", corner_name, i, True), {})
+            where = f"clock slew {setup.slews[i] * 1e12:.4g} ps"
+            rows += [(corner_name, where, *row) for row in compare(ours, reference, delay_quantities)]
+        for point in constraint_points(setup):
+            ours = found.get(("constraint", corner_name, point, False), {})
+            reference = found.get(("constraint", corner_name, point, True), {})
+            where = f"D {point[0] * 1e12:.4g} ps, clock {point[1] * 1e12:.4g} ps"
+            rows += [(corner_name, where, *row) for row in compare(ours, reference, constraint_quantities)]
+    return rows, failures
+
+
+def library_seeds(cell_name, corner_name):
+    """Seeds at the constraint reference points from the corner's record, so that both runs start alike."""
+    path = BUILD / "char" / corner_name / f"{cell_name}.json"
+    try:
+        record = json.loads(path.read_text())
+    except (FileNotFoundError, ValueError):
+        raise StepError(f"{path}: no characterisation record to seed the constraint reference points") from None
+    if not record.get("constraints"):
+        raise StepError(f"{path}: the record holds no setup and hold")
+    seeds = [{}, {}]
+    for group in record["constraints"]:
+        kind = group["timing_type"].split("_")[0]
+        for edge in constraint.EDGES:
+            rows = group["tables"][f"{edge}_constraint"]
+            seeds[0][f"{kind} {edge}"], seeds[1][f"{kind} {edge}"] = rows[0][0], rows[-1][-1]
+    return seeds
+
+
+def describe(key):
+    if isinstance(key, tuple):
+        output, edge, load, state = key
+        return f"{output} {edge}, {load * 1e15:g} fF, other output {state}"
+    return key
+
+
+def report(rows, failures, command):
+    lines = [f"<!-- Generated by `{command}` from ngspice runs in build/runs/CELL/CORNER/step_error. -->", "",
+             "# Time-step error", "",
+             "Each row holds a figure of our decks against the same deck at a 1 ps maximum step with reltol 1e-4. "
+             "The bounds are a tenth of the specification's: 0.2 ps for delay and transition, 0.3 ps for setup "
+             "and hold.", ""]
+    worst = {}
+    for _, _, _, quantity, _, _, error, _, _ in rows:
+        if error is not None:
+            worst[quantity] = max(worst.get(quantity, 0.0), error)
+    lines += ["| quantity | worst error (ps) | bound (ps) |", "|---|---|---|"]
+    lines += [f"| {q} | {e * 1e12:.3f} | {BOUNDS[q] * 1e12:g} |" for q, e in sorted(worst.items())]
+    lines += ["", "| corner | point | figure | quantity | ours (ps) | 1 ps step (ps) | error (ps) | verdict |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner_name, where, key, quantity, mine, theirs, error, bound, verdict in rows:
+        text = [f"{v * 1e12:.3f}" if v is not None else "none" for v in (mine, theirs, error)]
+        lines.append(f"| {corner_name} | {where} | {describe(key)} | {quantity} | {text[0]} | {text[1]} | {text[2]} | "
+                     f"{verdict} |")
+    if failures:
+        lines += ["", "Runs that failed:", ""] + [f"- {text}" for text in failures]
+    return "\n".join(lines) + "\n"
+
+
+def command(args):
+    rows, failures = run(args.cell, args.corners, args.jobs or os.cpu_count() or 1)
+    text = f"twilight checks step-error --cell {args.cell} --corners {' '.join(args.corners)}"
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(report(rows, failures, text))
+    ok = passed(rows) and not failures
+    misses = [row for row in rows if row[8] != "pass"]
+    for row in misses:
+        print(f"step error {row[0]} {row[1]} {describe(row[2])} {row[3]}: {row[8]}")
+    for text_line in failures:
+        print(f"step error run failed: {text_line}")
+    print(f"step error: {'PASS' if ok else 'FAIL'}, {len(rows)} figures, {len(misses)} misses, wrote {out}")
+    return 0 if ok else 1
+
+
+def register(actions):
+    check = actions.add_parser("step-error", help="our decks against a 1 ps step with reltol 1e-4",
+                               description="Runs the delay deck at the fastest and slowest clock slew (lightest, "
+                               "middle and largest load) and the setup and hold searches at each end of the "
+                               "constraint index, once as characterise runs them and once at a 1 ps maximum step "
+                               "with reltol 1e-4, in build/runs/CELL/CORNER/step_error, and holds delay and "
+                               "transition to 0.2 ps and setup and hold to 0.3 ps. Setup and hold are seeded from "
+                               "the corner's record in build/char.")
+    check.add_argument("--cell", required=True)
+    check.add_argument("--corners", nargs="+", required=True, help="tt or aged_Ny, each with its record in build/char")
+    check.add_argument("--out", default=str(REPORT), help=f"report to write (default {REPORT})")
+    check.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: one a core)")
+    check.set_defaults(run=command)

@@ -9,6 +9,25 @@ header. The index is the kit's 7 by 7 grid with loads of 6 and 12 fF added. Each
 checks the cell's function, then clears the cell and clocks in 1, 0 and 1, so that each
 output switches both ways and rises twice.
 
+Time step
+---------
+
+Every transient has a fixed maximum time step, and its own error is held to a tenth of each
+bound: 0.2 ps for delay and transition, 0.3 ps for setup and hold. A delay deck's step is a
+tenth of the output transition expected at its load, between 2 and 4 ps. The ceiling was
+20 ps, and a trial against a 1 ps step with reltol 1e-4 (fresh sg13g2_dfrbp_1, every load,
+clock slews of 18.6 ps and 2.507 ns) put that at up to 1.12 ps of delay and 0.64 ps of
+transition from 12 fF up; 5 ps gave at most 0.12 ps of delay and 0.14 ps of transition
+there, and 2 ps at every load 0.015 ps of delay at 3.5 to 3.6 times the cost of the job.
+Setup and hold decks keep a fixed 5 ps (see below).
+
+``twilight checks step-error`` runs a fixed list of reference points once as characterise runs
+them and once at a 1 ps step with reltol 1e-4: the delay deck at the fastest and slowest clock
+slew with the lightest, a middle and the largest load (every output state), and the setup and
+hold searches at each end of the constraint index, seeded alike from the record. ``make lib``
+runs it on sg13g2_dfrbp_1 fresh and at five years, and ``reports/step_error.md`` gives every
+figure.
+
 Output loading
 --------------
 

@@ -460,3 +460,23 @@ def test_run_without_constraints_has_no_constraint_jobs_and_says_so(setup, monke
 @pytest.mark.parametrize("load, step", [(1e-15, 2e-12), (6e-15, 3.9e-12), (12e-15, 4e-12), (300e-15, 4e-12)])
 def test_delay_step_follows_the_load_up_to_four_picoseconds(load, step):
     assert characterise.max_step(load) == pytest.approx(step)
+
+
+def test_aged_constraint_jobs_take_fresh_seeds_and_others_none(setup, tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise.corners, "BUILD", tmp_path)
+    aged = tmp_path / "netlist" / "aged_5y" / f"{CELL}.sp"
+    aged.parent.mkdir(parents=True)
+    aged.write_text((CASES / "sg13g2_dfrbp_1_aged_5y.sp").read_text())
+    asked, taken = [], []
+    monkeypatch.setattr(characterise.jobs, "fresh_seeds", lambda name, setup, job: asked.append(job) or {"fresh": 1})
+    result = {"values": {}, "seconds": 1.0, "cpu": 1.0, "transients": 1, "probes": 1, "points": []}
+    monkeypatch.setattr(characterise.jobs, "row_job",
+                        lambda cell, subckt, place, setup, folder, seeds=None: taken.append(seeds) or result)
+    monkeypatch.setattr(characterise.jobs, "clock_to_output_job",
+                        lambda *args, **options: taken.append("delay") or {"tables": {}, "seconds": 1.0, "cpu": 1.0,
+                                                                           "transients": 1})
+    characterise.run_job((characterise.ROW, CELL, "aged_5y", 0), setup)
+    characterise.run_job((characterise.ROW, CELL, "tt", 0), setup)
+    characterise.run_job(("clock_to_output", CELL, "aged_5y", 0), setup)
+    assert taken == [{"fresh": 1}, None, "delay"]
+    assert asked == [(characterise.ROW, CELL, "aged_5y", 0)]

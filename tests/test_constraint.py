@@ -776,3 +776,49 @@ def test_cut_moves_the_last_point_onto_its_line():
     assert grown == [(0.0, 0.0), (2.0, 0.6), (2.1, 0.0)]
     constraint.extend(grown, [(2.5, 0.0), (2.6, 1.2)])
     assert grown[-2:] == [(2.5, 0.0), (2.6, 1.2)]
+
+
+# index candidates, splits and the line job's stored result
+
+def test_candidates_span_the_kits_range_in_even_log_steps():
+    found = index.candidates()
+    assert len(found) == 17 and found[0] == pytest.approx(18.6e-12) and found[-1] == pytest.approx(2507.4e-12)
+    ratios = [b / a for a, b in zip(found, found[1:])]
+    # each slew rounded to 0.1 ps
+    assert all(ratio == pytest.approx(1.3586, rel=4e-3) for ratio in ratios)
+
+
+def test_split_of_neighbouring_candidates_falls_inside_them():
+    # 10 x^2 misses the chord between neighbours 1 apart by 2.5 against a bound of 1: two parts
+    xs = [0.0, 1.0, 2.0, 3.0]
+    picks, reasons = index.choose(xs, {"bent": [10e-12 * x * x for x in xs]}, bound=1e-12)
+    assert picks == pytest.approx([0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0])
+    assert all(error <= 1e-12 for error, _, _ in reasons)
+
+
+def test_index_line_job_reuses_a_result_of_its_own_key_only(tmp_path, monkeypatch):
+    calls = []
+
+    def line(cell, subckt, place, setup, points, folder, seeds=None, first=None):
+        calls.append(first)
+        return {"values": {}, "seconds": 1.0, "transients": 1, "probes": 2, "cpu": 1.0, "points": []}
+    monkeypatch.setattr(index, "constraint_line", line)
+    setup = characterise.setup_from_header(constraints=False)
+    points = [(18.6e-12, 18.6e-12), (46.6e-12, 18.6e-12)]
+    job = (CELL, "tt", setup, 0, ("constrained_pin_transition", 18.6e-12, points), tmp_path)
+    index.line_job(*job)
+    index.line_job(*job)
+    assert calls == [None]
+    index.line_job(*job, first={"setup rise": 1e-10})
+    assert calls == [None, {"setup rise": 1e-10}]
+
+
+def test_clear_of_each_probe_is_asserted_with_the_clock_fall():
+    requests = [Request("setup", "rise", 100 * PS), Request("hold", "fall", -10 * PS)]
+    plan = constraint.segments(requests, FAST, FAST, FAST)
+    clock, clear, data = constraint.sources(requests, plan, 0, 1, FAST, FAST, VDD)
+    second = plan[1].start
+    # at the second segment the clear falls to its asserted level over the fast ramp that
+    # starts where the segment does, as the clock falls and D moves
+    assert (second, VDD) in clear and (second + FAST, 0) in clear
+    assert any(t == pytest.approx(second) for t, _ in clock) and any(t == pytest.approx(second + FAST) for t, _ in clock)

@@ -301,3 +301,16 @@ def test_constraints_from_a_run_without_them_are_refused(build, setup):
     path = written(build, setup)
     change(path, lambda r: r.update(constraints_run=False))
     refused(build, "tt", "from a run without setup and hold")
+
+
+def test_clock_pin_alone_is_a_clock_and_capacitance_is_in_the_library_unit(build, setup):
+    written(build, setup)
+    cell = library.liberty.read(library.build("tt", [CELL])[0]).find("cell", CELL)
+    clocks = {name: [a.values[0] for a in cell.find("pin", name).attributes if a.name == "clock"]
+              for name in cells.get(CELL).inputs}
+    assert clocks == {"CLK": ["true"], "D": [], "RESET_B": []}
+    # the record holds 2 fF and 2.1 fF; the kit's header counts capacitance in pF
+    pin = cell.find("pin", "D")
+    assert float(pin.simple("rise_capacitance")) == pytest.approx(0.002)
+    assert float(pin.simple("fall_capacitance")) == pytest.approx(0.0021)
+    assert float(pin.simple("capacitance")) == pytest.approx(0.0021)

@@ -120,3 +120,17 @@ def test_report_fails_on_a_failed_record(records):
     records[("tt", CELL)] = dict(record(OPEN, OPEN, OPEN), errors=["ngspice stopped"])
     with pytest.raises(loading.LoadingError, match="characterisation failed: ngspice stopped"):
         loading.report([CELL], ["tt"], "command")
+
+
+def test_equal_load_below_both_ends_lies_outside_in_picoseconds():
+    # the equal-load delay 3 ps under the open and largest-load ones at [0,1]
+    equal = [[200e-12, 297e-12], [250e-12, 400e-12]]
+    largest = [[200e-12, 300e-12], [250e-12, 400e-12]]
+    q_rise = loading.record_figures(record(OPEN, equal, largest))[0]
+    assert q_rise.outside == pytest.approx(3.0)
+
+
+def test_first_of_two_equal_changes_is_kept():
+    first, second = loading.Change(2.0, 1.0, 0, 0, "equal"), loading.Change(3.0, 1.0, 1, 1, "largest")
+    assert loading.largest_change([first, second]) is first
+    assert loading.largest_change([second, first]) is second

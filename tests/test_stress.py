@@ -341,3 +341,15 @@ def test_short_heading_reads_spice_lengths(tmp_path, width, metres):
         return
     (row,) = stress.read_report(path)
     assert (row.w, row.l) == (pytest.approx(metres), pytest.approx(130e-9))
+
+
+def test_settling_takes_at_most_four_rounds_a_net(monkeypatch):
+    asked = []
+    real = stress.settle
+
+    def counting(devices, nets, sources, stored, rounds):
+        asked.append((len(nets), rounds))
+        return real(devices, nets, sources, stored, rounds)
+    monkeypatch.setattr(stress, "settle", counting)
+    latch()
+    assert asked and all(rounds == 4 * nets for nets, rounds in asked)

@@ -80,8 +80,8 @@ First review of the plan
    * - m3
      - The maximum time step moves measured times by about half a picosecond.
      - minor
-     - Every delay transient has a fixed maximum step, a tenth of the output slew expected at its load, between 2 and 20 ps. Setup and hold runs have a fixed 5 ps, a third of Q's transition at 1 fF.
-     - ``twilight/characterise.py``; sign-off ``arcs`` in CI; ``tests/test_constraint.py`` (the 0.5 ps sweep and the hold deck of ``tests/cases`` run at 4 ps and 2 ps)
+     - Every delay transient has a fixed maximum step, a tenth of the output slew expected at its load, between 2 and 4 ps (the ceiling was 20 ps until the step check, P2). Setup and hold runs have a fixed 5 ps, a third of Q's transition at 1 fF.
+     - ``twilight checks step-error`` in ``make lib`` (``reports/step_error.md``); sign-off ``arcs`` in CI; ``tests/test_constraint.py`` (the 0.5 ps sweep and the hold deck of ``tests/cases`` run at 4 ps and 2 ps)
    * - m4
      - The kit's 7 by 7 delay index is too coarse between points for some tables.
      - minor

@@ -101,7 +101,13 @@ must start from on a fast clock edge, and then makes the probed clock edge with 
 clock slew and D's change with the table's D slew. The fast edge is there for every probe,
 also those that start low, because T_CQ depends on what the probe before left behind. In a
 trial without it, the same probe read T_CQ 0.64 ps apart after a capture of 1 and after a
-capture of 0. The decks fix the maximum step at 5 ps, a third of Q's own transition at 1 fF,
+capture of 0. The clear lasts 0.25 ns. At 0.1 ns a node of the one-year sg13g2_dfrbp_2 still
+held what the probe before had left: setup fall at D 18.6 ps and clock 470.1 ps, skew 0, read
+T_DQ 0.19 ps higher after a probe that ended with Q at 1 than after one that ended at 0, and a
+setup fitted through such samples moved by up to 0.48 ps with the order of its probes (the
+first-row check of the constraint gate at one year, ``make lib`` at 86c2911). The spread of that
+probe over six preceding probes was 0.0032 ps with a 0.15 ns clear, 0.001 ps with 0.2 ns and
+0.0003 ps with 0.25 ns (``constraint_round`` trial runs). The decks fix the maximum step at 5 ps, a third of Q's own transition at 1 fF,
 and write their times with 12 digits, because a round of probes can run past 100 ns. They
 also set ``norefvalue``, since ngspice otherwise prints its progress line into the middle of
 an echoed result line now and then. A larger step does not pay: at the four corners of the

@@ -522,6 +522,21 @@ def test_probe_does_not_depend_on_the_probe_before(tmp_path):
     assert max(repeated) - min(repeated) < 0.1 * PS, [t / PS for t in repeated]
 
 
+def test_probe_does_not_remember_the_last_q_of_the_probe_before_at_one_year(tmp_path):
+    # at a 0.1 ns clear this probe read T_DQ 0.19 ps higher after a probe that ended with Q at 1
+    # (a failed setup fall) than after one that ended at 0 (a captured setup fall)
+    setup = characterise.setup_from_header(constraints=False)
+    cell = cells.get("sg13g2_dfrbp_2")
+    subckt = netlist.read_subckt(kit.stdcell_spice(), "sg13g2_dfrbp_2")
+    aged = characterise.Corner("aged_1y", 1.0, CASES / "sg13g2_dfrbp_2_aged_1y.sp")
+    same = Request("setup", "fall", 0.0)
+    requests = [same, Request("setup", "fall", -40 * PS), same, Request("setup", "fall", 40 * PS), same]
+    probes = characterise.constraint_round(cell, subckt, aged, setup, 18.6e-12, 470.1e-12, requests, tmp_path)
+    assert not probes[1].captured and probes[3].captured
+    repeated = [p.tcq for r, p in zip(requests, probes) if r is same]
+    assert max(repeated) - min(repeated) < 0.01 * PS, [t / PS for t in repeated]
+
+
 def test_probe_times_keep_their_digits_late_in_a_run(tmp_path):
     # a hundred probes in one run reach past 100 ns; the deck must still place D to the femtosecond
     setup = characterise.setup_from_header(constraints=False)

@@ -480,3 +480,18 @@ def test_aged_constraint_jobs_take_fresh_seeds_and_others_none(setup, tmp_path, 
     characterise.run_job(("clock_to_output", CELL, "aged_5y", 0), setup)
     assert taken == [{"fresh": 1}, None, "delay"]
     assert asked == [(characterise.ROW, CELL, "aged_5y", 0)]
+
+
+def test_first_run_goes_to_its_folder_and_a_retry_below_it(tmp_path, monkeypatch):
+    from twilight.characterise import decks
+    places = []
+
+    def run(deck, place):
+        places.append(place)
+        if len(places) == 1:
+            raise spice.SpiceError(f"{place}: Timestep too small")
+        return "result"
+
+    monkeypatch.setattr(spice, "run", run)
+    result, place, attempt = decks.run_with_retry(lambda attempt: f"deck {attempt}", tmp_path)
+    assert places == [tmp_path, tmp_path / "retry1"] and place == tmp_path / "retry1" and attempt == 1

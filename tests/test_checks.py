@@ -128,11 +128,43 @@ def test_worst_keeps_its_sign(tmp_path):
     assert figures["median"] == pytest.approx(-2.5)
 
 
+def constraint_csv(tmp_path, rows):
+    lines = ["cell,arc,timing_type,table,index,own_ps,kit_ps"]
+    lines += [f"c,CLK-D,{kind.split()[0]},{kind.split()[1]},0 {i},{own},{kit}" for i, (kind, own, kit) in enumerate(rows)]
+    return write(tmp_path / "reference.csv", "\n".join(lines) + "\n")
+
+
+def test_constraint_rows_are_told_apart_in_ps_with_zero_and_negative_kit_values(tmp_path):
+    # differences of +3, -1 and -7.5 ps, in two orders; the kit's values include 0 and a negative one
+    for rows in ([("hold_rising rise_constraint", -17.0, -20.0), ("hold_rising rise_constraint", -1.0, 0.0),
+                  ("hold_rising rise_constraint", 2.5, 10.0)],
+                 [("hold_rising rise_constraint", 2.5, 10.0), ("hold_rising rise_constraint", -1.0, 0.0),
+                  ("hold_rising rise_constraint", -17.0, -20.0)]):
+        found = checks.read_reference(constraint_csv(tmp_path, rows))
+        assert checks.histograms(found) == {}
+        figures = checks.differences(found)["hold_rising rise_constraint"]
+        assert figures["count"] == 3
+        assert figures["median"] == pytest.approx(-1.0)
+        assert figures["worst"] == pytest.approx(-7.5)
+
+
+def test_setup_and_hold_are_kept_apart_from_the_delay_tables(tmp_path):
+    path = write(tmp_path / "reference.csv", "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+                 "c,CLK-Q,rising_edge,cell_rise,0 0,110,100\n"
+                 "c,CLK-D,setup_rising,rise_constraint,0 0,40,50\n"
+                 "c,CLK-D,hold_rising,rise_constraint,0 0,-10,-12\n")
+    found = checks.read_reference(path)
+    assert list(checks.histograms(found)) == ["cell_rise"]
+    assert {k: f["worst"] for k, f in checks.differences(found).items()} == \
+        {"hold_rising rise_constraint": pytest.approx(2.0), "setup_rising rise_constraint": pytest.approx(-10.0)}
+
+
 @pytest.mark.parametrize("text", [
     "cell,arc,table\n",
     "cell,arc,timing_type,table,index,own_ps,kit_ps\nc,CLK-Q,rising_edge,cell_rise,0 0,abc,100\n",
     "cell,arc,timing_type,table,index,own_ps,kit_ps\nc,CLK-Q,rising_edge,cell_rise,0 0,100,0\n",
     "cell,arc,timing_type,table,index,own_ps,kit_ps\n",
+    "cell,arc,timing_type,table,index,own_ps,kit_ps\nc,CLK-D,setup_rising,rise_constraint,0 0,40\n",
 ])
 def test_garbled_reference_fails(tmp_path, text):
     with pytest.raises(CheckError):

@@ -645,6 +645,21 @@ def growth_round(root, slope=0.22, fail_below=None):
     return run_round
 
 
+def test_hold_bracket_widens_down_from_its_lowest_skew():
+    # both first skews meet, so the next probe lies twice the first width below the lower one
+    asked_rounds = []
+    run_round = growth_round(-40.0)
+
+    def counted(asked):
+        asked_rounds.append([skew for _, skew in asked if not isinstance(skew, constraint.Long)])
+        return run_round(asked)
+
+    (value, _), = constraint.lockstep([constraint.hold_search(0.0, 6 * PS)], counted)
+    assert asked_rounds[0] == [-6 * PS, 6 * PS]
+    assert asked_rounds[1] == [pytest.approx(-18 * PS)]
+    assert value == pytest.approx(-40 * PS, abs=0.1 * PS)
+
+
 def test_near_hold_seed_closes_in_five_probes():
     rounds = []
     run_round = growth_round(-18.87)
@@ -723,6 +738,16 @@ def test_five_year_reference_holds_between_fast_and_slow_d(tmp_path):
                                                tmp_path / f"d{d_slew * 1e12:.0f}")
         found[d_slew] = probe.tcq
     assert abs(found[18.6e-12] - found[2507.4e-12]) <= 0.02 * PS, {k * 1e12: v / PS for k, v in found.items()}
+
+
+def test_index_file_reads_back_as_written(tmp_path):
+    chosen = {"constrained_pin_transition": [18.6e-12, 86.1e-12, 2507e-12],
+              "related_pin_transition": [18.6e-12, 46.6e-12, 541.6e-12, 2507e-12]}
+    path = tmp_path / "constraint_index.toml"
+    index.write_index(chosen, path, command="twilight constraint-index --cells sg13g2_dfrbp_1")
+    d_slews, clock_slews = characterise.constraint_index(path)
+    assert d_slews == pytest.approx(chosen["constrained_pin_transition"], rel=1e-9)
+    assert clock_slews == pytest.approx(chosen["related_pin_transition"], rel=1e-9)
 
 
 # seeds along a line, and probes cut where their segment stops

@@ -314,3 +314,12 @@ def test_clock_pin_alone_is_a_clock_and_capacitance_is_in_the_library_unit(build
     assert float(pin.simple("rise_capacitance")) == pytest.approx(0.002)
     assert float(pin.simple("fall_capacitance")) == pytest.approx(0.0021)
     assert float(pin.simple("capacitance")) == pytest.approx(0.0021)
+
+
+def test_flip_flop_gets_an_ff_group_and_its_outputs_their_direction(build, setup):
+    written(build, setup)
+    cell = library.liberty.read(library.build("tt", [CELL])[0]).find("cell", CELL)
+    kinds = [g.type for g in cell.groups if g.type in ("ff", "latch")]
+    assert kinds == ["ff"]
+    assert {name: cell.find("pin", name).simple("direction") for name in ("Q", "Q_N", "D")} == \
+        {"Q": "output", "Q_N": "output", "D": "input"}

@@ -20,11 +20,13 @@ set (`make lib JOBS=4`).
 
 The CI sample is sg13g2_dfrbp_1 fresh and at five years, with setup and hold at five years
 only, where the constraint gate judges them; the fresh sample holds the delay and
-capacitance tables. `.ci/run` took 2417 s on two cores (`taskset -c 0,1` on the 8-core build
-machine, empty HOME, clean clone, nothing else on those two cores): sample 2102 s, unit tests
-323 s beside it, sign-offs 51 s, checks 249 s. In that run a five-year setup and hold point
-took 24.4 probes, 68.1 ns of simulated time and 7.0 s of ngspice CPU, against the aim of 24
-probes a seeded point and 40 on average over a corner.
+capacitance tables. `.ci/run` at e16ebf7 took 3485 s on two cores (`taskset -c 0,1` on the
+8-core build machine, empty HOME, clean clone, while a `make lib JOBS=6` ran on the other six
+cores): sample 3119 s (5825 s of ngspice CPU in 1519 runs), unit tests 387 s beside it,
+sign-offs 6 and 60 s, checks 282 s. That is inside the specification's 60 minutes and over the
+45 minutes asked of CI, which signoff/pending holds. In that run a five-year setup and hold
+point took 24.4 probes, 71.8 ns of simulated time and 7.6 s of ngspice CPU, against the aim of
+24 probes a seeded point and 40 on average over a corner.
 
 A direct call of a verb needs the same environment, because a login shell may name
 another kit in PDK and the package then stops with "PDK is ...":
@@ -43,10 +45,15 @@ The unit tests set PDK themselves, so `.venv/bin/python -m pytest tests` runs in
 |---|---|---|---|
 | `twilight stress CELL` | CSV to standard output, or `--report reports/stress/CELL.md` | 0.4 s | `time twilight stress sg13g2_dfrbp_1` |
 | `twilight age CELL --years Y` | build/netlist/aged_Yy/CELL.sp | 0.4 s | `time twilight age sg13g2_dfrbp_1 --years 5` |
-| `twilight characterise --cells CELL --corners tt`, then the aged corners | build/runs/CELL/CORNER (decks, logs, waveforms), build/char/CORNER/CELL.json | about 8 min a corner with `--jobs 8`: 3000 to 3200 s of ngspice CPU, of which 2500 to 2700 s for the 380 setup and hold points (24 probes and 7 s a point) | the two corners of `make sample JOBS=8` before CI's fresh corner lost its setup and hold, 1052 s for both, while a unit test run shared the machine |
+| `twilight characterise --cells CELL --corners tt`, then the aged corners | build/runs/CELL/CORNER (decks, logs, waveforms), build/char/CORNER/CELL.json | about 23 min for both cells fresh with `--jobs 8`: 4130 s of ngspice CPU a cell, of which 3094 s for the 380 setup and hold points (24.2 probes and 8.1 s a point); 38 min for both cells at one and five years | the characterise stages of `make lib JOBS=8` at 86c2911, 1372 s fresh and 2273 s aged, with the probe's clear at 0.1 ns |
 | `twilight constraint-index --cells CELL...` | cells/constraint_index.toml, reports/constraint_index.md; runs in build/runs/CELL/CORNER/constraint_index | 17 min for both cells fresh and at five years with `--jobs 6` (4059 s of ngspice CPU) | the run that wrote reports/constraint_index.md, `scripts/stage constraint-index twilight constraint-index --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 --jobs 6` on six of the eight cores, while a CI run had the other two; `make index` runs it, `make lib` does not |
 | `twilight library --corner CORNER --cells CELL` | build/lib/CORNER/*.lib, with `--fastest` build/lib/CORNER/fastest/*.lib | 3 s | `time twilight library --corner tt --cells sg13g2_dfrbp_1` |
-| `twilight checks end-of-life --cells CELL` | reports/end_of_life.md, runs in build/runs/CELL/end_of_life (about 270 ngspice runs a cell) | 26 min a cell with `--jobs 7` | the end-of-life stage of `make lib JOBS=7`, 52 min for both cells while a characterise run of 4 jobs shared the machine |
+| `twilight checks end-of-life --cells CELL` | reports/end_of_life.md, runs in build/runs/CELL/end_of_life (about 200 ngspice runs a cell) | 400 s for both cells with `--jobs 8`, about 1300 s of ngspice CPU a cell (2591 s in 404 runs), against about 4100 s a cell before the longest-phase check ran at 20 ps | the end-of-life stage at 86c2911, run after `make lib JOBS=8` on the same build |
+| `twilight checks step-error --cell CELL --corners tt aged_5y` | reports/step_error.md, runs in build/runs/CELL/CORNER/step_error | 453 s with `--jobs 8` (1728 s of ngspice CPU in 39 runs) | the step-error stage at 86c2911, after the end-of-life stage |
+
+`make lib` of both cells took 4855 s on the 8-core build machine at 86c2911, stage by stage
+in doc/design_review.rst (P4): over the specification's 60 minutes, which signoff/pending
+holds with the next levers.
 
 The other checks (`twilight checks aged-vs-fresh`, `fastest-twin`, `yosys-map`,
 `pending`) read libraries and print their verdicts, each in a few seconds.

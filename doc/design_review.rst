@@ -376,12 +376,12 @@ Review of the characterise package, the time step, the end-of-life cost and the 
    * - P2
      - A delay deck's step of up to 20 ps moved delay by up to 1.12 ps and transition by 0.64 ps from 12 fF up, against a 1 ps step with reltol 1e-4.
      - serious
-     - Delay steps are a tenth of the expected output transition between 2 and 4 ps, and ``twilight checks step-error`` holds a fixed list of points to a tenth of each bound. Worst errors in ``make lib`` at 86c2911: delay 0.084 ps, transition 0.080 ps, setup 0.080 ps, hold 0.205 ps (bounds 0.2, 0.2, 0.3, 0.3 ps); STEP_RERUN.
+     - Delay steps are a tenth of the expected output transition between 2 and 4 ps, and ``twilight checks step-error`` holds a fixed list of points to a tenth of each bound. Worst errors in ``make lib`` at 86c2911: delay 0.084 ps, transition 0.080 ps, setup 0.080 ps, hold 0.205 ps (bounds 0.2, 0.2, 0.3, 0.3 ps); at e16ebf7, with the 0.25 ns clear, the same but hold 0.203 ps (``reports/step_error.md``).
      - ``twilight checks step-error`` in ``make lib`` (``reports/step_error.md``); ``tests/test_step_error.py`` (a case just past each bound, a missing reference run)
    * - P3
      - The end-of-life scan cost about 4100 s of ngspice CPU a cell, 2900 s of it in 50 longest-phase checks at the delay deck's step.
      - serious
-     - The longest-phase check runs at a 20 ps step, and the knock-out bisections gallop up from the end of life. In ``make lib`` at 86c2911 the scan of both cells took 2591 s of ngspice CPU in 404 runs (about 1300 s a cell, 400 s wall on 8 cores). Every age of ``reports/end_of_life.md`` stayed the same under both K anchors and both clocks (6.56 and 7.78 years for both cells), the same 14 removals restore function, and the ages without each moved by at most 0.02 years.
+     - The longest-phase check runs at a 20 ps step, and the knock-out bisections gallop up from the end of life. In ``make lib`` at 86c2911 the scan of both cells took 2591 s of ngspice CPU in 404 runs (about 1300 s a cell, 400 s wall on 8 cores). Every age of ``reports/end_of_life.md`` stayed the same under both K anchors and both clocks (6.56 and 7.78 years for both cells), the same 14 removals restore function, and the ages without each moved by at most 0.02 years. At e16ebf7 the same scan took 2311 s in 404 runs and gave the same report.
      - ``tests/test_end_of_life.py`` (the gallop); the end-of-life stage of ``make lib``
    * - P4
      - ``make lib`` of the two cells is over the 60 minutes on 8 cores: at 86c2911, 4855 s (netlists 2 s; fresh 1372 s wall, 9483 s ngspice CPU in 3017 runs; aged 2273 s, 16984 s in 5355 runs; library 7 s; constraint gate 330 s, 1987 s in 926 runs; end of life 400 s, 2591 s in 404 runs; step check 453 s, 1728 s in 39 runs; the gate stopped that run at one year (P5), and its last two stages then ran with the same commands outside make).

@@ -17,38 +17,38 @@ At the stopped-clock end of life under the kept anchor, each TDDB resistor and e
 
 | cell | end of life (years) | fails first: removals that move it furthest | to (years) |
 |---|---|---|---|
-| sg13g2_dfrbp_1 | 6.56 | resistor of XN12, resistor of XN13, resistor of XP10, resistor of XP12, shift of XN12 | 6.70 |
-| sg13g2_dfrbp_2 | 6.56 | resistor of XN12, resistor of XP10, resistor of XP12, shift of XN12, resistor of XN13 | 6.70 |
+| sg13g2_dfrbp_1 | 6.56 | resistor of XN12, resistor of XN13, resistor of XP10, resistor of XP12, shift of XN12, shift of XN13, resistor of XN14, resistor of XN15, shift of XP10, resistor of XP14, resistor of XP15 | 6.69 |
+| sg13g2_dfrbp_2 | 6.56 | resistor of XN12, resistor of XP10, resistor of XP12, shift of XN12, resistor of XN13, shift of XN13, resistor of XN14, resistor of XN15, shift of XP10, resistor of XP14, resistor of XP15 | 6.69 |
 
 | cell | age (years) | removed | device | TSP | R_GD | dVth (mV) | end of life without it (years) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XN12 | 0.5 | 410kOhm | 60.9 | 6.70 |
-| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XN13 | 1 | 12.8kOhm | 52.3 | 6.70 |
-| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XP10 | 0.5 | 410kOhm | 46.6 | 6.70 |
-| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XP12 | 0.5 | 410kOhm | 46.6 | 6.70 |
-| sg13g2_dfrbp_1 | 6.56 | shift source | XN12 | 0.5 | 410kOhm | 60.9 | 6.67 |
-| sg13g2_dfrbp_1 | 6.56 | shift source | XN13 | 1 | 12.8kOhm | 52.3 | 6.64 |
-| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XN14 | 0.5 | 410kOhm | 60.9 | 6.64 |
-| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XN15 | 0.5 | 410kOhm | 60.9 | 6.64 |
-| sg13g2_dfrbp_1 | 6.56 | shift source | XP10 | 0.5 | 410kOhm | 46.6 | 6.64 |
-| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XP14 | 0.5 | 410kOhm | 46.6 | 6.64 |
-| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XP15 | 0.5 | 410kOhm | 46.6 | 6.64 |
-| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XN11 | 0.5 | 410kOhm | 60.9 | 6.62 |
-| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XP11 | 0.25 | 13.1MegOhm | 41.5 | 6.59 |
-| sg13g2_dfrbp_1 | 6.56 | shift source | XP11 | 0.25 | 13.1MegOhm | 41.5 | 6.59 |
+| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XN12 | 0.5 | 410kOhm | 60.9 | 6.69 |
+| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XN13 | 1 | 12.8kOhm | 52.3 | 6.69 |
+| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XP10 | 0.5 | 410kOhm | 46.6 | 6.69 |
+| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XP12 | 0.5 | 410kOhm | 46.6 | 6.69 |
+| sg13g2_dfrbp_1 | 6.56 | shift source | XN12 | 0.5 | 410kOhm | 60.9 | 6.66 |
+| sg13g2_dfrbp_1 | 6.56 | shift source | XN13 | 1 | 12.8kOhm | 52.3 | 6.66 |
+| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XN14 | 0.5 | 410kOhm | 60.9 | 6.66 |
+| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XN15 | 0.5 | 410kOhm | 60.9 | 6.66 |
+| sg13g2_dfrbp_1 | 6.56 | shift source | XP10 | 0.5 | 410kOhm | 46.6 | 6.66 |
+| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XP14 | 0.5 | 410kOhm | 46.6 | 6.66 |
+| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XP15 | 0.5 | 410kOhm | 46.6 | 6.66 |
+| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XN11 | 0.5 | 410kOhm | 60.9 | 6.61 |
+| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XP11 | 0.25 | 13.1MegOhm | 41.5 | 6.61 |
+| sg13g2_dfrbp_1 | 6.56 | shift source | XP11 | 0.25 | 13.1MegOhm | 41.5 | 6.61 |
 | sg13g2_dfrbp_1 | 6.56 | 48 other removals of 62 | | | | | still fails |
-| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XN12 | 0.5 | 410kOhm | 60.9 | 6.70 |
-| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XP10 | 0.5 | 410kOhm | 46.6 | 6.70 |
-| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XP12 | 0.5 | 410kOhm | 46.6 | 6.70 |
-| sg13g2_dfrbp_2 | 6.56 | shift source | XN12 | 0.5 | 410kOhm | 60.9 | 6.67 |
-| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XN13 | 1 | 12.8kOhm | 52.3 | 6.67 |
-| sg13g2_dfrbp_2 | 6.56 | shift source | XN13 | 1 | 12.8kOhm | 52.3 | 6.64 |
-| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XN14 | 0.5 | 410kOhm | 60.9 | 6.64 |
-| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XN15 | 0.5 | 410kOhm | 60.9 | 6.64 |
-| sg13g2_dfrbp_2 | 6.56 | shift source | XP10 | 0.5 | 410kOhm | 46.6 | 6.64 |
-| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XP14 | 0.5 | 410kOhm | 46.6 | 6.64 |
-| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XP15 | 0.5 | 410kOhm | 46.6 | 6.64 |
-| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XN11 | 0.5 | 410kOhm | 60.9 | 6.62 |
-| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XP11 | 0.25 | 13.1MegOhm | 41.5 | 6.59 |
-| sg13g2_dfrbp_2 | 6.56 | shift source | XP11 | 0.25 | 13.1MegOhm | 41.5 | 6.59 |
+| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XN12 | 0.5 | 410kOhm | 60.9 | 6.69 |
+| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XP10 | 0.5 | 410kOhm | 46.6 | 6.69 |
+| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XP12 | 0.5 | 410kOhm | 46.6 | 6.69 |
+| sg13g2_dfrbp_2 | 6.56 | shift source | XN12 | 0.5 | 410kOhm | 60.9 | 6.66 |
+| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XN13 | 1 | 12.8kOhm | 52.3 | 6.66 |
+| sg13g2_dfrbp_2 | 6.56 | shift source | XN13 | 1 | 12.8kOhm | 52.3 | 6.66 |
+| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XN14 | 0.5 | 410kOhm | 60.9 | 6.66 |
+| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XN15 | 0.5 | 410kOhm | 60.9 | 6.66 |
+| sg13g2_dfrbp_2 | 6.56 | shift source | XP10 | 0.5 | 410kOhm | 46.6 | 6.66 |
+| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XP14 | 0.5 | 410kOhm | 46.6 | 6.66 |
+| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XP15 | 0.5 | 410kOhm | 46.6 | 6.66 |
+| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XN11 | 0.5 | 410kOhm | 60.9 | 6.61 |
+| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XP11 | 0.25 | 13.1MegOhm | 41.5 | 6.61 |
+| sg13g2_dfrbp_2 | 6.56 | shift source | XP11 | 0.25 | 13.1MegOhm | 41.5 | 6.61 |
 | sg13g2_dfrbp_2 | 6.56 | 48 other removals of 62 | | | | | still fails |

@@ -101,8 +101,8 @@ must start from on a fast clock edge, and then makes the probed clock edge with 
 clock slew and D's change with the table's D slew. The fast edge is there for every probe,
 also those that start low, because T_CQ depends on what the probe before left behind. In a
 trial without it, the same probe read T_CQ 0.64 ps apart after a capture of 1 and after a
-capture of 0. The clear lasts 0.25 ns. At 0.1 ns a node of the one-year sg13g2_dfrbp_2 still
-held what the probe before had left: setup fall at D 18.6 ps and clock 470.1 ps, skew 0, read
+capture of 0. The clear lasts 0.25 ns. At 0.1 ns a probe of the one-year sg13g2_dfrbp_2 still
+depended on the probe before it: setup fall at D 18.6 ps and clock 470.1 ps, skew 0, read
 T_DQ 0.19 ps higher after a probe that ended with Q at 1 than after one that ended at 0, and a
 setup fitted through such samples moved by up to 0.48 ps with the order of its probes (the
 first-row check of the constraint gate at one year, ``make lib`` at 86c2911). The spread of that

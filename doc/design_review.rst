@@ -381,7 +381,7 @@ Review of the characterise package, the time step, the end-of-life cost and the 
    * - P3
      - The end-of-life scan cost about 4100 s of ngspice CPU a cell, 2900 s of it in 50 longest-phase checks at the delay deck's step.
      - serious
-     - The longest-phase check runs at a 20 ps step, and the knock-out bisections gallop up from the end of life. In ``make lib`` at 86c2911 the scan of both cells took 2591 s of ngspice CPU in 404 runs (about 1300 s a cell, 400 s wall on 8 cores). Every age of ``reports/end_of_life.md`` stayed the same under both K anchors and both clocks (6.56 and 7.78 years for both cells), the same 14 removals restore function, and the ages without each moved by at most 0.02 years. At e16ebf7 the same scan took 2311 s in 404 runs and gave the same report.
+     - The longest-phase check runs at a 20 ps step, and the knock-out bisections gallop up from the end of life. In ``make lib`` at 86c2911 the scan of both cells took 2591 s of ngspice CPU in 404 runs (about 1300 s a cell, 400 s wall on 8 cores). Every age of ``reports/end_of_life.md`` stayed the same under both K anchors and both clocks (6.56 and 7.78 years for both cells), the same 14 removals restore function, and the ages without each moved by at most 0.02 years. At e16ebf7 the same scan took 2311 s in 404 runs, its first minutes beside the end of the gate stage and ``make signoff``, and gave the same report.
      - ``tests/test_end_of_life.py`` (the gallop); the end-of-life stage of ``make lib``
    * - P4
      - ``make lib`` of the two cells is over the 60 minutes on 8 cores: at 86c2911, 4855 s (netlists 2 s; fresh 1372 s wall, 9483 s ngspice CPU in 3017 runs; aged 2273 s, 16984 s in 5355 runs; library 7 s; constraint gate 330 s, 1987 s in 926 runs; end of life 400 s, 2591 s in 404 runs; step check 453 s, 1728 s in 39 runs; the gate stopped that run at one year (P5), and its last two stages then ran with the same commands outside make).
@@ -389,7 +389,7 @@ Review of the characterise package, the time step, the end-of-life cost and the 
      - None yet; it stands in ``signoff/pending`` with the stage figures and the next levers. Setup and hold take about 75 percent of the characterise stages (3094 s of 4129 s ngspice CPU for the fresh sg13g2_dfrbp_1, 380 points at 24.2 probes and 8.1 s a point).
      - ``scripts/stage`` lines of ``make lib``; ``signoff/pending``
    * - P5
-     - The first-row check of the constraint gate failed at one year in ``make lib`` at 86c2911: 14 of 160 seeded first-row values lay more than 0.1 ps from the unseeded search, up to 0.478 ps (setup fall of sg13g2_dfrbp_2 at clock 470.1 ps). A probe read T_DQ 0.19 ps higher after a probe that ended with Q at 1 than after one that ended at 0, because the 0.1 ns clear left a node of the one-year cell unsettled, and a setup fitted through such samples moves with the order of its probes. At five years the same check passed at 0.068 ps.
+     - The first-row check of the constraint gate failed at one year in ``make lib`` at 86c2911: 14 of 160 seeded first-row values lay more than 0.1 ps from the unseeded search, up to 0.478 ps (setup fall of sg13g2_dfrbp_2 at clock 470.1 ps). A probe read T_DQ 0.19 ps higher after a probe that ended with Q at 1 than after one that ended at 0, with the 0.1 ns clear (trial rounds; which node carries it was not run down), and a setup fitted through such samples moves with the order of its probes. At five years the same check passed at 0.068 ps.
      - serious
      - The clear lasts 0.25 ns; over six preceding probes the same probe then spreads by 0.0003 ps (0.0032 ps at 0.15 ns, 0.001 ps at 0.2 ns). In ``make lib`` at e16ebf7 the one-year first row then agreed within 0.001 ps for setup fall (0.478 ps before) and 0.098 ps for hold fall; two of its 160 points still miss 0.1 ps, setup rise of sg13g2_dfrbp_2 at clock 46.6 ps by 0.180 ps and hold rise of sg13g2_dfrbp_1 at clock 216 ps by 0.169 ps (0.165 ps at 86c2911, so not the clear). They stand in ``signoff/pending`` as a listed miss, and ``make lib`` stops at the gate until they pass; the 3 ps gate itself passed at every age (worst 1.34 ps).
      - ``tests/test_constraint.py::test_probe_does_not_remember_the_last_q_of_the_probe_before_at_one_year``; ``twilight checks constraint-gate`` in ``make lib``
@@ -404,7 +404,7 @@ Review of the characterise package, the time step, the end-of-life cost and the 
      - A short test for each, each seen to fail on its mutant applied to a copy of the package. A new draw of 40 mutants, seed 20261227, over every module (operators, comparisons and constants changed one at a time, each run against the test files that import its module, at e16ebf7) killed 20. Tests for five of the survivors (the hold bracket widening down from its lowest skew, the index file read back, the first run's folder and the retry's, the ff group, the output pins' direction) each failed on their mutant, which makes 25 of 40. Of the other 15, ten change only message, report or log text or an argparse word that no test parses, two move a float comparison onto equality, and three stay open: the capacitance deck's level after the stop for a pin that rests high, the number of clock slews in the end-of-life deck, and the index measurement's test for the fastest line, which no unit test runs.
      - ``tests/test_constraint.py``, ``tests/test_characterise.py``, ``tests/test_loading.py``, ``tests/test_stress.py``, ``tests/test_library.py``
    * - P8
-     - CI is over the 45 minutes asked of it: 3485 s on two cores at e16ebf7 (sample 3119 s, 5825 s of ngspice CPU in 1519 runs; unit tests 387 s beside it; sign-offs 66 s; checks 282 s), while a ``make lib`` of six jobs had the other six cores; 2417 s at 69d8591 before the shorter delay steps and the longer clear. The specification's 60 minutes hold, with little to spare.
+     - CI is over the 45 minutes asked of it: 3485 s on two cores at e16ebf7 (sample 3119 s, 5825 s of ngspice CPU in 1519 runs; unit tests 387 s beside it; sign-offs 66 s; checks 282 s), while a ``make lib`` of six jobs had the other six cores; 2417 s at 69d8591 before the shorter delay steps and the longer clear, with nothing on the other cores; the share of each in the growth was not measured. At 578a508 on eight cores with nothing else running, CI took 1248 s. The specification's 60 minutes hold, with little to spare.
      - serious
      - None yet; it stands in ``signoff/pending`` with the stage figures and the next levers.
      - ``.ci/run`` on a clean clone under ``taskset -c 0,1``

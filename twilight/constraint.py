@@ -39,8 +39,8 @@ NEAR_HOLD = 1.6 * PS              # about an extrapolated seed or a first row at
 WIDE_HOLD = (-200 * PS, 200 * PS, 40 * PS)
 
 # deck timing
-CLEAR = 0.25e-9                   # clear pulse at the start of each probe: at 0.1 ns a node of the one-year
-                                  # sg13g2_dfrbp_2 kept the previous probe's final Q, and T_DQ moved 0.19 ps
+CLEAR = 0.25e-9                   # clear pulse at the start of each probe: at 0.1 ns a probe of the one-year
+                                  # sg13g2_dfrbp_2 read T_DQ 0.19 ps higher after a probe that ended with Q at 1
 QUIET = 0.35e-9                   # after the release or the first clock fall, before D or the clock moves
 FIRST_EDGE = 0.25e-9              # fast clock edge after the release that stores the level Q starts from
 FIRST_HIGH = 0.25e-9

@@ -19,8 +19,14 @@ CORNERS := tt $(foreach y,$(AGES),aged_$(y)y)
 SAMPLE_CELLS := sg13g2_dfrbp_1
 SAMPLE_CORNERS := tt aged_5y
 
+# every Liberty file we write: the libraries, their fastest twins and the per-cell parts they merge
+WRITTEN = build/lib/*/*.lib build/lib/*/fastest/*.lib build/lib/*/cells/*.lib build/lib/*/fastest/cells/*.lib
+
+# flat margin of the margin report, against which the five-year tables are held
+MARGIN := 1.1
+
 .PHONY: lib index test unit unit-stage sample sample-stage signoff checks pending reports lock clean fault-pmos-sign fault-memory-nodes \
-	fault-exponents fault-constraint-edges
+	fault-exponents fault-constraint-edges fault-liberty-writer fault-liberty-scale
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -34,6 +40,9 @@ lib: $(VENV)/installed
 	$(STAGE) characterise-fresh $(TWILIGHT) characterise --cells $(CELLS) --corners tt --jobs $(JOBS)
 	$(STAGE) characterise-aged $(TWILIGHT) characterise --cells $(CELLS) --corners $(filter-out tt,$(CORNERS)) --jobs $(JOBS)
 	$(STAGE) library $(MAKE) --no-print-directory libraries LIB_CELLS="$(CELLS)" LIB_CORNERS="$(CORNERS)"
+	$(STAGE) round-trip $(TWILIGHT) liberty roundtrip --kit $(WRITTEN)
+	$(STAGE) margin $(TWILIGHT) checks margin --fresh build/lib/tt --aged build/lib/aged_5y --cells $(CELLS) \
+	  --factor $(MARGIN) --out reports/margin.md
 	$(STAGE) output-loading $(TWILIGHT) checks output-loading --cells $(CELLS) --corners $(CORNERS)
 	$(STAGE) constraint-gate $(TWILIGHT) checks constraint-gate --cells $(CELLS) --corners $(CORNERS) \
 	  --jobs $(JOBS) --out reports/constraint_gate.md
@@ -60,6 +69,7 @@ test: $(VENV)/installed
 	$(MAKE) --no-print-directory -j2 unit-stage sample-stage
 	$(STAGE) signoff-fresh signoff run signoff/ci-fresh.toml
 	$(STAGE) signoff-aged signoff run signoff/ci-aged.toml
+	$(STAGE) round-trip $(TWILIGHT) liberty roundtrip --kit $(WRITTEN)
 	$(STAGE) checks $(MAKE) --no-print-directory checks
 	$(STAGE) pending $(TWILIGHT) checks pending signoff/pending
 
@@ -98,6 +108,12 @@ fault-exponents: $(VENV)/installed
 
 fault-constraint-edges: $(VENV)/installed
 	$(PY) -m pytest -q tests/test_constraint.py -k "hand_deck"
+
+fault-liberty-writer: $(VENV)/installed
+	$(PY) -m pytest -q tests/test_liberty.py tests/test_toolkit.py -k "round_trip"
+
+fault-liberty-scale: $(VENV)/installed
+	$(PY) -m pytest -q tests/test_toolkit.py -k "scale"
 
 # full sign-off, after make lib
 signoff:

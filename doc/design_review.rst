@@ -413,3 +413,63 @@ Review of the characterise package, the time step, the end-of-life cost and the 
      - minor
      - Constraint rows are read apart and reported as ours minus the kit's in ps (median and worst per timing type and table), beside the percent histograms of the delay and transition tables; a kit value that is not positive is still refused in a delay table.
      - ``tests/test_checks.py`` (both orders, zero and negative kit values, a short constraint row)
+
+Review of the Liberty toolkit
+-----------------------------
+
+A fresh review of the toolkit's plan, given the specification and the plan only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - A library or part from an earlier run outlives a build that stopped (a failed point, a stale record), and sign-off or a timing run then reads the older file; a cell dead at an age keeps its part, or its twin keeps it.
+     - serious
+     - ``twilight library`` deletes the library and the parts of every named cell when it stops for any reason, deletes the part of a cell that does not work, and deletes the library where no cell works. The main library and its twin are built by the same code from the same records, and ``twilight checks fastest-twin`` fails on a cell that is in one and not the other. A library merges exactly the parts written in the same call, for the named cells.
+     - ``tests/test_library.py`` (a build that stops, a cell that stops working, the merge of its parts)
+   * - K2
+     - The round trip reads the file and its written text with the same parser, so a parser that misreads the input (a value split in two, a lost token) writes and reads its own mistake back unchanged.
+     - serious
+     - A second reading with a plain tokenizer and a brace stack, outside the lark grammar, compares each group's statements in the input and in the written text, which the proof then needs as well. An OpenSTA comparison of both files was not taken up, since OpenSTA leaves out the ff, statetable and wire-load groups that the statement reading covers.
+     - ``tests/test_toolkit.py`` (a parser that misreads its input, the tokenizer on a split value); fault ``liberty_writer_first_name``
+   * - K3
+     - A table with a letter in a number, a short row, a falling index or an undefined template parses and round-trips, since values are kept as text; OpenSTA only warns and Yosys reads it.
+     - serious
+     - Every toolkit command and the round trip check each table (plain decimal numbers, rows and columns as the table's or template's indices, each index rising, a template that exists or scalar) and stop with the file and line; every file a command writes is checked before it is written.
+     - ``tests/test_toolkit.py`` with ``tests/cases/liberty_table_*.lib``
+   * - K4
+     - Comments are not kept, so a notice written as a file comment would be lost in a merge.
+     - serious
+     - None needed: the notice is the library's and every aged cell's ``comment`` attribute, which the parser keeps as written.
+     - ``tests/test_library.py::test_aged_library_and_its_cells_carry_the_notice_after_the_merge``
+   * - K5
+     - A flat factor on a setup or hold table that crosses zero moves the negative entries the optimistic way, and an aged-over-fresh ratio near zero sets any covering factor.
+     - serious
+     - Ratios and the covering factor use only entries whose fresh value is above zero, the report says when no factor covers a kind, and it gives the least flat adder in ps beside the factor.
+     - ``tests/test_margin.py``
+   * - K6
+     - A margin report of clock to output and setup alone reads as if the factor covered ageing, while a hold time moved 15.2 ps in five years in the plan's review (G2).
+     - serious
+     - Hold is compared under the same factor and reported with its adder.
+     - ``tests/test_margin.py``; ``reports/margin.md``
+   * - K7
+     - Two clock-to-output arcs of one pin that differ only in ``when`` would be matched against each other's aged twin.
+     - minor
+     - The margin's key holds ``when``; an arc in one library and not the other, a repeated key, another index or another size stops the report.
+     - ``tests/test_margin.py``
+   * - K8
+     - A scaled library keeps its templates' indices in the old unit.
+     - minor
+     - Scale converts template indices by their variables, and refuses an unknown variable.
+     - ``tests/test_toolkit.py`` (one unit alone, both units); fault ``scale_load_axis_in_time``
+   * - K9
+     - A part that keeps the kit's ``default_wire_load`` without its wire-load groups names a group that is not there.
+     - minor
+     - None needed for our parts, whose header takes no wire-load attribute; a kit subset keeps every group outside the cells except unused templates.
+     - ``tests/test_toolkit.py::test_subset_of_the_shipped_library_without_our_cells``

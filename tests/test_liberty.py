@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from twilight import kit, liberty
+from twilight import kit, liberty, toolkit
 from twilight.liberty import Attribute, Group, LibertyError
 
 CASES = Path(__file__).parent / "cases"
@@ -16,7 +16,7 @@ def small():
 
 def run(*argv):
     parser = argparse.ArgumentParser(prog="twilight")
-    liberty.register(parser.add_subparsers(dest="command", required=True))
+    toolkit.register(parser.add_subparsers(dest="command", required=True))
     args = parser.parse_args(list(argv))
     return args.run(args)
 
@@ -266,14 +266,6 @@ def test_header_of_shipped_typical_library():
     assert header.transition_index[0] == 0.0186 and header.transition_index[-1] == 2.5074
     assert header.load_index[0] == 0.001 and header.load_index[-1] == 0.3
     assert {g.type for g in header.group.groups} == {"operating_conditions", "lu_table_template"}
-
-
-def test_shipped_typical_round_trip():
-    path = kit.stdcell_liberty()
-    tree = liberty.read(path)
-    assert len(tree.findall("cell")) > 0
-    again = liberty.parse(liberty.write(tree), "written")
-    assert liberty.difference(tree, again) is None
 
 
 # Command line

@@ -7,7 +7,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, end_of_life, gate, kit, liberty, loading, step_error
+from . import cells, end_of_life, gate, kit, liberty, loading, margin, step_error
 from .characterise import ROOT
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -351,6 +351,7 @@ def register(subparsers):
 
     loading.register(actions)
     gate.register(actions)
+    margin.register(actions)
     step_error.register(actions)
 
     life = actions.add_parser("end-of-life", help="age at which each cell stops working, and the device that fails first",

@@ -11,8 +11,6 @@ attributes before its sub-groups.
 
 import numbers
 import re
-import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -457,66 +455,3 @@ def read_header(path=None, template=DELAY_TEMPLATE):
         library._fail("the file does not hold a library group")
     return header_of(library, path, template)
 
-
-# Command line
-
-def register(subparsers):
-    parser = subparsers.add_parser("liberty", help="parse and round-trip Liberty files")
-    actions = parser.add_subparsers(dest="action", required=True)
-
-    check = actions.add_parser("check", help="parse, count groups and cells")
-    check.add_argument("files", nargs="+", type=Path)
-    check.set_defaults(run=run_check)
-
-    roundtrip = actions.add_parser("roundtrip", help="parse, write, parse again, compare")
-    roundtrip.add_argument("files", nargs="+", type=Path)
-    roundtrip.set_defaults(run=run_roundtrip)
-
-
-def _counts(tree):
-    groups = sum(1 for _ in tree.walk())
-    return groups, len(tree.findall("cell"))
-
-
-def run_check(args):
-    failed = 0
-    for path in args.files:
-        start = time.perf_counter()
-        try:
-            tree = read(path)
-        except LibertyError as error:
-            print(error, file=sys.stderr)
-            failed += 1
-            continue
-        groups, cells = _counts(tree)
-        print(f"{path}: {tree.label()}, {groups} groups, {cells} cells, "
-              f"{time.perf_counter() - start:.2f} s")
-    return 1 if failed else 0
-
-
-def run_roundtrip(args):
-    failed = 0
-    for path in args.files:
-        try:
-            start = time.perf_counter()
-            first = read(path)
-            parsed = time.perf_counter()
-            text = write(first)
-            written = time.perf_counter()
-            second = parse(text, f"{path} (written)")
-            again = time.perf_counter()
-        except LibertyError as error:
-            print(error, file=sys.stderr)
-            failed += 1
-            continue
-
-        found = difference(first, second)
-        if found:
-            print(f"{path}: round trip differs at {found}", file=sys.stderr)
-            failed += 1
-            continue
-        groups, cells = _counts(first)
-        print(f"{path}: identical after round trip, {groups} groups, {cells} cells, "
-              f"parse {parsed - start:.2f} s, write {written - parsed:.2f} s, "
-              f"parse again {again - written:.2f} s")
-    return 1 if failed else 0

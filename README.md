@@ -55,6 +55,15 @@ The unit tests set PDK themselves, so `.venv/bin/python -m pytest tests` runs in
 in doc/design_review.rst (P4): over the specification's 60 minutes, which signoff/pending
 holds with the next levers.
 
+`make lib` then holds every Liberty file it wrote and the six shipped sg13g2_stdcell files to
+the round trip (`twilight liberty roundtrip --kit`, about a second a shipped file), and writes
+reports/margin.md (`twilight checks margin`), which holds the five-year clock-to-output,
+setup and hold tables against the fresh ones under a flat 10 percent margin.
+
+The Liberty toolkit (`twilight liberty check`, `roundtrip`, `subset`, `merge`, `scale`) reads
+any Liberty file and writes a new one whose first line names the command, never over its input
+or into the kit. doc/liberty.rst gives the operations and the units that scale converts.
+
 The other checks (`twilight checks aged-vs-fresh`, `fastest-twin`, `yosys-map`,
 `pending`) read libraries and print their verdicts, each in a few seconds.
 `twilight checks output-loading` reads the records in build/char and writes
@@ -76,7 +85,8 @@ refuses a result whose netlist, constants or decks have changed since.
 
 ## Libraries
 
-`make lib` writes one library per age into build/lib/CORNER. Each delay and transition
+`make lib` writes one library per age into build/lib/CORNER, as the merge of one file a cell
+in build/lib/CORNER/cells, and sign-off reads the merged library. Each delay and transition
 entry is taken with the measured output at the table load and every other output unloaded,
 the common use of Q_N. A twin library in build/lib/CORNER/fastest holds per entry the
 fastest of the other output unloaded, at the table load and at the largest table load
@@ -147,4 +157,4 @@ What is not built or not met yet stands in signoff/pending, which CI prints.
 | reports/ | short generated reports |
 | designs/ | small designs for the Yosys check |
 | tests/ | unit tests, tests/cases (our inputs), tests/fixtures (taken from elsewhere), tests/faults |
-| doc/ | the ageing model, the characterisation conditions and the design review |
+| doc/ | the ageing model, the characterisation conditions, the Liberty toolkit and the design review |

@@ -30,11 +30,11 @@ def test_entries_by_hand():
     assert (rise.fresh, rise.margin, rise.aged) == pytest.approx((250, 275, 300))
     assert rise.short == pytest.approx(25)
     # setup fall at D slew 500 ps and clock slew 400 ps: 190 ps fresh, 209 ps, 200 ps aged
-    setup = found[("setup", "fall_constraint", "pin slew 500 ps, clock slew 400 ps")]
+    setup = found[("setup", "fall_constraint", "D slew 500 ps, CLK slew 400 ps")]
     assert (setup.pin, setup.related) == ("D", "CLK")
     assert setup.short == pytest.approx(-9)
     # hold rise at D slew 20 ps and clock slew 30 ps: -20 ps fresh, -22 ps under the margin, -10 ps aged
-    hold = found[("hold", "rise_constraint", "pin slew 20 ps, clock slew 30 ps")]
+    hold = found[("hold", "rise_constraint", "D slew 20 ps, CLK slew 30 ps")]
     assert (hold.fresh, hold.margin, hold.aged) == pytest.approx((-20, -22, -10))
     # transitions are not compared
     assert {e.table for e in found.values()} == {"cell_rise", "cell_fall", "rise_constraint", "fall_constraint"}
@@ -52,7 +52,7 @@ def test_summaries_by_hand():
     total = margin.summarise(setup)
     assert (total.optimistic, total.pessimistic) == (3, 5)
     assert total.worst_short.short == pytest.approx(11)
-    assert total.worst_short.point == "pin slew 20 ps, clock slew 30 ps"
+    assert total.worst_short.point == "D slew 20 ps, CLK slew 30 ps"
     factor, over = margin.covering(setup)
     assert factor == pytest.approx(1.21) and over == pytest.approx(29.9)
     assert margin.adder(setup) == pytest.approx((21, 11))
@@ -61,7 +61,7 @@ def test_summaries_by_hand():
     total = margin.summarise(hold)
     assert (total.optimistic, total.pessimistic, total.not_positive) == (7, 1, 6)
     assert total.worst_short.short == pytest.approx(13)
-    assert total.worst_short.point == "pin slew 500 ps, clock slew 30 ps"
+    assert total.worst_short.point == "D slew 500 ps, CLK slew 30 ps"
     assert margin.covering(hold) == (None, None)
     assert margin.adder(hold) == pytest.approx((10, 10))
     assert margin.adder([e for e in entries() if e.kind == "clock to output"]) == pytest.approx((50, 40))
@@ -148,7 +148,7 @@ def test_report_headline_and_command(tmp_path, capsys):
     assert "The least flat factor that covers every entry is 1.210, which then lies up to 29.90 ps over" in text
     assert "The least flat adder is 21.00 ps, which lies up to 11.00 ps over the aged value." in text
     assert ("**Hold.** A flat 10 percent is optimistic in 7 of 8 entries (worst 13.00 ps short, case_ff D "
-            "rise_constraint at pin slew 500 ps, clock slew 30 ps)") in text
+            "rise_constraint at D slew 500 ps, CLK slew 30 ps)") in text
     assert "No flat factor covers every entry, because a fresh value at or below zero grows." in text
     assert "of twilight_ff_case are scaled by 1.1 with `twilight liberty scale` and held entry by entry against twilight_ff_case_aged." in text
     assert ("| case_ff | Q | CLK | rising_edge/falling_edge | cell_rise | 4 | 2 | 25.00 | slew 200 ps, load 1 fF | 2 | "

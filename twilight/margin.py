@@ -26,8 +26,8 @@ KINDS = {
 AXES = {
     "input_net_transition": "slew",
     "total_output_net_capacitance": "load",
-    "constrained_pin_transition": "pin slew",
-    "related_pin_transition": "clock slew",
+    "constrained_pin_transition": "constrained pin slew",
+    "related_pin_transition": "related pin slew",
 }
 
 
@@ -103,7 +103,7 @@ def _values(table):
 
 
 def compare(fresh, aged, cells, factor):
-    """Every clock-to-output and setup entry of the named cells, fresh, under the margin, and aged."""
+    """Every clock-to-output, setup and hold entry of the named cells, fresh, under the margin, and aged."""
     if not (isinstance(factor, (int, float)) and math.isfinite(factor) and factor > 0):
         raise MarginError(f"the factor must be a positive number, not {factor!r}")
     if _units(fresh) != _units(aged):
@@ -145,11 +145,14 @@ def _entries(name, kind, key, tables, templates, time_unit, capacitance_unit):
         if len(table) != rows or any(len(row) != columns for row in table):
             raise MarginError(f"{name} {key}: the {side} table is not {rows} by {columns}")
 
+    # constraint axes by their pins, such as D slew and CLK slew
+    names = {"constrained_pin_transition": f"{key[0]} slew", "related_pin_transition": f"{key[1]} slew"}
+
     def label(axis, value):
-        label, variable, _ = axis
+        short, variable, _ = axis
         if variable == "total_output_net_capacitance":
-            return f"{label} {value * capacitance_unit * 1e15:g} fF"
-        return f"{label} {value * time_unit * 1e12:g} ps"
+            return f"{short} {value * capacitance_unit * 1e15:g} fF"
+        return f"{names.get(variable, short)} {value * time_unit * 1e12:g} ps"
 
     ps = time_unit * 1e12
     made = []

@@ -19,7 +19,8 @@ def entries(factor=1.1):
 
 def entry(fresh, aged, factor=1.1, point="p"):
     # the margin as the scaled library writes it, to ten digits
-    return Entry("c", "Q", "CLK", "setup", "rise_constraint", point, fresh, float(f"{fresh * factor:.10g}"), aged)
+    return Entry("c", "Q", "CLK", "setup", "setup_rising", "rise_constraint", point, fresh,
+                 float(f"{fresh * factor:.10g}"), aged)
 
 
 def test_entries_by_hand():
@@ -84,11 +85,13 @@ def test_worst_entries_in_either_order(order):
     factor, over = margin.covering(made)
     assert factor == pytest.approx(1.2) and over == pytest.approx(20)
     assert margin.adder(made) == pytest.approx((20, 20))
+    assert (total.least_shift, total.greatest_shift) == pytest.approx((0, 20))
 
 
 def test_a_fresh_value_at_or_below_zero():
     total = margin.summarise([entry(-10, -5), entry(100, 105)])
     assert total.not_positive == 1 and total.least_ratio == total.greatest_ratio == pytest.approx(1.05)
+    assert (total.least_shift, total.greatest_shift) == pytest.approx((5, 5))
     assert margin.covering([entry(-10, -5), entry(100, 105)]) == (None, None)
     assert margin.covering([entry(-10, -12), entry(100, 105)])[0] == pytest.approx(1.05)
 
@@ -151,6 +154,10 @@ def test_report_headline_and_command(tmp_path, capsys):
             "rise_constraint at D slew 500 ps, CLK slew 30 ps)") in text
     assert "No flat factor covers every entry, because a fresh value at or below zero grows." in text
     assert "of twilight_ff_case are scaled by 1.1 with `twilight liberty scale` and held entry by entry against twilight_ff_case_aged." in text
-    assert ("| case_ff | Q | CLK | rising_edge/falling_edge | cell_rise | 4 | 2 | 25.00 | slew 200 ps, load 1 fF | 2 | "
-            "20.00 | slew 20 ps, load 100 fF | 1.050 to 1.200 |") in text
+    assert ("| case_ff | Q | CLK | rising_edge | cell_rise | 4 | 2 | 25.00 | slew 200 ps, load 1 fF | 2 | "
+            "20.00 | slew 20 ps, load 100 fF | 1.050 to 1.200 times |") in text
+    assert ("| case_ff | D | CLK | setup_rising | rise_constraint | 4 | 2 | 11.00 | D slew 20 ps, CLK slew 30 ps | 2 | "
+            "5.00 | D slew 500 ps, CLK slew 30 ps | +10.00 to +21.00 ps |") in text
+    assert ("| case_ff | D | CLK | hold_rising | fall_constraint | 4 | 3 | 2.50 | D slew 500 ps, CLK slew 30 ps | 1 | "
+            "1.00 | D slew 500 ps, CLK slew 400 ps | +0.00 to +0.00 ps |") in text
     assert "**Clock to output.**" in capsys.readouterr().out

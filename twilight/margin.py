@@ -41,6 +41,7 @@ class Entry:
     pin: str
     related: str
     kind: str
+    timing_type: str
     table: str
     point: str
     fresh: float  # ps
@@ -159,7 +160,7 @@ def _entries(name, kind, key, tables, templates, time_unit, capacitance_unit):
     for i in range(rows):
         for j in range(columns):
             point = f"{label(grid[0], grid[0][2][i])}, {label(grid[1], grid[1][2][j])}"
-            made.append(Entry(name, key[0], key[1], kind, key[3], point, values["fresh"][i][j] * ps,
+            made.append(Entry(name, key[0], key[1], kind, key[2], key[3], point, values["fresh"][i][j] * ps,
                               values["margin"][i][j] * ps, values["aged"][i][j] * ps))
     return made
 
@@ -175,6 +176,9 @@ class Summary:
     least_ratio: float | None
     greatest_ratio: float | None
     not_positive: int
+    # aged minus fresh, ps
+    least_shift: float
+    greatest_shift: float
 
 
 def summarise(entries):
@@ -188,7 +192,8 @@ def summarise(entries):
         worst_short=max(short, key=lambda e: e.short) if short else None,
         worst_over=min(over, key=lambda e: e.short) if over else None,
         least_ratio=min(ratios) if ratios else None, greatest_ratio=max(ratios) if ratios else None,
-        not_positive=len(entries) - len(ratios))
+        not_positive=len(entries) - len(ratios),
+        least_shift=min(e.aged - e.fresh for e in entries), greatest_shift=max(e.aged - e.fresh for e in entries))
 
 
 def adder(entries):
@@ -255,27 +260,29 @@ def report(entries, factor, command, run, fresh_name, aged_name):
         lines += [sentence, ""]
 
     lines += [
+        "Per table: clock-to-output entries as aged over fresh, setup and hold as aged minus fresh, since a "
+        "constraint that crosses zero has no meaningful ratio.",
+        "",
         "| cell | pin | related | timing type | table | entries | optimistic | worst short (ps) | at | "
-        "pessimistic | worst over (ps) | at | aged / fresh |",
+        "pessimistic | worst over (ps) | at | aged against fresh |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     keys = []
     for e in entries:
-        key = (e.cell, e.pin, e.related, e.kind, e.table)
+        key = (e.cell, e.pin, e.related, e.kind, e.timing_type, e.table)
         if key not in keys:
             keys.append(key)
     for key in keys:
-        chosen = [e for e in entries if (e.cell, e.pin, e.related, e.kind, e.table) == key]
+        chosen = [e for e in entries if (e.cell, e.pin, e.related, e.kind, e.timing_type, e.table) == key]
         total = summarise(chosen)
-        timing_type = KINDS[key[3]][0]
         short = (f"{total.worst_short.short:.2f} | {total.worst_short.point}" if total.worst_short else "none | ")
         over = (f"{-total.worst_over.short:.2f} | {total.worst_over.point}" if total.worst_over else "none | ")
-        ratio = (f"{total.least_ratio:.3f} to {total.greatest_ratio:.3f}" if total.least_ratio is not None
-                 else "n/a")
-        if total.not_positive:
-            ratio += f" ({total.not_positive} fresh at or below zero)"
-        lines.append(f"| {key[0]} | {key[1]} | {key[2]} | {'/'.join(timing_type)} | {key[4]} | {total.entries} | "
-                     f"{total.optimistic} | {short} | {total.pessimistic} | {over} | {ratio} |")
+        if key[3] == "clock to output":
+            against = f"{total.least_ratio:.3f} to {total.greatest_ratio:.3f} times"
+        else:
+            against = f"{total.least_shift:+.2f} to {total.greatest_shift:+.2f} ps"
+        lines.append(f"| {key[0]} | {key[1]} | {key[2]} | {key[4]} | {key[5]} | {total.entries} | "
+                     f"{total.optimistic} | {short} | {total.pessimistic} | {over} | {against} |")
     return "\n".join(lines) + "\n"
 
 

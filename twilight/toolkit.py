@@ -79,7 +79,7 @@ def subset(library, keep=None, drop=None, name=None):
     wanted = list(keep if keep is not None else drop)
     missing = [cell for cell in wanted if cell not in present]
     if missing:
-        _fail(f"no cell {', '.join(missing)} in library {library.label()}", library)
+        _fail(f"no cell {', '.join(missing)} in {library.label()}", library)
 
     def kept(cell):
         return (_cell_name(cell) in wanted) == (keep is not None)

@@ -404,7 +404,7 @@ Review of the characterise package, the time step, the end-of-life cost and the 
      - A short test for each, each seen to fail on its mutant applied to a copy of the package. A new draw of 40 mutants, seed 20261227, over every module (operators, comparisons and constants changed one at a time, each run against the test files that import its module, at e16ebf7) killed 20. Tests for five of the survivors (the hold bracket widening down from its lowest skew, the index file read back, the first run's folder and the retry's, the ff group, the output pins' direction) each failed on their mutant, which makes 25 of 40. Of the other 15, ten change only message, report or log text or an argparse word that no test parses, two move a float comparison onto equality, and three stay open: the capacitance deck's level after the stop for a pin that rests high, the number of clock slews in the end-of-life deck, and the index measurement's test for the fastest line, which no unit test runs.
      - ``tests/test_constraint.py``, ``tests/test_characterise.py``, ``tests/test_loading.py``, ``tests/test_stress.py``, ``tests/test_library.py``
    * - P8
-     - CI is over the 45 minutes asked of it: 3485 s on two cores at e16ebf7 (sample 3119 s, 5825 s of ngspice CPU in 1519 runs; unit tests 387 s beside it; sign-offs 66 s; checks 282 s), while a ``make lib`` of six jobs had the other six cores; 2417 s at 69d8591 before the shorter delay steps and the longer clear, with nothing on the other cores; the share of each in the growth was not measured. At 578a508 on eight cores with nothing else running, CI took 1248 s. The specification's 60 minutes hold, with little to spare.
+     - CI is over the 45 minutes asked of it: 3485 s on two cores at e16ebf7 (sample 3119 s, 5825 s of ngspice CPU in 1519 runs; unit tests 387 s beside it; sign-offs 66 s; checks 282 s), while a ``make lib`` of six jobs had the other six cores; 2417 s at 69d8591 before the shorter delay steps and the longer clear, with nothing on the other cores; the share of each in the growth was not measured. At 578a508 on eight cores with nothing else running, CI took 1248 s. At 79d5fa3, on two cores with nothing else running, it took 3336 s (sample 2987 s, 5594 s of ngspice CPU), so the other cores' load made little of the difference. The specification's 60 minutes hold, with little to spare.
      - serious
      - None yet; it stands in ``signoff/pending`` with the stage figures and the next levers.
      - ``.ci/run`` on a clean clone under ``taskset -c 0,1``

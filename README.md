@@ -20,12 +20,12 @@ set (`make lib JOBS=4`).
 
 The CI sample is sg13g2_dfrbp_1 fresh and at five years, with setup and hold at five years
 only, where the constraint gate judges them; the fresh sample holds the delay and
-capacitance tables. `.ci/run` at e16ebf7 took 3485 s on two cores (`taskset -c 0,1` on the
-8-core build machine, empty HOME, clean clone, while a `make lib JOBS=6` ran on the other six
-cores): sample 3119 s (5825 s of ngspice CPU in 1519 runs), unit tests 387 s beside it,
-sign-offs 6 and 60 s, checks 282 s. That is inside the specification's 60 minutes and over the
-45 minutes asked of CI, which signoff/pending holds. In that run a five-year setup and hold
-point took 24.4 probes, 71.8 ns of simulated time and 7.6 s of ngspice CPU, against the aim of
+capacitance tables. `.ci/run` at 79d5fa3 took 3336 s on two cores (`taskset -c 0,1` on the
+8-core build machine, empty HOME, clean clone, nothing else running): sample 2987 s (5594 s of
+ngspice CPU in 1519 runs), unit tests 491 s beside it, sign-offs 6 and 62 s, the round trip
+9 s, checks 257 s. That is inside the specification's 60 minutes and over the 45 minutes asked
+of CI, which signoff/pending holds. At e16ebf7, with a `make lib JOBS=6` on the other six cores,
+it took 3485 s, and a five-year setup and hold point there took 24.4 probes, 71.8 ns of simulated time and 7.6 s of ngspice CPU, against the aim of
 24 probes a seeded point and 40 on average over a corner.
 
 A direct call of a verb needs the same environment, because a login shell may name
@@ -48,7 +48,7 @@ The unit tests set PDK themselves, so `.venv/bin/python -m pytest tests` runs in
 | `twilight characterise --cells CELL --corners tt`, then the aged corners | build/runs/CELL/CORNER (decks, logs, waveforms), build/char/CORNER/CELL.json | about 23 min for both cells fresh with `--jobs 8`: 4130 s of ngspice CPU a cell, of which 3094 s for the 380 setup and hold points (24.2 probes and 8.1 s a point); 38 min for both cells at one and five years | the characterise stages of `make lib JOBS=8` at 86c2911, 1372 s fresh and 2273 s aged, with the probe's clear at 0.1 ns, beside a mutant run at nice 19 |
 | `twilight constraint-index --cells CELL...` | cells/constraint_index.toml, reports/constraint_index.md; runs in build/runs/CELL/CORNER/constraint_index | 17 min for both cells fresh and at five years with `--jobs 6` (4059 s of ngspice CPU) | the run that wrote reports/constraint_index.md, `scripts/stage constraint-index twilight constraint-index --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 --jobs 6` on six of the eight cores, while a CI run had the other two; `make index` runs it, `make lib` does not |
 | `twilight library --corner CORNER --cells CELL` | build/lib/CORNER/cells/CELL.lib, one a cell, and their merge build/lib/CORNER/*.lib; with `--fastest` the same under build/lib/CORNER/fastest | 3 s | `time twilight library --corner tt --cells sg13g2_dfrbp_1` |
-| `twilight liberty roundtrip --kit FILE...` | the time of each file's round trip, on standard output | 10.9 s for the 18 files of the two cells' libraries and the six shipped files, 1.4 to 1.9 s a shipped file of 1.7 MB | the round-trip stage on the libraries of `make lib`, at 4b481d5 |
+| `twilight liberty roundtrip --kit FILE...` | the time of each file's round trip, on standard output | 9.8 s for the 18 files of the two cells' libraries and the six shipped files, 1.4 to 1.7 s a shipped file of 1.7 MB (typical 1.42 s: parse 0.65, write 0.01, parse again 0.55, second reading 0.21) | the round-trip stage on the libraries of `make lib`, at 1e9940a on one core while CI had two others |
 | `twilight checks margin --fresh build/lib/tt --aged build/lib/aged_5y --cells CELL... --factor 1.1` | reports/margin.md | 0.3 s for both cells | the same libraries, at 4b481d5 |
 | `twilight checks end-of-life --cells CELL` | reports/end_of_life.md, runs in build/runs/CELL/end_of_life (about 200 ngspice runs a cell) | 400 s for both cells with `--jobs 8`, about 1300 s of ngspice CPU a cell (2591 s in 404 runs), against about 4100 s a cell before the longest-phase check ran at 20 ps | the end-of-life stage at 86c2911, run after `make lib JOBS=8` on the same build, beside short trial runs and a mutant run at nice 19 |
 | `twilight checks step-error --cell CELL --corners tt aged_5y` | reports/step_error.md, runs in build/runs/CELL/CORNER/step_error | 453 s with `--jobs 8` (1728 s of ngspice CPU in 39 runs) | the step-error stage at 86c2911, after the end-of-life stage |

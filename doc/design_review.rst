@@ -431,15 +431,15 @@ A fresh review of the toolkit's plan, given the specification and the plan only.
    * - K1
      - A library or part from an earlier run outlives a build that stopped (a failed point, a stale record), and sign-off or a timing run then reads the older file; a cell dead at an age keeps its part, or its twin keeps it.
      - serious
-     - ``twilight library`` deletes the library and the parts of every named cell when it stops for any reason, deletes the part of a cell that does not work, and deletes the library where no cell works. The main library and its twin are built by the same code from the same records, and ``twilight checks fastest-twin`` fails on a cell that is in one and not the other. A library merges exactly the parts written in the same call, for the named cells.
+     - ``twilight library`` deletes the library and the parts of every named cell when it stops for any reason, deletes the part of a cell that does not work, and deletes the library where no cell works. The main library and its twin are built by the same code from the same records, and ``twilight checks fastest-twin`` fails on a named cell that is missing from either (run on a twin subset to sg13g2_dfrbp_1 alone). A library merges exactly the parts written in the same call, for the named cells.
      - ``tests/test_library.py`` (a build that stops, a cell that stops working, the merge of its parts)
    * - K2
      - The round trip reads the file and its written text with the same parser, so a parser that misreads the input (a value split in two, a lost token) writes and reads its own mistake back unchanged.
      - serious
-     - A second reading with a plain tokenizer and a brace stack, outside the lark grammar, compares each group's statements in the input and in the written text, which the proof then needs as well. An OpenSTA comparison of both files was not taken up, since OpenSTA leaves out the ff, statetable and wire-load groups that the statement reading covers.
+     - A second reading with a plain tokenizer and a brace stack, outside the lark grammar, compares each group's statements in the input and in the written text, which the proof then needs as well. An OpenSTA comparison of both files was not taken up: in the review's trial run OpenSTA's written Liberty left out the ff, statetable and wire-load groups, which the statement reading covers.
      - ``tests/test_toolkit.py`` (a parser that misreads its input, the tokenizer on a split value); fault ``liberty_writer_first_name``
    * - K3
-     - A table with a letter in a number, a short row, a falling index or an undefined template parses and round-trips, since values are kept as text; OpenSTA only warns and Yosys reads it.
+     - A table with a letter in a number, a short row, a falling index or an undefined template parses and round-trips, since values are kept as text; in the review's trial runs OpenSTA only warned and Yosys read it.
      - serious
      - Every toolkit command and the round trip check each table (plain decimal numbers, rows and columns as the table's or template's indices, each index rising, a template that exists or scalar) and stop with the file and line; every file a command writes is checked before it is written.
      - ``tests/test_toolkit.py`` with ``tests/cases/liberty_table_*.lib``

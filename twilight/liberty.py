@@ -388,6 +388,14 @@ def unit_factor(text, base):
     return float(match.group(1)) * PREFIXES[match.group(2)]
 
 
+def capacitance_unit(library):
+    """Factor to F of a library's capacitive_load_unit (1, pf)."""
+    load = library.complex("capacitive_load_unit")
+    if len(load) != 2:
+        library._fail(f"capacitive_load_unit has {len(load)} values, not 2")
+    return _checked(library, unit_factor, unquote(load[0]) + unquote(load[1]), "f")
+
+
 def _checked(group, convert, *args):
     try:
         return convert(*args)
@@ -420,11 +428,7 @@ def header_of(library, path, template=DELAY_TEMPLATE):
 
     for name, base in UNITS.items():
         fields[name] = _checked(library, unit_factor, library.simple(name), base)
-    load = library.complex("capacitive_load_unit")
-    if len(load) != 2:
-        library._fail(f"capacitive_load_unit has {len(load)} values, not 2")
-    unit = unquote(load[0]) + unquote(load[1])
-    fields["capacitive_load_unit"] = _checked(library, unit_factor, unit, "f")
+    fields["capacitive_load_unit"] = capacitance_unit(library)
 
     for name in ("nom_process", "nom_voltage", "nom_temperature"):
         fields[name] = _number(library, name)

@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 from pathlib import Path
 
 from . import LABEL, ageing, cells, characterise, kit, liberty, toolkit
@@ -355,7 +354,7 @@ def build(corner, cell_names, out=None, fastest=False):
     path = Path(out or folder / f"{name}.lib")
     parts_folder = path.parent / "cells"
     try:
-        return _build(corner, cell_names, path, fastest)
+        return _build(corner, cell_names, name, path, fastest)
     except Exception:
         path.unlink(missing_ok=True)
         for cell in cell_names:
@@ -363,8 +362,7 @@ def build(corner, cell_names, out=None, fastest=False):
         raise
 
 
-def _build(corner, cell_names, path, fastest):
-    name = library_name(corner, fastest)
+def _build(corner, cell_names, name, path, fastest):
     parts_folder = path.parent / "cells"
     years = parse_corner(corner).years
     header = liberty.read_header()
@@ -444,15 +442,10 @@ def cell_library(record, header, area, name, years, fastest):
 
 
 def _write(path, tree, comment):
-    """Write a library and hold it to the round-trip proof."""
-    text = liberty.write(tree, comment=comment)
-    found = liberty.difference(tree, liberty.parse(text, path))
-    if found:
-        raise LibraryError(f"{path}: the written text does not parse back to the same tree, at {found}")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
+    try:
+        toolkit.save(tree, path, comment)
+    except liberty.LibertyError as error:
+        raise LibraryError(str(error)) from None
 
 
 def command(args):

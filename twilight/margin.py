@@ -55,11 +55,7 @@ class Entry:
 
 
 def _units(library):
-    time = liberty.unit_factor(library.simple("time_unit"), "s")
-    values = library.complex("capacitive_load_unit")
-    if len(values) != 2:
-        raise MarginError(f"{library.source}: capacitive_load_unit has {len(values)} values, not 2")
-    return time, liberty.unit_factor("".join(unquote(v) for v in values), "f")
+    return liberty.unit_factor(library.simple("time_unit"), "s"), liberty.capacitance_unit(library)
 
 
 def _tables(cell, kind):
@@ -84,19 +80,14 @@ def _tables(cell, kind):
 
 
 def _grid(table, templates):
-    """Index values of a table with their axis names, from the table or its template."""
-    template = templates.get(unquote(table.names[0])) if table.names else None
-    axes = []
-    for number in (1, 2):
-        index = f"index_{number}"
-        held = [g for g in (table, template) if g is not None and any(a.name == index for a in g.attributes)]
-        if not held:
-            raise MarginError(f"{table.source}:{table.line}: {table.label()} has no {index}")
-        variable = unquote(template.simple(f"variable_{number}")) if template else None
+    """Index values of a two-axis table with their axis names."""
+    axes = toolkit.table_axes(table, templates)
+    if len(axes) != 2:
+        raise MarginError(f"{table.source}:{table.line}: {table.label()} has {len(axes)} axes, not 2")
+    for variable, _ in axes:
         if variable not in AXES:
             raise MarginError(f"{table.source}:{table.line}: {table.label()}: unknown variable {variable}")
-        axes.append((AXES[variable], variable, liberty.floats(held[0].complex(index)[0])))
-    return axes
+    return [(AXES[variable], variable, index) for variable, index in axes]
 
 
 def _values(table):
@@ -112,7 +103,7 @@ def compare(fresh, aged, cells, factor):
     time_unit, capacitance_unit = _units(fresh)
     scaled = toolkit.scale(fresh, factor=factor, tables=[t for _, names in KINDS.values() for t in names],
                            timing_types=[t for types, _ in KINDS.values() for t in types])
-    templates = {name: toolkit._templates(library) for name, library in
+    templates = {name: toolkit.templates(library) for name, library in
                  (("fresh", fresh), ("aged", aged))}
 
     entries = []

@@ -206,13 +206,10 @@ def scale(library, time_unit=None, capacitance_unit=None, factor=None, tables=()
         time_factor = liberty.unit_factor(old, "s") / new
         result._attribute("time_unit", False).values = [_unit_text(old, time_unit)]
     if capacitance_unit is not None:
-        attribute = result._attribute("capacitive_load_unit", True)
-        if len(attribute.values) != 2:
-            _fail(f"capacitive_load_unit has {len(attribute.values)} values, not 2", result)
-        old = liberty.unit_factor("".join(unquote(v) for v in attribute.values), "f")
+        old = liberty.capacitance_unit(result)
         capacitance_factor = old / liberty.unit_factor(capacitance_unit, "f")
         number, unit = _split_unit(capacitance_unit)
-        attribute.values = [number, unit]
+        result._attribute("capacitive_load_unit", True).values = [number, unit]
     _scale_units(result, time_factor, capacitance_factor)
     return result
 
@@ -222,7 +219,8 @@ def _split_unit(text):
     return digits, text[len(digits):].lower()
 
 
-def _templates(library):
+def templates(library):
+    """Templates of a library by name."""
     return {unquote(g.names[0]): g for g in library.groups if _is_template(g) and g.names}
 
 
@@ -240,14 +238,14 @@ def _variable_factor(template, index, group, time_factor, capacitance_factor):
 
 
 def _scale_units(library, time_factor, capacitance_factor):
-    templates = _templates(library)
+    named = templates(library)
     for group in library.walk():
         table = any(a.name == "values" for a in group.attributes)
         template = None
         if _is_template(group):
             template = group
         elif table and group.names:
-            template = templates.get(unquote(group.names[0]))
+            template = named.get(unquote(group.names[0]))
         for attribute in group.attributes:
             if attribute.name in INDICES and (table or _is_template(group)):
                 _scale_attribute(attribute, _variable_factor(
@@ -310,11 +308,31 @@ def _table_numbers(value, group, attribute):
     return [float(item) for item in items]
 
 
+def table_axes(group, named):
+    """Template variable and index values of each axis of a table, from the table or its template.
+
+    The table must name a defined template (or scalar), and each index must rise."""
+    name = unquote(group.names[0]) if group.names else ""
+    template = named.get(name)
+    if template is None and name != "scalar":
+        _fail(f"{group.label()}: template {name or '(none)'} is not defined", group)
+    dimensions = sum(1 for a in template.attributes if a.name.startswith("variable_")) if template else 0
+    axes = []
+    for number in range(1, dimensions + 1):
+        index = f"index_{number}"
+        held = [(g, a) for g in (group, template) for a in g.attributes if a.name == index]
+        if not held:
+            _fail(f"{group.label()}: no {index} in the table or its template", group)
+        variable = [a for a in template.attributes if a.name == f"variable_{number}"]
+        axes.append((unquote(variable[0].values[0]) if variable else None, _rising(*held[0])))
+    return axes
+
+
 def check_tables(library):
     """Every table names a defined template (or scalar), holds numbers only, and has as many
     rows and columns as its indices; every index rises. Returns the number of tables."""
-    templates = _templates(library)
-    for template in templates.values():
+    named = templates(library)
+    for template in named.values():
         for attribute in template.attributes:
             if attribute.name in INDICES:
                 _rising(template, attribute)
@@ -325,25 +343,13 @@ def check_tables(library):
         if not values or _is_template(group):
             continue
         count += 1
-        name = unquote(group.names[0]) if group.names else ""
-        template = templates.get(name)
-        if template is None and name != "scalar":
-            _fail(f"{group.label()}: template {name or '(none)'} is not defined", group)
-
-        sizes = []
-        dimensions = sum(1 for a in template.attributes if a.name.startswith("variable_")) if template else 0
-        for number in range(1, dimensions + 1):
-            index = f"index_{number}"
-            held = [a for g in (group, template) for a in g.attributes if a.name == index]
-            if not held:
-                _fail(f"{group.label()}: no {index} in the table or its template", group)
-            sizes.append(len(_rising(group if held[0] in group.attributes else template, held[0])))
+        sizes = [len(index) for _, index in table_axes(group, named)]
 
         rows = [_table_numbers(value, group, values[0]) for value in values[0].values]
         shape = [len(row) for row in rows]
-        if dimensions == 0:
+        if not sizes:
             wanted = [1]
-        elif dimensions == 1:
+        elif len(sizes) == 1:
             wanted = [sizes[0]]
         else:
             wanted = [sizes[-1]] * math.prod(sizes[:-1])
@@ -450,6 +456,21 @@ def shipped_files():
 
 # Command line
 
+def save(tree, path, comment):
+    """Write a tree after checking its tables and that its text parses back to the same tree;
+    the file is replaced only when both hold."""
+    check_tables(tree)
+    text = liberty.write(tree, comment=comment)
+    found = liberty.difference(tree, liberty.parse(text, path))
+    if found:
+        raise LibertyError(f"the written text does not parse back to the same tree, at {found}", path)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    partial.replace(path)
+
+
 def write_file(tree, out, inputs, command):
     out = Path(out)
     resolved = out.resolve()
@@ -458,11 +479,7 @@ def write_file(tree, out, inputs, command):
             raise LibertyError(f"{out} is an input; write the result elsewhere")
     if resolved.is_relative_to(kit.root().resolve()):
         raise LibertyError(f"{out} lies in the installed kit, which is only read")
-    check_tables(tree)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    partial = out.with_name(out.name + ".partial")
-    partial.write_text(liberty.write(tree, comment=f"Generated by `{command}`"))
-    partial.replace(out)
+    save(tree, out, f"Generated by `{command}`")
     print(f"wrote {out}")
 
 

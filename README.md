@@ -58,7 +58,7 @@ in doc/design_review.rst (P4): over the specification's 60 minutes, which signof
 holds with the next levers.
 
 `make lib` then holds every Liberty file it wrote and the six shipped sg13g2_stdcell files to
-the round trip (`twilight liberty roundtrip --kit`, about a second a shipped file), and writes
+the round trip (`twilight liberty roundtrip --kit`, 1.4 to 1.7 s a shipped file in the run the table above names), and writes
 reports/margin.md (`twilight checks margin`), which holds the five-year clock-to-output,
 setup and hold tables against the fresh ones under a flat 10 percent margin.
 

@@ -14,13 +14,16 @@ CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2
 AGES := 1 5 10
 CORNERS := tt $(foreach y,$(AGES),aged_$(y)y)
 
-# CI sample: setup and hold at five years only, where the constraint gate judges them; the
-# fresh corner has its delay and capacitance tables
+# CI sample: every table on the window of cells/ci_window.toml, fresh and at five years, under
+# library names and folders of the window's own (build/ci_window)
 SAMPLE_CELLS := sg13g2_dfrbp_1
 SAMPLE_CORNERS := tt aged_5y
+WINDOW := ci_window
+SAMPLE_LIBS := build/$(WINDOW)/lib
 
 # every Liberty file we write: the libraries, their fastest twins and the per-cell parts they merge
 WRITTEN = build/lib/*/*.lib build/lib/*/fastest/*.lib build/lib/*/cells/*.lib build/lib/*/fastest/cells/*.lib
+WINDOW_WRITTEN = $(subst build/lib/,$(SAMPLE_LIBS)/,$(WRITTEN))
 
 # flat margin of the margin report, against which the five-year tables are held
 MARGIN := 1.1
@@ -40,6 +43,7 @@ lib: $(VENV)/installed
 	$(STAGE) characterise-fresh $(TWILIGHT) characterise --cells $(CELLS) --corners tt --jobs $(JOBS)
 	$(STAGE) characterise-aged $(TWILIGHT) characterise --cells $(CELLS) --corners $(filter-out tt,$(CORNERS)) --jobs $(JOBS)
 	$(STAGE) library $(MAKE) --no-print-directory libraries LIB_CELLS="$(CELLS)" LIB_CORNERS="$(CORNERS)"
+	$(STAGE) release-index $(TWILIGHT) checks release-index $(WRITTEN)
 	$(STAGE) round-trip $(TWILIGHT) liberty roundtrip --kit $(WRITTEN)
 	$(STAGE) margin $(TWILIGHT) checks margin --fresh build/lib/tt --aged build/lib/aged_5y --cells $(CELLS) \
 	  --factor $(MARGIN) --out reports/margin.md
@@ -60,8 +64,8 @@ netlists: $(VENV)/installed
 
 libraries: $(VENV)/installed
 	for corner in $(LIB_CORNERS); do \
-	  $(TWILIGHT) library --corner $$corner --cells $(LIB_CELLS) || exit 1; \
-	  $(TWILIGHT) library --corner $$corner --cells $(LIB_CELLS) --fastest || exit 1; done
+	  $(TWILIGHT) library --corner $$corner --cells $(LIB_CELLS) $(LIB_WINDOW) || exit 1; \
+	  $(TWILIGHT) library --corner $$corner --cells $(LIB_CELLS) $(LIB_WINDOW) --fastest || exit 1; done
 
 # tests: unit tests, the CI sample characterised afresh, sign-off and our own checks. The unit
 # tests run one process, so the sample shares the machine with them.
@@ -69,7 +73,7 @@ test: $(VENV)/installed
 	$(MAKE) --no-print-directory -j2 unit-stage sample-stage
 	$(STAGE) signoff-fresh signoff run signoff/ci-fresh.toml
 	$(STAGE) signoff-aged signoff run signoff/ci-aged.toml
-	$(STAGE) round-trip $(TWILIGHT) liberty roundtrip --kit $(WRITTEN)
+	$(STAGE) round-trip $(TWILIGHT) liberty roundtrip --kit $(WINDOW_WRITTEN)
 	$(STAGE) checks $(MAKE) --no-print-directory checks
 	$(STAGE) pending $(TWILIGHT) checks pending signoff/pending
 
@@ -82,18 +86,24 @@ unit-stage: $(VENV)/installed
 sample-stage: $(VENV)/installed
 	$(STAGE) sample $(MAKE) --no-print-directory sample
 
+# the fresh corner first, whose setup and hold seed the aged searches
 sample: $(VENV)/installed
 	$(MAKE) --no-print-directory netlists NETLIST_CELLS="$(SAMPLE_CELLS)" NETLIST_AGES=5
-	$(TWILIGHT) characterise --cells $(SAMPLE_CELLS) --corners tt --jobs $(JOBS) --no-constraints
-	$(TWILIGHT) characterise --cells $(SAMPLE_CELLS) --corners $(filter-out tt,$(SAMPLE_CORNERS)) --jobs $(JOBS)
-	$(MAKE) --no-print-directory libraries LIB_CELLS="$(SAMPLE_CELLS)" LIB_CORNERS="$(SAMPLE_CORNERS)"
+	$(TWILIGHT) characterise --cells $(SAMPLE_CELLS) --corners tt --jobs $(JOBS) --window $(WINDOW)
+	$(TWILIGHT) characterise --cells $(SAMPLE_CELLS) --corners $(filter-out tt,$(SAMPLE_CORNERS)) --jobs $(JOBS) \
+	  --window $(WINDOW)
+	$(MAKE) --no-print-directory libraries LIB_CELLS="$(SAMPLE_CELLS)" LIB_CORNERS="$(SAMPLE_CORNERS)" \
+	  LIB_WINDOW="--window $(WINDOW)"
 
 checks: $(VENV)/installed
-	$(TWILIGHT) checks aged-vs-fresh --fresh build/lib/tt --aged build/lib/aged_5y --cells $(SAMPLE_CELLS)
-	$(TWILIGHT) checks fastest-twin --libs build/lib/tt build/lib/aged_5y --cells $(SAMPLE_CELLS)
-	$(TWILIGHT) checks yosys-map --libs build/lib/tt build/lib/aged_5y build/lib/tt/fastest build/lib/aged_5y/fastest
-	$(TWILIGHT) checks output-loading --cells $(SAMPLE_CELLS) --corners $(SAMPLE_CORNERS) --out build/output_loading.md
-	$(TWILIGHT) checks constraint-gate --cells $(SAMPLE_CELLS) --corners aged_5y --jobs $(JOBS) --out build/constraint_gate.md
+	$(TWILIGHT) checks aged-vs-fresh --fresh $(SAMPLE_LIBS)/tt --aged $(SAMPLE_LIBS)/aged_5y --cells $(SAMPLE_CELLS)
+	$(TWILIGHT) checks fastest-twin --libs $(SAMPLE_LIBS)/tt $(SAMPLE_LIBS)/aged_5y --cells $(SAMPLE_CELLS)
+	$(TWILIGHT) checks yosys-map --libs $(SAMPLE_LIBS)/tt $(SAMPLE_LIBS)/aged_5y $(SAMPLE_LIBS)/tt/fastest \
+	  $(SAMPLE_LIBS)/aged_5y/fastest
+	$(TWILIGHT) checks output-loading --cells $(SAMPLE_CELLS) --corners $(SAMPLE_CORNERS) --window $(WINDOW) \
+	  --out build/output_loading.md
+	$(TWILIGHT) checks constraint-gate --cells $(SAMPLE_CELLS) --corners $(SAMPLE_CORNERS) --window $(WINDOW) \
+	  --jobs $(JOBS) --out build/constraint_gate.md
 
 # own tests that sign-off runs on copies with a planted fault (tests/faults)
 fault-pmos-sign: $(VENV)/installed
@@ -115,8 +125,9 @@ fault-liberty-writer: $(VENV)/installed
 fault-liberty-scale: $(VENV)/installed
 	$(PY) -m pytest -q tests/test_toolkit.py -k "scale"
 
-# full sign-off, after make lib
-signoff:
+# full sign-off, after make lib, of libraries on the whole release index only
+signoff: $(VENV)/installed
+	$(TWILIGHT) checks release-index $(WRITTEN)
 	signoff run signoff/fresh.toml
 	signoff run signoff/aged.toml
 

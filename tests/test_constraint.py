@@ -353,7 +353,7 @@ def test_first_row_must_equal_an_unseeded_search(monkeypatch, tmp_path, offset, 
     monkeypatch.setattr(gate, "constraint_tables", lambda *args: tables)
     monkeypatch.setattr(gate.liberty, "read", lambda path: None)
     monkeypatch.setattr(gate.liberty, "unit_factor", lambda *args: 1e-9)
-    monkeypatch.setattr(gate, "BUILD", tmp_path)
+    monkeypatch.setattr(characterise.corners, "BUILD", tmp_path)
 
     class Library:
         def simple(self, name):
@@ -385,7 +385,7 @@ def test_gate_fails_a_search_that_fails(monkeypatch, tmp_path):
             return "1ns"
     monkeypatch.setattr(gate, "constraint_tables", lambda *args: tables)
     monkeypatch.setattr(gate.liberty, "read", lambda path: Library())
-    monkeypatch.setattr(gate, "BUILD", tmp_path)
+    monkeypatch.setattr(characterise.corners, "BUILD", tmp_path)
 
     def direct(*args):
         raise SearchError("no bracket of least T_DQ after 8 widening rounds")

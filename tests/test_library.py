@@ -18,7 +18,6 @@ CELL = "sg13g2_dfrbp_1"
 def build(tmp_path, monkeypatch):
     """A build folder of its own, with the five-year case netlist as the aged one."""
     monkeypatch.setattr(characterise.corners, "BUILD", tmp_path)
-    monkeypatch.setattr(library, "BUILD", tmp_path)
     aged = tmp_path / "netlist" / "aged_5y" / f"{CELL}.sp"
     aged.parent.mkdir(parents=True)
     shutil.copy(CASES / "sg13g2_dfrbp_1_aged_5y.sp", aged)

@@ -4,7 +4,7 @@ import copy
 
 import pytest
 
-from twilight import cli, library, loading
+from twilight import characterise, cli, library, loading
 
 CELL = "sg13g2_dfrbp_1"
 
@@ -90,7 +90,7 @@ def test_missing_or_garbled_states_fail(spoil, message):
 
 
 def test_missing_record_fails_the_command(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(library, "BUILD", tmp_path)
+    monkeypatch.setattr(characterise.corners, "BUILD", tmp_path)
     out = tmp_path / "report.md"
     status = cli.main(["checks", "output-loading", "--cells", CELL, "--corners", "tt", "--out", str(out)])
     assert status == 1 and not out.exists()
@@ -101,7 +101,7 @@ def test_missing_record_fails_the_command(tmp_path, monkeypatch, capsys):
 def records(monkeypatch):
     """report() on records given here, with their hashes taken as current."""
     given = {}
-    monkeypatch.setattr(loading, "read_record", lambda corner, name: given[(corner, name)])
+    monkeypatch.setattr(loading, "read_record", lambda corner, name, window="": given[(corner, name)])
     monkeypatch.setattr(loading, "check_sources", lambda path, record: None)
     return given
 

@@ -7,7 +7,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, end_of_life, gate, kit, liberty, loading, margin, step_error
+from . import cells, end_of_life, gate, kit, liberty, library, loading, margin, step_error
 from .characterise import ROOT
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -348,6 +348,13 @@ def register(subparsers):
     reference.add_argument("--signoff-run", default="signoff run signoff/fresh.toml", help="the run that wrote the table")
     reference.add_argument("--out", default="reports/reference_tt.md")
     reference.set_defaults(run=run_reference_report)
+
+    release = actions.add_parser("release-index", help="every table of each library on the whole release index",
+                                 description="Fails on any table whose index is not the whole index the release "
+                                 "characterises (the kit's delay index with the added loads, and "
+                                 "cells/constraint_index.toml), such as a table of a window library.")
+    release.add_argument("libs", nargs="+", help="Liberty files")
+    release.set_defaults(run=library.run_release_index)
 
     loading.register(actions)
     gate.register(actions)

@@ -5,7 +5,7 @@ import math
 from pathlib import Path
 
 from . import LABEL, ageing, cells, characterise, kit, liberty, toolkit
-from .characterise import BUILD, corner as parse_corner
+from .characterise import corner as parse_corner, read_window, tree
 
 LIBRARY_BASE = "twilight_sg13g2_typ_1p20V_25C"
 
@@ -29,9 +29,15 @@ class LibraryError(Exception):
     pass
 
 
-def library_name(corner, fastest=False):
+def library_name(corner, fastest=False, window=""):
+    """The kit's style of name with the age; a window's name comes last, so that a window
+    library never reads as a release one."""
     name = f"{LIBRARY_BASE}_fresh" if corner == "tt" else f"{LIBRARY_BASE}_{corner}"
-    return f"{name}_fastest" if fastest else name
+    return name + ("_fastest" if fastest else "") + (f"_{window}" if window else "")
+
+
+def library_folder(corner, fastest=False, window=""):
+    return tree(window) / "lib" / corner / ("fastest" if fastest else "")
 
 
 def lef_areas(path=None):
@@ -167,12 +173,12 @@ def add_cell(library, record, header, area, years, arcs_key="arcs"):
                 table.add_complex("values", table_rows(arc["tables"][kind], time_unit))
 
 
-def record_path(corner, cell):
-    return BUILD / "char" / corner / f"{cell}.json"
+def record_path(corner, cell, window=""):
+    return tree(window) / "char" / corner / f"{cell}.json"
 
 
-def read_record(corner, cell):
-    path = record_path(corner, cell)
+def read_record(corner, cell, window=""):
+    path = record_path(corner, cell, window)
     if not path.is_file():
         raise LibraryError(f"characterisation result missing: {path}")
     try:
@@ -182,6 +188,9 @@ def read_record(corner, cell):
     if not isinstance(record, dict) or record.get("cell") != cell or record.get("corner") != corner:
         found = record if not isinstance(record, dict) else f"{record.get('cell')} at {record.get('corner')}"
         raise LibraryError(f"{path}: holds {found}, not {cell} at {corner}")
+    if record.get("window") != window:
+        found = f"the window {record['window']}" if record.get("window") else f"window {record.get('window')!r}"
+        raise LibraryError(f"{path}: characterised on {found}, not on {f'the window {window}' if window else 'the release index'}")
     return record
 
 
@@ -340,7 +349,7 @@ def check_sources(path, record):
         raise LibraryError(f"{path}: stale, it carries hashes of {', '.join(extra)}, which characterise no longer reads")
 
 
-def build(corner, cell_names, out=None, fastest=False):
+def build(corner, cell_names, out=None, fastest=False, window=""):
     """The library of one corner. Returns (path or None, cells left out with their reason).
 
     The default holds each output's delay and slew with every other output unloaded, which
@@ -348,13 +357,13 @@ def build(corner, cell_names, out=None, fastest=False):
     that, every other output at the table load and at the largest table load, for minimum
     delays (OpenSTA read_liberty -min) in hold checks. Every record is checked in full before
     anything is written, and a build that stops takes the library and the parts of its cells
-    with it, so that no older file stands in for the one that failed."""
-    name = library_name(corner, fastest)
-    folder = BUILD / "lib" / corner / ("fastest" if fastest else "")
-    path = Path(out or folder / f"{name}.lib")
+    with it, so that no older file stands in for the one that failed. window names the window
+    the records were characterised on, whose library goes under its own name and folder."""
+    name = library_name(corner, fastest, window)
+    path = Path(out or library_folder(corner, fastest, window) / f"{name}.lib")
     parts_folder = path.parent / "cells"
     try:
-        return _build(corner, cell_names, name, path, fastest)
+        return _build(corner, cell_names, name, path, fastest, window)
     except Exception:
         path.unlink(missing_ok=True)
         for cell in cell_names:
@@ -362,15 +371,15 @@ def build(corner, cell_names, out=None, fastest=False):
         raise
 
 
-def _build(corner, cell_names, name, path, fastest):
+def _build(corner, cell_names, name, path, fastest, window):
     parts_folder = path.parent / "cells"
     years = parse_corner(corner).years
     header = liberty.read_header()
     areas = lef_areas()
     records = []
     for cell_name in cell_names:
-        record = read_record(corner, cell_name)
-        record_file = record_path(corner, cell_name)
+        record = read_record(corner, cell_name, window)
+        record_file = record_path(corner, cell_name, window)
         check_outcome(record_file, record)
         if record["works"] and not record["errors"]:
             check_working(record_file, record, cells.get(cell_name))
@@ -381,7 +390,7 @@ def _build(corner, cell_names, name, path, fastest):
         raise LibraryError("characterisation failed, no library written: "
                            + "; ".join(f"{r['cell']} {r['corner']}: {r['errors'][0]}" for r in failed))
     for record in records:
-        check_sources(record_path(corner, record["cell"]), record)
+        check_sources(record_path(corner, record["cell"], window), record)
     working = [r for r in records if r["works"]]
     left_out = {r["cell"]: r["reason"] for r in records if not r["works"]}
 
@@ -402,7 +411,8 @@ def _build(corner, cell_names, name, path, fastest):
             raise LibraryError(f"{record['cell']}: no MACRO SIZE in {kit.stdcell_lef()}")
 
     generator = (f"Generated by `twilight library --corner {corner} --cells {' '.join(cell_names)}"
-                 f"{' --fastest' if fastest else ''}` from ngspice runs in build/char/{corner}")
+                 f"{' --fastest' if fastest else ''}{f' --window {window}' if window else ''}` "
+                 f"from ngspice runs in {'build/' + window if window else 'build'}/char/{corner}")
 
     # one file a cell, then their merge, read back from the files
     parts = []
@@ -429,6 +439,15 @@ def library_comment(record, years, fastest):
                  f"{min(record['index_2']) * 1e15:g} fF")
     if record.get("constraints_run") is False:
         text += "; setup and hold not characterised in this run (twilight characterise --no-constraints)"
+    if record.get("window"):
+        text += (f"; CI window {record['window']}, not a release library: every table holds only the release "
+                 f"index points from {record['index_1'][0] * 1e12:g} to {record['index_1'][-1] * 1e12:g} ps of "
+                 f"input transition, {record['index_2'][0] * 1e15:g} to {record['index_2'][-1] * 1e15:g} fF of "
+                 "load")
+        if record.get("constraints"):
+            text += (f", {record['constraint_index_1'][0] * 1e12:g} to {record['constraint_index_1'][-1] * 1e12:g} ps "
+                     f"of D transition and {record['constraint_index_2'][0] * 1e12:g} to "
+                     f"{record['constraint_index_2'][-1] * 1e12:g} ps of clock transition")
     return text
 
 
@@ -448,8 +467,64 @@ def _write(path, tree, comment):
         raise LibraryError(str(error)) from None
 
 
+# the release index
+
+def release_axes():
+    """The whole index of every table variable that the release characterises, in seconds and farads."""
+    setup = characterise.setup_from_header()
+    return {"input_net_transition": setup.slews, "total_output_net_capacitance": setup.loads,
+            "constrained_pin_transition": setup.d_slews, "related_pin_transition": setup.clock_slews}
+
+
+def partial_tables(path, axes=None):
+    """(table, variable, index) of every table of a library whose index is not the whole release
+    index of its variable, the index in seconds or farads, and the number of tables read. A window
+    library fails here, and so does a table of a variable the release does not characterise."""
+    axes = axes or release_axes()
+    try:
+        library = liberty.read(path)
+        time_unit = liberty.unit_factor(library.simple("time_unit"), "s")
+        capacitance_unit = liberty.capacitance_unit(library)
+        named = toolkit.templates(library)
+        partial, count = [], 0
+        for group in library.walk():
+            if group.type.endswith("_template") or not any(a.name == "values" for a in group.attributes):
+                continue
+            count += 1
+            for variable, index in toolkit.table_axes(group, named):
+                if variable not in axes:
+                    raise LibraryError(f"{path}:{group.line}: {group.label()} has an axis {variable}, "
+                                       "which the release does not characterise")
+                unit = capacitance_unit if variable == "total_output_net_capacitance" else time_unit
+                found = [value * unit for value in index]
+                whole = axes[variable]
+                if len(found) != len(whole) or not all(math.isclose(a, b, rel_tol=1e-5) for a, b in zip(found, whole)):
+                    partial.append((f"{path}:{group.line}: {group.label()}", variable, found))
+    except liberty.LibertyError as error:
+        raise LibraryError(str(error)) from None
+    if not count:
+        raise LibraryError(f"{path}: no table to check")
+    return partial, count
+
+
+def run_release_index(args):
+    axes = release_axes()
+    status = 0
+    for path in args.libs:
+        partial, count = partial_tables(path, axes)
+        for where, variable, found in partial:
+            unit, scale = ("fF", 1e15) if variable == "total_output_net_capacitance" else ("ps", 1e12)
+            print(f"{where}: {variable} runs {len(found)} points from {found[0] * scale:g} to {found[-1] * scale:g} "
+                  f"{unit}, not the release index of {len(axes[variable])} points from {axes[variable][0] * scale:g} "
+                  f"to {axes[variable][-1] * scale:g} {unit}")
+        print(f"release index {path}: {count - len(partial)} of {count} tables whole: {'FAIL' if partial else 'pass'}")
+        status |= bool(partial)
+    return status
+
+
 def command(args):
-    path, left_out = build(args.corner, args.cells, args.out, fastest=args.fastest)
+    window = read_window(args.window)[0] if args.window else ""
+    path, left_out = build(args.corner, args.cells, args.out, fastest=args.fastest, window=window)
     for cell, reason in left_out.items():
         print(f"{cell} left out of {args.corner}: does not work ({reason})")
     if path is None:
@@ -467,4 +542,8 @@ def register(subparsers):
     parser.add_argument("--fastest", action="store_true",
                         help="per entry the fastest of the other output unloaded, at the table load and at the "
                         "largest table load, into build/lib/CORNER/fastest (minimum delays)")
+    parser.add_argument("--window", default=None,
+                        help="a window of cells/, such as ci_window: the records of `twilight characterise "
+                        "--window` from build/WINDOW/char, into build/WINDOW/lib/CORNER under the library name "
+                        "with _WINDOW at its end")
     parser.set_defaults(run=command)

@@ -10,8 +10,9 @@ records.
 """
 
 from .capacitance import SETTLE, capacitance_job, resistors_on, side_states
-from .corners import (ADDED_LOADS, BUILD, CORNER, DECKS, INDEX_FILE, ROOT, VDD, CharacteriseError, Corner, Setup,
-                      constraint_index, corner, setup_from_header)
+from .corners import (ADDED_LOADS, BUILD, CORNER, DECKS, INDEX_FILE, ROOT, VDD, WINDOW_AXES,
+                      CharacteriseError, Corner, Setup, constraint_index, corner, read_window, setup_from_header, tree,
+                      windowed)
 from .decks import (RETRIES, STEP_LIMITS, alter_block, clear_pins, level_lines, load_lines, max_step, ports, pwl,
                     ramp_points, render, run_with_retry, source_name)
 from .delay import EQUAL, LARGEST, OPEN, OTHER_STATES, clock_to_output_job, delay_plan, half_period, output_loads

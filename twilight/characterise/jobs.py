@@ -142,17 +142,17 @@ def job_key(job, cell, subckt, setup, found, seeds=None):
 
 # finished jobs
 
-def job_folder(job):
+def job_folder(job, window=""):
     kind, name, corner_name, point = job
     place = {"clock_to_output": f"slew{point}", "constraint": f"clock{point}", ROW: "row"}.get(kind, point)
-    return corners.BUILD / "runs" / name / corner_name / ("constraint" if kind == ROW else kind) / str(place)
+    return corners.tree(window) / "runs" / name / corner_name / ("constraint" if kind == ROW else kind) / str(place)
 
 
 def fresh_seeds(cell_name, setup, job):
     """Setup and hold from the fresh record along a job's line (the first row, or one clock
     slew's column), as seeds for the same line at an age, or None when there is no fresh
     record of this index."""
-    path = corners.BUILD / "char" / "tt" / f"{cell_name}.json"
+    path = corners.tree(setup.window) / "char" / "tt" / f"{cell_name}.json"
     try:
         record = json.loads(path.read_text())
     except (FileNotFoundError, ValueError):
@@ -218,7 +218,7 @@ def run_job(job, setup, head=None):
     found = sources(name, corner_name)
     seeds = fresh_seeds(name, setup, job) if kind in ("constraint", ROW) and place.years else None
     key = job_key(job, cell, subckt, setup, found, {"fresh": seeds, "head": head} if head else seeds)
-    folder = job_folder(job)
+    folder = job_folder(job, setup.window)
 
     stored = stored_result(folder, key)
     if stored is not None and "not_working" in stored:

@@ -106,7 +106,7 @@ def capacitance_of(outcome):
 
 
 def write_results(outcomes, setup, folder=None):
-    folder = folder or corners.BUILD / "char"
+    folder = folder or corners.tree(setup.window) / "char"
     records = []
     for outcome in outcomes:
         record = {"cell": outcome.cell, "corner": outcome.corner, "works": outcome.works,
@@ -115,7 +115,7 @@ def write_results(outcomes, setup, folder=None):
                   "transients": outcome.transients,
                   "index_1": setup.slews, "index_2": setup.loads, "sources": outcome.sources,
                   "constraint_index_1": setup.d_slews, "constraint_index_2": setup.clock_slews,
-                  "constraints_run": outcome.constraints_run,
+                  "window": setup.window, "constraints_run": outcome.constraints_run,
                   "constraint_cost": {"points": len(setup.d_slews) * len(setup.clock_slews),
                                       "runs": outcome.constraint_runs, "probes": outcome.probes,
                                       "seconds": round(outcome.constraint_seconds, 2),
@@ -144,7 +144,8 @@ def write_results(outcomes, setup, folder=None):
 
 def command(args):
     check_netlists(args.cells, args.corners)
-    outcomes, setup = characterise(args.cells, args.corners, workers=args.jobs, constraints=not args.no_constraints)
+    outcomes, setup = characterise(args.cells, args.corners, workers=args.jobs, constraints=not args.no_constraints,
+                                   setup=corners.setup_from_header(window=args.window))
     write_results(outcomes, setup)
     status = 0
     for outcome in outcomes:
@@ -180,14 +181,17 @@ def register(subparsers):
     parser = subparsers.add_parser("characterise", help="run the clock-to-output and capacitance decks",
                                    description="Runs every job of the cells and corners in ngspice, each in its own "
                                    "folder build/runs/CELL/CORNER/ARC/POINT, and writes one result record a cell and "
-                                   "corner to build/char/CORNER/CELL.json. A rerun takes finished jobs from their "
-                                   "folders.")
+                                   "corner to build/char/CORNER/CELL.json; with --window, every table is cut to the "
+                                   "window and the runs and records go to build/WINDOW/runs and build/WINDOW/char. "
+                                   "A rerun takes finished jobs from their folders.")
     parser.add_argument("--cells", nargs="+", required=True, help="cells of cells/cells.toml")
     parser.add_argument("--corners", nargs="+", required=True,
                         help="tt, or aged_Ny with its netlist from `twilight age` (aged_1y, aged_5y, ...)")
     parser.add_argument("--jobs", type=job_count, default=None,
                         help="ngspice processes at once (default: one a core)")
     parser.add_argument("--no-constraints", action="store_true",
-                        help="leave setup and hold out, so the records and libraries hold none (the CI sample's "
-                        "fresh corner)")
+                        help="leave setup and hold out, so the records and libraries hold none")
+    parser.add_argument("--window", default=None,
+                        help="a window of cells/, such as ci_window (cells/ci_window.toml): every index cut to its "
+                        "ranges, as for the CI sample, into build/WINDOW")
     parser.set_defaults(run=command)

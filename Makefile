@@ -28,6 +28,9 @@ WINDOW_WRITTEN = $(subst build/lib/,$(SAMPLE_LIBS)/,$(WRITTEN))
 # flat margin of the margin report, against which the five-year tables are held
 MARGIN := 1.1
 
+# the commit a report of make lib names
+COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unknown commit")
+
 .PHONY: lib index test unit unit-stage sample sample-stage signoff checks pending reports lock clean fault-pmos-sign fault-memory-nodes \
 	fault-exponents fault-constraint-edges fault-liberty-writer fault-liberty-scale
 
@@ -46,8 +49,10 @@ lib: $(VENV)/installed
 	$(STAGE) release-index $(TWILIGHT) checks release-index $(WRITTEN)
 	$(STAGE) round-trip $(TWILIGHT) liberty roundtrip --kit $(WRITTEN)
 	$(STAGE) margin $(TWILIGHT) checks margin --fresh build/lib/tt --aged build/lib/aged_5y --cells $(CELLS) \
-	  --factor $(MARGIN) --out reports/margin.md
+	  --factor $(MARGIN) --source "the libraries of \`make lib\` at $(COMMIT)" --out reports/margin.md
 	$(STAGE) output-loading $(TWILIGHT) checks output-loading --cells $(CELLS) --corners $(CORNERS)
+	$(STAGE) reference-point $(TWILIGHT) checks reference-point --cells $(CELLS) --corners tt aged_1y aged_5y \
+	  --jobs $(JOBS)
 	$(STAGE) constraint-gate $(TWILIGHT) checks constraint-gate --cells $(CELLS) --corners $(CORNERS) \
 	  --jobs $(JOBS) --out reports/constraint_gate.md
 	$(STAGE) end-of-life $(TWILIGHT) checks end-of-life --cells $(CELLS) --jobs $(JOBS)

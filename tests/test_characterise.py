@@ -482,6 +482,38 @@ def test_aged_constraint_jobs_take_fresh_seeds_and_others_none(setup, tmp_path, 
     assert asked == [(characterise.ROW, CELL, "aged_5y", 0)]
 
 
+def test_outcome_sums_the_seconds_cpu_and_transients_of_its_jobs(setup, monkeypatch):
+    # every job reports other figures, so a sum that drops or subtracts one is seen
+    def figures(job):
+        kind, _, _, point = job
+        number = point if kind == "clock_to_output" else 10 + cells.get(CELL).inputs.index(point)
+        return {"seconds": 1.5 * (number + 1), "cpu": 0.25 * (number + 1), "transients": number + 2}
+
+    def run_job(job, setup, head=None):
+        if job[0] == "clock_to_output":
+            return {"tables": {}, **figures(job)}
+        return {"pin": job[3], "states": [], **figures(job)}
+    monkeypatch.setattr(characterise.jobs, "run_job", run_job)
+    outcomes, _ = characterise.characterise([CELL], ["tt"], workers=2, setup=setup, constraints=False)
+    jobs = characterise.jobs_for([CELL], ["tt"], setup, constraints=False)
+    for name in ("seconds", "cpu", "transients"):
+        assert getattr(outcomes[0], name) == pytest.approx(sum(figures(job)[name] for job in jobs))
+
+
+def test_a_run_that_keeps_stopping_on_its_step_is_tried_three_times(tmp_path, monkeypatch):
+    from twilight.characterise import decks
+    places = []
+
+    def run(deck, place):
+        places.append(place)
+        raise spice.SpiceError(f"{place}: Timestep too small")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        decks.run_with_retry(lambda attempt: f"deck {attempt}", tmp_path)
+    assert decks.RETRIES == 2 and places == [tmp_path, tmp_path / "retry1", tmp_path / "retry2"]
+
+
 def test_first_run_goes_to_its_folder_and_a_retry_below_it(tmp_path, monkeypatch):
     from twilight.characterise import decks
     places = []

@@ -8,6 +8,7 @@ import pytest
 
 from twilight import checks, liberty
 from twilight.checks import CheckError
+from twilight.liberty import LibertyError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -196,7 +197,7 @@ def test_missing_twin_fails(tmp_path):
     shutil.copy(CASES / "compare_fresh.lib", tmp_path / "main.lib")
 
     args = SimpleNamespace(libs=[tmp_path], cells=["ff_x"])
-    with pytest.raises(CheckError, match="expected one library, found 0"):
+    with pytest.raises(LibertyError, match="expected one library, found 0"):
         checks.run_fastest_twin(args)
 
 

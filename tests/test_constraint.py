@@ -147,6 +147,17 @@ def test_probe_fails_when_q_does_not_start_at_the_other_rail():
         constraint.read_probe(wave, "CLK", "Q", Request("setup", "rise", 100 * PS), part, VDD, 0.5)
 
 
+@pytest.mark.parametrize("start, fails", [(0.119, False), (0.121, True), (-0.121, True)])
+def test_probe_fails_just_past_a_tenth_of_the_supply_from_its_start_rail(start, fails):
+    # Q before the probed edge of a setup rise probe must sit within 0.12 V of 0 V
+    part, wave = segment_and_wave([(-1e-9, start), (0, start), (100e-12, start), (120e-12, 1.2)])
+    if fails:
+        with pytest.raises(SearchError, match=f"sits at {start:.3f} V before the probed edge"):
+            constraint.read_probe(wave, "CLK", "Q", Request("setup", "rise", 100 * PS), part, VDD, 0.5)
+    else:
+        assert constraint.read_probe(wave, "CLK", "Q", Request("setup", "rise", 100 * PS), part, VDD, 0.5).captured
+
+
 def test_probe_fails_on_a_missing_vector():
     part, wave = segment_and_wave([(0, 0), (100e-12, 1.2)])
     with pytest.raises(waveform.WaveformError, match="no vector Q_N"):
@@ -300,6 +311,14 @@ def test_bilinear_refuses_points_outside_and_garbled_tables(index_1, values, x, 
         gate.bilinear(index_1, INDEX_2, values, x, 15.0)
 
 
+def test_gate_points_take_the_middle_interval_of_each_axis():
+    # eight D slews (intervals 0 to 6) and six clock slews (0 to 4): the inner point is the
+    # middle of interval 3 and interval 2, distinct from every other fixed point
+    index_1 = [1.0, 2.0, 3.0, 5.0, 8.0, 13.0, 21.0, 34.0]
+    index_2 = [10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+    assert gate.points(index_1, index_2) == [(1.5, 15.0), (6.5, 60.0), (27.5, 240.0), (1.5, 240.0), (27.5, 15.0)]
+
+
 def test_gate_points_lie_between_index_points_in_both_axes():
     found = gate.points([1.0, 2.0, 4.0, 8.0], [10.0, 20.0, 40.0])
     assert (1.5, 15.0) in found and (6.0, 30.0) in found and (1.5, 30.0) in found and (6.0, 15.0) in found
@@ -343,55 +362,96 @@ def test_gate_adds_the_middle_of_each_tables_worst_cell():
     assert point in {(3.0, 15.0), (3.0, 25.0), (6.0, 15.0), (6.0, 25.0)}
 
 
-@pytest.mark.parametrize("offset, verdict", [(0.099e-12, "pass"), (0.101e-12, "MISS"), (-0.101e-12, "MISS")])
-def test_first_row_must_equal_an_unseeded_search(monkeypatch, tmp_path, offset, verdict):
-    # a five-year library of two clock slews: the first-row check compares the grid value itself
-    index_1, index_2 = [18.6e-12, 50e-12], [18.6e-12, 40e-12]
-    tables = {f"{kind} {edge}": (index_1, index_2, [[100e-12 + k * 1e-12, 110e-12 + k * 1e-12],
-                                                     [120e-12 + k * 1e-12, 130e-12 + k * 1e-12]])
-              for k, (kind, edge) in enumerate((k, e) for k in constraint.KINDS for e in constraint.EDGES)}
-    monkeypatch.setattr(gate, "constraint_tables", lambda *args: tables)
-    monkeypatch.setattr(gate.liberty, "read", lambda path: None)
-    monkeypatch.setattr(gate.liberty, "unit_factor", lambda *args: 1e-9)
-    monkeypatch.setattr(characterise.corners, "BUILD", tmp_path)
+class StubGate:
+    """A library of two D slews by two clock slews, every value different, and direct searches
+    that return the library's value moved by the offsets given: gate at the gate points, first
+    on the unseeded first row (hold fall), reference between the two long-hold references."""
 
-    class Library:
-        def simple(self, name):
-            return "1ns"
-    monkeypatch.setattr(gate.liberty, "read", lambda path: Library())
+    def __init__(self, monkeypatch, tmp_path, gate_offset=0.0, first=0.0, reference=0.0, failing=None):
+        self.index_1, self.index_2 = [18.6e-12, 50e-12], [18.6e-12, 40e-12]
+        self.tables = {f"{kind} {edge}": (self.index_1, self.index_2,
+                                          [[100e-12 + k * 1e-12, 110e-12 + k * 1e-12],
+                                           [120e-12 + k * 1e-12, 130e-12 + k * 1e-12]])
+                       for k, (kind, edge) in enumerate((k, e) for k in constraint.KINDS for e in constraint.EDGES)}
+        self.out = tmp_path / "constraint_gate.md"
 
-    def direct(cell_name, corner_name, point, seeds, folder):
-        if seeds:
-            return dict(seeds), [4]
-        values = {name: table[2][0][index_2.index(point[1])] for name, table in tables.items()}
-        values["hold fall"] += offset
-        return values, [40]
-    monkeypatch.setattr(gate, "direct", direct)
+        class Library:
+            def simple(self, name):
+                return "1ns"
+        monkeypatch.setattr(gate, "constraint_tables", lambda *args: self.tables)
+        monkeypatch.setattr(gate.liberty, "read", lambda path: Library())
+        monkeypatch.setattr(gate, "corner_library", lambda corner_name, cell_names, window="": tmp_path / "x.lib")
+        monkeypatch.setattr(characterise.corners, "BUILD", tmp_path)
+
+        def direct(cell_name, corner_name, point, seeds, folder):
+            if failing == "search":
+                raise SearchError("no bracket of least T_DQ after 8 widening rounds")
+            if seeds:
+                return {name: value + gate_offset for name, value in seeds.items()}, [4]
+            values = {name: table[2][0][self.index_2.index(point[1])] for name, table in self.tables.items()}
+            values["hold fall"] += first
+            return values, [40]
+
+        def reference_tcq(cell_name, corner_name, d_slew, clock_slew, place, folder):
+            if failing == "reference":
+                raise SearchError("the long-hold reference does not capture")
+            return 180e-12 + (reference if d_slew == self.index_1[-1] else 0.0)
+        monkeypatch.setattr(gate, "direct", direct)
+        monkeypatch.setattr(gate, "reference_tcq", reference_tcq)
+
+    def run(self, corners=("aged_5y",)):
+        args = type("Args", (), {"corners": list(corners), "cells": [CELL], "out": str(self.out), "jobs": 1,
+                                 "window": None})
+        return gate.command(args), self.out.read_text()
+
+
+@pytest.mark.parametrize("offset, verdict", [(0.099e-12, "pass"), (-0.099e-12, "pass"), (0.101e-12, "listed miss"),
+                                             (-0.101e-12, "listed miss")])
+def test_first_row_miss_is_listed_and_leaves_the_check_passing(monkeypatch, tmp_path, offset, verdict):
+    stub = StubGate(monkeypatch, tmp_path, first=offset)
     rows, passed = gate.judge("aged.lib", "aged_5y", [CELL])
-    first = [row for row in rows if row[2] == "first row, unseeded"]
+    first = [row for row in rows if row[2] == gate.FIRST_ROW]
     assert len(first) == 2 * 4
-    assert {row[7] for row in first if row[3] == "hold fall"} == {verdict}
-    assert passed is (verdict == "pass")
+    assert {row[7] for row in first if row[3] == "hold fall"} == {verdict} and passed
+    status, text = stub.run()
+    assert status == 0
+    listed = f"- {CELL} aged_5y hold fall at D 18.6 ps and clock 40 ps: 113.000 ps seeded against " \
+             f"{113 + offset * 1e12:.3f} ps unseeded, 0.101 ps against 0.1 ps"
+    assert (listed in text) is (verdict != "pass")
+    assert ("No listed miss." in text) is (verdict == "pass")
     fresh_rows, _ = gate.judge("fresh.lib", "tt", [CELL])
-    assert not [row for row in fresh_rows if row[2] == "first row, unseeded"]
+    assert not [row for row in fresh_rows if row[2] == gate.FIRST_ROW]
 
 
-def test_gate_fails_a_search_that_fails(monkeypatch, tmp_path):
-    index_1, index_2, values = bent_table(None)
-    tables = {f"{kind} {edge}": (index_1, index_2, values) for kind in constraint.KINDS for edge in constraint.EDGES}
+@pytest.mark.parametrize("offset, status", [(2.999e-12, 0), (-2.999e-12, 0), (3.001e-12, 1), (-3.001e-12, 1)])
+def test_gate_error_just_past_three_ps_fails(monkeypatch, tmp_path, offset, status):
+    stub = StubGate(monkeypatch, tmp_path, gate_offset=offset)
+    found, text = stub.run(corners=("tt", "aged_5y"))
+    assert found == status
+    assert ("| MISS |" in text) is bool(status)
 
-    class Library:
-        def simple(self, name):
-            return "1ns"
-    monkeypatch.setattr(gate, "constraint_tables", lambda *args: tables)
-    monkeypatch.setattr(gate.liberty, "read", lambda path: Library())
-    monkeypatch.setattr(characterise.corners, "BUILD", tmp_path)
 
-    def direct(*args):
-        raise SearchError("no bracket of least T_DQ after 8 widening rounds")
-    monkeypatch.setattr(gate, "direct", direct)
-    rows, passed = gate.judge("fresh.lib", "tt", [CELL])
-    assert not passed and rows and all(row[5] is None and row[7].startswith("search failed") for row in rows)
+@pytest.mark.parametrize("difference, listed", [(0.019e-12, False), (-0.019e-12, False), (0.021e-12, True),
+                                                (-0.021e-12, True)])
+def test_reference_across_d_slews_is_a_listed_case(monkeypatch, tmp_path, difference, listed):
+    stub = StubGate(monkeypatch, tmp_path, reference=difference)
+    status, text = stub.run()
+    assert status == 0
+    line = (f"- {CELL} aged_5y hold rise long-hold reference at clock 18.6 ps: T_CQ 180.000 ps at D 18.6 ps "
+            f"against {180 + difference * 1e12:.3f} ps at D 50 ps, 0.021 ps against 0.02 ps")
+    assert (line in text) is listed
+
+
+@pytest.mark.parametrize("failing", ["search", "reference"])
+def test_gate_fails_a_search_or_reference_run_that_fails(monkeypatch, tmp_path, failing):
+    stub = StubGate(monkeypatch, tmp_path, failing=failing)
+    status, text = stub.run()
+    assert status == 1
+    if failing == "search":
+        rows, passed = gate.judge("fresh.lib", "tt", [CELL])
+        assert not passed and rows and all(row[5] is None and row[7].startswith("search failed") for row in rows)
+    else:
+        assert "run failed: the long-hold reference does not capture" in text
 
 
 # index choice
@@ -533,6 +593,41 @@ def test_probe_does_not_remember_the_last_q_of_the_probe_before_at_one_year(tmp_
     requests = [same, Request("setup", "fall", -40 * PS), same, Request("setup", "fall", 40 * PS), same]
     probes = characterise.constraint_round(cell, subckt, aged, setup, 18.6e-12, 470.1e-12, requests, tmp_path)
     assert not probes[1].captured and probes[3].captured
+    repeated = [p.tcq for r, p in zip(requests, probes) if r is same]
+    assert max(repeated) - min(repeated) < 0.01 * PS, [t / PS for t in repeated]
+
+
+def test_probe_cpu_shares_add_up_to_the_runs_ledger_line(tmp_path, monkeypatch):
+    ledger = tmp_path / "stage.ledger"
+    monkeypatch.setenv("TWILIGHT_LEDGER", str(ledger))
+    setup = characterise.setup_from_header(constraints=False)
+    cell = cells.get(CELL)
+    subckt = netlist.read_subckt(kit.stdcell_spice(), CELL)
+    requests = [Request("setup", "rise", 400 * PS), Request("hold", "fall", 40 * PS)]
+    probes = characterise.constraint_round(cell, subckt, characterise.corner("tt"), setup, 18.6e-12, 18.6e-12,
+                                           requests, tmp_path / "round")
+    (line,) = ledger.read_text().splitlines()
+    cpu = float(line.split("\t")[0])
+    assert cpu > 0 and sum(p.cpu for p in probes) == pytest.approx(cpu, abs=1e-3)
+    # shared by simulated time, and the long setup skew makes the two probes unequal
+    assert probes[0].simulated != pytest.approx(probes[1].simulated)
+    assert probes[0].cpu / probes[1].cpu == pytest.approx(probes[0].simulated / probes[1].simulated)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss, signoff/pending twilight:case:probe-history: the stack nodes "
+                   "net9 and net3 reach the probed edge at levels that depend on the probe before")
+def test_setup_rise_probe_at_one_year_does_not_remember_the_probe_before(tmp_path):
+    # the point of the one-year first-row miss of sg13g2_dfrbp_2 (setup rise, D 18.6 ps, clock
+    # 46.6 ps): the same probe first in its run, after one that leaves Q at 1, and after one
+    # that leaves Q at 0
+    setup = characterise.setup_from_header(constraints=False)
+    cell = cells.get("sg13g2_dfrbp_2")
+    subckt = netlist.read_subckt(kit.stdcell_spice(), "sg13g2_dfrbp_2")
+    aged = characterise.Corner("aged_1y", 1.0, CASES / "sg13g2_dfrbp_2_aged_1y.sp")
+    same = Request("setup", "rise", 120 * PS)
+    requests = [same, Request("setup", "rise", 116 * PS), same, Request("setup", "fall", 130 * PS), same]
+    probes = characterise.constraint_round(cell, subckt, aged, setup, 18.6e-12, 46.6e-12, requests, tmp_path)
+    assert probes[1].level > 1.0 and probes[3].level < 0.2
     repeated = [p.tcq for r, p in zip(requests, probes) if r is same]
     assert max(repeated) - min(repeated) < 0.01 * PS, [t / PS for t in repeated]
 

@@ -158,6 +158,22 @@ def test_report_rows():
     ]
 
 
+def test_command_prints_the_age_of_every_clock_and_anchor(tmp_path, monkeypatch, capsys):
+    setup = characterise.setup_from_header()
+    stopped, longest = end_of_life.clocks(setup)
+    kept, other = Anchor("kept", ageing.load()), Anchor("late", ageing.load())
+    lives = [Life(CELL, stopped, kept, 6.56, "lost"), Life(CELL, longest, other, None, "")]
+    knocked = [Removal("R", "XN13", True, 1.0, 12.5e3, 0.0555, later=6.81)]
+    monkeypatch.setattr(end_of_life, "scan", lambda name, setup, jobs: (lives, knocked))
+    out = tmp_path / "end_of_life.md"
+    args = type("Args", (), {"cells": [CELL], "jobs": 1, "report": str(out)})
+    assert end_of_life.command(args) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[:2] == [f"{CELL}, {stopped.describe()}, kept: end of life 6.56 years",
+                           f"{CELL}, {longest.describe()}, late: works at 10 years"]
+    assert out.is_file()
+
+
 def test_longest_phase_is_the_slowest_slew_at_the_heaviest_load():
     setup = characterise.setup_from_header()
     longest = end_of_life.clocks(setup)[1].half

@@ -163,6 +163,16 @@ def test_record_of_a_cell_that_does_not_work(build, setup):
 
 # table and pin shapes
 
+def test_constraint_cost_counts_the_points_and_keeps_hundredths_of_a_second(build, setup):
+    # three D slews by two clock slews
+    made = outcome(setup)
+    made.constraint_seconds, made.constraint_cpu = 12.34567, 7.65432
+    [path] = characterise.write_results([made], setup, folder=build / "char")
+    cost = json.loads(path.read_text())["constraint_cost"]
+    assert cost["points"] == 6
+    assert cost["seconds"] == 12.35 and cost["cpu_seconds"] == 7.65
+
+
 def test_row_of_three_values_names_record_cell_pin_arc_and_table(build):
     path = build / "char" / "tt" / f"{CELL}.json"
     path.parent.mkdir(parents=True)
@@ -376,3 +386,92 @@ def test_aged_library_and_its_cells_carry_the_notice_after_the_merge(build, setu
         tree = library.liberty.read(library.build("aged_5y", [CELL], fastest=fastest)[0])
         assert library.LABEL in tree.simple("comment")
         assert tree.find("cell", CELL).simple("comment") == f'"{library.LABEL}, 5 years of mission-mode stress"'
+
+
+# the CI window and the release index
+
+def test_window_library_has_its_own_name_folder_and_comment(build, setup):
+    window = replace(setup, window="ci_window")
+    characterise.write_results([outcome(window)], window)
+    for fastest in (False, True):
+        path, _ = library.build("tt", [CELL], fastest=fastest, window="ci_window")
+        name = library.library_name("tt", fastest, "ci_window")
+        assert name.endswith("_ci_window") and name != library.library_name("tt", fastest)
+        assert path == build / "ci_window" / "lib" / "tt" / ("fastest" if fastest else "") / f"{name}.lib"
+        lib = library.liberty.read(path)
+        assert "CI window ci_window, not a release library" in lib.simple("comment")
+        # D and the clock end at the window's constraint index, 500 and 2507.4 ps here
+        cell = lib.find("cell", CELL)
+        assert cell.find("pin", "D").simple("max_transition") == "0.5"
+        assert cell.find("pin", "CLK").simple("max_transition") == "2.5074"
+    assert not (build / "lib").exists()
+
+
+@pytest.mark.parametrize("written_on, built_on, pattern", [
+    ("ci_window", "", "characterised on the window ci_window, not on the release index"),
+    ("", "ci_window", "characterised on window '', not on the window ci_window"),
+])
+def test_library_refuses_records_of_another_window(build, setup, written_on, built_on, pattern):
+    made = replace(setup, window=written_on)
+    [path] = characterise.write_results([outcome(made)], made)
+    target = characterise.tree(built_on) / "char" / "tt" / f"{CELL}.json"
+    if target != path:
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(path, target)
+    with pytest.raises(LibraryError, match=pattern):
+        library.build("tt", [CELL], window=built_on)
+
+
+def axes_of(setup):
+    return {"input_net_transition": setup.slews, "total_output_net_capacitance": setup.loads,
+            "constrained_pin_transition": setup.d_slews, "related_pin_transition": setup.clock_slews}
+
+
+def test_release_index_passes_whole_tables_and_names_each_partial_one(build, setup):
+    written(build, setup)
+    path, _ = library.build("tt", [CELL])
+    partial, count = library.partial_tables(path, axes_of(setup))
+    # four tables an output arc, two a constraint group, and the templates are not tables
+    assert count == 2 * 4 + 2 * 2 and not partial
+    # the same library against a release index one clock slew longer
+    longer = dict(axes_of(setup), related_pin_transition=setup.clock_slews + [3000e-12])
+    partial, _ = library.partial_tables(path, longer)
+    assert len(partial) == 4 and {variable for _, variable, _ in partial} == {"related_pin_transition"}
+    # and against one whose last load differs by more than the rounding of the written numbers
+    moved = dict(axes_of(setup), total_output_net_capacitance=setup.loads[:-1] + [setup.loads[-1] * 1.001])
+    assert len(library.partial_tables(path, moved)[0]) == 8
+
+
+def test_release_index_fails_the_committed_window_samples():
+    samples = sorted((Path(__file__).parent.parent / "libs").glob("*_ci_window.lib"))
+    assert len(samples) == 2
+    for path in samples:
+        partial, count = library.partial_tables(path)
+        assert count and len(partial) == count, path
+
+
+@pytest.mark.parametrize("case, pattern", [
+    ("liberty_truncated.lib", "liberty_truncated.lib"),
+    ("liberty_table_no_template.lib", "is not defined"),
+    ("not_there.lib", "not_there.lib"),
+])
+def test_release_index_fails_on_a_file_it_cannot_read(case, pattern):
+    with pytest.raises(LibraryError, match=pattern):
+        library.partial_tables(CASES / case)
+
+
+def test_release_index_fails_on_a_library_without_tables(tmp_path):
+    path = tmp_path / "empty.lib"
+    path.write_text('library (empty) {\n  time_unit : "1ns" ;\n  capacitive_load_unit (1, pf) ;\n}\n')
+    with pytest.raises(LibraryError, match="no table to check"):
+        library.partial_tables(path, {})
+
+
+def test_release_index_command_fails_on_a_partial_table(build, setup, capsys, monkeypatch):
+    written(build, setup)
+    path, _ = library.build("tt", [CELL])
+    monkeypatch.setattr(library, "release_axes", lambda: axes_of(setup))
+    assert library.run_release_index(type("Args", (), {"libs": [path]})) == 0
+    monkeypatch.setattr(library, "release_axes", lambda: dict(axes_of(setup), input_net_transition=setup.slews[:1]))
+    assert library.run_release_index(type("Args", (), {"libs": [path]})) == 1
+    assert "input_net_transition runs 2 points from 18.6 to" in capsys.readouterr().out

@@ -7,7 +7,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, end_of_life, gate, kit, liberty, library, loading, margin, step_error
+from . import cells, end_of_life, gate, kit, liberty, library, loading, margin, reference_point, step_error
 from .characterise import ROOT
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -84,13 +84,6 @@ class Faster:
         return f"twilight:aged-vs-fresh:{self.cell}/{corner_name}/{self.related}-{self.pin}/{self.table}"
 
 
-def library_in(folder):
-    found = sorted(Path(folder).glob("*.lib"))
-    if len(found) != 1:
-        raise CheckError(f"{folder}: expected one library, found {len(found)}")
-    return liberty.read(found[0])
-
-
 def timing_tables(cell_group):
     tables = {}
     for pin in cell_group.findall("pin"):
@@ -128,7 +121,7 @@ def aged_against_fresh(fresh_lib, aged_lib, cell_names):
 
 
 def run_aged_vs_fresh(args):
-    fresh_lib, aged_lib = library_in(args.fresh), library_in(args.aged)
+    fresh_lib, aged_lib = liberty.read_folder(args.fresh), liberty.read_folder(args.aged)
     corner_name = Path(args.aged).name
     faster = aged_against_fresh(fresh_lib, aged_lib, args.cells)
     listed = {row.key for row in read_pending(args.pending)}
@@ -150,7 +143,7 @@ def run_fastest_twin(args):
     and no entry of it is slower."""
     status = 0
     for folder in args.libs:
-        main, twin = library_in(folder), library_in(Path(folder) / "fastest")
+        main, twin = liberty.read_folder(folder), liberty.read_folder(Path(folder) / "fastest")
         slower = aged_against_fresh(twin, main, args.cells)
         for entry in slower:
             print(f"fastest twin slower than main: {entry.cell} {entry.related}-{entry.pin} {entry.table} "
@@ -358,6 +351,7 @@ def register(subparsers):
 
     loading.register(actions)
     gate.register(actions)
+    reference_point.register(actions)
     margin.register(actions)
     step_error.register(actions)
 

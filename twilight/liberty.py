@@ -220,6 +220,14 @@ def read(path):
     return parse(text, path)
 
 
+def read_folder(folder):
+    """The one library of a folder, such as build/lib/tt."""
+    found = sorted(Path(folder).glob("*.lib"))
+    if len(found) != 1:
+        raise LibertyError(f"{folder}: expected one library, found {len(found)}")
+    return read(found[0])
+
+
 def _error(error, text, filename):
     if isinstance(error, UnexpectedCharacters):
         if text[error.pos_in_stream] == '"':

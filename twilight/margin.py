@@ -278,9 +278,7 @@ def report(entries, factor, command, run, fresh_name, aged_name):
 
 
 def command(args):
-    from .checks import library_in
-
-    fresh, aged = library_in(args.fresh), library_in(args.aged)
+    fresh, aged = liberty.read_folder(args.fresh), liberty.read_folder(args.aged)
     entries = compare(fresh, aged, args.cells, args.factor)
     text = report(entries, args.factor,
                   f"twilight checks margin --fresh {args.fresh} --aged {args.aged} --cells {' '.join(args.cells)} "

@@ -125,10 +125,7 @@ def cut(index, first, last, variable, where):
         if not any(math.isclose(end, point, rel_tol=1e-6) for point in index):
             raise CharacteriseError(f"{where}: {variable} end {end:g} is not a point of the index "
                                     f"({', '.join(f'{point:g}' for point in index)})")
-    kept = [point for point in index if first * (1 - 1e-6) <= point <= last * (1 + 1e-6)]
-    if len(kept) < 2:
-        raise CharacteriseError(f"{where}: {variable} keeps {len(kept)} point, a table needs two")
-    return kept
+    return [point for point in index if first * (1 - 1e-6) <= point <= last * (1 + 1e-6)]
 
 
 def windowed(setup, window):

@@ -51,12 +51,12 @@ First review of the plan
      - A 4 by 4 constraint table misses 3 ps between points.
      - serious
      - The constraint index is chosen from second differences measured on the fresh and five-year cells along six lines of 17 candidate slews over the kit's range, 1.25 ps an axis, and reused at every age: 19 D slews by 20 clock slews (``reports/constraint_index.md``, G4).
-     - ``twilight checks constraint-gate`` on the sample at five years in CI, and at every age in ``make lib`` (``reports/constraint_gate.md``, once the whole run is redone, pending); ``tests/test_constraint.py`` (lookup off the grid and in the last interval, index choice just past its bound)
+     - ``twilight checks constraint-gate`` on the CI window fresh and at five years, and on the whole tables at every age in ``make lib`` (``reports/constraint_gate.md``); ``tests/test_constraint.py`` (lookup off the grid and in the last interval, index choice just past its bound)
    * - R8
      - CI does not fit 60 minutes on two cores.
      - serious
      - CI sample of sg13g2_dfrbp_1 fresh and at five years, stage times printed, measured under ``taskset -c 0,1``. No direct reruns at grid points; the probes of a search round share one transient, brackets are seeded from the point before or from the fresh table, and the index ends at 541.6 ps.
-     - ``.ci/run`` on a clean clone under ``taskset -c 0,1`` with an empty HOME; the figures of the last run are in G6
+     - ``.ci/run`` on a clean clone under ``taskset -c 0,1`` with an empty HOME; the figures of the last run are in ``reports/timing.md`` (W5)
    * - R9
      - Aged input pins draw DC current through the TDDB resistors, so charge over swing is not a capacitance.
      - serious
@@ -86,7 +86,7 @@ First review of the plan
      - The kit's 7 by 7 delay index is too coarse between points for some tables.
      - minor
      - Load points 6 fF and 12 fF added to the delay index, after sign-off's between-point check missed the Q_N fall transition of sg13g2_dfrbp_1 by 7 percent at 12.2 fF.
-     - ``signoff run signoff/ci-fresh.toml`` in CI
+     - ``signoff run signoff/fresh.toml`` after ``make lib``; that point's 1.885 ns slew lies outside the CI window
    * - m5
      - The budget counted six constrained pins; there are eight.
      - minor

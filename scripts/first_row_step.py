@@ -10,6 +10,7 @@ own. Appends a Markdown section to --out.
 """
 
 import argparse
+import shlex
 import sys
 from pathlib import Path
 
@@ -110,7 +111,7 @@ def main(argv=None):
     point = (setup.d_slews[0], setup.clock_slews[column])
     found, logs = searches(cell, subckt, place, setup, point, seeds, near, folder)
 
-    command = "scripts/first_row_step.py " + " ".join(argv if argv is not None else sys.argv[1:])
+    command = shlex.join(["scripts/first_row_step.py"] + list(argv if argv is not None else sys.argv[1:]))
     lines = [f"## {args.cell}, {args.corner}, D {point[0] / PS:.4g} ps, clock {point[1] / PS:.4g} ps", "",
              f"From `{command}`. The first row of `twilight characterise` gives {aged[args.constraint][column] / PS:.3f} ps for "
              f"{args.constraint} here.", "",

@@ -409,7 +409,7 @@ def test_window_library_has_its_own_name_folder_and_comment(build, setup):
 
 @pytest.mark.parametrize("written_on, built_on, pattern", [
     ("ci_window", "", "characterised on the window ci_window, not on the release index"),
-    ("", "ci_window", "characterised on window '', not on the window ci_window"),
+    ("", "ci_window", "characterised on the release index, not on the window ci_window"),
 ])
 def test_library_refuses_records_of_another_window(build, setup, written_on, built_on, pattern):
     made = replace(setup, window=written_on)
@@ -420,6 +420,12 @@ def test_library_refuses_records_of_another_window(build, setup, written_on, bui
         shutil.copy(path, target)
     with pytest.raises(LibraryError, match=pattern):
         library.build("tt", [CELL], window=built_on)
+
+
+def test_record_without_a_window_is_refused(build, setup):
+    path = written(build, setup)
+    change(path, lambda r: r.pop("window"))
+    refused(build, "tt", "the record names no window")
 
 
 def axes_of(setup):
@@ -447,7 +453,8 @@ def test_release_index_fails_the_committed_window_samples():
     assert len(samples) == 2
     for path in samples:
         partial, count = library.partial_tables(path)
-        assert count and len(partial) == count, path
+        # every table, each with both its axes cut
+        assert count == 12 and len({where for where, _, _ in partial}) == count and len(partial) == 2 * count, path
 
 
 @pytest.mark.parametrize("case, pattern", [

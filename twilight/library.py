@@ -188,9 +188,12 @@ def read_record(corner, cell, window=""):
     if not isinstance(record, dict) or record.get("cell") != cell or record.get("corner") != corner:
         found = record if not isinstance(record, dict) else f"{record.get('cell')} at {record.get('corner')}"
         raise LibraryError(f"{path}: holds {found}, not {cell} at {corner}")
-    if record.get("window") != window:
-        found = f"the window {record['window']}" if record.get("window") else f"window {record.get('window')!r}"
-        raise LibraryError(f"{path}: characterised on {found}, not on {f'the window {window}' if window else 'the release index'}")
+    if not isinstance(record.get("window"), str):
+        raise LibraryError(f"{path}: the record names no window; rerun `twilight characterise`")
+    if record["window"] != window:
+        found = f"the window {record['window']}" if record["window"] else "the release index"
+        wanted = f"the window {window}" if window else "the release index"
+        raise LibraryError(f"{path}: characterised on {found}, not on {wanted}")
     return record
 
 
@@ -477,7 +480,7 @@ def release_axes():
 
 
 def partial_tables(path, axes=None):
-    """(table, variable, index) of every table of a library whose index is not the whole release
+    """(table, variable, index) of every table axis of a library that is not the whole release
     index of its variable, the index in seconds or farads, and the number of tables read. A window
     library fails here, and so does a table of a variable the release does not characterise."""
     axes = axes or release_axes()

@@ -280,7 +280,7 @@ def settle_times(path):
 
 def test_delay_plan_clock_rises_in_order_and_windows_hold_the_settle_time(setup):
     cell = cells.get(CELL)
-    settle = settle_times(ROOT / "libs" / "twilight_sg13g2_typ_1p20V_25C_aged_5y.lib")
+    settle = settle_times(CASES / "sg13g2_dfrbp_1_aged_5y_tables.lib")
     assert len(settle) == len(setup.slews) and len(settle[0]) == len(setup.loads)
     for i, slew in enumerate(setup.slews):
         for j in (0, len(setup.loads) - 1):

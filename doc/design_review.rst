@@ -473,3 +473,54 @@ A fresh review of the toolkit's plan, given the specification and the plan only.
      - minor
      - None needed for our parts, whose header takes no wire-load attribute; a kit subset keeps every group outside the cells except unused templates.
      - ``tests/test_toolkit.py::test_subset_of_the_shipped_library_without_our_cells``
+
+
+Review of the CI window and a ``make lib`` that runs to its end
+----------------------------------------------------------------
+
+Findings of the review runs after the toolkit landing, and of our own runs while repairing them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - A sample library passes for a release one. The fresh CI sample held no setup and hold, and the platform's gcd timed with it linked all 35 registers to our cell with no setup check and a setup slack of 0.391 ns; a windowed library under the release name was extrapolated by OpenSTA with no warning, 474 ps optimistic for hold at D 2.507 ns (H1).
+     - serious
+     - The CI sample characterises a window of every table (cells/ci_window.toml, by range, whose ends must be points of the release index), fresh and at five years, with setup and hold at both. Its runs, records and libraries go to build/ci_window under names ending in ``_ci_window``, D and CLK carry the constraint window's end (216 ps) as max_transition, and ``twilight checks release-index`` in ``make lib`` and ``make signoff`` fails on any table whose index is not the whole release index. CLK keeps 216 ps rather than its delay window's 329.4 ps, so that no clock slew reads a constraint table past its end; sign-off takes its points from the tables, not from max_transition (it simulated CLK to Q_N at 251.7 ps in the CI run). ``signoff/ci-fresh.toml`` marks setup and hold as differing again.
+     - ``tests/test_window.py``; ``tests/test_library.py`` (window name, folder and comment, records of another window, the release index, the committed window samples); ``.ci/run``
+   * - W2
+     - ``make lib`` stopped at its gate stage on a listed miss (two one-year first-row points past 0.1 ps), so the end-of-life and step stages never ran from the README's command.
+     - serious
+     - The two listed cases of the constraint gate, the first row seeded against unseeded and the long-hold reference across D slews (now run by the gate at every corner), write a miss into ``reports/constraint_gate.md`` and ``signoff/pending`` with its point and values and leave the stage passing; a 3 ps gate miss, a failed run and an unreadable result still fail it. ``make lib`` at 1505011 ran from an empty build/ to its last stage in 6742 s on six cores (``reports/timing.md``), listing the same two one-year first-row points and the reference case at every age, and ``make signoff`` passed on its libraries (SIGNOFF PASS fresh and aged).
+     - ``tests/test_constraint.py`` (a first-row difference just past 0.1 ps and a gate error just past 3 ps, each with the search above and below the library; a reference difference just past 0.02 ps; a failed search or reference run)
+   * - W3
+     - The cause of the two one-year first-row misses was not known.
+     - serious
+     - ``scripts/first_row_step.py`` searched both points again seeded and unseeded at 5 ps and at 1 ps (``reports/first_row_step.md``). Hold rise of sg13g2_dfrbp_1 at clock 216 ps differs by 0.169 ps at 5 ps and 0.016 ps at 1 ps, so the step's noise is its cause. Setup rise of sg13g2_dfrbp_2 at clock 46.6 ps differs by 0.180 ps and still 0.114 ps at 1 ps: a probe's T_CQ depends on the probe before it in the same run (278.531 to 278.579 ps at 120 ps skew), with the stack nodes net9 and net3 reaching the probed edge at different levels, and on a T_DQ that is flat within 0.06 ps this moves the lowest sample and the five-point fit by 2 ps. No fix yet: the bound stays, both stay listed misses, and a lead-in that sets net9 and net3 alike before every probe is the lever (doc/characterisation.rst).
+     - ``reports/first_row_step.md``; ``tests/test_constraint.py::test_setup_rise_probe_at_one_year_does_not_remember_the_probe_before`` (listed miss, ``signoff/pending``)
+   * - W4
+     - Hold rise of sg13g2_dfrbp_1 at the fastest slews is not monotonic in age (-18.80, -15.14 and -19.31 ps at 0, 1 and 5 years in a second simulation), and the documents did not say why.
+     - minor
+     - ``twilight checks reference-point`` (a stage of ``make lib``) puts setup and hold at the fastest slews at 0, 1 and 5 years side by side and searches them again with every TDDB resistor, every shift, or the resistors of each gate net taken out. The shifts move hold rise 4.1 ps later at one year and 7.1 ps later at five; at five years the resistors pull it back by 7.1 ps, 6.5 ps of it through the three RESET_B resistors. Without any resistor it is -11.76 ps, against -12.10 ps in the second simulation. doc/ageing_model.rst gives the figures.
+     - ``reports/reference_point.md``; ``tests/test_reference_point.py``
+   * - W5
+     - CI had no room left: 3336 s on two cores at 79d5fa3 and 4097 s at 06f28d4 with one sample cell, of which about 2900 s of ngspice CPU went to the 380 five-year setup and hold points.
+     - serious
+     - The CI sample's tables are a window (W1): delay and transition 4 by 6, setup and hold 5 by 6, fresh and at five years, 30 constraint points a corner against 380. ``.ci/run`` at 9053e80 took 805 s on two cores (``taskset -c 0,1``, empty HOME, clean clone, nothing else running): venv 18 s, unit tests 429 s beside the sample of 605 s (806 s of ngspice CPU in 326 runs), sign-offs 8 and 55 s, round trip 12 s, checks 107 s with the gate fresh and at five years (``reports/timing.md``). That is inside the 25 minutes asked, and leaves about 11 minutes of the 25 for the cell kinds still to join.
+     - ``.ci/run`` on a clean clone under ``taskset -c 0,1``; ``reports/timing.md``
+   * - W6
+     - The README had become a ledger of runs and cores, and checks.py and margin.py imported each other.
+     - minor
+     - The README keeps the design, the two commands, the verbs with what each writes, and the libraries. Stage times move to ``reports/timing.md``, whose sections ``scripts/timing`` generates from the stage lines a run printed, each row naming its run. Both checks and the margin report read a library folder through ``liberty.read_folder``.
+     - ``tests/test_timing.py``; ``tests/test_checks.py``
+   * - W7
+     - A mutant draw of seed 20261224 (40 mutants over every module) left ten alive.
+     - minor
+     - Tests for seven, each seen to fail on its mutant applied to a copy of the package: Q's level before the probed edge just past 0.12 V, the constraint cost's point count and its seconds in hundredths, the summed seconds of a job's results, the gate's inner fixed points on indexes of eight and six slews, and the ages the end-of-life command prints. Three are equivalent. The retry loop raises at attempt RETRIES whatever its range, so ``range(RETRIES + 2)`` never runs another try (a test pins three tries). Every probe's CPU share is set by its round, so the default of ``Probe.cpu`` is never read (a test holds the shares to the run's ledger line). The margin report stops unless a library holds exactly one cell of the name, so ``found[0]`` and ``found[-1]`` are the same group.
+     - ``tests/test_constraint.py``, ``tests/test_characterise.py``, ``tests/test_library.py``, ``tests/test_end_of_life.py``

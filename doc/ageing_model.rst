@@ -169,24 +169,24 @@ but their end of life is not run yet.
 Setup and hold against age
 --------------------------
 
-Setup rises steadily with age, but hold rise of sg13g2_dfrbp_1 at the fastest slews (D and clock
-at 18.6 ps, the first entry of its table) does not. It moves from -18.88 ps fresh to -14.79 ps at
-one year and back to -18.89 ps at five years. reports/reference_point.md (the reference-point
-stage of ``make lib``) puts the three libraries side by side and searches that point again on
-each aged netlist with parts taken out, the way the end-of-life scan takes out one part at a
-time:
+Setup rise of sg13g2_dfrbp_1 at the fastest slews (D and clock at 18.6 ps, the first entry of
+its table) grows with age, 117.05, 131.96 and 162.31 ps at 0, 1 and 5 years, but hold
+rise there does not. It moves from -18.88 ps fresh to -14.79 ps at one year and back to -18.89
+ps at five years, and setup fall lies 1.6 ps lower at five years than at one.
+reports/reference_point.md (the reference-point stage of ``make lib`` at 1505011) puts the three
+libraries side by side and searches that point again on each aged netlist with parts taken out,
+the way the end-of-life scan takes out one part at a time:
 
-=====================================================  ==============  ==============
-netlist, hold rise of sg13g2_dfrbp_1                   one year (ps)   five years (ps)
-=====================================================  ==============  ==============
-as written                                             -14.75          -18.85
-every TDDB resistor removed                            -14.75          -11.76
-every threshold shift set to zero                      -18.83          -24.18
-the RESET_B resistors removed (XN1, XN7, XN13)         -14.75          -12.32
-the net5 resistors removed (XN12, XN14, XN15, XP12,    -14.75          -14.94
-XP14, XP15)
-the net6 resistors removed (XN8, XP8)                  -14.75          -24.31
-=====================================================  ==============  ==============
+================================================================  ==============  ===============
+netlist, hold rise of sg13g2_dfrbp_1                              one year (ps)   five years (ps)
+================================================================  ==============  ===============
+as written                                                        -14.75          -18.85
+every TDDB resistor removed                                       -14.75          -11.76
+every threshold shift set to zero                                 -18.83          -24.18
+the RESET_B resistors removed (XN1, XN7, XN13)                    -14.75          -12.32
+the net5 resistors removed (XN12, XN14, XN15, XP12, XP14, XP15)   -14.75          -14.94
+the net6 resistors removed (XN8, XP8)                             -14.75          -24.31
+================================================================  ==============  ===============
 
 Two effects pull against each other. The threshold shifts make hold rise later: without them the
 one-year netlist gives the fresh -18.83 ps, and with them alone the five-year netlist would give
@@ -196,8 +196,9 @@ them moves the point by more than 0.05 ps. At five years the three RESET_B resis
 6.5 of the 7.1 ps: they run from RESET_B, held at 1.2 V, into the stack nodes net10, net8 and
 net11 of the input stage, the master and the slave. The net5 resistors push the same way by 3.9
 ps, and the resistors on the master node net6 the other way by 5.5 ps, so the groups do not add
-up to the whole. A second simulation with independent decks (1 ps maximum step, reltol 1e-4)
-gave -12.10 ps at five years with every resistor removed, 0.34 ps from our -11.76 ps.
+up to the whole. A second simulation outside the project (independent decks, 1 ps maximum step,
+reltol 1e-4) gave -12.10 ps at five years with every resistor removed, 0.34 ps from our -11.76
+ps.
 
 The same resistors move setup rise far more: without the RESET_B resistors it is 136.24 ps at
 five years instead of 162.31 ps. sg13g2_dfrbp_2 behaves alike (hold rise -17.19, -13.89 and

@@ -199,8 +199,8 @@ and at five years, and ``make lib`` at every age with a library (reports/constra
 First-row misses at one year
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two one-year first-row points of ``make lib`` miss the 0.1 ps of the seeded-against-unseeded
-case. ``scripts/first_row_step.py`` searches both again seeded (with the seeds of the
+Two one-year first-row points of ``make lib`` (at 1505011, reports/constraint_gate.md) miss the
+0.1 ps of the seeded-against-unseeded case. ``scripts/first_row_step.py`` searches both again seeded (with the seeds of the
 characterise job, from the fresh row) and unseeded, at the decks' 5 ps step and at a 1 ps step
 with reltol 1e-4 (reports/first_row_step.md):
 
@@ -259,7 +259,7 @@ D 2.507 ns came out 474 ps optimistic (design review H1). So D carries a ``max_t
 well, the end of its constraint window, although its delay tables run to 329.4 ps, because a
 wider limit would let a clock slew between 216 and 329.4 ps read the setup and hold tables past
 their end unseen. Sign-off does not go by ``max_transition``: it takes its points from the
-tables, and in the CI run of the window it simulated CLK to Q_N at a 251.7 ps clock slew, between
+tables, and in ``.ci/run`` at 9053e80 it simulated CLK to Q_N at a 251.7 ps clock slew, between
 the last two points of the delay window. ``twilight checks release-index`` runs in ``make lib``
 and ``make signoff`` and fails on any table whose index is not the whole release index, so a
 window library under build/lib stops both.

@@ -50,7 +50,8 @@ Each stage writes a plain file that the next one reads, so any stage can be reru
 
 ## Verbs
 
-`make lib` runs them in this order.
+`make lib` runs them in this order from `twilight age` on. `twilight stress` writes the stress
+tables that `twilight age` reads, and `make reports` rebuilds them.
 
 | verb | writes |
 |---|---|

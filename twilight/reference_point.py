@@ -9,9 +9,8 @@ import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cells, constraint, end_of_life, gate, kit, liberty, netlist, spice, waveform
-from .characterise import BUILD, CharacteriseError, Corner, constraint_point, corner, setup_from_header
-from .waveform import NotWorking
+from . import cells, constraint, end_of_life, gate, kit, liberty, netlist
+from .characterise import BUILD, Corner, constraint_point, corner, setup_from_header
 
 NAMES = [f"{kind} {edge}" for kind in constraint.KINDS for edge in constraint.EDGES]
 AS_WRITTEN = "as written"
@@ -105,8 +104,7 @@ def run(cell_names, corner_names, workers):
         for key, future in futures:
             try:
                 knocked[key] = future.result()
-            except (CharacteriseError, constraint.SearchError, NotWorking, spice.SpiceError, waveform.WaveformError,
-                    end_of_life.EndOfLifeError, OSError) as error:
+            except (*gate.RUN_ERRORS, end_of_life.EndOfLifeError) as error:
                 knocked[key] = error
     return values, knocked
 

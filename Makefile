@@ -56,7 +56,8 @@ lib: $(VENV)/installed
 	$(STAGE) constraint-gate $(TWILIGHT) checks constraint-gate --cells $(CELLS) --corners $(CORNERS) \
 	  --jobs $(JOBS) --out reports/constraint_gate.md
 	$(STAGE) end-of-life $(TWILIGHT) checks end-of-life --cells $(CELLS) --jobs $(JOBS)
-	$(STAGE) step-error $(TWILIGHT) checks step-error --cell $(SAMPLE_CELLS) --corners tt aged_5y --jobs $(JOBS)
+	$(STAGE) step-error $(TWILIGHT) checks step-error --cell $(SAMPLE_CELLS) --corners tt aged_5y --jobs $(JOBS) \
+	  --if-changed
 
 # constraint index of the flip-flops from the fresh and five-year cells, into cells/constraint_index.toml (outside CI)
 index: $(VENV)/installed

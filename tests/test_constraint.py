@@ -355,11 +355,26 @@ def test_gate_adds_the_middle_of_each_tables_worst_cell():
               "hold rise": (index_1, index_2, bent), "hold fall": (index_1, index_2, flat)}
     found = dict(gate.gate_points(tables))
     fixed = gate.points(index_1, index_2)
-    assert [why for why in found.values()].count("fixed") == len(fixed)
+    assert all(found[point] == {name: "fixed" for name in tables} for point in fixed)
     _, i, j = gate.worst_cell(index_1, index_2, bent)
     point = (gate.middle(index_1, i), gate.middle(index_2, j))
-    assert point not in fixed and found[point].startswith("worst cell of hold rise")
+    assert point not in fixed and found[point]["hold rise"].startswith("worst cell")
     assert point in {(3.0, 15.0), (3.0, 25.0), (6.0, 15.0), (6.0, 25.0)}
+
+
+def test_gate_points_follow_each_tables_own_index():
+    index_1, index_2, flat = bent_table(None)
+    short_1 = [index_1[0], index_1[-1]]
+    short = [[row[j] for j in range(len(index_2))] for row in (flat[0], flat[-1])]
+    tables = {"setup rise": (index_1, index_2, flat), "setup fall": (short_1, index_2, short),
+              "hold rise": (index_1, index_2, flat), "hold fall": (index_1, index_2, flat)}
+    found = dict(gate.gate_points(tables))
+    own = set(gate.points(short_1, index_2))
+    # setup fall is searched at its own points only, and nothing else is searched there
+    assert {point for point, why in found.items() if "setup fall" in why} == own | {
+        point for point, why in found.items() if why.get("setup fall", "").startswith("worst cell")}
+    for point in own - set(gate.points(index_1, index_2)):
+        assert list(found[point]) == ["setup fall"]
 
 
 class StubGate:
@@ -485,20 +500,57 @@ def test_choose_refuses_a_curve_with_a_missing_value():
         index.choose([1.0, 2.0, 3.0], {"short": [1.0, 2.0]})
 
 
+def index_text(**changes):
+    """An index file of four tables, each section replaced by changes[section] where given."""
+    sections = {name: "constrained_pin_transition = [18.6, 50, 2507.4]\nrelated_pin_transition = [18.6, 2507.4]\n"
+                for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")}
+    sections["hold_fall"] = "constrained_pin_transition = [18.6, 2507.4]\nrelated_pin_transition = [18.6, 99, 2507.4]\n"
+    sections.update(changes)
+    return "".join(f"[{name}]\n{body}" for name, body in sections.items() if body is not None)
+
+
 def test_constraint_index_file_is_read_and_checked(tmp_path):
     good = tmp_path / "good.toml"
-    good.write_text("[paper]\nconstrained_pin_transition = [18.6, 50, 2507.4]\nrelated_pin_transition = [18.6, 2507.4]\n")
-    d_slews, clock_slews = characterise.constraint_index(good)
-    assert d_slews == pytest.approx([18.6e-12, 50e-12, 2507.4e-12]) and len(clock_slews) == 2
-    for text, message in (("[paper]\nconstrained_pin_transition = [50, 18.6]\nrelated_pin_transition = [1, 2]\n", "rising"),
-                          ("[paper]\nrelated_pin_transition = [1, 2]\n", "constrained_pin_transition"),
-                          ("[paper\n", "constraint_index|Expected|expected")):
+    good.write_text(index_text())
+    found = characterise.constraint_index(good)
+    assert list(found) == list(characterise.TABLES)
+    assert found["setup rise"][0] == pytest.approx([18.6e-12, 50e-12, 2507.4e-12]) and len(found["setup rise"][1]) == 2
+    assert found["hold fall"][1] == pytest.approx([18.6e-12, 99e-12, 2507.4e-12])
+    for text, message in (
+            (index_text(setup_fall="constrained_pin_transition = [50, 18.6]\nrelated_pin_transition = [1, 2]\n"),
+             r"\[setup_fall\] constrained_pin_transition must be two or more rising"),
+            (index_text(hold_rise="related_pin_transition = [1, 2]\n"), r"\[hold_rise\] must hold"),
+            (index_text(hold_rise=None), "expected the tables setup_rise, setup_fall, hold_rise, hold_fall"),
+            (index_text(hold_rise="constrained_pin_transition = [18.6, 2000]\nrelated_pin_transition = [18.6, 2507.4]\n"),
+             "constrained_pin_transition must start and end at the same slews in every table"),
+            (index_text(setup_rise="constrained_pin_transition = [20, 2507.4]\nrelated_pin_transition = [18.6, 2507.4]\n"),
+             "constrained_pin_transition must start and end at the same slews"),
+            ("[paper]\nconstrained_pin_transition = [18.6, 2507.4]\nrelated_pin_transition = [18.6, 2507.4]\n",
+             "expected the tables"),
+            ("[setup_rise\n", "constraint_index|Expected|expected")):
         bad = tmp_path / "bad.toml"
         bad.write_text(text)
         with pytest.raises(characterise.CharacteriseError, match=message):
             characterise.constraint_index(bad)
     with pytest.raises(characterise.CharacteriseError, match="missing"):
         characterise.constraint_index(tmp_path / "none.toml")
+
+
+def test_setup_takes_every_slew_of_any_table_and_each_tables_own_points(tmp_path):
+    path = tmp_path / "index.toml"
+    path.write_text(index_text())
+    setup = characterise.setup_from_header(index=path)
+    assert setup.d_slews == pytest.approx([18.6e-12, 50e-12, 2507.4e-12])
+    assert setup.clock_slews == pytest.approx([18.6e-12, 99e-12, 2507.4e-12])
+    d, c = setup.d_slews, setup.clock_slews
+    assert setup.names_at(d[1], c[0]) == ["setup rise", "setup fall", "hold rise"]
+    assert setup.names_at(d[0], c[1]) == ["hold fall"]
+    assert setup.names_at(d[1], c[1]) == []
+    # the first row holds every clock slew; the 99 ps column only hold fall's D slews
+    points, names_at = characterise.row_points(setup)
+    assert points == [(d[0], x) for x in c] and names_at[1] == ["hold fall"]
+    points, names_at = characterise.column_points(setup, 1)
+    assert points == [(d[0], c[1]), (d[2], c[1])] and names_at == [["hold fall"], ["hold fall"]]
 
 
 # real searches on fresh sg13g2_dfrbp_1 at 18.6 ps slews, against decks written apart
@@ -836,13 +888,16 @@ def test_five_year_reference_holds_between_fast_and_slow_d(tmp_path):
 
 
 def test_index_file_reads_back_as_written(tmp_path):
-    chosen = {"constrained_pin_transition": [18.6e-12, 86.1e-12, 2507e-12],
-              "related_pin_transition": [18.6e-12, 46.6e-12, 541.6e-12, 2507e-12]}
+    chosen = {name: {"constrained_pin_transition": [x * 1e-12 for x in (18.6, 86.1, 216, 2507)],
+                     "related_pin_transition": [x * 1e-12 for x in (18.6, 46.6, 216, 541.6, 2507)]}
+              for name in characterise.TABLES}
+    chosen["hold fall"]["constrained_pin_transition"] = [x * 1e-12 for x in (18.6, 216, 867.8, 2507)]
     path = tmp_path / "constraint_index.toml"
     index.write_index(chosen, path, command="twilight constraint-index --cells sg13g2_dfrbp_1")
-    d_slews, clock_slews = characterise.constraint_index(path)
-    assert d_slews == pytest.approx(chosen["constrained_pin_transition"], rel=1e-9)
-    assert clock_slews == pytest.approx(chosen["related_pin_transition"], rel=1e-9)
+    found = characterise.constraint_index(path)
+    for name in characterise.TABLES:
+        # exactly the floats written, so that the points are the candidates' own
+        assert found[name] == [chosen[name]["constrained_pin_transition"], chosen[name]["related_pin_transition"]]
 
 
 # seeds along a line, and probes cut where their segment stops
@@ -915,12 +970,64 @@ def test_cut_moves_the_last_point_onto_its_line():
 
 # index candidates, splits and the line job's stored result
 
-def test_candidates_span_the_kits_range_in_even_log_steps():
-    found = index.candidates()
-    assert len(found) == 17 and found[0] == pytest.approx(18.6e-12) and found[-1] == pytest.approx(2507.4e-12)
-    ratios = [b / a for a, b in zip(found, found[1:])]
-    # each slew rounded to 0.1 ps
-    assert all(ratio == pytest.approx(1.3586, rel=4e-3) for ratio in ratios)
+def test_candidates_are_the_dense_grid_with_the_forced_slews():
+    for axis in ("constrained_pin_transition", "related_pin_transition"):
+        found = index.candidates(axis)
+        assert found[0] == pytest.approx(18.6e-12) and found[-1] == pytest.approx(2507e-12)
+        assert all(b > a for a, b in zip(found, found[1:]))
+        for forced in index.FORCED + index.FIXED:
+            assert forced * 1e-12 in found
+    assert len(index.lines()) == 2 * len(index.FIXED) >= 6
+
+
+def test_forced_slews_stay_points_of_a_straight_table():
+    # a straight line needs no point between its ends, yet keeps the forced slews
+    xs = [1e-12 * x for x in (1, 2, 3, 4, 5, 6)]
+    picks, reasons = index.choose_keeping(xs, {"line": [2 * x for x in xs]}, [xs[0], xs[2], xs[-1]])
+    assert picks == [xs[0], xs[2], xs[-1]] and len(reasons) == 2
+    with pytest.raises(index.IndexChoiceError, match="must be candidates"):
+        index.choose_keeping(xs, {"line": xs}, [xs[0], 2.5e-12, xs[-1]])
+    with pytest.raises(index.IndexChoiceError, match="the first and the last among them"):
+        index.choose_keeping(xs, {"line": xs}, [xs[0], xs[2]])
+
+
+def test_each_table_keeps_the_points_its_own_curves_need():
+    # along D, setup rise is straight on every line and hold fall bends; the other two are straight too
+    xs = index.candidates("constrained_pin_transition")
+    results = {}
+    for number, fixed in enumerate((18.6e-12, 2507e-12)):
+        values = {name: [3 * x + fixed for x in xs] for name in characterise.TABLES}
+        values["hold fall"] = [1e9 * x * x for x in xs]
+        results[(CELL, "tt", number)] = (("constrained_pin_transition", fixed, [(x, fixed) for x in xs]),
+                                         {"values": values})
+    curves = index.curves_of(results)
+    assert sorted(curves["hold fall"]["constrained_pin_transition"]) == [f"{CELL} tt, clock 18.6 ps",
+                                                                        f"{CELL} tt, clock 2507 ps"]
+    forced = [x * 1e-12 for x in index.FORCED]
+    rise, _ = index.choose_keeping(xs, curves["setup rise"]["constrained_pin_transition"], forced)
+    fall, _ = index.choose_keeping(xs, curves["hold fall"]["constrained_pin_transition"], forced)
+    assert rise == forced
+    assert len(fall) > len(forced) + 2 and set(forced) <= set(fall)
+
+
+def test_dense_replay_reads_a_table_between_its_points(tmp_path, monkeypatch):
+    """A table whose corners all differ, replayed on two of its three D slews: the worst error is
+    at the D slew the index leaves out, where the table bends most."""
+    d_slews, clock_slews = [18.6e-12, 100e-12, 2507e-12], [18.6e-12, 200e-12, 2507e-12]
+    values = [[10e-12, 12e-12, 30e-12], [11e-12, 19e-12, 33e-12], [14e-12, 17e-12, 50e-12]]
+    tables = {name: (d_slews, clock_slews, values) for name in characterise.TABLES}
+    monkeypatch.setattr(index.gate, "constraint_tables", lambda *args: tables)
+    monkeypatch.setattr(index.liberty, "read", lambda path: index.liberty.parse('library (x) { time_unit : "1ns" ; }'))
+    (tmp_path / "x.lib").write_text("")
+    chosen = {name: {"constrained_pin_transition": [18.6e-12, 2507e-12], "related_pin_transition": clock_slews}
+              for name in characterise.TABLES}
+    [(_, _, error, d, c, _)] = index.replay(chosen, [tmp_path], [CELL])["setup rise"]
+    # at D 100 ps and clock 200 ps, a share u = 81.4 / 2488.4 of the way along D between 12 and 17 ps
+    u = (100 - 18.6) / (2507 - 18.6)
+    assert (d, c) == (100e-12, 200e-12) and error == pytest.approx(abs(12 + u * 5 - 19) * 1e-12, rel=1e-9)
+    chosen["hold fall"]["related_pin_transition"] = [18.6e-12, 150e-12, 2507e-12]
+    with pytest.raises(index.IndexChoiceError, match="off the replayed grid"):
+        index.replay(chosen, [tmp_path], [CELL])
 
 
 def test_split_of_neighbouring_candidates_falls_inside_them():

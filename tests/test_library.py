@@ -27,10 +27,12 @@ def build(tmp_path, monkeypatch):
 @pytest.fixture(scope="module")
 def setup():
     """Two slews and three loads, so that rows and columns differ; three D slews and two
-    clock slews for the constraints."""
+    clock slews for the constraints, of which setup fall takes only two D slews."""
     full = characterise.setup_from_header(constraints=False)
-    return replace(full, slews=full.slews[:2], loads=full.loads[:3], d_slews=[18.6e-12, 100e-12, 500e-12],
-                   clock_slews=[18.6e-12, 2507.4e-12])
+    d_slews, clock_slews = [18.6e-12, 100e-12, 500e-12], [18.6e-12, 2507.4e-12]
+    tables = {name: [d_slews, clock_slews] for name in characterise.TABLES}
+    tables["setup fall"] = [[18.6e-12, 500e-12], clock_slews]
+    return characterise.with_tables(replace(full, slews=full.slews[:2], loads=full.loads[:3]), tables)
 
 
 def outcome(setup, corner="tt"):
@@ -47,8 +49,10 @@ def outcome(setup, corner="tt"):
     # setup and hold: value (ps) = 100 * kind + 10 * edge + D slew position, minus the clock slew
     # position, negative for hold
     for j in range(len(setup.clock_slews)):
+        points, _ = characterise.column_points(setup, j)
         made.constraint[j] = {f"{kind} {edge}": [(1 if kind == "setup" else -1) * (100 + 10 * e + i - j) * 1e-12
-                                                 for i in range(len(setup.d_slews))]
+                                                 if f"{kind} {edge}" in setup.names_at(*point) else None
+                                                 for i, point in enumerate(points)]
                               for kind in ("setup", "hold") for e, edge in enumerate(("rise", "fall"))}
     made.sources = characterise.sources(CELL, corner)
     return made
@@ -134,7 +138,8 @@ def test_library_is_the_merge_of_its_parts(build, setup):
     assert library.liberty.difference(merged, library.toolkit.merge(trees)) is None
     assert [g.label() for g in merged.groups] == [
         "operating_conditions (sg13g2_stdcell_typ_1p20V_25C)", "lu_table_template (delay_2x3)",
-        "lu_table_template (constraint_3x2)", f"cell ({CELL})", "cell (sg13g2_dfrbp_2)"]
+        "lu_table_template (setup_rise_3x2)", "lu_table_template (setup_fall_2x2)",
+        "lu_table_template (hold_rise_3x2)", "lu_table_template (hold_fall_3x2)", f"cell ({CELL})", "cell (sg13g2_dfrbp_2)"]
 
 
 def test_a_cell_that_stops_working_leaves_no_part_behind(build, setup):
@@ -287,7 +292,7 @@ def test_arc_without_timing_words_is_refused(build, setup, edit, name):
 def test_constraint_tables_run_by_d_slew_and_clock_slew(build, setup):
     written(build, setup)
     text = library.build("tt", [CELL])[0].read_text()
-    assert "lu_table_template (constraint_3x2)" in text
+    assert "lu_table_template (setup_rise_3x2)" in text and "lu_table_template (setup_fall_2x2)" in text
     assert "variable_1 : constrained_pin_transition ;" in text and "variable_2 : related_pin_transition ;" in text
     lib = library.liberty.read(build / "lib" / "tt" / f"{library.library_name('tt')}.lib")
     pin = lib.find("cell", CELL).find("pin", "D")
@@ -297,6 +302,11 @@ def test_constraint_tables_run_by_d_slew_and_clock_slew(build, setup):
     assert rows == [[0.1, 0.099], [0.101, 0.1], [0.102, 0.101]]
     rows = [library.liberty.floats(v) for v in kinds["hold_rising"].find("fall_constraint").complex("values")]
     assert rows == [[-0.11, -0.109], [-0.111, -0.11], [-0.112, -0.111]]
+    # setup fall on its own index, without the 100 ps D slew
+    fall = kinds["setup_rising"].find("fall_constraint")
+    assert [library.liberty.floats(v) for v in fall.complex("values")] == [[0.11, 0.109], [0.112, 0.111]]
+    assert library.liberty.floats(fall.complex("index_1")[0]) == [0.0186, 0.5]
+    assert library.liberty.unquote(fall.names[0]) == "setup_fall_2x2"
     assert "setup and hold of D by the ageing paper's definitions" in text
     # the constraint index ends at 500 ps of D slew and 2507.4 ps of clock slew
     cell = lib.find("cell", CELL)
@@ -322,6 +332,10 @@ def test_fastest_twin_carries_the_same_constraints(build, setup):
     (lambda r: r["constraints"][0]["tables"]["rise_constraint"].pop(), "2 rows, index_1 has 3"),
     (lambda r: r["constraints"][0]["tables"]["rise_constraint"][0].__setitem__(1, None), "holds None"),
     (lambda r: r.update(constraint_index_2=[2e-11, 1e-11]), "constraint_index_2 is not a rising list"),
+    (lambda r: r.pop("constraint_tables"), "constraint_tables must give the index of"),
+    (lambda r: r["constraint_tables"]["hold fall"][0].append(3e-9), "index holds a slew that constraint_index_1 lacks"),
+    (lambda r: r["constraint_tables"]["setup fall"][0].insert(1, 1e-10), "3 rows, index_1 has 2|2 rows, index_1 has 3"),
+    (lambda r: r["constraint_tables"]["hold rise"].pop(), "is not a D and a clock axis"),
 ])
 def test_bad_constraints_are_refused(build, setup, edit, pattern):
     change(written(build, setup), edit)
@@ -334,7 +348,7 @@ def test_run_without_constraints_writes_no_setup_and_hold_and_says_so(build, set
     characterise.write_results([made], setup, folder=build / "char")
     path = library.build("tt", [CELL])[0]
     text = path.read_text()
-    assert "setup_rising" not in text and "hold_rising" not in text and "constraint_3x2" not in text
+    assert "setup_rising" not in text and "hold_rising" not in text and "_3x2" not in text.replace("delay_2x3", "")
     assert "setup and hold not characterised in this run" in text
     cell = library.liberty.read(path).find("cell", CELL)
     assert not [a for a in cell.find("pin", "D").attributes if a.name == "max_transition"]
@@ -428,9 +442,10 @@ def test_record_without_a_window_is_refused(build, setup):
     refused(build, "tt", "the record names no window")
 
 
-def axes_of(setup):
+def axes_of(setup, clock_slews=None):
     return {"input_net_transition": setup.slews, "total_output_net_capacitance": setup.loads,
-            "constrained_pin_transition": setup.d_slews, "related_pin_transition": setup.clock_slews}
+            "constrained_pin_transition": {name: setup.grid(name)[0] for name in characterise.TABLES},
+            "related_pin_transition": {name: clock_slews or setup.grid(name)[1] for name in characterise.TABLES}}
 
 
 def test_release_index_passes_whole_tables_and_names_each_partial_one(build, setup):
@@ -440,9 +455,15 @@ def test_release_index_passes_whole_tables_and_names_each_partial_one(build, set
     # four tables an output arc, two a constraint group, and the templates are not tables
     assert count == 2 * 4 + 2 * 2 and not partial
     # the same library against a release index one clock slew longer
-    longer = dict(axes_of(setup), related_pin_transition=setup.clock_slews + [3000e-12])
+    longer = axes_of(setup, clock_slews=setup.clock_slews + [3000e-12])
     partial, _ = library.partial_tables(path, longer)
-    assert len(partial) == 4 and {variable for _, variable, _ in partial} == {"related_pin_transition"}
+    assert len(partial) == 4 and {variable for _, variable, _, _ in partial} == {"related_pin_transition"}
+    # and against a release whose setup fall takes the 100 ps D slew as well
+    wider = axes_of(setup)
+    wider["constrained_pin_transition"]["setup fall"] = setup.d_slews
+    partial, _ = library.partial_tables(path, wider)
+    assert [(where.split(": ")[-1], variable) for where, variable, _, _ in partial] == [
+        ("fall_constraint (setup_fall_2x2)", "constrained_pin_transition")]
     # and against one whose last load differs by more than the rounding of the written numbers
     moved = dict(axes_of(setup), total_output_net_capacitance=setup.loads[:-1] + [setup.loads[-1] * 1.001])
     assert len(library.partial_tables(path, moved)[0]) == 8
@@ -454,7 +475,7 @@ def test_release_index_fails_the_committed_window_samples():
     for path in samples:
         partial, count = library.partial_tables(path)
         # every table, each with both its axes cut
-        assert count == 12 and len({where for where, _, _ in partial}) == count and len(partial) == 2 * count, path
+        assert count == 12 and len({where for where, _, _, _ in partial}) == count and len(partial) == 2 * count, path
 
 
 @pytest.mark.parametrize("case, pattern", [

@@ -17,19 +17,47 @@ def test_window_keeps_the_release_points_of_its_ranges():
     assert window.window == "ci_window" and release.window == ""
     assert window.slews == pytest.approx([18.6 * PS, 96.6 * PS, 174 * PS, 329.4 * PS])
     assert window.loads == pytest.approx([1 * FF, 6 * FF, 12 * FF, 23.4 * FF, 39 * FF, 64.8 * FF])
-    assert window.d_slews == pytest.approx([18.6 * PS, 86.1 * PS, 117 * PS, 159 * PS, 216 * PS])
-    assert window.clock_slews == pytest.approx([18.6 * PS, 46.6 * PS, 86.1 * PS, 117 * PS, 159 * PS, 216 * PS])
-    # every point is the release's own, at its place
+    # every point is the release's own, at its place, table by table
     for name in ("slews", "loads", "d_slews", "clock_slews"):
         whole, cut = getattr(release, name), getattr(window, name)
         assert whole[:len(cut)] == cut
+    for table in characterise.TABLES:
+        for whole, cut in zip(release.grid(table), window.grid(table)):
+            assert cut == [x for x in whole if x <= 216.0001 * PS] and cut[0] == 18.6 * PS and cut[-1] == 216 * PS
 
 
 def test_window_ends_are_points_of_every_constraint_index():
-    d_slews, clock_slews = characterise.constraint_index()
-    for index in (d_slews, clock_slews):
-        for end in (18.6 * PS, 216 * PS):
-            assert any(abs(point - end) < 1e-6 * end for point in index), (end, index)
+    for table, axes in characterise.constraint_index().items():
+        for index in axes:
+            for end in (18.6 * PS, 216 * PS):
+                assert any(abs(point - end) < 1e-6 * end for point in index), (table, end, index)
+
+
+def test_window_cuts_each_table_to_its_own_points(tmp_path):
+    text = "".join(f"[{name}]\nconstrained_pin_transition = [18.6, {d}, 216, 2507]\n"
+                   f"related_pin_transition = [18.6, {c}, 216, 2507]\n"
+                   for name, d, c in (("setup_rise", 86.1, 159), ("setup_fall", 117, 46.6),
+                                      ("hold_rise", 159, 86.1), ("hold_fall", 86.1, 117)))
+    path = tmp_path / "index.toml"
+    path.write_text(text)
+    window = characterise.setup_from_header(index=path, window="ci_window")
+    d_slews, clock_slews = window.grid("setup fall")
+    assert d_slews == pytest.approx([18.6 * PS, 117 * PS, 216 * PS])
+    assert clock_slews == pytest.approx([18.6 * PS, 46.6 * PS, 216 * PS])
+    assert window.d_slews == pytest.approx([18.6 * PS, 86.1 * PS, 117 * PS, 159 * PS, 216 * PS])
+    assert window.names_at(117 * PS, 46.6 * PS) == ["setup fall"]
+    assert window.names_at(86.1 * PS, 86.1 * PS) == []
+    assert window.names_at(18.6 * PS, 216 * PS) == list(characterise.TABLES)
+
+
+def test_window_end_that_one_table_lacks_fails(tmp_path):
+    text = "".join(f"[{name}]\nconstrained_pin_transition = [18.6, {'200' if name == 'hold_fall' else '216'}, 2507]\n"
+                   "related_pin_transition = [18.6, 216, 2507]\n"
+                   for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"))
+    path = tmp_path / "index.toml"
+    path.write_text(text)
+    with pytest.raises(CharacteriseError, match="hold fall: constrained_pin_transition end 2.16e-10 is not a point"):
+        characterise.setup_from_header(index=path, window="ci_window")
 
 
 @pytest.mark.parametrize("case, message", [

@@ -46,7 +46,9 @@ FIRST_EDGE = 0.25e-9              # fast clock edge after the release that store
 FIRST_HIGH = 0.25e-9
 LONG_SETUP = 0.5e-9               # hold probes: D at its stored level this long before the edge
 SETTLE = 0.35e-9                  # after the probed clock ramp, for Q to settle
-TAIL = 0.2e-9                     # least clock tail of a slow probed ramp, beside an eighth of it
+TAIL = 0.09e-9                    # least clock tail of a slow probed ramp, beside an eighth of it; the
+                                  # other lengths move a value at the index corners past 0.05 ps when shrunk
+                                  # (the probe-length runs of the characterisation note)
 MAX_STEP = 5 * PS                 # fixed: a third of Q's own 15 ps transition at the probe load
 
 
@@ -364,7 +366,7 @@ def clock_tail(clock_ramp):
     """How long the probed clock ramp runs on after its 50 percent point. Once the clock is
     past its threshold the cell has captured, so a slow ramp and a slow change of D are cut
     off a fixed share of the ramp later: at 2.507 ns of clock slew T_CQ is 0.47 ns fresh and
-    0.67 ns at five years, against 0.72 ns of tail and SETTLE after it."""
+    0.67 ns at five years, against 0.61 ns of tail and SETTLE after it."""
     return min(clock_ramp / 2, TAIL + clock_ramp / 8)
 
 

@@ -78,13 +78,15 @@ def worst_cell(index_1, index_2, values):
 
 
 def gate_points(tables):
-    """The fixed points, then the middle of each table's worst cell, as (point, why)."""
-    index_1, index_2, _ = tables["setup rise"]
-    found = {point: "fixed" for point in points(index_1, index_2)}
+    """Each table's own fixed points and the middle of its own worst cell, as (point,
+    {table: why}); a point that two tables share is searched once for both."""
+    found = {}
     for name, (first, second, values) in tables.items():
+        for point in points(first, second):
+            found.setdefault(point, {}).setdefault(name, "fixed")
         estimate, i, j = worst_cell(first, second, values)
         point = (middle(first, i), middle(second, j))
-        found.setdefault(point, f"worst cell of {name}, {estimate * 1e12:.2f} ps by second differences")
+        found.setdefault(point, {}).setdefault(name, f"worst cell, {estimate * 1e12:.2f} ps by second differences")
     return list(found.items())
 
 
@@ -115,37 +117,41 @@ def constraint_tables(library, cell_name, pin, clock, time_unit):
     return found
 
 
-def direct(cell_name, corner_name, point, seeds, folder):
-    """A fresh search at one point, seeded with the given values, or unseeded when there are none."""
+def direct(cell_name, corner_name, point, seeds, folder, names=None):
+    """A fresh search of the tables named at one point (default all four), seeded with the
+    given values, or unseeded when there are none."""
     setup = setup_from_header(constraints=False)
     cell = cells.get(cell_name)
     subckt = netlist.read_subckt(kit.stdcell_spice(), cell_name)
     if folder.exists():
         shutil.rmtree(folder)
     values, rounds, _, _ = constraint_point(cell, subckt, corner(corner_name), setup, point[0], point[1], seeds,
-                                            folder, near=bool(seeds))
+                                            folder, near=bool(seeds), names=names)
     return values, rounds
 
 
 def jobs_of(library, corner_name, cell_names, time_unit, window=""):
-    """(cell, point, why, library values, seeds, bound, folder) of every direct search: the gate
-    points seeded with the library's values, and at an age the first row unseeded."""
+    """(cell, point, {table: why}, library values, seeds, bound, folder) of every direct search:
+    each table's gate points seeded with the library's values, and at an age each table's first
+    row unseeded."""
     jobs = []
     runs = tree(window) / "runs"
     for cell_name in cell_names:
         cell = cells.get(cell_name)
         tables = constraint_tables(library, cell_name, cell.data[0], cell.clock, time_unit)
         for number, (point, why) in enumerate(gate_points(tables)):
-            expected = {name: bilinear(*tables[name], *point) for name in tables}
+            expected = {name: bilinear(*tables[name], *point) for name in why}
             folder = runs / cell_name / corner_name / "constraint_gate" / f"point{number}"
             jobs.append((cell_name, point, why, expected, expected, BOUND, folder))
         if corner(corner_name).years == 0:
             continue
-        index_1, index_2, _ = tables["setup rise"]
-        for j, clock_slew in enumerate(index_2):
-            expected = {name: values[0][j] for name, (_, _, values) in tables.items()}
-            folder = runs / cell_name / corner_name / "constraint_gate" / f"first{j}"
-            jobs.append((cell_name, (index_1[0], clock_slew), FIRST_ROW, expected, {}, SEED_BOUND, folder))
+        first_row = {}
+        for name, (index_1, index_2, values) in tables.items():
+            for j, clock_slew in enumerate(index_2):
+                first_row.setdefault((index_1[0], clock_slew), {})[name] = values[0][j]
+        for number, (point, expected) in enumerate(sorted(first_row.items(), key=lambda item: item[0][1])):
+            folder = runs / cell_name / corner_name / "constraint_gate" / f"first{number}"
+            jobs.append((cell_name, point, {name: FIRST_ROW for name in expected}, expected, {}, SEED_BOUND, folder))
     return jobs
 
 
@@ -166,19 +172,20 @@ def judge(library_path, corner_name, cell_names, workers=1, window=""):
 
     rows, passed = [], True
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [(job, pool.submit(direct, job[0], corner_name, job[1], job[4], job[6])) for job in jobs]
+        futures = [(job, pool.submit(direct, job[0], corner_name, job[1], job[4], job[6], list(job[3])))
+                   for job in jobs]
         for (cell_name, point, why, expected, _, bound, _), future in futures:
             try:
                 found, _ = future.result()
             except RUN_ERRORS as error:
                 passed = False
                 for name, value in expected.items():
-                    rows.append((cell_name, point, why, name, value, None, bound, f"search failed: {error}"))
+                    rows.append((cell_name, point, why[name], name, value, None, bound, f"search failed: {error}"))
                 continue
             for name, value in expected.items():
-                note = verdict(why, abs(found[name] - value), bound)
+                note = verdict(why[name], abs(found[name] - value), bound)
                 passed = passed and note != "MISS"
-                rows.append((cell_name, point, why, name, value, found[name], bound, note))
+                rows.append((cell_name, point, why[name], name, value, found[name], bound, note))
     return rows, passed
 
 
@@ -298,12 +305,12 @@ def command(args):
             f"{'build/' + window if window else 'build'}/lib/CORNER and fresh ngspice searches in "
             f"{runs}/CELL/CORNER/constraint_gate. -->", "", "# Setup and hold against direct runs", "",
             "Each gate row holds the library's value, read between index points as STA reads it, against a "
-            "fresh search on the corner's netlist at that point, seeded with the library's value. The points are "
-            "five fixed ones spread over the index and the middle of each table's worst cell by its own second "
-            f"differences. The bound is {BOUND * 1e12:g} ps absolute, and a miss fails the check.", "",
+            "fresh search on the corner's netlist at that point, seeded with the library's value. Each table is "
+            "checked at five fixed points spread over its own index and at the middle of its worst cell by its own "
+            f"second differences, and a search runs only the tables whose point it is. The bound is {BOUND * 1e12:g} ps absolute, and a miss fails the check.", "",
             "Two listed cases run beside the gate, and a miss of either is reported here and in signoff/pending "
-            "without failing the check. At an age, each point of the first row (the fastest D slew), from which "
-            "every column of the library starts, is searched again unseeded, and the library's value should equal "
+            "without failing the check. At an age, each point of each table's first row (the fastest D slew), "
+            "from which every column of the library starts, is searched again unseeded, and the library's value should equal "
             f"it within {SEED_BOUND * 1e12:g} ps. At every corner, the long-hold reference T_CQ of hold rise at "
             "the fastest clock slew, placed as a probe at the library's hold there, should be the same within "
             f"{REFERENCE_BOUND * 1e12:g} ps at the fastest and at the slowest D slew of the index.", ""]
@@ -344,8 +351,8 @@ def command(args):
 
 def register(actions):
     gate = actions.add_parser("constraint-gate", help="setup and hold of a library against direct ngspice searches",
-                              description="At five fixed points between the constraint index points and at the middle "
-                              "of each table's worst cell, searches setup and hold afresh on the corner's netlist and "
+                              description="For each table, at five fixed points between its own index points and at the "
+                              "middle of its worst cell, searches setup and hold afresh on the corner's netlist and "
                               "holds the library's interpolated value to 3 ps. Two listed cases, reported without "
                               "failing the check: at an age, each point of the first row searched unseeded against "
                               "the library within 0.1 ps, and at every corner the long-hold reference T_CQ at the "

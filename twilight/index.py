@@ -1,11 +1,13 @@
-"""Chooses the constraint index of the flip-flops from setup and hold measured on the fresh and
-the five-year cells.
+"""Chooses the index of each constraint table of the flip-flops from setup and hold measured on
+the fresh and the five-year cells.
 
-Setup and hold are searched along lines of candidate slews, each axis at the fastest, a middle
-and the slowest slew of the other, fresh and at five years. On each axis the index is grown
-from the fastest slew, each interval as wide as it can be while every curve's second difference
-inside it puts the largest error of a straight line between its ends within the bound. The
-index goes to cells/constraint_index.toml and the reasons to reports/constraint_index.md.
+Setup and hold are searched along lines of candidate slews, each axis at five slews of the
+other, fresh and at five years. For each table (setup and hold, D rising and falling) and each
+axis, the index is grown from the fastest slew, each interval as wide as it can be while every
+one of that table's curves puts the largest error of a straight line between its ends within
+the bound, and it keeps the forced slews. A dense replay then reads each table of a
+characterisation on the candidate grid between the chosen points as STA does. The indexes go to
+cells/constraint_index.toml and the reasons to reports/constraint_index.md.
 """
 
 import json
@@ -14,12 +16,19 @@ import os
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from . import cells, constraint, kit, netlist
-from .characterise import (BUILD, INDEX_FILE, ROOT, CharacteriseError, check_netlists, constraint_line, corner,
-                           has_constraints, job_key, setup_from_header, sources)
+from . import cells, constraint, gate, kit, liberty, netlist
+from .characterise import (BUILD, INDEX_FILE, ROOT, TABLES, CharacteriseError, check_netlists, constraint_line, corner,
+                           has_constraints, job_key, section, setup_from_header, sources)
 
-FASTEST, SLOWEST = 18.6e-12, 2507.4e-12      # the kit's delay index ends
-CANDIDATES = 17                              # a step of 1.359 between them
+PS = 1e-12
+# candidate slews: the grid every constraint table shared before each took its own (ps); the
+# D axis lacks 46.6 ps, where no D curve needed a point
+DENSE = {"constrained_pin_transition": [18.6, 86.1, 117, 159, 216, 293.4, 398.6, 470.1, 541.6, 638.8, 735.9, 867.8,
+                                        999.8, 1179, 1358, 1602, 1846, 2176, 2507],
+         "related_pin_transition": [18.6, 46.6, 86.1, 117, 159, 216, 293.4, 398.6, 470.1, 541.6, 638.8, 735.9, 867.8,
+                                    999.8, 1179, 1358, 1602, 1846, 2176, 2507]}
+FORCED = [18.6, 216, 2507]        # the kit's ends and the CI window's end stay points of every index (ps)
+FIXED = [18.6, 216, 638.8, 1358, 2507]   # slews of the other axis each line is searched at (ps)
 BOUND = 1.25e-12         # largest interpolation error an axis may add: 2.5 of the 3 ps for both
 CORNERS = ("tt", "aged_5y")
 REPORT = ROOT / "reports" / "constraint_index.md"
@@ -29,19 +38,18 @@ class IndexChoiceError(Exception):
     pass
 
 
-def candidates(count=CANDIDATES):
-    """Slews spread evenly on a log scale over the kit's delay index, both ends included."""
-    ratio = (SLOWEST / FASTEST) ** (1 / (count - 1))
-    return [round(FASTEST * ratio ** k * 1e13) / 1e13 for k in range(count)]
+def candidates(axis):
+    """The candidate slews of one axis, in seconds."""
+    return [x * PS for x in DENSE[axis]]
 
 
-def lines(slews):
+def lines():
     """(axis, fixed slew, points) of every line, D slew first in each point."""
-    middle = slews[len(slews) // 2]
+    d_slews, clock_slews = candidates("constrained_pin_transition"), candidates("related_pin_transition")
     found = []
-    for fixed in (slews[0], middle, slews[-1]):
-        found.append(("constrained_pin_transition", fixed, [(d, fixed) for d in slews]))
-        found.append(("related_pin_transition", fixed, [(fixed, c) for c in slews]))
+    for fixed in (x * PS for x in FIXED):
+        found.append(("constrained_pin_transition", fixed, [(d, fixed) for d in d_slews]))
+        found.append(("related_pin_transition", fixed, [(fixed, c) for c in clock_slews]))
     return found
 
 
@@ -95,10 +103,27 @@ def choose(xs, curves, bound=BOUND):
         errors = [(largest_error(xs, ys, a, b), name) for name, ys in curves.items()]
         (worst, sample), name = max(errors, key=lambda e: e[0][0])
         parts = max(1, math.ceil(math.sqrt(worst / bound))) if b == a + 1 else 1
-        for k in range(1, parts + 1):
+        for k in range(1, parts):
             chosen.append(round((xs[a] + (xs[b] - xs[a]) * k / parts) * 1e13) / 1e13)
             reasons.append((worst / parts ** 2, name, sample))
+        chosen.append(xs[b])
+        reasons.append((worst / parts ** 2, name, sample))
         a = b
+    return chosen, reasons
+
+
+def choose_keeping(xs, curves, forced, bound=BOUND):
+    """choose between each pair of neighbouring forced slews, so that every forced slew is a
+    point of the index; the samples index into xs."""
+    marks = [k for k, x in enumerate(xs) if any(math.isclose(x, f, rel_tol=1e-9) for f in forced)]
+    if len(marks) != len(forced) or marks[0] != 0 or marks[-1] != len(xs) - 1:
+        raise IndexChoiceError(f"the forced slews {', '.join(f'{f * 1e12:g}' for f in forced)} ps must be candidates, "
+                               "the first and the last among them")
+    chosen, reasons = [xs[0]], []
+    for a, b in zip(marks, marks[1:]):
+        part, why = choose(xs[a:b + 1], {name: ys[a:b + 1] for name, ys in curves.items()}, bound)
+        chosen += part[1:]
+        reasons += [(error, name, None if sample is None else sample + a) for error, name, sample in why]
     return chosen, reasons
 
 
@@ -138,9 +163,8 @@ def measure(cell_names, workers):
     one of those where its first point takes their values as seeds; then the five-year lines,
     seeded from the same fresh line."""
     setup = setup_from_header(constraints=False)
-    slews = candidates()
-    every = list(enumerate(lines(slews)))
-    fastest = (slews[0], slews[0])
+    every = list(enumerate(lines()))
+    fastest = (every[0][1][2][0][0],) * 2
     waves = [[(n, line, "tt") for n, line in every if line[2][0] == fastest],
              [(n, line, "tt") for n, line in every if line[2][0] != fastest],
              [(n, line, corner_name) for corner_name in CORNERS[1:] for n, line in every]]
@@ -168,52 +192,124 @@ def measure(cell_names, workers):
                 print(f"constraint-index: {len(results)} lines done, {len(failed)} failed", flush=True)
     if failed:
         raise IndexChoiceError("; ".join(failed))
-    return slews, results
+    return results
 
 
-def curves_of(slews, results):
-    """Per axis, every measured curve by name."""
-    by_axis = {"constrained_pin_transition": {}, "related_pin_transition": {}}
-    for (name, corner_name, number), ((axis, fixed, points), result) in sorted(results.items()):
-        for kind, values in result["values"].items():
-            other = "clock" if axis == "constrained_pin_transition" else "D"
-            by_axis[axis][f"{name} {corner_name} {kind}, {other} {fixed * 1e12:.4g} ps"] = values
-    return by_axis
+def curves_of(results):
+    """Per table and axis, every measured curve by name."""
+    by_table = {name: {axis: {} for axis in DENSE} for name in TABLES}
+    for (cell_name, corner_name, number), ((axis, fixed, points), result) in sorted(results.items()):
+        other = "clock" if axis == "constrained_pin_transition" else "D"
+        for name, values in result["values"].items():
+            by_table[name][axis][f"{cell_name} {corner_name}, {other} {fixed / PS:.4g} ps"] = values
+    return by_table
+
+
+# dense replay
+
+def replay(chosen, folders, cell_names):
+    """Each table of the libraries in folders (a characterisation on the candidate grid), read
+    between the chosen points as STA reads it, against its own value at every candidate point;
+    and the gate's chord estimate of the table on the chosen points. Returns {table: rows of
+    (library, cell, worst error, D, clock, estimate)}."""
+    found = {name: [] for name in TABLES}
+    for folder in folders:
+        libraries = sorted(Path(folder).glob("*.lib"))
+        if len(libraries) != 1:
+            raise IndexChoiceError(f"{folder}: expected one library, found {len(libraries)}")
+        library = liberty.read(libraries[0])
+        time_unit = liberty.unit_factor(library.simple("time_unit"), "s")
+        for cell_name in cell_names:
+            cell = cells.get(cell_name)
+            try:
+                tables = gate.constraint_tables(library, cell_name, cell.data[0], cell.clock, time_unit)
+            except gate.GateError as error:
+                raise IndexChoiceError(f"{libraries[0]}: {error}") from None
+            for name, (index_1, index_2, values) in tables.items():
+                d_slews, clock_slews = chosen[name]["constrained_pin_transition"], chosen[name]["related_pin_transition"]
+                rows = [place(index_1, d) for d in d_slews]
+                columns = [place(index_2, c) for c in clock_slews]
+                if None in rows or None in columns:
+                    raise IndexChoiceError(f"{libraries[0]}: the {name} index of {cell_name} has a point off the "
+                                           "replayed grid")
+                sub = [[values[i][j] for j in columns] for i in rows]
+                sub_1, sub_2 = [index_1[i] for i in rows], [index_2[j] for j in columns]
+                worst = max((abs(gate.bilinear(sub_1, sub_2, sub, d, c) - values[i][j]), d, c)
+                            for i, d in enumerate(index_1) for j, c in enumerate(index_2))
+                estimate = gate.worst_cell(sub_1, sub_2, sub)[0]
+                found[name].append((libraries[0].parent.name, cell_name, *worst, estimate))
+    return found
+
+
+def place(index, value):
+    """The position of value in index, or None."""
+    return next((k for k, x in enumerate(index) if math.isclose(x, value, rel_tol=1e-6)), None)
 
 
 def write_index(chosen, path=INDEX_FILE, command=""):
     lines_out = [f"# Generated by `{command}` from ngspice runs on the fresh and five-year cells;",
-                 "# reports/constraint_index.md gives the reasons. Slews in ps, 20 to 80 percent.", "", "[paper]"]
-    for axis in ("constrained_pin_transition", "related_pin_transition"):
-        lines_out.append(f"{axis} = [{', '.join(f'{x * 1e12:.4g}' for x in chosen[axis])}]")
+                 "# reports/constraint_index.md gives the reasons. Slews in ps, 20 to 80 percent."]
+    for name in TABLES:
+        lines_out += ["", f"[{section(name)}]"]
+        for axis in DENSE:
+            lines_out.append(f"{axis} = [{', '.join(f'{x / PS:.6g}' for x in chosen[name][axis])}]")
     Path(path).write_text("\n".join(lines_out) + "\n")
 
 
-def report(slews, chosen, reasons, curves, cost, command):
-    out = [f"<!-- Generated by `{command}` from ngspice runs in build/runs/CELL/CORNER/constraint_index. -->",
+def report(chosen, reasons, replayed, replay_source, cell_names, cost, command):
+    dense = {axis: len(DENSE[axis]) for axis in DENSE}
+    before = dense["constrained_pin_transition"] * dense["related_pin_transition"]
+    union = {(d, c) for name in TABLES for d in chosen[name]["constrained_pin_transition"]
+             for c in chosen[name]["related_pin_transition"]}
+    out = [f"<!-- Generated by `{command}` from ngspice runs in build/runs/CELL/CORNER/constraint_index"
+           f"{' and the libraries of ' + replay_source if replayed else ''}. -->",
            "", "# Constraint index", "",
-           "Setup and hold of D (the ageing paper's definitions, Section II.A) were searched on the fresh and "
-           f"the five-year cells at {len(slews)} candidate slews from {slews[0] * 1e12:.4g} to "
-           f"{slews[-1] * 1e12:.4g} ps, the kit's whole range, along each axis at the fastest, a middle and the "
-           "slowest slew of the other axis. On each axis the index grows from the fastest slew, each interval "
-           "as wide as it can be while no curve's second difference puts the error of a straight line between "
-           f"its ends over {BOUND * 1e12:g} ps. The two axes together then take 2.5 ps of the 3 ps bound on "
-           "aged setup and hold, which leaves 0.5 ps for search noise and for curvature between the measured "
-           "lines. The error of a sample between the ends is its distance from the straight line, scaled to the "
-           "middle of the interval as for a parabola. Between neighbouring candidates the second differences "
-           "around them give the curvature, and an interval still over the bound is split evenly. Every age "
-           "reuses the index.", ""]
-    for axis in ("constrained_pin_transition", "related_pin_transition"):
-        name = "D slew" if axis == "constrained_pin_transition" else "clock slew"
-        out += [f"## {axis} ({name})", "",
-                f"Index: {', '.join(f'{x * 1e12:.4g}' for x in chosen[axis])} ps.", "",
-                "| interval (ps) | largest error (ps) | set by | at (ps) |", "|---|---|---|---|"]
-        points = chosen[axis]
-        for (a, b), (error, curve, sample) in zip(zip(points, points[1:]), reasons[axis]):
-            at = f"{slews[sample] * 1e12:.4g}" if sample is not None else "no sample between"
-            out.append(f"| {a * 1e12:.4g} to {b * 1e12:.4g} | {error * 1e12:.2f} | {curve or 'neighbouring candidates'} | {at} |")
-        out.append("")
-    out += ["## Cost", "", "| corner | points | ngspice runs | probes | probes a point | ngspice CPU (s) | "
+           "Each constraint table of D (setup and hold, D rising and falling, by the ageing paper's definitions, "
+           "Section II.A) has its own index. Setup and hold were searched on the fresh and the five-year cells at "
+           f"every candidate slew of each axis ({dense['constrained_pin_transition']} of D and "
+           f"{dense['related_pin_transition']} of the clock, the grid that every table shared before, from "
+           f"{DENSE['constrained_pin_transition'][0]:g} to {DENSE['constrained_pin_transition'][-1]:g} ps), along "
+           f"lines at {len(FIXED)} slews of the other axis ({', '.join(f'{x:g}' for x in FIXED)} ps). For each table "
+           "and axis the index grows from the fastest slew, each interval as wide as it can be while none of that "
+           "table's curves puts the error of a straight line between its ends over "
+           f"{BOUND / PS:g} ps. The error of a sample between the ends is its distance from the straight line, "
+           "scaled to the middle of the interval as for a parabola, and between neighbouring candidates the second "
+           "differences around them give the curvature. The two axes together then take 2.5 ps of the 3 ps bound "
+           f"on aged setup and hold. The slews {', '.join(f'{x:g}' for x in FORCED)} ps stay points of every index, "
+           "so that the CI window and the kit's ends are defined on each. Every age reuses the indexes, and the cells "
+           "of one library share them.", "",
+           "## Points", "",
+           "| table | D slews | clock slews | points | before |", "|---|---|---|---|---|"]
+    for name in TABLES:
+        d_slews, clock_slews = chosen[name]["constrained_pin_transition"], chosen[name]["related_pin_transition"]
+        out.append(f"| {name} | {len(d_slews)} | {len(clock_slews)} | {len(d_slews) * len(clock_slews)} | {before} |")
+    searches = sum(len(chosen[n]['constrained_pin_transition']) * len(chosen[n]['related_pin_transition']) for n in TABLES)
+    out += ["", f"Each cell ({', '.join(cell_names)}) takes {searches} searches an age against {4 * before} before, "
+            f"at {len(union)} points against {before}.", ""]
+    for name in TABLES:
+        out += [f"## {name}", ""]
+        for axis in DENSE:
+            points = chosen[name][axis]
+            label = "D slew" if axis == "constrained_pin_transition" else "clock slew"
+            out += [f"{axis} ({label}): {', '.join(f'{x / PS:.4g}' for x in points)} ps.", "",
+                    "| interval (ps) | largest error (ps) | set by | at (ps) |", "|---|---|---|---|"]
+            xs = candidates(axis)
+            for (a, b), (error, curve, sample) in zip(zip(points, points[1:]), reasons[name][axis]):
+                at = f"{xs[sample] / PS:.4g}" if sample is not None else "no sample between"
+                out.append(f"| {a / PS:.4g} to {b / PS:.4g} | {error / PS:.2f} | {curve or 'neighbouring candidates'} "
+                           f"| {at} |")
+            out.append("")
+        if replayed:
+            out += [f"Dense replay on the libraries of {replay_source}: the table read between this index's points "
+                    "against its own value at every candidate point, and the gate's chord estimate on this index "
+                    "(the larger edge of the worst cell along each axis, summed).", "",
+                    "| library | cell | worst error (ps) | at D (ps) | at clock (ps) | chord estimate (ps) |",
+                    "|---|---|---|---|---|---|"]
+            for library, cell_name, error, d, c, estimate in replayed[name]:
+                out.append(f"| {library} | {cell_name} | {error / PS:.2f} | {d / PS:.4g} | {c / PS:.4g} | "
+                           f"{estimate / PS:.2f} |")
+            out.append("")
+    out += ["## Cost of the lines", "", "| corner | points | ngspice runs | probes | probes a point | ngspice CPU (s) | "
             "CPU a point (s) |", "|---|---|---|---|---|---|---|"]
     for corner_name, (points, runs, probes, cpu) in cost.items():
         out.append(f"| {corner_name} | {points} | {runs} | {probes} | {probes / points:.1f} | {cpu:.0f} | "
@@ -228,31 +324,45 @@ def command(args):
         if not has_constraints(cells.get(name)):
             raise CharacteriseError(f"cell {name}: the paper's setup and hold rule is for flip-flops")
     check_netlists(args.cells, CORNERS)
-    slews, results = measure(args.cells, args.jobs or os.cpu_count() or 1)
-    curves = curves_of(slews, results)
+    results = measure(args.cells, args.jobs or os.cpu_count() or 1)
+    curves = curves_of(results)
     chosen, reasons = {}, {}
-    for axis, found in curves.items():
-        chosen[axis], reasons[axis] = choose(slews, found)
+    for name in TABLES:
+        chosen[name], reasons[name] = {}, {}
+        for axis in DENSE:
+            chosen[name][axis], reasons[name][axis] = choose_keeping(candidates(axis), curves[name][axis],
+                                                                     [x * PS for x in FORCED])
+    replayed = replay(chosen, args.replay, args.cells) if args.replay else {}
     text = f"twilight constraint-index --cells {' '.join(args.cells)}"
+    if args.replay:
+        text += f" --replay {' '.join(args.replay)} --replay-source {json.dumps(args.replay_source)}"
     cost = {}
     for corner_name in CORNERS:
-        found = [r for (_, place, _), (_, r) in results.items() if place == corner_name]
+        found = [r for (_, place_name, _), (_, r) in results.items() if place_name == corner_name]
         cost[corner_name] = (sum(len(r["points"]) for r in found), sum(r["transients"] for r in found),
                              sum(r["probes"] for r in found), sum(r["cpu"] for r in found))
     write_index(chosen, command=text)
-    report(slews, chosen, reasons, curves, cost, text)
-    for axis in chosen:
-        print(f"{axis}: {', '.join(f'{x * 1e12:.4g}' for x in chosen[axis])} ps")
+    report(chosen, reasons, replayed, args.replay_source, args.cells, cost, text)
+    for name in TABLES:
+        for axis in DENSE:
+            print(f"{name} {axis}: {', '.join(f'{x / PS:.4g}' for x in chosen[name][axis])} ps")
     print(f"wrote {INDEX_FILE} and {REPORT}")
     return 0
 
 
 def register(subparsers):
-    parser = subparsers.add_parser("constraint-index", help="choose the constraint index from the fresh and five-year cells",
+    parser = subparsers.add_parser("constraint-index", help="choose each constraint table's index from the fresh and "
+                                   "five-year cells",
                                    description="Searches setup and hold along lines of candidate slews on the fresh and "
                                    "the five-year cells (netlists from `twilight age CELL --years 5`), in "
-                                   "build/runs/CELL/CORNER/constraint_index, and writes cells/constraint_index.toml "
-                                   "and reports/constraint_index.md.")
+                                   "build/runs/CELL/CORNER/constraint_index, chooses each table's own index, and writes "
+                                   "cells/constraint_index.toml and reports/constraint_index.md. With --replay, each "
+                                   "table of libraries characterised on the candidate grid is read between the chosen "
+                                   "points against its own values.")
     parser.add_argument("--cells", nargs="+", required=True, help="flip-flops of cells/cells.toml")
     parser.add_argument("--jobs", type=int, default=None, help="lines at once (default: one a core)")
+    parser.add_argument("--replay", nargs="*", default=[],
+                        help="library folders (one .lib each) characterised on the candidate grid, for the dense replay")
+    parser.add_argument("--replay-source", default="",
+                        help="what made the replayed libraries, for the report (for example a make lib run)")
     parser.set_defaults(run=command)

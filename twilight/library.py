@@ -70,13 +70,24 @@ def template_name(record):
     return f"delay_{len(record['index_1'])}x{len(record['index_2'])}"
 
 
-def constraint_template_name(record):
-    return f"constraint_{len(record['constraint_index_1'])}x{len(record['constraint_index_2'])}"
+def table_name(timing_type, kind):
+    """"setup rise" and the like, of a timing_type and a constraint table kind."""
+    return f"{timing_type.split('_')[0]} {kind.split('_')[0]}"
 
 
-def constraint_indices(record, header):
-    return tuple(liberty.quote(", ".join(number(s / header.time_unit) for s in record[axis]))
-                 for axis in ("constraint_index_1", "constraint_index_2"))
+def constraint_index(record, name):
+    """(D slews, clock slews) of one constraint table of a record."""
+    return tuple(record["constraint_tables"][name])
+
+
+def constraint_template_name(record, name):
+    d_slews, clock_slews = constraint_index(record, name)
+    return f"{name.replace(' ', '_')}_{len(d_slews)}x{len(clock_slews)}"
+
+
+def constraint_indices(record, header, name):
+    return tuple(liberty.quote(", ".join(number(s / header.time_unit) for s in axis))
+                 for axis in constraint_index(record, name))
 
 
 def indices(record, header):
@@ -95,24 +106,31 @@ def add_header(library, header, records):
     for attribute in conditions.attributes:
         copy.add_simple(attribute.name, attribute.values[0])
     library.add_simple("default_operating_conditions", conditions.names[0])
-    # one template a table size: delay tables, then the constraint tables of the cells with them
-    kinds = [(template_name, indices, ("input_net_transition", "total_output_net_capacitance"), False),
-             (constraint_template_name, constraint_indices, ("constrained_pin_transition", "related_pin_transition"), True)]
+    # one template a delay table size, then one a constraint table of the cells with them
     written = set()
-    for name_of, indices_of, variables, constraint in kinds:
-        for record in records:
-            if constraint and not record.get("constraints"):
-                continue
-            name = name_of(record)
-            if name in written:
-                continue
+    for record in records:
+        name = template_name(record)
+        if name not in written:
             written.add(name)
-            template = library.add_group("lu_table_template", [name])
-            template.add_simple("variable_1", variables[0])
-            template.add_simple("variable_2", variables[1])
-            index_1, index_2 = indices_of(record, header)
-            template.add_complex("index_1", [index_1])
-            template.add_complex("index_2", [index_2])
+            add_template(library, name, ("input_net_transition", "total_output_net_capacitance"),
+                         indices(record, header))
+    for record in records:
+        if not record.get("constraints"):
+            continue
+        for table in characterise.TABLES:
+            name = constraint_template_name(record, table)
+            if name not in written:
+                written.add(name)
+                add_template(library, name, ("constrained_pin_transition", "related_pin_transition"),
+                             constraint_indices(record, header, table))
+
+
+def add_template(library, name, variables, index):
+    template = library.add_group("lu_table_template", [name])
+    template.add_simple("variable_1", variables[0])
+    template.add_simple("variable_2", variables[1])
+    template.add_complex("index_1", [index[0]])
+    template.add_complex("index_2", [index[1]])
 
 
 def add_cell(library, record, header, area, years, arcs_key="arcs"):
@@ -149,9 +167,10 @@ def add_cell(library, record, header, area, years, arcs_key="arcs"):
             timing = pin.add_group("timing")
             timing.add_simple("related_pin", liberty.quote(arc["related_pin"]))
             timing.add_simple("timing_type", arc["timing_type"])
-            index_1, index_2 = constraint_indices(record, header)
             for kind in CONSTRAINT_TABLES:
-                table = timing.add_group(kind, [constraint_template_name(record)])
+                constrained = table_name(arc["timing_type"], kind)
+                index_1, index_2 = constraint_indices(record, header, constrained)
+                table = timing.add_group(kind, [constraint_template_name(record, constrained)])
                 table.add_complex("index_1", [index_1])
                 table.add_complex("index_2", [index_2])
                 table.add_complex("values", table_rows(arc["tables"][kind], time_unit))
@@ -304,7 +323,18 @@ def check_constraints(path, record, cell):
         raise LibraryError(f"{path}: cell {cell.name}: no setup and hold in the characterisation result")
     check_index(path, record, "constraint_index_1")
     check_index(path, record, "constraint_index_2")
-    rows, columns = len(record["constraint_index_1"]), len(record["constraint_index_2"])
+    tables = record.get("constraint_tables")
+    if not isinstance(tables, dict) or sorted(tables) != sorted(characterise.TABLES):
+        raise LibraryError(f"{path}: cell {cell.name}: constraint_tables must give the index of "
+                           f"{', '.join(characterise.TABLES)}; rerun `twilight characterise`")
+    for name in characterise.TABLES:
+        index = tables[name]
+        if not isinstance(index, list) or len(index) != 2:
+            raise LibraryError(f"{path}: cell {cell.name}: the index of {name} is not a D and a clock axis: {index!r}")
+        for axis, whole in zip(index, ("constraint_index_1", "constraint_index_2")):
+            check_index(path, {"cell": record["cell"], f"{name} {whole}": axis}, f"{name} {whole}")
+            if any(value not in record[whole] for value in axis):
+                raise LibraryError(f"{path}: cell {cell.name}: the {name} index holds a slew that {whole} lacks")
     found = set()
     for number, group in enumerate(groups, 1):
         if not isinstance(group, dict):
@@ -314,11 +344,11 @@ def check_constraints(path, record, cell):
             raise LibraryError(f"{where}: not a data pin against the clock {cell.clock}")
         if group.get("timing_type") not in CONSTRAINT_TYPES:
             raise LibraryError(f"{where}: timing_type is not one of {', '.join(CONSTRAINT_TYPES)}")
-        tables = group.get("tables")
-        if not isinstance(tables, dict) or sorted(tables) != sorted(CONSTRAINT_TABLES):
+        if not isinstance(group.get("tables"), dict) or sorted(group["tables"]) != sorted(CONSTRAINT_TABLES):
             raise LibraryError(f"{where}: tables must be {' and '.join(CONSTRAINT_TABLES)}")
         for kind in CONSTRAINT_TABLES:
-            check_table(f"{where}, table {kind}", tables[kind], rows, columns, positive=False)
+            rows, columns = (len(axis) for axis in record["constraint_tables"][table_name(group["timing_type"], kind)])
+            check_table(f"{where}, table {kind}", group["tables"][kind], rows, columns, positive=False)
         found.add((group["pin"], group["timing_type"]))
     expected = {(pin, kind) for pin in cell.data for kind in CONSTRAINT_TYPES}
     if found != expected or len(groups) != len(expected):
@@ -403,9 +433,9 @@ def _build(corner, cell_names, name, path, fastest, window):
         path.unlink(missing_ok=True)
         return None, left_out
 
-    # one index for all, so one template a table size and one largest load in the comment
+    # one index a table for all, so one template a table and one largest load in the comment
     for record in working[1:]:
-        for axis in ("index_1", "index_2", "constraint_index_1", "constraint_index_2"):
+        for axis in ("index_1", "index_2", "constraint_index_1", "constraint_index_2", "constraint_tables"):
             if record.get(axis) != working[0].get(axis):
                 raise LibraryError(f"{record['cell']} {corner}: {axis} differs from that of {working[0]['cell']}; "
                                    "characterise the cells of one library together")
@@ -473,16 +503,30 @@ def _write(path, tree, comment):
 # the release index
 
 def release_axes():
-    """The whole index of every table variable that the release characterises, in seconds and farads."""
+    """The whole index of every table variable that the release characterises, in seconds and
+    farads; the constraint variables by constraint table ("setup rise" and the like)."""
     setup = characterise.setup_from_header()
-    return {"input_net_transition": setup.slews, "total_output_net_capacitance": setup.loads,
-            "constrained_pin_transition": setup.d_slews, "related_pin_transition": setup.clock_slews}
+    axes = {"input_net_transition": setup.slews, "total_output_net_capacitance": setup.loads}
+    for number, variable in enumerate(characterise.AXES):
+        axes[variable] = {name: setup.grid(name)[number] for name in characterise.TABLES}
+    return axes
+
+
+def tables_with_timing(group, timing=None):
+    """(table, its timing group or None) of every group that holds values."""
+    for child in group.groups:
+        if child.type.endswith("_template"):
+            continue
+        if any(a.name == "values" for a in child.attributes):
+            yield child, timing
+        yield from tables_with_timing(child, child if child.type == "timing" else timing)
 
 
 def partial_tables(path, axes=None):
     """(table, variable, index) of every table axis of a library that is not the whole release
-    index of its variable, the index in seconds or farads, and the number of tables read. A window
-    library fails here, and so does a table of a variable the release does not characterise."""
+    index of its variable (for a constraint table, its own table's), the index in seconds or
+    farads, and the number of tables read. A window library fails here, and so does a table of a
+    variable the release does not characterise."""
     axes = axes or release_axes()
     try:
         library = liberty.read(path)
@@ -490,19 +534,23 @@ def partial_tables(path, axes=None):
         capacitance_unit = liberty.capacitance_unit(library)
         named = toolkit.templates(library)
         partial, count = [], 0
-        for group in library.walk():
-            if group.type.endswith("_template") or not any(a.name == "values" for a in group.attributes):
-                continue
+        for group, timing in tables_with_timing(library):
             count += 1
             for variable, index in toolkit.table_axes(group, named):
                 if variable not in axes:
                     raise LibraryError(f"{path}:{group.line}: {group.label()} has an axis {variable}, "
                                        "which the release does not characterise")
+                whole = axes[variable]
+                if isinstance(whole, dict):
+                    timing_type = liberty.unquote(timing.simple("timing_type")) if timing is not None else ""
+                    if timing_type not in CONSTRAINT_TYPES or group.type not in CONSTRAINT_TABLES:
+                        raise LibraryError(f"{path}:{group.line}: {group.label()} has an axis {variable} outside "
+                                           "a setup_rising or hold_rising rise_constraint or fall_constraint")
+                    whole = whole[table_name(timing_type, group.type)]
                 unit = capacitance_unit if variable == "total_output_net_capacitance" else time_unit
                 found = [value * unit for value in index]
-                whole = axes[variable]
                 if len(found) != len(whole) or not all(math.isclose(a, b, rel_tol=1e-5) for a, b in zip(found, whole)):
-                    partial.append((f"{path}:{group.line}: {group.label()}", variable, found))
+                    partial.append((f"{path}:{group.line}: {group.label()}", variable, found, whole))
     except liberty.LibertyError as error:
         raise LibraryError(str(error)) from None
     if not count:
@@ -515,11 +563,11 @@ def run_release_index(args):
     status = 0
     for path in args.libs:
         partial, count = partial_tables(path, axes)
-        for where, variable, found in partial:
+        for where, variable, found, whole in partial:
             unit, scale = ("fF", 1e15) if variable == "total_output_net_capacitance" else ("ps", 1e12)
             print(f"{where}: {variable} runs {len(found)} points from {found[0] * scale:g} to {found[-1] * scale:g} "
-                  f"{unit}, not the release index of {len(axes[variable])} points from {axes[variable][0] * scale:g} "
-                  f"to {axes[variable][-1] * scale:g} {unit}")
+                  f"{unit}, not the release index of {len(whole)} points from {whole[0] * scale:g} "
+                  f"to {whole[-1] * scale:g} {unit}")
         print(f"release index {path}: {count - len(partial)} of {count} tables whole: {'FAIL' if partial else 'pass'}")
         status |= bool(partial)
     return status

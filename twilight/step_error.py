@@ -1,21 +1,33 @@
 """The time step's own error: our decks against the same decks at a 1 ps maximum step with reltol
 1e-4, at a fixed list of reference points. Delay and transition must stay within a tenth of the
-2 ps bound, setup and hold within a tenth of the 3 ps bound."""
+2 ps bound, setup and hold within a tenth of the 3 ps bound. The report carries the sha256 of
+everything its figures depend on, and --if-changed runs no ngspice when that is unchanged."""
 
 import json
 import os
+import re
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
+from dataclasses import asdict, replace
 from pathlib import Path
 
 from . import cells, constraint, kit, netlist, spice, waveform
-from .characterise import BUILD, CharacteriseError, clock_to_output_job, constraint_point, corner, setup_from_header
+from .characterise import (BUILD, CharacteriseError, clock_to_output_job, constraint_point, corner, corners, sha256,
+                           setup_from_header)
 from .waveform import NotWorking
 
 REFERENCE_STEP = 1e-12
 REFERENCE_OPTIONS = "option reltol=1e-4"
 BOUNDS = {"delay": 0.2e-12, "transition": 0.2e-12, "setup": 0.3e-12, "hold": 0.3e-12}
 REPORT = Path("reports") / "step_error.md"
+
+# what the figures depend on
+STEP_DECKS = ("delay.sp", "constraint.sp")
+PACKAGE = Path(__file__).resolve().parent
+CODE = ("constraint.py", "waveform.py", "spice.py", "step_error.py")
+MODELS = Path("libs.tech") / "ngspice" / "models"
+INPUTS_LINE = re.compile(r"<!-- inputs sha256: ([0-9a-f]{64}), verdict: (PASS|FAIL) -->")
+INPUT_ROW = re.compile(r"\| (.+) \| ([0-9a-f]{64}) \|")
 
 
 class StepError(Exception):
@@ -145,6 +157,231 @@ def library_seeds(cell_name, corner_name):
     return seeds
 
 
+# inputs of the figures
+
+def read(path, what):
+    try:
+        return Path(path).read_bytes()
+    except FileNotFoundError:
+        raise StepError(f"{what} missing: {path}") from None
+    except OSError as error:
+        raise StepError(f"{what} {path}: {error.strerror}") from None
+
+
+def text_of(data):
+    return data.decode(errors="replace")
+
+
+def circuit_lines(path, what, name=None):
+    """The lines of a netlist that ngspice reads, or of one subcircuit of it. Comments are left
+    out because the aged netlist names the kit's absolute path in one."""
+    lines, inside = [], name is None
+    for line in text_of(read(path, what)).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if not inside and words[0].lower() == ".subckt" and words[1:2] == [name]:
+            inside = True
+        if inside:
+            lines.append(line.strip())
+            if name is not None and words[0].lower() == ".ends":
+                break
+    if not lines:
+        raise StepError(f"{what} {path} holds no circuit{f' {name}' if name else ''}")
+    return "\n".join(lines)
+
+
+def references(text, section, where):
+    """(file, section) of every .include and .lib that reads a file, in the whole text or in one
+    .lib section of it. A .lib section that is only defined in the text pulls in nothing."""
+    found, active, seen = [], section is None, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".lib" and len(words) == 2:
+            active = section is not None and words[1].lower() == section.lower()
+            seen = seen or active
+        elif keyword == ".endl":
+            active = section is None
+        elif active and keyword == ".lib" and len(words) == 3:
+            found.append((words[1].strip("'\""), words[2]))
+        elif active and keyword in (".include", ".inc") and len(words) == 2:
+            found.append((words[1].strip("'\""), None))
+    if section is not None and not seen:
+        raise StepError(f"{where}: no .lib section {section}")
+    return found
+
+
+def kit_name(path):
+    """A kit file's name under PDK_ROOT, such as ihp-sg13g2/libs.tech/ngspice/.spiceinit."""
+    root = kit.root()
+    try:
+        relative = Path(os.path.normpath(path)).relative_to(root)
+    except ValueError:
+        raise StepError(f"{path} is outside the kit {root}") from None
+    return f"{kit.KIT}/{relative.as_posix()}"
+
+
+def model_files(templates):
+    """{kit name: contents} of the model files the decks pull in and of the kit's .spiceinit with
+    the OSDI models it loads. A deck's .lib is found in the kit's models folder, which is where the
+    .spiceinit's sourcepath points, and a file a model file names is found beside it."""
+    files = {}
+    pending = []
+    for name, data in templates.items():
+        pending += [(kit.root() / MODELS / file, section, f"decks/{name}")
+                    for file, section in references(text_of(data), None, f"decks/{name}") if "{" not in file]
+    done = set()
+    while pending:
+        path, section, named_by = pending.pop()
+        if (path, section) in done:
+            continue
+        done.add((path, section))
+        data = read(path, f"model file named by {named_by}")
+        where = kit_name(path)
+        files[where] = data
+        pending += [(path.parent / file, inner, where) for file, inner in references(text_of(data), section, where)]
+
+    spiceinit = kit.spiceinit()
+    data = read(spiceinit, "kit .spiceinit")
+    files[kit_name(spiceinit)] = data
+    for line in text_of(data).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == "osdi":
+            text = words[1].strip("'\"").replace("$PDK_ROOT", str(kit.root().parent)).replace("$PDK", kit.KIT)
+            files[kit_name(text)] = read(text, f"OSDI model named by {kit_name(spiceinit)}")
+    return files
+
+
+def version_line(text):
+    """The first line of ngspice's version banner that holds more than asterisks."""
+    for line in text.splitlines():
+        words = line.strip("* \t")
+        if words:
+            return words if words.startswith("ngspice") else None
+    return None
+
+
+def ngspice_version():
+    try:
+        done = subprocess.run([spice.NGSPICE, "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                              timeout=60)
+    except FileNotFoundError:
+        raise StepError(f"{spice.NGSPICE} not found, so its version cannot go into the inputs") from None
+    except subprocess.TimeoutExpired:
+        raise StepError(f"`{spice.NGSPICE} --version` did not end within 60 s") from None
+    line = version_line(done.stdout)
+    if done.returncode != 0 or line is None:
+        raise StepError(f"`{spice.NGSPICE} --version` exited {done.returncode} without a line naming its version")
+    return line
+
+
+def inputs(cell_name, corner_names):
+    """{input: sha256} of everything the figures of one run depend on. Files are named by their
+    place in the checkout or under PDK_ROOT, so that a clone elsewhere gives the same hashes."""
+    digests = {}
+
+    # deck templates and the kit's models
+    templates = {name: read(corners.DECKS / name, "deck template") for name in STEP_DECKS}
+    digests.update({f"decks/{name}": sha256(data) for name, data in templates.items()})
+    digests.update({name: sha256(data) for name, data in model_files(templates).items()})
+
+    # measurement code
+    files = sorted((PACKAGE / "characterise").glob("*.py"))
+    if not files:
+        raise StepError(f"no measurement code in {PACKAGE / 'characterise'}")
+    for path in files + [PACKAGE / name for name in CODE]:
+        digests[f"twilight/{path.relative_to(PACKAGE).as_posix()}"] = sha256(read(path, "measurement code"))
+
+    # netlists, fresh and aged
+    fresh = kit.stdcell_spice()
+    netlist.read_subckt(fresh, cell_name)
+    digests[f"netlist tt {cell_name}"] = sha256(circuit_lines(fresh, "kit netlist", cell_name))
+    for corner_name in corner_names:
+        place = corner(corner_name)
+        if place.years:
+            aged = circuit_lines(place.netlist(cell_name), "aged netlist")
+            digests[f"netlist {corner_name} {cell_name}"] = sha256(aged)
+
+    # the cell, the run's points and seeds, and the simulator
+    entry = asdict(cells.get(cell_name))
+    entry.pop("source")
+    digests[f"cells/cells.toml {cell_name}"] = sha256(json.dumps(entry, sort_keys=True))
+    digests["indexes and thresholds"] = sha256(json.dumps(asdict(setup_from_header()), sort_keys=True))
+    seeds = {corner_name: library_seeds(cell_name, corner_name) for corner_name in corner_names}
+    digests["constraint seeds from build/char"] = sha256(json.dumps(seeds, sort_keys=True))
+    digests["cell and corners of the run"] = sha256(json.dumps({"cell": cell_name, "corners": list(corner_names)}))
+    digests["ngspice version"] = sha256(ngspice_version())
+    return digests
+
+
+def combined(digests):
+    return sha256("".join(f"{name}\t{digest}\n" for name, digest in sorted(digests.items())))
+
+
+def recorded(path):
+    """(sha256, verdict) of a report's inputs line, or (None, why there is none to trust)."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except FileNotFoundError:
+        return None, f"no report at {path}"
+    except OSError as error:
+        return None, f"{path}: {error.strerror}"
+    found = [line.strip() for line in text.splitlines() if "inputs sha256" in line]
+    if not found:
+        return None, f"{path} has no inputs sha256 line"
+    if len(found) > 1:
+        return None, f"{path} has {len(found)} inputs sha256 lines"
+    match = INPUTS_LINE.fullmatch(found[0])
+    if not match:
+        return None, f"{path}: cannot read {found[0]!r}"
+    return match.group(1), match.group(2)
+
+
+def recorded_inputs(path):
+    """{input: sha256} of a report's input table, empty when there is none."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError:
+        return {}
+    return {match.group(1): match.group(2) for match in map(INPUT_ROW.fullmatch, text.splitlines()) if match}
+
+
+def git(path, *words):
+    """stdout of a git command about one file, or None when git cannot run there."""
+    try:
+        done = subprocess.run(["git", *words, "--", path.name], cwd=path.parent, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL, timeout=60)
+    except (OSError, subprocess.TimeoutExpired):
+        return None
+    return done.stdout.strip() if done.returncode == 0 else None
+
+
+def commit_of(path):
+    """Where a report stands in git, in words for the skip line."""
+    path = Path(path).resolve()
+    commit, changes = git(path, "log", "-1", "--format=%h"), git(path, "status", "--porcelain")
+    if commit is None or changes is None:
+        return "whose commit git cannot tell"
+    if not commit:
+        return "which has never been committed"
+    if changes:
+        return f"which has changes since its last commit {commit}"
+    return f"at commit {commit}"
+
+
+def why_run(path, before, verdict, digest, digests):
+    if before is None:
+        return verdict
+    if before != digest:
+        old = recorded_inputs(path)
+        changed = sorted(name for name in set(old) | set(digests) if old.get(name) != digests.get(name))
+        return f"inputs sha256 {digest} differ from {before} of {path} ({', '.join(changed) or 'no table of inputs'})"
+    return f"{path} records a failed check at these inputs"
+
+
 def describe(key):
     if isinstance(key, tuple):
         output, edge, load, state = key
@@ -152,8 +389,10 @@ def describe(key):
     return key
 
 
-def report(rows, failures, command):
-    lines = [f"<!-- Generated by `{command}` from ngspice runs in build/runs/CELL/CORNER/step_error. -->", "",
+def report(rows, failures, command, digests):
+    verdict = "PASS" if passed(rows) and not failures else "FAIL"
+    lines = [f"<!-- Generated by `{command}` from ngspice runs in build/runs/CELL/CORNER/step_error. -->",
+             f"<!-- inputs sha256: {combined(digests)}, verdict: {verdict} -->", "",
              "# Time-step error", "",
              "Each row holds a figure of our decks against the same deck at a 1 ps maximum step with reltol 1e-4. "
              "The bounds are a tenth of the specification's: 0.2 ps for delay and transition, 0.3 ps for setup "
@@ -172,15 +411,30 @@ def report(rows, failures, command):
                      f"{verdict} |")
     if failures:
         lines += ["", "Runs that failed:", ""] + [f"- {text}" for text in failures]
+    lines += ["", "## Inputs", "",
+              "The sha256 at the top is taken over the hashes below. With `--if-changed` the check runs no ngspice "
+              "while it stays the same and the verdict was a pass. Netlists are hashed without their comment lines, "
+              "and the fresh netlist is the cell's own subcircuit in the kit's file.", "",
+              "| input | sha256 |", "|---|---|"]
+    lines += [f"| {name} | {digest} |" for name, digest in sorted(digests.items())]
     return "\n".join(lines) + "\n"
 
 
 def command(args):
+    out = Path(args.out)
+    digests = inputs(args.cell, args.corners)
+    digest = combined(digests)
+    if args.if_changed:
+        before, verdict = recorded(out)
+        if before == digest and verdict == "PASS":
+            print(f"step error: skipped, no ngspice run, inputs sha256 {digest} equal those of {out} {commit_of(out)}")
+            return 0
+        print(f"step error: running, {why_run(out, before, verdict, digest, digests)}")
+
     rows, failures = run(args.cell, args.corners, args.jobs or os.cpu_count() or 1)
     text = f"twilight checks step-error --cell {args.cell} --corners {' '.join(args.corners)}"
-    out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(report(rows, failures, text))
+    out.write_text(report(rows, failures, text, digests))
     ok = passed(rows) and not failures
     misses = [row for row in rows if row[8] != "pass"]
     for row in misses:
@@ -198,9 +452,13 @@ def register(actions):
                                "constraint index, once as characterise runs them and once at a 1 ps maximum step "
                                "with reltol 1e-4, in build/runs/CELL/CORNER/step_error, and holds delay and "
                                "transition to 0.2 ps and setup and hold to 0.3 ps. Setup and hold are seeded from "
-                               "the corner's record in build/char.")
+                               "the corner's record in build/char. The report carries the sha256 of every input of "
+                               "its figures.")
     check.add_argument("--cell", required=True)
     check.add_argument("--corners", nargs="+", required=True, help="tt or aged_Ny, each with its record in build/char")
     check.add_argument("--out", default=str(REPORT), help=f"report to write (default {REPORT})")
     check.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: one a core)")
+    check.add_argument("--if-changed", action="store_true",
+                       help="run no ngspice when the report's inputs sha256 equals that of the inputs now and its "
+                       "verdict was a pass")
     check.set_defaults(run=command)

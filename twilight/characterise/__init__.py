@@ -10,9 +10,9 @@ records.
 """
 
 from .capacitance import SETTLE, capacitance_job, resistors_on, side_states
-from .corners import (ADDED_LOADS, BUILD, CORNER, DECKS, INDEX_FILE, ROOT, VDD, WINDOW_AXES,
-                      CharacteriseError, Corner, Setup, constraint_index, corner, read_window, setup_from_header, tree,
-                      windowed)
+from .corners import (ADDED_LOADS, AXES, BUILD, CORNER, DECKS, INDEX_FILE, ROOT, TABLES, VDD, WINDOW_AXES,
+                      CharacteriseError, Corner, Setup, constraint_index, corner, read_window, section, setup_from_header,
+                      tree, windowed, with_tables)
 from .decks import (RETRIES, STEP_LIMITS, alter_block, clear_pins, level_lines, load_lines, max_step, ports, pwl,
                     ramp_points, render, run_with_retry, source_name)
 from .delay import EQUAL, LARGEST, OPEN, OTHER_STATES, clock_to_output_job, delay_plan, half_period, output_loads
@@ -21,5 +21,5 @@ from .jobs import (DECK_FILES, RESULT_FILE, ROW, Outcome, characterise, check_ne
                    sources, stored_result, take_sources)
 from .records import (capacitance_of, command, constraints_of, entry_states, job_count, other_output_of, register,
                       tables_of, write_results)
-from .setup_hold import (constraint_job, constraint_line, constraint_output, constraint_point, constraint_round,
-                         cost_of, extrapolate, line_seeds, point_cost, row_job)
+from .setup_hold import (column_points, constraint_job, constraint_line, constraint_output, constraint_point,
+                         constraint_round, cost_of, extrapolate, line_seeds, point_cost, point_seeds, row_job, row_points)

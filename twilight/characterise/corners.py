@@ -54,22 +54,55 @@ def corner(name):
     return Corner(name, float(match.group(2)) if match.group(2) else 0.0)
 
 
+# the four constraint tables of a flip-flop's data pin, each on its own index
+TABLES = ("setup rise", "setup fall", "hold rise", "hold fall")
+AXES = ("constrained_pin_transition", "related_pin_transition")
+
+
 @dataclass
 class Setup:
-    """What every deck of one run needs: thresholds and the kit's delay index."""
+    """What every deck of one run needs: thresholds, the kit's delay index and the index of
+    each constraint table. d_slews and clock_slews hold every slew of any table's index."""
     thresholds: dict
     slews: list            # seconds, 20 to 80 percent
     loads: list            # farads
     d_slews: list = field(default_factory=list)       # constraint index_1, constrained pin transition
     clock_slews: list = field(default_factory=list)   # constraint index_2, related pin transition
     window: str = ""       # name of the window the indexes were cut to, empty for the release
+    tables: dict = field(default_factory=dict)        # "setup rise" and the like: [D slews, clock slews]
 
     def ramp(self, slew):
         return slew / (self.thresholds["slew_upper"] - self.thresholds["slew_lower"])
 
+    def grid(self, name):
+        """(D slews, clock slews) of one constraint table; every table shares d_slews and
+        clock_slews when no table has its own."""
+        if not self.tables:
+            return self.d_slews, self.clock_slews
+        return tuple(self.tables[name])
+
+    def names_at(self, d_slew, clock_slew):
+        """The constraint tables that hold a point, in TABLES order."""
+        return [name for name in TABLES if d_slew in self.grid(name)[0] and clock_slew in self.grid(name)[1]]
+
+
+def with_tables(setup, tables):
+    """The setup with each table on its own index, and every slew of them on each axis."""
+    tables = {name: [list(tables[name][0]), list(tables[name][1])] for name in TABLES}
+    d_slews = sorted({d for d, _ in tables.values() for d in d})
+    clock_slews = sorted({c for _, c in tables.values() for c in c})
+    return replace(setup, d_slews=d_slews, clock_slews=clock_slews, tables=tables)
+
+
+def section(name):
+    return name.replace(" ", "_")
+
 
 def constraint_index(path=None):
-    """The constraint index of the flip-flops (seconds), from the file `twilight constraint-index` writes."""
+    """{"setup rise": [D slews, clock slews], ...} in seconds, each table's own index from the
+    file `twilight constraint-index` writes. Every index must start at the same fastest and end
+    at the same slowest slew on each axis, so that the first row and the pins' max_transition
+    are shared."""
     path = Path(path or INDEX_FILE)
     try:
         with open(path, "rb") as handle:
@@ -78,13 +111,27 @@ def constraint_index(path=None):
         raise CharacteriseError(f"constraint index missing: {path} (run `twilight constraint-index`)") from None
     except tomllib.TOMLDecodeError as error:
         raise CharacteriseError(f"{path}: {error}") from None
-    found = []
-    for key in ("constrained_pin_transition", "related_pin_transition"):
-        values = table.get("paper", {}).get(key)
-        if (not isinstance(values, list) or len(values) < 2 or not all(isinstance(v, (int, float)) for v in values)
-                or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0):
-            raise CharacteriseError(f"{path}: [paper] {key} must be two or more rising slews in ps, got {values!r}")
-        found.append([v * 1e-12 for v in values])
+    expected = [section(name) for name in TABLES]
+    if sorted(table) != sorted(expected):
+        raise CharacteriseError(f"{path}: expected the tables {', '.join(expected)}, got {', '.join(table) or 'none'}")
+    found = {}
+    for name in TABLES:
+        axes = table[section(name)]
+        if not isinstance(axes, dict) or sorted(axes) != sorted(AXES):
+            raise CharacteriseError(f"{path}: [{section(name)}] must hold {' and '.join(AXES)}")
+        found[name] = []
+        for key in AXES:
+            values = axes[key]
+            if (not isinstance(values, list) or len(values) < 2 or not all(isinstance(v, (int, float)) for v in values)
+                    or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0):
+                raise CharacteriseError(f"{path}: [{section(name)}] {key} must be two or more rising slews in ps, "
+                                        f"got {values!r}")
+            found[name].append([v * 1e-12 for v in values])
+    for number, key in enumerate(AXES):
+        ends = {(found[name][number][0], found[name][number][-1]) for name in TABLES}
+        if len(ends) != 1:
+            raise CharacteriseError(f"{path}: {key} must start and end at the same slews in every table, got "
+                                    + ", ".join(f"{a * 1e12:g} to {b * 1e12:g} ps" for a, b in sorted(ends)))
     return found
 
 
@@ -132,20 +179,22 @@ def windowed(setup, window):
     """The setup with every index cut to a window's ranges."""
     name, ranges = read_window(window)
     where = f"window {window}"
-    indexes = {"input_net_transition": setup.slews, "total_output_net_capacitance": setup.loads,
-               "constrained_pin_transition": setup.d_slews, "related_pin_transition": setup.clock_slews}
+    indexes = {"input_net_transition": setup.slews, "total_output_net_capacitance": setup.loads}
     kept = {variable: cut(indexes[variable], *ranges[variable], variable, where) if indexes[variable] else []
-            for variable in WINDOW_AXES}
-    return replace(setup, slews=kept["input_net_transition"], loads=kept["total_output_net_capacitance"],
-                   d_slews=kept["constrained_pin_transition"], clock_slews=kept["related_pin_transition"],
-                   window=name)
+            for variable in indexes}
+    cut_setup = replace(setup, slews=kept["input_net_transition"], loads=kept["total_output_net_capacitance"],
+                        window=name)
+    if not setup.tables:
+        return cut_setup
+    tables = {table: [cut(index, *ranges[variable], variable, f"{where}, {table}")
+                      for index, variable in zip(setup.tables[table], AXES)] for table in TABLES}
+    return with_tables(cut_setup, tables)
 
 
 def setup_from_header(path=None, index=None, constraints=True, window=None):
     """constraints=False leaves the constraint index out, for the runs that choose it; window
     names a window (read_window) whose ranges cut every index, as for the CI sample."""
     header = liberty.read_header(path or kit.stdcell_liberty())
-    d_slews, clock_slews = constraint_index(index) if constraints else ([], [])
     setup = Setup(
         thresholds={
             "input": header.input_threshold_pct_rise / 100,
@@ -155,9 +204,7 @@ def setup_from_header(path=None, index=None, constraints=True, window=None):
         },
         slews=[s * header.time_unit for s in header.transition_index],
         loads=[c * header.capacitive_load_unit for c in sorted(header.load_index + ADDED_LOADS)],
-        d_slews=d_slews,
-        clock_slews=clock_slews,
     )
+    if constraints:
+        setup = with_tables(setup, constraint_index(index))
     return windowed(setup, window) if window else setup
-
-

@@ -16,7 +16,7 @@ from ..waveform import NotWorking
 from . import corners
 from .corners import CharacteriseError, corner, setup_from_header
 from .delay import clock_to_output_job, delay_plan
-from .setup_hold import constraint_job, row_job
+from .setup_hold import column_points, constraint_job, row_job, row_points
 from .capacitance import capacitance_job, resistors_on
 
 DECK_FILES = ("delay.sp", "pin_cap.sp", "constraint.sp")
@@ -75,7 +75,7 @@ def jobs_for(cell_names, corner_names, setup, constraints=True):
 
 def head_of(row, column):
     """The first row's values at one clock slew, the first point of that column."""
-    return {name: values[column] for name, values in row["values"].items()}
+    return {name: values[column] for name, values in row["values"].items() if values[column] is not None}
 
 
 def check_request(cell_names, corner_names, workers, setup):
@@ -150,23 +150,26 @@ def job_folder(job, window=""):
 
 def fresh_seeds(cell_name, setup, job):
     """Setup and hold from the fresh record along a job's line (the first row, or one clock
-    slew's column), as seeds for the same line at an age, or None when there is no fresh
-    record of this index."""
+    slew's column), None where a table has no point, as seeds for the same line at an age; or
+    None when there is no fresh record of these indexes."""
     path = corners.tree(setup.window) / "char" / "tt" / f"{cell_name}.json"
     try:
         record = json.loads(path.read_text())
     except (FileNotFoundError, ValueError):
         return None
-    if (record.get("constraint_index_1") != setup.d_slews or record.get("constraint_index_2") != setup.clock_slews
-            or not record.get("constraints")):
+    if record.get("constraint_tables") != setup.tables or not record.get("constraints"):
         return None
     kind, _, _, column = job
+    points, _ = row_points(setup) if kind == ROW else column_points(setup, column)
     seeds = {}
     for group in record["constraints"]:
         name = group["timing_type"].split("_")[0]
         for edge in constraint.EDGES:
+            table = f"{name} {edge}"
+            d_slews, clock_slews = setup.grid(table)
             rows = group["tables"][f"{edge}_constraint"]
-            seeds[f"{name} {edge}"] = list(rows[0]) if kind == ROW else [row[column] for row in rows]
+            seeds[table] = [rows[d_slews.index(d)][clock_slews.index(c)] if d in d_slews and c in clock_slews else None
+                            for d, c in points]
     return seeds
 
 

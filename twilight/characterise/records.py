@@ -7,9 +7,10 @@ from pathlib import Path
 
 from .. import cells, constraint
 from . import corners
-from .corners import CharacteriseError
+from .corners import TABLES, CharacteriseError
 from .delay import OPEN, OTHER_STATES
 from .jobs import characterise, check_netlists, has_constraints
+from .setup_hold import column_points
 
 def entry_states(outcome, output, kind, i, j):
     """(state, delay, slew) of every edge of one entry, with a missing state named."""
@@ -75,8 +76,8 @@ def other_output_of(outcome, setup):
 
 
 def constraints_of(outcome, setup):
-    """setup_rising and hold_rising of the data pin, rows by D slew and columns by clock slew,
-    or none for a cell without the paper's rule."""
+    """setup_rising and hold_rising of the data pin, each table on its own index, rows by D
+    slew and columns by clock slew, or none for a cell without the paper's rule."""
     cell = cells.get(outcome.cell)
     if not has_constraints(cell) or not outcome.constraints_run:
         return []
@@ -87,10 +88,33 @@ def constraints_of(outcome, setup):
     for kind in constraint.KINDS:
         tables = {}
         for edge in constraint.EDGES:
-            tables[f"{edge}_constraint"] = [[outcome.constraint[j][f"{kind} {edge}"][i] for j in range(len(setup.clock_slews))]
-                                            for i in range(len(setup.d_slews))]
+            name = f"{kind} {edge}"
+            d_slews, clock_slews = setup.grid(name)
+            rows = []
+            for d_slew in d_slews:
+                row = []
+                for clock_slew in clock_slews:
+                    j = setup.clock_slews.index(clock_slew)
+                    points, _ = column_points(setup, j)
+                    value = outcome.constraint[j][name][[d for d, _ in points].index(d_slew)]
+                    if value is None:
+                        raise CharacteriseError(f"{outcome.cell} {outcome.corner}: no {name} at D {d_slew * 1e12:g} ps "
+                                                f"and clock {clock_slew * 1e12:g} ps")
+                    row.append(value)
+                rows.append(row)
+            tables[f"{edge}_constraint"] = rows
         groups.append({"pin": cell.data[0], "related_pin": cell.clock, "timing_type": f"{kind}_rising", "tables": tables})
     return groups
+
+
+def table_points(setup):
+    """Points searched: every point that any constraint table holds."""
+    return sum(len(column_points(setup, j)[0]) for j in range(len(setup.clock_slews)))
+
+
+def searches(setup):
+    """Searches run: each table's points, as (D slews, clock slews) of its own index."""
+    return sum(len(d) * len(c) for d, c in (setup.grid(name) for name in TABLES))
 
 
 def capacitance_of(outcome):
@@ -115,8 +139,9 @@ def write_results(outcomes, setup, folder=None):
                   "transients": outcome.transients,
                   "index_1": setup.slews, "index_2": setup.loads, "sources": outcome.sources,
                   "constraint_index_1": setup.d_slews, "constraint_index_2": setup.clock_slews,
+                  "constraint_tables": setup.tables,
                   "window": setup.window, "constraints_run": outcome.constraints_run,
-                  "constraint_cost": {"points": len(setup.d_slews) * len(setup.clock_slews),
+                  "constraint_cost": {"points": table_points(setup), "searches": searches(setup),
                                       "runs": outcome.constraint_runs, "probes": outcome.probes,
                                       "seconds": round(outcome.constraint_seconds, 2),
                                       "cpu_seconds": round(outcome.constraint_cpu, 2),
@@ -157,7 +182,7 @@ def command(args):
         elif not outcome.works:
             print(f"{outcome.cell} {outcome.corner}: does not work, {resumed}: {outcome.reason}")
         else:
-            points = len(setup.d_slews) * len(setup.clock_slews)
+            points = table_points(setup)
             simulated = sum(p["simulated_ns"] for p in outcome.constraint_points)
             print(f"{outcome.cell} {outcome.corner}: characterised, {outcome.transients} transients, "
                   f"{outcome.seconds:.0f} s wall summed over jobs, ngspice {outcome.cpu:.0f} s CPU, {resumed}; "

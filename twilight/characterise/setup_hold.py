@@ -5,7 +5,7 @@ import json
 import time
 
 from .. import constraint, waveform
-from .corners import VDD, CharacteriseError
+from .corners import TABLES as NAMES, VDD, CharacteriseError
 from .decks import clear_pins, level_lines, ports, pwl, render, run_with_retry, source_name
 
 def constraint_output(cell):
@@ -66,20 +66,23 @@ def cost_of(probes):
             "cpu_seconds": round(sum(p.cpu for p in probes), 3)}
 
 
-def constraint_point(cell, subckt, corner, setup, d_slew, clock_slew, seeds, folder, near=False, precision=None):
-    """Setup and hold of D rising and falling at one point, four searches in lockstep with one
-    ngspice run a round. seeds maps "setup rise" and the like to a first guess; near says a
-    hold seed is close (extrapolated from two points, or moved by the shift of the point
-    before at another age) and takes the narrow bracket. Each hold search takes its own
-    long-hold reference. Returns ({name: value}, probes a round, {name: log}, {name: cost})."""
-    names = [f"{kind} {edge}" for kind in constraint.KINDS for edge in constraint.EDGES]
+def constraint_point(cell, subckt, corner, setup, d_slew, clock_slew, seeds, folder, near=False, precision=None,
+                     names=None):
+    """Setup and hold of D rising and falling at one point, the searches of names (default all
+    four) in lockstep with one ngspice run a round. seeds maps "setup rise" and the like to a
+    first guess; near says a hold seed is close (extrapolated from two points, or moved by the
+    shift of the point before at another age) and takes the narrow bracket, for every search
+    or, as a dict, by name. Each hold search takes its own long-hold reference. Returns
+    ({name: value}, probes a round, {name: log}, {name: cost})."""
+    names = list(names or NAMES)
     searches = []
     for name in names:
         seed = seeds.get(name)
+        close = near.get(name, False) if isinstance(near, dict) else near
         if name.startswith("setup"):
             searches.append(constraint.setup_search(seed))
         else:
-            searches.append(constraint.hold_search(seed, constraint.NEAR_HOLD if near else constraint.HOLD_SIDE))
+            searches.append(constraint.hold_search(seed, constraint.NEAR_HOLD if close else constraint.HOLD_SIDE))
     rounds = []
 
     def run_round(asked):
@@ -126,29 +129,49 @@ def line_seeds(k, along, values, seeds=None, first=None):
     return {name: extrapolate(along[:k], values[name], along[k]) for name in names}, k >= 2
 
 
-def constraint_line(cell, subckt, corner, setup, points, folder, seeds=None, first=None, head=None):
-    """Setup and hold along a line of (D slew, clock slew) points, each point seeded by
-    line_seeds. head holds the values of the first point when another line has searched it
-    already. Returns {name: [value a point]} with the cost."""
+def point_seeds(k, along, values, names, seeds=None, first=None):
+    """Seeds of point k of a line for the searches of names, and whether each is near, from
+    each search's own points before it (values hold None where a table has no point)."""
+    found, near = {}, {}
+    for name in names:
+        mine = [m for m in range(k) if values[name][m] is not None]
+        xs = [along[m] for m in mine] + [along[k]]
+        other = {name: [seeds[name][m] for m in mine] + [seeds[name][k]]} if seeds else None
+        given = {name: first[name]} if first and first.get(name) is not None else None
+        seed, close = line_seeds(len(mine), xs, {name: [values[name][m] for m in mine]}, other, given)
+        found[name], near[name] = seed[name], close
+    return found, near
+
+
+def constraint_line(cell, subckt, corner, setup, points, folder, seeds=None, first=None, head=None, names_at=None):
+    """Setup and hold along a line of (D slew, clock slew) points, each search seeded by
+    line_seeds from its own points before. names_at gives the tables searched at each point
+    (default all four); head holds the values of the first point when another line has
+    searched it already. Returns {name: [value a point, None where not searched]} with the
+    cost."""
     started = time.time()
-    names = [f"{kind} {edge}" for kind in constraint.KINDS for edge in constraint.EDGES]
-    values = {name: [] for name in names}
+    names_at = names_at or [NAMES] * len(points)
+    values = {name: [] for name in NAMES}
     runs = probes = 0
     logs, points_cost = [], []
+    along = [d for d, _ in points] if len({c for _, c in points}) == 1 else [c for _, c in points]
     for k, (d_slew, clock_slew) in enumerate(points):
+        asked = [name for name in NAMES if name in names_at[k]]
         if k == 0 and head:
-            for name in names:
-                values[name].append(head[name])
+            for name in NAMES:
+                values[name].append(head.get(name) if name in asked else None)
+            if any(values[name][0] is None for name in asked):
+                raise CharacteriseError(f"{folder}: the first row holds no value of "
+                                        f"{', '.join(n for n in asked if values[n][0] is None)} at this clock slew")
             continue
-        along = [d for d, _ in points] if len({c for _, c in points}) == 1 else [c for _, c in points]
-        point_seeds, near = line_seeds(k, along, values, seeds, first)
-        found, rounds, log, cost = constraint_point(cell, subckt, corner, setup, d_slew, clock_slew, point_seeds,
-                                                    folder / f"point{k}", near=near)
-        for name in names:
-            values[name].append(found[name])
+        found_seeds, near = point_seeds(k, along, values, asked, seeds, first)
+        found, rounds, log, cost = constraint_point(cell, subckt, corner, setup, d_slew, clock_slew, found_seeds,
+                                                    folder / f"point{k}", near=near, names=asked)
+        for name in NAMES:
+            values[name].append(found.get(name))
         runs += len(rounds)
         probes += sum(rounds)
-        logs.append({"d_slew": d_slew, "clock_slew": clock_slew, "seeds": point_seeds, "rounds": rounds, "probes": log})
+        logs.append({"d_slew": d_slew, "clock_slew": clock_slew, "seeds": found_seeds, "rounds": rounds, "probes": log})
         points_cost.append(point_cost(d_slew, clock_slew, rounds, cost))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "probes.json").write_text(json.dumps(logs, indent=1) + "\n")
@@ -162,17 +185,30 @@ def point_cost(d_slew, clock_slew, rounds, searches):
     return {"d_slew": d_slew, "clock_slew": clock_slew, "rounds": len(rounds), **total, "searches": searches}
 
 
+def row_points(setup):
+    """The first row: the fastest D slew at every clock slew, and the tables searched at each."""
+    points = [(setup.d_slews[0], clock_slew) for clock_slew in setup.clock_slews]
+    return points, [setup.names_at(*point) for point in points]
+
+
+def column_points(setup, column):
+    """One clock slew's column: every D slew of a table that holds this clock slew."""
+    clock_slew = setup.clock_slews[column]
+    points = [(d_slew, clock_slew) for d_slew in setup.d_slews]
+    names_at = [setup.names_at(*point) for point in points]
+    kept = [k for k, names in enumerate(names_at) if names]
+    return [points[k] for k in kept], [names_at[k] for k in kept]
+
+
 def row_job(cell, subckt, corner, setup, folder, seeds=None):
     """Setup and hold of the fastest D slew over every clock slew: the first point of each
     column, searched at the corner's own age so that an aged column starts from it."""
-    points = [(setup.d_slews[0], clock_slew) for clock_slew in setup.clock_slews]
-    return constraint_line(cell, subckt, corner, setup, points, folder, seeds)
+    points, names_at = row_points(setup)
+    return constraint_line(cell, subckt, corner, setup, points, folder, seeds, names_at=names_at)
 
 
 def constraint_job(cell, subckt, corner, setup, column, folder, head, seeds=None):
-    """Setup and hold of one clock slew over every D slew of the constraint index, from the
+    """Setup and hold of one clock slew over the D slews of the tables that hold it, from the
     first row's value at the fastest."""
-    points = [(d_slew, setup.clock_slews[column]) for d_slew in setup.d_slews]
-    return constraint_line(cell, subckt, corner, setup, points, folder, seeds, head=head)
-
-
+    points, names_at = column_points(setup, column)
+    return constraint_line(cell, subckt, corner, setup, points, folder, seeds, head=head, names_at=names_at)

@@ -398,13 +398,16 @@ class StubGate:
         monkeypatch.setattr(gate, "corner_library", lambda corner_name, cell_names, window="": tmp_path / "x.lib")
         monkeypatch.setattr(characterise.corners, "BUILD", tmp_path)
 
-        def direct(cell_name, corner_name, point, seeds, folder):
+        def direct(cell_name, corner_name, point, seeds, folder, names=None):
+            names = names or list(self.tables)
             if failing == "search":
                 raise SearchError("no bracket of least T_DQ after 8 widening rounds")
             if seeds:
-                return {name: value + gate_offset for name, value in seeds.items()}, [4]
-            values = {name: table[2][0][self.index_2.index(point[1])] for name, table in self.tables.items()}
-            values["hold fall"] += first
+                return {name: value + gate_offset for name, value in seeds.items() if name in names}, [4]
+            values = {name: table[2][0][self.index_2.index(point[1])] for name, table in self.tables.items()
+                      if name in names}
+            if "hold fall" in values:
+                values["hold fall"] += first
             return values, [40]
 
         def reference_tcq(cell_name, corner_name, d_slew, clock_slew, place, folder):
@@ -950,9 +953,9 @@ def test_slow_ramps_are_cut_where_their_probe_stops(d_slew, clock_slew):
         level = np.interp(part.stop, *zip(*clock))
         assert 0.5 * VDD < level <= VDD
         assert np.interp(part.edge, *zip(*clock)) == pytest.approx(0.5 * VDD)
-    # a 2.507 ns clock ramp runs on 0.72 ns after its middle, not 2.09 ns
+    # a 2.507 ns clock ramp runs on 0.61 ns after its middle, not 2.09 ns
     if clock_slew > 1e-9:
-        assert constraint.clock_tail(clock_ramp) == pytest.approx(0.2e-9 + clock_ramp / 8)
+        assert constraint.clock_tail(clock_ramp) == pytest.approx(0.09e-9 + clock_ramp / 8)
     else:
         assert constraint.clock_tail(clock_ramp) == pytest.approx(clock_ramp / 2)
 

@@ -29,6 +29,17 @@ hold searches at each end of the constraint index, seeded alike from the record.
 runs it on sg13g2_dfrbp_1 fresh and at five years, and ``reports/step_error.md`` gives every
 figure.
 
+The step error depends only on the decks and what they simulate, so it is checked once for each
+set of inputs. The report ends its first line with the sha256 of those inputs and its verdict,
+and lists what went in: the deck templates, the code that writes the decks and reads the
+waveforms, the fresh and aged netlists of the cell (without their comments), the kit's model
+files that the decks reach through ``.lib`` and ``.include``, with the kit's .spiceinit and
+OSDI files, the ngspice version line, the cell's entry in cells/cells.toml, the thresholds and
+indexes of the library header, the record values that seed the searches, and the cell and corner
+list. ``make lib`` passes ``--if-changed``, so when the committed report holds the same hash and a
+PASS the stage prints that it was skipped, with the hash and the commit of that report, and runs
+no ngspice. A changed input, a missing report or one whose hash line does not read runs it again.
+
 Output loading
 --------------
 
@@ -118,10 +129,48 @@ against a 1 ps step with reltol 1e-4, where 5 ps stayed within 0.28 ps; with ``t
 from the index lines, before the clock tail below).
 
 A probe stops a fixed time after its clock edge: the clock tail, which is half the clock ramp
-or 0.2 ns and an eighth of the ramp if that is less, then 0.35 ns for Q to settle. A slow clock
+or 0.09 ns and an eighth of the ramp if that is less, then 0.35 ns for Q to settle. A slow clock
 ramp or a slow change of D still under way at the stop is cut there, because once the clock is
 past its threshold the cell has captured. At 2.507 ns of clock slew T_CQ is 0.47 ns fresh and
-0.67 ns at five years, against 0.72 ns of tail and 0.35 ns after it.
+0.67 ns at five years, against 0.61 ns of tail and 0.35 ns after it.
+
+Probe lengths
+~~~~~~~~~~~~~
+
+A probe is a stretch of fixed lengths around its two ramps: the clear (0.25 ns), the first
+edge that stores Q's starting level and the high time after it (0.25 ns each), the quiet time
+(0.35 ns), the long setup before the probed edge (0.5 ns), the clock tail and the settle
+(0.35 ns). We shrank each length in turn and searched setup and hold again on both cells at the
+four corners of the index (D and clock at 18.6 ps and 2.507 ns), fresh and at five years, 64
+values in all, each search seeded with an unseeded search's values at today's lengths
+(``scripts/probe_lengths.py``, two rounds on the eight cores with shares of 0.6 and 0.3, then
+0.8 and 0.45, on the working tree that became 3a017c7, before the tail changed). A length could go only if no search failed and every value stayed
+within 0.05 ps of today's:
+
+=================  ==========  =========================================================
+length             share       result
+=================  ==========  =========================================================
+clear              0.8, 0.6    one value moved 0.069 to 0.070 ps
+clear              0.45, 0.3   moved up to 0.074 and 1.2 ps
+first edge         0.8         one value moved 0.069 ps
+first edge         0.6         moved up to 0.69 ps
+first edge         0.45, 0.3   searches failed (Q not at its stored level at the edge)
+first high         0.8         moved up to 0.25 ps
+first high         0.6 to 0.3  searches failed (Q not at its stored level at the edge)
+quiet time         0.8 to 0.3  moved up to 0.20 ps (0.8) to 1.34 ps (0.3)
+long setup         0.8 to 0.3  moved hold rise at 18.6 ps by 1.1 to 1.2 ps at five years
+settle             0.8 to 0.3  searches failed (too few capturing samples, or no capture)
+clock tail         0.8, 0.3    moved up to 0.069 and 0.072 ps
+clock tail         0.6         largest move 0.036 ps
+clock tail         0.45        largest move 0.008 ps
+=================  ==========  =========================================================
+
+Only the clock tail could shrink, so its fixed part went from 0.2 to 0.09 ns (0.45 of it). The
+0.069 ps that several variants share is one value, hold fall of sg13g2_dfrbp_2 fresh at both
+slews 2.507 ns, which the 0.8 tail moved by 0.069 ps and the 0.45 tail by less than 0.008 ps.
+The runs measured CPU too, and each of these lengths is a small share of a probe: the tail at
+0.45 saved 4 percent of the searches' ngspice CPU in its round, while the same searches at
+today's lengths took 157 s in one round and 172 s in the other.
 
 The clock-low time before a hold probe's edge grows with D's slew, since D must sit at its
 stored level when its slow change begins. At five years that time moves T_CQ: the node between
@@ -171,21 +220,41 @@ characterise the fresh corner first. The four searches of a point run in lockste
 run a round, and each record gives per point and per search the probes, the simulated
 nanoseconds and the ngspice CPU seconds (``constraint_cost`` in build/char/CORNER/CELL.json).
 
-The constraint index comes from ``twilight constraint-index`` (``make index``), which searches
-setup and hold on both cells, fresh and at five years, along six lines of 17 candidate slews
-from 18.6 ps to 2.507 ns, the kit's whole range: each axis at the fastest, a middle and the
-slowest slew of the other. On each axis the index grows from the fastest slew, each interval as
-wide as the second differences of every curve allow at 1.25 ps, so both axes together take 2.5
-of the 3 ps bound. In that run (reports/constraint_index.md) it came to 19 D slews by 20 clock
-slews. The curvature runs through the whole range, and past 400 ps most intervals between
-neighbouring candidates had to be split in two. Every age reuses the index, and D and CLK keep
-the kit's ``max_transition`` of 2.5074 ns, the index end.
+Each of the four constraint tables (setup and hold, D rising and falling) has its own index,
+from ``twilight constraint-index`` (``make index``). It searches setup and hold on both cells,
+fresh and at five years, along lines of candidate slews (19 of D and 20 of the clock, the grid
+that every table shared before, 18.6 ps to 2.507 ns), each axis at five slews of the other
+(18.6, 216, 638.8, 1358 and 2507 ps). For each table and axis the index grows from the fastest
+slew, each interval as wide as the second differences of that table's own curves allow at
+1.25 ps, so both axes together take 2.5 of the 3 ps bound. 18.6, 216 and 2507 ps stay points of
+every index, for the kit's ends and the CI window. The tables are curved in different places:
+hold rise needs 19 clock slews, while setup rise needs 12. In the run of reports/constraint_index.md
+the indexes came to these sizes:
+
+==========  =======  ===========  ======  =======
+table       D slews  clock slews  points  before
+==========  =======  ===========  ======  =======
+setup rise  15       12           180     380
+setup fall  15       13           195     380
+hold rise   15       19           285     380
+hold fall   17       15           255     380
+==========  =======  ===========  ======  =======
+
+That is 915 searches a cell and age against 1520, at 350 points against 380. A point is searched
+only for the tables whose index holds it, and an aged search takes its seeds from the fresh
+value of the same table at the same point. The same report replays each table of ``make lib`` at
+1505011 (every table then on the shared 19 by 20 grid) between the chosen points as STA reads
+it, against its own value at every grid point: the worst error is 1.75 ps (hold fall of
+sg13g2_dfrbp_2 at one year, D 735.9 ps and clock 159 ps), and the gate's chord estimate on the
+chosen indexes is at most 2.75 ps. Each table is written with its own template
+(``setup_rise_15x12`` and so on). Every age reuses the indexes, and D and CLK keep the kit's
+``max_transition`` of 2.5074 ns, the index end.
 
 ``twilight checks constraint-gate`` holds each library to direct runs. At five fixed points
-between index points (the middle of the first, a middle and the last interval on the diagonal,
-and the first interval of one axis with the last of the other) and at the middle of each
-table's worst cell by its own second differences, it searches setup and hold afresh on the
-corner's netlist, seeded with the library's value, and compares with the library's value read
+between the points of each table's own index (the middle of the first, a middle and the last
+interval on the diagonal, and the first interval of one axis with the last of the other) and at
+the middle of each table's worst cell by its own second differences, it searches setup and hold
+afresh on the corner's netlist, seeded with the library's value, and compares with the library's value read
 as STA reads it, bilinear between the neighbouring index points. The bound is 3 ps absolute. At
 an age it also searches every point of the first row unseeded, and the library's value there
 should equal it within 0.1 ps, which shows that the seeds do not move the answers. At every
@@ -229,6 +298,11 @@ at the price of a longer probe; the one-year case
 ``tests/test_constraint.py::test_setup_rise_probe_at_one_year_does_not_remember_the_probe_before``
 holds the same probe to 0.01 ps over the probe before and stands as a listed miss until then.
 
+With each table on its own index and the 0.09 ns tail (``make lib`` at 8368e83), three one-year
+first-row points miss: the setup point above by the same 0.180 ps, the hold point by 0.105 ps
+(the unseeded search now reads 16.879 ps), and setup rise of sg13g2_dfrbp_2 at clock 2507 ps by
+0.125 ps (-62.688 ps seeded against -62.564 ps). That last point has not been run at 1 ps yet.
+
 The CI window
 -------------
 
@@ -236,18 +310,22 @@ CI cannot afford the whole tables, so ``make test`` characterises sg13g2_dfrbp_1
 five years on a window of them. The window is the file cells/ci_window.toml, one range a table
 variable, and each table keeps the release index points inside its range:
 
-=============================  ===================  ========  ==================
-variable                       range                points    release points
-=============================  ===================  ========  ==================
-input_net_transition           18.6 to 329.4 ps     4         7
-total_output_net_capacitance   1 to 64.8 fF         6         9
-constrained_pin_transition     18.6 to 216 ps       5         19
-related_pin_transition         18.6 to 216 ps       6         20
-=============================  ===================  ========  ==================
+=============================  ===================  =================  ==================
+variable                       range                points             release points
+=============================  ===================  =================  ==================
+input_net_transition           18.6 to 329.4 ps     4                  7
+total_output_net_capacitance   1 to 64.8 fF         6                  9
+constrained_pin_transition     18.6 to 216 ps       3, 3, 4 and 5      15, 15, 15 and 17
+related_pin_transition         18.6 to 216 ps       5, 4, 6 and 4      12, 13, 19 and 15
+=============================  ===================  =================  ==================
+
+The constraint rows give setup rise, setup fall, hold rise and hold fall in that order, because
+each table keeps the points of its own index inside the range (71 searches a cell and corner,
+against 120 on the shared index).
 
 Both ends of each range must be points of the release index, or ``twilight characterise
 --window`` stops, so a window table is a corner of the release table, with the same values at the
-same points. A unit test holds 18.6 and 216 ps as points of both constraint axes. The runs,
+same points. A unit test holds 18.6 and 216 ps as points of both axes of every constraint table. The runs,
 records and libraries go to build/ci_window, and each library's name ends in ``_ci_window``
 (twilight_sg13g2_typ_1p20V_25C_aged_5y_ci_window, whose comment says it is not a release
 library). The committed samples in libs/ are these libraries.

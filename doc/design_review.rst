@@ -524,3 +524,172 @@ Findings of the review runs after the toolkit landing, and of our own runs while
      - minor
      - Tests for seven, each seen to fail on its mutant applied to a copy of the package: Q's level before the probed edge just past 0.12 V, the constraint cost's point count and its seconds in hundredths, the summed seconds of a job's results, the gate's inner fixed points on indexes of eight and six slews, and the ages the end-of-life command prints. Three are equivalent. The retry loop raises at attempt RETRIES whatever its range, so ``range(RETRIES + 2)`` never runs another try (a test pins three tries). Every probe's CPU share is set by its round, so the default of ``Probe.cpu`` is never read (a test holds the shares to the run's ledger line). The margin report stops unless a library holds exactly one cell of the name, so ``found[0]`` and ``found[-1]`` are the same group.
      - ``tests/test_constraint.py``, ``tests/test_characterise.py``, ``tests/test_library.py``, ``tests/test_end_of_life.py``
+
+Review of the cost of a release
+-------------------------------
+
+Findings of our own runs on the cost of ``make lib``, and of a fresh review of the plan given the
+specification and the plan only (C6 to C13).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The four constraint tables shared one 19 by 20 index, set on each axis by whichever table was most curved there, so every table paid for the points of the others (380 searches a table, cell and age).
+     - serious
+     - Each table (setup and hold, D rising and falling) has its own index from its own second differences, 1.25 ps an axis, chosen by ``twilight constraint-index`` from five lines an axis on the fresh and five-year cells, with 18.6, 216 and 2507 ps kept on every index. Each table has its own template and carries its index inline; the gate takes each table's own fixed points and worst cell, the CI window cuts each table by range, and an aged search takes its seed from the same table. The indexes hold 180, 195, 285 and 255 points (915 searches a cell and age against 1520). A replay of ``make lib`` at 1505011 between the chosen points puts the worst bilinear error at 1.75 ps, and the gate in ``make lib`` at 8368e83 passed at every age (worst 1.60, 1.71 and 1.70 ps fresh, at one and at five years).
+     - ``reports/constraint_index.md``; ``tests/test_constraint.py`` (each table keeps its own curves' points, forced slews, replay, gate points per table); ``tests/test_window.py``; ``tests/test_library.py``; ``make lib`` at 8368e83
+   * - C2
+     - Fewer searches did not cut the CPU in proportion. The ngspice runs of a point are set by its slowest search, and they did not fall (3110 fresh against 3033). A table that skips its neighbours' slews seeds a search from further away: in the CI window, setup rise at D 159 ps, whose seed the column carries over from D 18.6 ps, took 14 to 15 probes against 5 to 6 on the shared index.
+     - serious
+     - No fix yet. In ``make lib`` at 8368e83 the simulated time of the constraint searches fell by 36 percent fresh and 39 percent at one and five years, and their ngspice CPU by 19 and 25 percent. The next levers are seeds across a gap and fewer runs a point: a fit of the points' CPU to their runs and simulated time gives about 0.3 s a run beside 0.09 s a simulated nanosecond (make lib at 1505011, fresh).
+     - ``constraint_cost`` of the records; ``reports/timing.md``
+   * - C3
+     - A probe's fixed lengths (clear, first edge, first high, quiet time, long setup, tail and settle) had never been measured for what they cost and how far each could shrink.
+     - minor
+     - Each was shrunk in turn to 0.8, 0.6, 0.45 and 0.3 of its length, at the four corners of the index on both cells, fresh and at five years. Only the clock tail kept every value within 0.05 ps, and it went from 0.2 to 0.09 ns, about 4 percent of the searches' CPU. The others failed searches or moved values by up to 1.34 ps.
+     - doc/characterisation.rst (Probe lengths); ``scripts/probe_lengths.py``
+   * - C4
+     - The step check ran in every ``make lib`` (1829 s of ngspice CPU at 1505011), although its inputs change far less often than the library is built.
+     - serious
+     - The report records the sha256 of its inputs (deck templates, measurement code, fresh and aged netlists, the kit's model files, .spiceinit and OSDI files, the ngspice version line, the cell's entry, the indexes and thresholds, the record seeds, the cell and corners) and its verdict. ``make lib`` passes ``--if-changed`` and skips the stage, printing the hash and the commit of the report, when the hash is equal and the verdict a pass; a missing or garbled report or any changed input runs it.
+     - ``tests/test_step_error.py`` (each kind of input, one table's own index, a clone elsewhere, a missing or garbled report, a failed check); ``make lib`` at 8368e83 ran it, since the report had no hash, and the stage's command run again in that clone skipped it in 1.2 s
+   * - C5
+     - Two-cell ``make lib`` stays over the 20,000 s of ngspice CPU aimed at.
+     - serious
+     - Measured at 33,265 s in ``make lib`` at 8368e83 (table below). Every clock-to-output job at clock slews 2, 4, 5 and 6 stops on "Timestep too small" in a few of its 43 transients and is run again whole with a smaller step, at every age and in both runs: the 24 repeated jobs took 5032 s of the later run's CPU. Retrying only the transients that stopped is the next lever, then C2's.
+     - ``signoff/pending`` (``twilight:budget:make-lib-time``)
+   * - C6
+     - An index chosen from five lines an axis cannot see a bend between the lines, and one year is not among its inputs.
+     - serious
+     - The dense replay reads each table of ``make lib`` at 1505011, on every point of the old 19 by 20 grid at 0, 1 and 5 years, between the chosen points: worst 1.75 ps (hold fall of sg13g2_dfrbp_2 at one year). The gate's direct runs at every age check the libraries themselves. Not taken: choosing the index from that older build, whose decks had the longer tail.
+     - ``reports/constraint_index.md``; ``reports/constraint_gate.md``
+   * - C7
+     - The gate's chord estimate reaches 2.75 ps on the chosen indexes, which with the step error (0.3 ps) and the seed tolerance (0.1 ps) could pass 3 ps, and a worst cell from a coarse table's own second differences cannot show a bend inside a wide interval.
+     - minor
+     - The estimate only says where the gate searches. The gate compares the library with a direct ngspice search, which holds the step error, and passed at every age in ``make lib`` at 8368e83 (worst 1.71 ps). The inner fixed interval is the middle one of each axis by rule. Not taken: a 2.5 ps limit on the estimate.
+     - ``tests/test_constraint.py`` (gate points); ``reports/constraint_gate.md``
+   * - C8
+     - The plan read as if aged searches took the fresh value at the same point as their seed, which lands on the non-capturing side where setup moves by more than its capture margin.
+     - minor
+     - The plan was short there. Each aged first row is searched at its own age, and a column is seeded with the fresh value moved by the shift extrapolated along the aged column, per table. The first row is compared with unseeded searches at every age as a listed case (0.1 ps).
+     - ``tests/test_characterise.py`` and ``tests/test_constraint.py`` (line seeds, aged jobs); ``reports/constraint_gate.md``
+   * - C9
+     - The step check's hash could miss an input (a hold index, the probe lengths, the step and reltol) or change on every run (absolute paths, unordered lists, CPU figures), so that the stage runs on stale figures or never skips.
+     - serious
+     - The hash takes the whole index of every table, the code that holds the probe lengths, and the deck templates that hold step and reltol. Files are named by their place in the checkout or under PDK_ROOT, lists are sorted, and the seeds are the record's values only. The stage skips only on a pass.
+     - ``tests/test_step_error.py`` (one table's own index, the same hash in another checkout, a failed check reruns)
+   * - C10
+     - The six-cell projection scales two near-identical flip-flops to scan and latch cells whose searches (SCE at both data values, the latch rules) have no measured cost.
+     - minor
+     - Taken as a label: the projection below is an estimate by stage with its drivers, to be replaced by stage figures once the clear arcs land.
+     - projection table below
+   * - C11
+     - Templates named by table and size (``hold_rise_15x19``) can collide when cells with indexes of their own are merged into one library.
+     - minor
+     - Open. Every flip-flop of a library shares the indexes today, and each table carries its index inline. It waits for sg13g2_dfrbpq_1, whose D gets an index of its own; its template names must then carry the cell.
+     - ``signoff/pending`` (``twilight:build:sg13g2_dfrbpq_1``)
+   * - C12
+     - Tables on different indexes err by different amounts and signs at the same slews, and nothing reports the sign or checks hold in STA against our own interpolation.
+     - minor
+     - Not taken now: the replay reports the size and place of each table's worst error. The STA check of hold waits for the register bank.
+     - ``signoff/pending`` (``twilight:build:register-bank``)
+   * - C13
+     - The shorter clock tail was tried with seeded searches at the four index corners only, fresh and at five years.
+     - minor
+     - The gate of ``make lib`` at 8368e83 searched each table afresh with the new tail at its own points at 0, 1 and 5 years, and unseeded first rows at one and five years. Not taken: a rerun of the tail trials with unseeded searches.
+     - ``reports/constraint_gate.md``
+
+ngspice CPU of two-cell ``make lib`` by stage, in s. Before is ``make lib JOBS=6`` at 1505011 and after is ``make lib JOBS=6`` at 8368e83, each from an empty build/ in a clean clone on cores 2 to 7 (``reports/timing.md``). During the first 26 minutes of the later run's fresh stage a CI run used the other two cores. The delay jobs did the same work in both runs and took 17 percent more CPU in the later one, so CPU figures of different runs differ by that much without any change of work. Simulated time of the setup and hold searches does not depend on the machine, and it is given beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Before
+     - After
+     - Why it moved
+   * - characterise fresh: delay tables
+     - 3132
+     - 3818
+     - same jobs; machine load
+   * - characterise fresh: setup and hold
+     - 5847 (53,620 ns simulated)
+     - 4757 (34,410 ns)
+     - per-table index, shorter tail
+   * - characterise aged: delay tables (1, 5 and 10 years)
+     - 7108
+     - 8154
+     - same jobs; machine load
+   * - characterise aged: setup and hold (1 and 5 years)
+     - 12,642 (101,048 ns)
+     - 9436 (61,732 ns)
+     - per-table index, shorter tail
+   * - characterise: pin capacitance, ten-year setup and hold
+     - 34
+     - 42
+     - same jobs
+   * - reference point
+     - 441
+     - 418
+     - same searches
+   * - constraint gate
+     - 2686
+     - 2008
+     - a first row a table (59 unseeded searches an age against 80)
+   * - end of life
+     - 2702
+     - 2798
+     - same runs; no change made
+   * - step check
+     - 1829
+     - 1836
+     - runs once for a set of inputs; 0 s in a ``make lib`` whose inputs equal those of the report
+   * - total
+     - 36,420
+     - 33,265
+     -
+
+Six-cell projection, in ngspice CPU seconds, from the after column. The delay tables scale with the transients of the delay decks a slew and corner: 43 for a deck of a two-output cell (five load states a table load) and 9 for a one-output cell. Today's two cells have two such decks (86 transients); the six cells have seven two-output decks (CLK of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, RESET_B of all three, SET_B of sg13g2_sdfbbp_1) and seven one-output decks (CLK and RESET_B of sg13g2_dfrbpq_1, GATE and D of sg13g2_dlhq_1, GATE_N, D and RESET_B of sg13g2_dllrq_1), 364 transients, 4.23 times today's. Setup and hold, the reference point and the gate scale with the constrained pins, SCE counted twice for its two data values: 9 against 2. End of life and the per-cell checks scale with the cells, 6 against 2. The points per table are taken as today's, every cell is assumed dead by ten years, and the latch searches are costed as the flip-flop ones, none of which is measured yet. Core use in the after run was 0.90 (ngspice CPU over six cores' wall time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Two cells (after)
+     - Driver
+     - Six cells
+   * - delay tables (0, 1 and 5 years)
+     - 11,711
+     - transients, x 4.23
+     - 49,570
+   * - setup and hold (0, 1 and 5 years)
+     - 14,193
+     - constrained pins, x 4.5
+     - 63,870
+   * - ten-year checks and capacitance
+     - 303
+     - cells, x 3
+     - 910
+   * - reference point
+     - 418
+     - constrained pins, x 4.5
+     - 1880
+   * - constraint gate
+     - 2008
+     - constrained pins, x 4.5
+     - 9040
+   * - end of life
+     - 2798
+     - cells, x 3
+     - 8390
+   * - total, step check skipped
+     - 31,431
+     -
+     - 133,660 (37.1 core-hours; 5.2 h wall on 8 cores, 20.6 h on 2)

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from twilight import cells, kit, spice, step_error
-from twilight.characterise import CharacteriseError, Setup, corners
+from twilight.characterise import TABLES, CharacteriseError, Setup, corners
 
 PS = 1e-12
 REPO = Path(__file__).resolve().parent.parent
@@ -234,6 +234,17 @@ def test_each_input_changes_the_hash_and_reruns(place, runs, monkeypatch, capsys
     assert len(runs) == 2
     assert f"step error: running, inputs sha256 {step_error.combined(after)} differ" in capsys.readouterr().out
     assert step_error.recorded(out) == (step_error.combined(after), "PASS")
+
+
+def test_one_tables_own_index_changes_the_hash(place, monkeypatch):
+    tables = {name: [[18.6e-12, 2.5e-9], [18.6e-12, 2.5e-9]] for name in TABLES}
+    monkeypatch.setattr(step_error, "setup_from_header", lambda: replace(SETUP, tables=tables))
+    before = step_error.inputs(CELL, ["tt", "aged_5y"])
+
+    # hold fall loses its slow D slew, which setup rise still holds
+    tables["hold fall"] = [[18.6e-12], [18.6e-12, 2.5e-9]]
+    after = step_error.inputs(CELL, ["tt", "aged_5y"])
+    assert [key for key in after if after[key] != before[key]] == ["indexes and thresholds"]
 
 
 def test_cell_and_corners_of_the_run_change_the_hash(place):

@@ -66,10 +66,10 @@ tables that `twilight age` reads, and `make reports` rebuilds them.
 | `twilight checks reference-point` | reports/reference_point.md: setup and hold at the fastest slews at 0, 1 and 5 years, with TDDB knock-outs |
 | `twilight checks constraint-gate` | reports/constraint_gate.md: setup and hold against direct searches within 3 ps, and two listed cases |
 | `twilight checks end-of-life --cells C...` | reports/end_of_life.md: the age at which each cell stops holding data |
-| `twilight checks step-error` | reports/step_error.md: our time step against a 1 ps step |
+| `twilight checks step-error` | reports/step_error.md: our time step against a 1 ps step, with the hash of its inputs; with `--if-changed` (as in `make lib`) it runs only when that hash or a pass is missing |
 
-`twilight constraint-index` (`make index`, outside `make lib`) chooses the constraint index
-into cells/constraint_index.toml and reports/constraint_index.md. The other checks
+`twilight constraint-index` (`make index`, outside `make lib`) chooses the index of each
+constraint table (setup and hold, D rising and falling) into cells/constraint_index.toml and reports/constraint_index.md. The other checks
 (`aged-vs-fresh`, `fastest-twin`, `yosys-map`, `pending`) read libraries and print their
 verdicts. The Liberty toolkit (`twilight liberty check`, `subset`, `merge`, `scale`) reads any
 Liberty file and writes a new one whose first line names the command (doc/liberty.rst).
@@ -94,8 +94,8 @@ Each delay and transition entry has the measured output at the table load and ev
 output unloaded, the common use of Q_N. The fastest twin in build/lib/CORNER/fastest holds per
 entry the fastest of the other output unloaded, at the table load and at the largest table load,
 for minimum delays in hold checks (OpenSTA `read_liberty -min`). Setup and hold of D follow the
-ageing paper's definitions (Section II.A) on the constraint index of cells/constraint_index.toml,
-which spans the kit's whole range, 18.6 ps to 2.507 ns. doc/characterisation.rst gives the
+ageing paper's definitions (Section II.A), each table on its own index of
+cells/constraint_index.toml, which spans the kit's whole range, 18.6 ps to 2.507 ns. doc/characterisation.rst gives the
 conditions, and reports/end_of_life.md and doc/ageing_model.rst what the ages mean for a design.
 
 ## Tools the project needs

@@ -2,13 +2,13 @@
 
 # Setup and hold against direct runs
 
-Each gate row holds the library's value, read between index points as STA reads it, against a fresh search on the corner's netlist at that point, seeded with the library's value. The points are five fixed ones spread over the index and the middle of each table's worst cell by its own second differences. The bound is 3 ps absolute, and a miss fails the check.
+Each gate row holds the library's value, read between index points as STA reads it, against a fresh search on the corner's netlist at that point, seeded with the library's value. Each table is checked at five fixed points spread over its own index and at the middle of its worst cell by its own second differences, and a search runs only the tables whose point it is. The bound is 3 ps absolute, and a miss fails the check.
 
-Two listed cases run beside the gate, and a miss of either is reported here and in signoff/pending without failing the check. At an age, each point of the first row (the fastest D slew), from which every column of the library starts, is searched again unseeded, and the library's value should equal it within 0.1 ps. At every corner, the long-hold reference T_CQ of hold rise at the fastest clock slew, placed as a probe at the library's hold there, should be the same within 0.02 ps at the fastest and at the slowest D slew of the index.
+Two listed cases run beside the gate, and a miss of either is reported here and in signoff/pending without failing the check. At an age, each point of each table's first row (the fastest D slew), from which every column of the library starts, is searched again unseeded, and the library's value should equal it within 0.1 ps. At every corner, the long-hold reference T_CQ of hold rise at the fastest clock slew, placed as a probe at the library's hold there, should be the same within 0.02 ps at the fastest and at the slowest D slew of the index.
 
 ## tt
 
-Worst gate error 1.33 ps.
+Worst gate error 1.60 ps.
 
 Listed misses:
 
@@ -17,74 +17,54 @@ Listed misses:
 
 | cell | D slew (ps) | clock slew (ps) | point | constraint | library (ps) | direct (ps) | error (ps) | bound (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | setup rise | 124.68 | 124.28 | 0.404 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | setup fall | 131.06 | 131.13 | 0.078 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | hold rise | -25.64 | -26.44 | 0.803 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | hold fall | -19.30 | -19.58 | 0.273 | 3 | pass |
-| sg13g2_dfrbp_1 | 590.2 | 590.2 | fixed | setup rise | 210.12 | 210.26 | 0.140 | 3 | pass |
-| sg13g2_dfrbp_1 | 590.2 | 590.2 | fixed | setup fall | 191.19 | 191.31 | 0.118 | 3 | pass |
-| sg13g2_dfrbp_1 | 590.2 | 590.2 | fixed | hold rise | -113.99 | -114.36 | 0.367 | 3 | pass |
-| sg13g2_dfrbp_1 | 590.2 | 590.2 | fixed | hold fall | -56.97 | -57.09 | 0.123 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | setup rise | 324.60 | 324.74 | 0.137 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | setup fall | 343.98 | 344.23 | 0.251 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | hold rise | -226.49 | -226.63 | 0.141 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | hold fall | -181.55 | -181.82 | 0.269 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 2342 | fixed | setup rise | -8.05 | -8.01 | 0.033 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 2342 | fixed | setup fall | -134.00 | -134.20 | 0.196 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 2342 | fixed | hold rise | 62.29 | 62.15 | 0.143 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 2342 | fixed | hold fall | 206.32 | 206.29 | 0.029 | 3 | pass |
+| sg13g2_dfrbp_1 | 88.8 | 32.6 | fixed | setup rise | 138.61 | 138.37 | 0.238 | 3 | pass |
+| sg13g2_dfrbp_1 | 801.9 | 381.8 | fixed | setup rise | 264.99 | 264.62 | 0.371 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 2176 | fixed | setup rise | 330.98 | 330.56 | 0.422 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 2176 | fixed | hold rise | -229.80 | -230.02 | 0.222 | 3 | pass |
+| sg13g2_dfrbp_1 | 88.8 | 2176 | fixed | setup rise | 10.22 | 10.38 | 0.163 | 3 | pass |
 | sg13g2_dfrbp_1 | 2342 | 32.6 | fixed | setup rise | 502.98 | 503.19 | 0.205 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 32.6 | fixed | setup fall | 585.64 | 585.84 | 0.202 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 32.6 | fixed | hold rise | -159.70 | -160.56 | 0.862 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 32.6 | fixed | hold fall | -204.66 | -204.58 | 0.073 | 3 | pass |
-| sg13g2_dfrbp_1 | 346 | 66.35 | worst cell of setup rise, 1.46 ps by second differences | setup rise | 215.86 | 215.96 | 0.108 | 3 | pass |
-| sg13g2_dfrbp_1 | 346 | 66.35 | worst cell of setup rise, 1.46 ps by second differences | setup fall | 229.83 | 230.22 | 0.389 | 3 | pass |
-| sg13g2_dfrbp_1 | 346 | 66.35 | worst cell of setup rise, 1.46 ps by second differences | hold rise | -75.99 | -75.35 | 0.642 | 3 | pass |
-| sg13g2_dfrbp_1 | 346 | 66.35 | worst cell of setup rise, 1.46 ps by second differences | hold fall | -85.19 | -85.81 | 0.621 | 3 | pass |
-| sg13g2_dfrbp_1 | 346 | 346 | worst cell of setup fall, 1.06 ps by second differences | setup rise | 176.64 | 177.03 | 0.392 | 3 | pass |
-| sg13g2_dfrbp_1 | 346 | 346 | worst cell of setup fall, 1.06 ps by second differences | setup fall | 158.07 | 158.36 | 0.289 | 3 | pass |
-| sg13g2_dfrbp_1 | 346 | 346 | worst cell of setup fall, 1.06 ps by second differences | hold rise | -79.29 | -80.57 | 1.288 | 3 | pass |
-| sg13g2_dfrbp_1 | 346 | 346 | worst cell of setup fall, 1.06 ps by second differences | hold fall | -36.73 | -36.93 | 0.200 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 66.35 | worst cell of hold rise, 1.48 ps by second differences | setup rise | 114.35 | 113.66 | 0.694 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 66.35 | worst cell of hold rise, 1.48 ps by second differences | setup fall | 116.42 | 115.95 | 0.474 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 66.35 | worst cell of hold rise, 1.48 ps by second differences | hold rise | -17.70 | -17.42 | 0.275 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 66.35 | worst cell of hold rise, 1.48 ps by second differences | hold fall | -7.36 | -7.37 | 0.012 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | setup rise | 125.56 | 125.03 | 0.532 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | setup fall | 132.33 | 132.47 | 0.138 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | hold rise | -23.90 | -24.58 | 0.672 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | hold fall | -21.20 | -21.39 | 0.187 | 3 | pass |
-| sg13g2_dfrbp_2 | 590.2 | 590.2 | fixed | setup rise | 211.59 | 211.74 | 0.147 | 3 | pass |
-| sg13g2_dfrbp_2 | 590.2 | 590.2 | fixed | setup fall | 192.68 | 192.77 | 0.090 | 3 | pass |
-| sg13g2_dfrbp_2 | 590.2 | 590.2 | fixed | hold rise | -108.64 | -109.09 | 0.451 | 3 | pass |
-| sg13g2_dfrbp_2 | 590.2 | 590.2 | fixed | hold fall | -59.70 | -59.75 | 0.048 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | setup rise | 327.59 | 327.71 | 0.121 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | setup fall | 346.01 | 346.19 | 0.173 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | hold rise | -220.72 | -220.92 | 0.196 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | hold fall | -191.44 | -191.77 | 0.331 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 2342 | fixed | setup rise | -6.52 | -6.71 | 0.191 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 2342 | fixed | setup fall | -132.51 | -132.75 | 0.238 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 2342 | fixed | hold rise | 65.19 | 65.03 | 0.160 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 2342 | fixed | hold fall | 202.70 | 202.73 | 0.033 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 32.6 | fixed | hold rise | -159.70 | -160.56 | 0.865 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 32.6 | fixed | hold fall | -204.66 | -204.58 | 0.076 | 3 | pass |
+| sg13g2_dfrbp_1 | 638.8 | 122.6 | worst cell, 2.17 ps by second differences | setup rise | 270.59 | 270.75 | 0.161 | 3 | pass |
+| sg13g2_dfrbp_1 | 88.8 | 52.35 | fixed | setup fall | 137.95 | 137.86 | 0.091 | 3 | pass |
+| sg13g2_dfrbp_1 | 801.9 | 470.1 | fixed | setup fall | 258.22 | 258.15 | 0.068 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | setup fall | 343.98 | 344.24 | 0.253 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | hold fall | -181.55 | -181.82 | 0.269 | 3 | pass |
+| sg13g2_dfrbp_1 | 88.8 | 2342 | fixed | setup fall | -119.34 | -118.89 | 0.452 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 52.35 | fixed | setup fall | 578.46 | 578.02 | 0.433 | 3 | pass |
+| sg13g2_dfrbp_1 | 638.8 | 1602 | worst cell, 2.23 ps by second differences | setup fall | 106.11 | 106.15 | 0.040 | 3 | pass |
+| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | hold rise | -25.64 | -26.44 | 0.804 | 3 | pass |
+| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | hold fall | -19.29 | -19.58 | 0.284 | 3 | pass |
+| sg13g2_dfrbp_1 | 638.8 | 505.9 | fixed | hold rise | -121.21 | -122.06 | 0.853 | 3 | pass |
+| sg13g2_dfrbp_1 | 52.35 | 2176 | fixed | hold rise | 57.89 | 57.99 | 0.105 | 3 | pass |
+| sg13g2_dfrbp_1 | 867.9 | 346 | worst cell, 1.91 ps by second differences | hold rise | -135.76 | -136.73 | 0.969 | 3 | pass |
+| sg13g2_dfrbp_1 | 590.2 | 505.9 | fixed | hold fall | -65.43 | -65.68 | 0.243 | 3 | pass |
+| sg13g2_dfrbp_1 | 52.35 | 2342 | fixed | hold fall | 206.34 | 206.33 | 0.009 | 3 | pass |
+| sg13g2_dfrbp_1 | 753.3 | 81.8 | worst cell, 2.25 ps by second differences | hold fall | -128.67 | -128.84 | 0.168 | 3 | pass |
+| sg13g2_dfrbp_2 | 88.8 | 32.6 | fixed | setup rise | 139.49 | 139.11 | 0.379 | 3 | pass |
+| sg13g2_dfrbp_2 | 801.9 | 381.8 | fixed | setup rise | 266.66 | 266.30 | 0.356 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 2176 | fixed | setup rise | 334.02 | 333.58 | 0.437 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 2176 | fixed | hold rise | -223.89 | -224.18 | 0.286 | 3 | pass |
+| sg13g2_dfrbp_2 | 88.8 | 2176 | fixed | setup rise | 11.68 | 11.89 | 0.205 | 3 | pass |
 | sg13g2_dfrbp_2 | 2342 | 32.6 | fixed | setup rise | 506.65 | 506.78 | 0.133 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 32.6 | fixed | setup fall | 587.93 | 588.19 | 0.255 | 3 | pass |
 | sg13g2_dfrbp_2 | 2342 | 32.6 | fixed | hold rise | -154.55 | -154.79 | 0.237 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 32.6 | fixed | hold fall | -222.88 | -222.87 | 0.015 | 3 | pass |
-| sg13g2_dfrbp_2 | 346 | 66.35 | worst cell of setup rise, 1.46 ps by second differences | setup rise | 216.86 | 216.95 | 0.094 | 3 | pass |
-| sg13g2_dfrbp_2 | 346 | 66.35 | worst cell of setup rise, 1.46 ps by second differences | setup fall | 231.16 | 231.49 | 0.327 | 3 | pass |
-| sg13g2_dfrbp_2 | 346 | 66.35 | worst cell of setup rise, 1.46 ps by second differences | hold rise | -73.30 | -72.85 | 0.448 | 3 | pass |
-| sg13g2_dfrbp_2 | 346 | 66.35 | worst cell of setup rise, 1.46 ps by second differences | hold fall | -91.08 | -91.59 | 0.506 | 3 | pass |
-| sg13g2_dfrbp_2 | 346 | 346 | worst cell of setup fall, 1.08 ps by second differences | setup rise | 177.77 | 178.10 | 0.329 | 3 | pass |
-| sg13g2_dfrbp_2 | 346 | 346 | worst cell of setup fall, 1.08 ps by second differences | setup fall | 159.47 | 159.77 | 0.294 | 3 | pass |
-| sg13g2_dfrbp_2 | 346 | 346 | worst cell of setup fall, 1.08 ps by second differences | hold rise | -73.03 | -74.36 | 1.332 | 3 | pass |
-| sg13g2_dfrbp_2 | 346 | 346 | worst cell of setup fall, 1.08 ps by second differences | hold fall | -39.23 | -39.32 | 0.085 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 66.35 | worst cell of hold rise, 1.46 ps by second differences | setup rise | 115.14 | 114.42 | 0.718 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 66.35 | worst cell of hold rise, 1.46 ps by second differences | setup fall | 117.72 | 117.26 | 0.466 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 66.35 | worst cell of hold rise, 1.46 ps by second differences | hold rise | -15.09 | -14.93 | 0.164 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 66.35 | worst cell of hold rise, 1.46 ps by second differences | hold fall | -9.11 | -8.97 | 0.139 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 346 | worst cell of hold fall, 1.31 ps by second differences | setup rise | 415.73 | 415.80 | 0.074 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 346 | worst cell of hold fall, 1.31 ps by second differences | setup fall | 471.69 | 471.85 | 0.165 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 346 | worst cell of hold fall, 1.31 ps by second differences | hold rise | -179.28 | -180.03 | 0.751 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 346 | worst cell of hold fall, 1.31 ps by second differences | hold fall | -232.40 | -233.13 | 0.734 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 32.6 | fixed | hold fall | -222.89 | -222.87 | 0.015 | 3 | pass |
+| sg13g2_dfrbp_2 | 638.8 | 122.6 | worst cell, 2.15 ps by second differences | setup rise | 272.04 | 272.15 | 0.112 | 3 | pass |
+| sg13g2_dfrbp_2 | 88.8 | 52.35 | fixed | setup fall | 139.26 | 139.14 | 0.123 | 3 | pass |
+| sg13g2_dfrbp_2 | 801.9 | 470.1 | fixed | setup fall | 259.71 | 259.64 | 0.076 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | setup fall | 346.01 | 346.19 | 0.177 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | hold fall | -191.44 | -191.77 | 0.328 | 3 | pass |
+| sg13g2_dfrbp_2 | 88.8 | 2342 | fixed | setup fall | -117.86 | -117.39 | 0.467 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 52.35 | fixed | setup fall | 580.68 | 580.31 | 0.376 | 3 | pass |
+| sg13g2_dfrbp_2 | 638.8 | 1602 | worst cell, 2.23 ps by second differences | setup fall | 107.68 | 107.72 | 0.035 | 3 | pass |
+| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | hold rise | -23.90 | -24.58 | 0.672 | 3 | pass |
+| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | hold fall | -21.20 | -21.39 | 0.186 | 3 | pass |
+| sg13g2_dfrbp_2 | 638.8 | 505.9 | fixed | hold rise | -114.57 | -115.59 | 1.019 | 3 | pass |
+| sg13g2_dfrbp_2 | 52.35 | 2176 | fixed | hold rise | 60.74 | 60.92 | 0.175 | 3 | pass |
+| sg13g2_dfrbp_2 | 867.9 | 590.2 | worst cell, 1.67 ps by second differences | hold rise | -138.95 | -140.55 | 1.600 | 3 | pass |
+| sg13g2_dfrbp_2 | 590.2 | 505.9 | fixed | hold fall | -68.29 | -68.45 | 0.159 | 3 | pass |
+| sg13g2_dfrbp_2 | 52.35 | 2342 | fixed | hold fall | 202.71 | 202.72 | 0.013 | 3 | pass |
+| sg13g2_dfrbp_2 | 753.3 | 81.8 | worst cell, 2.37 ps by second differences | hold fall | -137.87 | -138.09 | 0.216 | 3 | pass |
 
 Long-hold reference of hold rise against D's slew:
 
@@ -95,241 +75,184 @@ Long-hold reference of hold rise against D's slew:
 
 ## aged_1y
 
-Worst gate error 1.34 ps. Worst first-row difference 0.180 ps.
+Worst gate error 1.71 ps. Worst first-row difference 0.180 ps.
 
 Listed misses:
 
-- sg13g2_dfrbp_1 aged_1y hold rise at D 18.6 ps and clock 216 ps: 16.984 ps seeded against 16.815 ps unseeded, 0.169 ps against 0.1 ps
+- sg13g2_dfrbp_1 aged_1y hold rise at D 18.6 ps and clock 216 ps: 16.984 ps seeded against 16.879 ps unseeded, 0.105 ps against 0.1 ps
 - sg13g2_dfrbp_2 aged_1y setup rise at D 18.6 ps and clock 46.6 ps: 120.548 ps seeded against 120.368 ps unseeded, 0.180 ps against 0.1 ps
+- sg13g2_dfrbp_2 aged_1y setup rise at D 18.6 ps and clock 2507 ps: -62.688 ps seeded against -62.564 ps unseeded, 0.125 ps against 0.1 ps
 - sg13g2_dfrbp_1 aged_1y hold rise long-hold reference at clock 18.6 ps: T_CQ 175.420 ps at D 18.6 ps against 175.385 ps at D 2507 ps, 0.035 ps against 0.02 ps
 - sg13g2_dfrbp_2 aged_1y hold rise long-hold reference at clock 18.6 ps: T_CQ 206.621 ps at D 18.6 ps against 206.600 ps at D 2507 ps, 0.021 ps against 0.02 ps
 
 | cell | D slew (ps) | clock slew (ps) | point | constraint | library (ps) | direct (ps) | error (ps) | bound (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | setup rise | 139.61 | 139.18 | 0.434 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | setup fall | 145.81 | 145.92 | 0.104 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | hold rise | -22.44 | -23.34 | 0.898 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | hold fall | -18.70 | -18.81 | 0.115 | 3 | pass |
-| sg13g2_dfrbp_1 | 590.2 | 590.2 | fixed | setup rise | 233.80 | 234.00 | 0.199 | 3 | pass |
-| sg13g2_dfrbp_1 | 590.2 | 590.2 | fixed | setup fall | 194.46 | 194.57 | 0.115 | 3 | pass |
-| sg13g2_dfrbp_1 | 590.2 | 590.2 | fixed | hold rise | -120.05 | -120.48 | 0.432 | 3 | pass |
-| sg13g2_dfrbp_1 | 590.2 | 590.2 | fixed | hold fall | -47.00 | -47.09 | 0.082 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | setup rise | 375.55 | 375.72 | 0.173 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | setup fall | 338.22 | 338.43 | 0.210 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | hold rise | -262.20 | -262.45 | 0.243 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | hold fall | -157.89 | -158.20 | 0.311 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 2342 | fixed | setup rise | -43.11 | -43.21 | 0.100 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 2342 | fixed | setup fall | -194.92 | -195.20 | 0.286 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 2342 | fixed | hold rise | 107.96 | 107.90 | 0.064 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 2342 | fixed | hold fall | 271.72 | 271.77 | 0.048 | 3 | pass |
+| sg13g2_dfrbp_1 | 88.8 | 32.6 | fixed | setup rise | 154.62 | 154.22 | 0.404 | 3 | pass |
+| sg13g2_dfrbp_1 | 801.9 | 381.8 | fixed | setup rise | 303.94 | 303.56 | 0.380 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 2176 | fixed | setup rise | 385.03 | 384.53 | 0.503 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 2176 | fixed | hold rise | -268.10 | -268.38 | 0.277 | 3 | pass |
+| sg13g2_dfrbp_1 | 88.8 | 2176 | fixed | setup rise | -20.58 | -20.87 | 0.293 | 3 | pass |
 | sg13g2_dfrbp_1 | 2342 | 32.6 | fixed | setup rise | 613.77 | 613.99 | 0.228 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 32.6 | fixed | setup fall | 655.97 | 656.35 | 0.380 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 32.6 | fixed | hold rise | -220.76 | -221.13 | 0.370 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 32.6 | fixed | hold fall | -220.15 | -219.73 | 0.423 | 3 | pass |
-| sg13g2_dfrbp_1 | 346 | 66.35 | worst cell of setup rise, 1.34 ps by second differences | setup rise | 241.50 | 241.63 | 0.127 | 3 | pass |
-| sg13g2_dfrbp_1 | 346 | 66.35 | worst cell of setup rise, 1.34 ps by second differences | setup fall | 251.31 | 251.64 | 0.326 | 3 | pass |
-| sg13g2_dfrbp_1 | 346 | 66.35 | worst cell of setup rise, 1.34 ps by second differences | hold rise | -83.89 | -83.96 | 0.074 | 3 | pass |
-| sg13g2_dfrbp_1 | 346 | 66.35 | worst cell of setup rise, 1.34 ps by second differences | hold fall | -91.17 | -91.48 | 0.314 | 3 | pass |
-| sg13g2_dfrbp_1 | 2011 | 346 | worst cell of setup fall, 1.22 ps by second differences | setup rise | 499.13 | 499.25 | 0.111 | 3 | pass |
-| sg13g2_dfrbp_1 | 2011 | 346 | worst cell of setup fall, 1.22 ps by second differences | setup fall | 519.89 | 520.14 | 0.257 | 3 | pass |
-| sg13g2_dfrbp_1 | 2011 | 346 | worst cell of setup fall, 1.22 ps by second differences | hold rise | -232.11 | -232.17 | 0.064 | 3 | pass |
-| sg13g2_dfrbp_1 | 2011 | 346 | worst cell of setup fall, 1.22 ps by second differences | hold fall | -232.10 | -233.44 | 1.339 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 1089 | worst cell of hold rise, 1.43 ps by second differences | setup rise | 456.84 | 456.99 | 0.152 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 1089 | worst cell of hold rise, 1.43 ps by second differences | setup fall | 454.37 | 454.71 | 0.348 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 1089 | worst cell of hold rise, 1.43 ps by second differences | hold rise | -302.21 | -303.23 | 1.022 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 1089 | worst cell of hold rise, 1.43 ps by second differences | hold fall | -229.73 | -230.28 | 0.544 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 32.6 | fixed | hold rise | -220.77 | -221.13 | 0.364 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 32.6 | fixed | hold fall | -220.15 | -219.73 | 0.419 | 3 | pass |
+| sg13g2_dfrbp_1 | 638.8 | 122.6 | worst cell, 2.29 ps by second differences | setup rise | 309.89 | 310.04 | 0.153 | 3 | pass |
+| sg13g2_dfrbp_1 | 88.8 | 52.35 | fixed | setup fall | 152.48 | 152.93 | 0.443 | 3 | pass |
+| sg13g2_dfrbp_1 | 801.9 | 470.1 | fixed | setup fall | 274.14 | 273.99 | 0.148 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | setup fall | 338.22 | 338.44 | 0.213 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | hold fall | -157.88 | -158.20 | 0.320 | 3 | pass |
+| sg13g2_dfrbp_1 | 88.8 | 2342 | fixed | setup fall | -179.39 | -179.14 | 0.246 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 52.35 | fixed | setup fall | 647.97 | 647.86 | 0.107 | 3 | pass |
+| sg13g2_dfrbp_1 | 638.8 | 1602 | worst cell, 2.58 ps by second differences | setup fall | 79.55 | 79.41 | 0.141 | 3 | pass |
+| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | hold rise | -22.45 | -23.34 | 0.886 | 3 | pass |
+| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | hold fall | -18.70 | -18.81 | 0.115 | 3 | pass |
+| sg13g2_dfrbp_1 | 638.8 | 505.9 | fixed | hold rise | -128.28 | -129.36 | 1.086 | 3 | pass |
+| sg13g2_dfrbp_1 | 52.35 | 2176 | fixed | hold rise | 100.97 | 101.20 | 0.232 | 3 | pass |
+| sg13g2_dfrbp_1 | 867.9 | 590.2 | worst cell, 1.95 ps by second differences | hold rise | -160.84 | -162.55 | 1.708 | 3 | pass |
+| sg13g2_dfrbp_1 | 590.2 | 505.9 | fixed | hold fall | -58.45 | -58.60 | 0.150 | 3 | pass |
+| sg13g2_dfrbp_1 | 52.35 | 2342 | fixed | hold fall | 271.72 | 271.76 | 0.043 | 3 | pass |
+| sg13g2_dfrbp_1 | 470.1 | 81.8 | worst cell, 2.44 ps by second differences | hold fall | -107.36 | -107.77 | 0.407 | 3 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 18.6 | first row, unseeded | setup rise | 131.96 | 131.96 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 18.6 | first row, unseeded | setup fall | 137.11 | 137.11 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 18.6 | first row, unseeded | hold rise | -14.79 | -14.82 | 0.024 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 18.6 | first row, unseeded | hold fall | -9.68 | -9.68 | 0.001 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 46.6 | first row, unseeded | setup rise | 119.65 | 119.55 | 0.098 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 46.6 | first row, unseeded | setup fall | 124.38 | 124.38 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 46.6 | first row, unseeded | hold rise | -5.24 | -5.21 | 0.027 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 46.6 | first row, unseeded | hold rise | -5.24 | -5.24 | 0.002 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 46.6 | first row, unseeded | hold fall | 1.21 | 1.13 | 0.082 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 86.1 | first row, unseeded | setup rise | 107.96 | 107.95 | 0.017 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 86.1 | first row, unseeded | setup fall | 105.49 | 105.49 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 86.1 | first row, unseeded | hold rise | 6.61 | 6.65 | 0.042 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 86.1 | first row, unseeded | hold fall | 16.34 | 16.36 | 0.016 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 117 | first row, unseeded | setup rise | 101.65 | 101.61 | 0.042 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 117 | first row, unseeded | setup fall | 92.28 | 92.28 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 117 | first row, unseeded | hold rise | 11.71 | 11.71 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 117 | first row, unseeded | hold fall | 27.14 | 27.17 | 0.027 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 159 | first row, unseeded | setup rise | 94.22 | 94.21 | 0.011 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 117 | first row, unseeded | hold fall | 27.21 | 27.18 | 0.027 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 159 | first row, unseeded | setup rise | 94.21 | 94.21 | 0.007 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 159 | first row, unseeded | setup fall | 76.71 | 76.71 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 159 | first row, unseeded | hold rise | 14.91 | 14.92 | 0.008 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 159 | first row, unseeded | hold fall | 40.39 | 40.44 | 0.046 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 216 | first row, unseeded | setup rise | 86.28 | 86.26 | 0.015 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 216 | first row, unseeded | setup fall | 58.45 | 58.44 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 216 | first row, unseeded | hold rise | 16.98 | 16.82 | 0.169 | 0.1 | listed miss |
+| sg13g2_dfrbp_1 | 18.6 | 216 | first row, unseeded | setup rise | 86.29 | 86.26 | 0.023 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 216 | first row, unseeded | setup fall | 58.44 | 58.44 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 216 | first row, unseeded | hold rise | 16.98 | 16.88 | 0.105 | 0.1 | listed miss |
 | sg13g2_dfrbp_1 | 18.6 | 216 | first row, unseeded | hold fall | 56.04 | 56.04 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 293.4 | first row, unseeded | setup rise | 77.39 | 77.34 | 0.050 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 293.4 | first row, unseeded | setup rise | 77.39 | 77.34 | 0.047 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 293.4 | first row, unseeded | setup fall | 37.27 | 37.27 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 293.4 | first row, unseeded | hold rise | 20.33 | 20.30 | 0.032 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 293.4 | first row, unseeded | hold fall | 74.32 | 74.27 | 0.049 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 398.6 | first row, unseeded | setup rise | 66.97 | 66.94 | 0.031 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 293.4 | first row, unseeded | hold rise | 20.33 | 20.32 | 0.003 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 293.4 | first row, unseeded | hold fall | 74.32 | 74.32 | 0.001 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 398.6 | first row, unseeded | setup fall | 12.87 | 12.87 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 398.6 | first row, unseeded | hold rise | 25.77 | 25.78 | 0.008 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 398.6 | first row, unseeded | hold fall | 95.33 | 95.33 | 0.003 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 470.1 | first row, unseeded | setup rise | 60.38 | 60.36 | 0.017 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 470.1 | first row, unseeded | setup fall | -1.60 | -1.60 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 398.6 | first row, unseeded | hold rise | 25.77 | 25.77 | 0.003 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 398.6 | first row, unseeded | hold fall | 95.33 | 95.37 | 0.042 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 470.1 | first row, unseeded | setup rise | 60.36 | 60.36 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 470.1 | first row, unseeded | hold rise | 29.85 | 29.85 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 470.1 | first row, unseeded | hold fall | 107.85 | 107.89 | 0.033 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 541.6 | first row, unseeded | setup rise | 54.16 | 54.16 | 0.004 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 470.1 | first row, unseeded | hold fall | 107.85 | 107.87 | 0.024 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 541.6 | first row, unseeded | setup fall | -14.89 | -14.89 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 541.6 | first row, unseeded | hold rise | 33.85 | 33.86 | 0.018 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 541.6 | first row, unseeded | hold fall | 119.26 | 119.32 | 0.059 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 638.8 | first row, unseeded | setup rise | 46.11 | 46.10 | 0.007 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 638.8 | first row, unseeded | setup fall | -31.35 | -31.35 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 638.8 | first row, unseeded | hold rise | 39.45 | 39.41 | 0.038 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 541.6 | first row, unseeded | hold fall | 119.26 | 119.33 | 0.072 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 638.8 | first row, unseeded | hold rise | 39.45 | 39.45 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 638.8 | first row, unseeded | hold fall | 133.46 | 133.46 | 0.001 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 735.9 | first row, unseeded | setup rise | 38.45 | 38.42 | 0.024 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 735.9 | first row, unseeded | setup fall | -46.46 | -46.46 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 735.9 | first row, unseeded | hold rise | 44.99 | 44.99 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 735.9 | first row, unseeded | hold fall | 146.19 | 146.23 | 0.041 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 867.8 | first row, unseeded | setup rise | 28.56 | 28.56 | 0.001 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 867.8 | first row, unseeded | setup fall | -65.29 | -65.29 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 735.9 | first row, unseeded | hold rise | 45.00 | 45.00 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 735.9 | first row, unseeded | hold fall | 146.19 | 146.24 | 0.049 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 867.8 | first row, unseeded | hold rise | 52.36 | 52.37 | 0.008 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 867.8 | first row, unseeded | hold fall | 162.13 | 162.07 | 0.060 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 999.8 | first row, unseeded | setup rise | 19.18 | 19.18 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 999.8 | first row, unseeded | setup rise | 19.17 | 19.17 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 999.8 | first row, unseeded | setup fall | -82.52 | -82.52 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 999.8 | first row, unseeded | hold rise | 59.61 | 59.61 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 999.8 | first row, unseeded | hold fall | 176.56 | 176.55 | 0.010 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1179 | first row, unseeded | setup rise | 7.21 | 7.22 | 0.002 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1179 | first row, unseeded | setup fall | -103.89 | -103.89 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 1179 | first row, unseeded | hold rise | 68.98 | 68.98 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1179 | first row, unseeded | hold fall | 194.64 | 194.61 | 0.038 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1358 | first row, unseeded | setup rise | -3.98 | -4.02 | 0.039 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1358 | first row, unseeded | setup fall | -123.42 | -123.42 | 0.001 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1358 | first row, unseeded | hold rise | 77.97 | 77.97 | 0.007 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1358 | first row, unseeded | hold fall | 211.06 | 211.11 | 0.054 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1602 | first row, unseeded | setup rise | -18.35 | -18.33 | 0.020 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1602 | first row, unseeded | setup fall | -147.69 | -147.69 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 1179 | first row, unseeded | hold fall | 194.56 | 194.61 | 0.049 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 1358 | first row, unseeded | setup rise | -3.99 | -4.02 | 0.033 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 1358 | first row, unseeded | setup fall | -123.42 | -123.42 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 1358 | first row, unseeded | hold rise | 77.98 | 77.96 | 0.016 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 1602 | first row, unseeded | hold rise | 89.54 | 89.59 | 0.049 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1602 | first row, unseeded | hold fall | 231.80 | 231.79 | 0.006 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 1602 | first row, unseeded | hold fall | 231.83 | 231.75 | 0.078 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 1846 | first row, unseeded | setup rise | -31.76 | -31.74 | 0.022 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1846 | first row, unseeded | setup fall | -169.85 | -169.85 | 0.001 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 1846 | first row, unseeded | setup fall | -169.85 | -169.85 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 1846 | first row, unseeded | hold rise | 100.56 | 100.56 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1846 | first row, unseeded | hold fall | 250.94 | 250.94 | 0.002 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 2176 | first row, unseeded | setup rise | -48.75 | -48.75 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 2176 | first row, unseeded | setup fall | -197.24 | -197.24 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 2176 | first row, unseeded | hold rise | 114.50 | 114.54 | 0.035 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 2176 | first row, unseeded | hold fall | 275.00 | 274.96 | 0.043 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 2176 | first row, unseeded | hold fall | 275.00 | 274.96 | 0.045 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 2507 | first row, unseeded | setup rise | -64.34 | -64.32 | 0.028 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 2507 | first row, unseeded | setup fall | -222.32 | -222.32 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 2507 | first row, unseeded | hold rise | 127.82 | 127.82 | 0.001 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 2507 | first row, unseeded | hold fall | 297.38 | 297.42 | 0.046 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | setup rise | 140.48 | 140.08 | 0.402 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | setup fall | 147.13 | 147.17 | 0.044 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | hold rise | -21.29 | -22.00 | 0.708 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | hold fall | -20.78 | -20.89 | 0.116 | 3 | pass |
-| sg13g2_dfrbp_2 | 590.2 | 590.2 | fixed | setup rise | 235.39 | 235.53 | 0.144 | 3 | pass |
-| sg13g2_dfrbp_2 | 590.2 | 590.2 | fixed | setup fall | 196.02 | 196.14 | 0.116 | 3 | pass |
-| sg13g2_dfrbp_2 | 590.2 | 590.2 | fixed | hold rise | -113.32 | -113.93 | 0.616 | 3 | pass |
-| sg13g2_dfrbp_2 | 590.2 | 590.2 | fixed | hold fall | -49.70 | -49.80 | 0.096 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | setup rise | 379.14 | 379.26 | 0.120 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | setup fall | 340.26 | 340.49 | 0.226 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | hold rise | -256.36 | -256.70 | 0.342 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | hold fall | -165.62 | -165.94 | 0.321 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 2342 | fixed | setup rise | -41.34 | -41.43 | 0.088 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 2342 | fixed | setup fall | -193.47 | -193.71 | 0.245 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 2342 | fixed | hold rise | 110.96 | 110.84 | 0.117 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 2342 | fixed | hold fall | 268.76 | 268.85 | 0.085 | 3 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 2507 | first row, unseeded | hold fall | 297.38 | 297.39 | 0.008 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 88.8 | 32.6 | fixed | setup rise | 155.49 | 155.06 | 0.436 | 3 | pass |
+| sg13g2_dfrbp_2 | 801.9 | 381.8 | fixed | setup rise | 305.66 | 305.21 | 0.453 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 2176 | fixed | setup rise | 388.70 | 388.24 | 0.460 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 2176 | fixed | hold rise | -262.14 | -262.43 | 0.296 | 3 | pass |
+| sg13g2_dfrbp_2 | 88.8 | 2176 | fixed | setup rise | -18.90 | -19.10 | 0.206 | 3 | pass |
 | sg13g2_dfrbp_2 | 2342 | 32.6 | fixed | setup rise | 617.59 | 617.77 | 0.188 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 32.6 | fixed | setup fall | 658.25 | 658.65 | 0.394 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 32.6 | fixed | hold rise | -216.84 | -217.06 | 0.220 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 32.6 | fixed | hold fall | -240.69 | -240.39 | 0.295 | 3 | pass |
-| sg13g2_dfrbp_2 | 346 | 66.35 | worst cell of setup rise, 1.33 ps by second differences | setup rise | 242.45 | 242.65 | 0.192 | 3 | pass |
-| sg13g2_dfrbp_2 | 346 | 66.35 | worst cell of setup rise, 1.33 ps by second differences | setup fall | 252.66 | 252.96 | 0.306 | 3 | pass |
-| sg13g2_dfrbp_2 | 346 | 66.35 | worst cell of setup rise, 1.33 ps by second differences | hold rise | -81.77 | -81.74 | 0.025 | 3 | pass |
-| sg13g2_dfrbp_2 | 346 | 66.35 | worst cell of setup rise, 1.33 ps by second differences | hold fall | -97.54 | -98.17 | 0.632 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 346 | worst cell of setup fall, 1.22 ps by second differences | setup rise | 502.51 | 502.69 | 0.177 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 346 | worst cell of setup fall, 1.22 ps by second differences | setup fall | 521.40 | 521.61 | 0.214 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 346 | worst cell of setup fall, 1.22 ps by second differences | hold rise | -220.76 | -220.99 | 0.230 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 346 | worst cell of setup fall, 1.22 ps by second differences | hold fall | -242.48 | -243.76 | 1.281 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 1089 | worst cell of hold rise, 1.58 ps by second differences | setup rise | 422.03 | 422.41 | 0.372 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 1089 | worst cell of hold rise, 1.58 ps by second differences | setup fall | 409.83 | 410.21 | 0.387 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 1089 | worst cell of hold rise, 1.58 ps by second differences | hold rise | -267.12 | -268.01 | 0.888 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 1089 | worst cell of hold rise, 1.58 ps by second differences | hold fall | -201.29 | -201.81 | 0.524 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 32.6 | fixed | hold rise | -216.84 | -217.06 | 0.223 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 32.6 | fixed | hold fall | -240.69 | -240.39 | 0.297 | 3 | pass |
+| sg13g2_dfrbp_2 | 638.8 | 122.6 | worst cell, 2.29 ps by second differences | setup rise | 311.22 | 311.37 | 0.152 | 3 | pass |
+| sg13g2_dfrbp_2 | 88.8 | 52.35 | fixed | setup fall | 153.81 | 154.27 | 0.462 | 3 | pass |
+| sg13g2_dfrbp_2 | 801.9 | 470.1 | fixed | setup fall | 275.63 | 275.47 | 0.159 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | setup fall | 340.26 | 340.49 | 0.228 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | hold fall | -165.62 | -165.94 | 0.320 | 3 | pass |
+| sg13g2_dfrbp_2 | 88.8 | 2342 | fixed | setup fall | -177.95 | -177.67 | 0.278 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 52.35 | fixed | setup fall | 650.20 | 650.08 | 0.118 | 3 | pass |
+| sg13g2_dfrbp_2 | 638.8 | 1602 | worst cell, 2.60 ps by second differences | setup fall | 81.10 | 80.94 | 0.161 | 3 | pass |
+| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | hold rise | -21.30 | -22.00 | 0.705 | 3 | pass |
+| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | hold fall | -20.78 | -20.89 | 0.116 | 3 | pass |
+| sg13g2_dfrbp_2 | 638.8 | 505.9 | fixed | hold rise | -119.55 | -120.98 | 1.427 | 3 | pass |
+| sg13g2_dfrbp_2 | 52.35 | 2176 | fixed | hold rise | 103.90 | 104.22 | 0.321 | 3 | pass |
+| sg13g2_dfrbp_2 | 867.9 | 590.2 | worst cell, 1.89 ps by second differences | hold rise | -151.67 | -153.33 | 1.661 | 3 | pass |
+| sg13g2_dfrbp_2 | 590.2 | 505.9 | fixed | hold fall | -61.36 | -61.47 | 0.114 | 3 | pass |
+| sg13g2_dfrbp_2 | 52.35 | 2342 | fixed | hold fall | 268.77 | 268.82 | 0.053 | 3 | pass |
+| sg13g2_dfrbp_2 | 753.3 | 81.8 | worst cell, 2.64 ps by second differences | hold fall | -149.53 | -149.60 | 0.073 | 3 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 18.6 | first row, unseeded | setup rise | 132.79 | 132.79 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 18.6 | first row, unseeded | setup fall | 138.43 | 138.43 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 18.6 | first row, unseeded | hold rise | -13.89 | -13.88 | 0.005 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 18.6 | first row, unseeded | hold fall | -11.62 | -11.62 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 46.6 | first row, unseeded | setup rise | 120.55 | 120.37 | 0.180 | 0.1 | listed miss |
-| sg13g2_dfrbp_2 | 18.6 | 46.6 | first row, unseeded | setup fall | 125.69 | 125.69 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 46.6 | first row, unseeded | hold rise | -3.74 | -3.74 | 0.002 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 46.6 | first row, unseeded | hold fall | -0.65 | -0.65 | 0.003 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 86.1 | first row, unseeded | setup rise | 108.79 | 108.79 | 0.005 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 86.1 | first row, unseeded | setup fall | 106.85 | 106.85 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 86.1 | first row, unseeded | setup fall | 106.85 | 106.85 | 0.001 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 86.1 | first row, unseeded | hold rise | 9.18 | 9.18 | 0.001 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 86.1 | first row, unseeded | hold fall | 14.55 | 14.63 | 0.081 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 117 | first row, unseeded | setup rise | 102.45 | 102.42 | 0.028 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 117 | first row, unseeded | setup fall | 93.65 | 93.65 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 117 | first row, unseeded | hold rise | 15.14 | 15.14 | 0.004 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 117 | first row, unseeded | hold fall | 25.55 | 25.59 | 0.039 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 159 | first row, unseeded | setup rise | 94.97 | 94.95 | 0.027 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 117 | first row, unseeded | hold rise | 15.14 | 15.14 | 0.003 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 117 | first row, unseeded | hold fall | 25.61 | 25.64 | 0.032 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 159 | first row, unseeded | setup rise | 94.96 | 94.95 | 0.016 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 159 | first row, unseeded | setup fall | 78.14 | 78.14 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 159 | first row, unseeded | hold rise | 19.68 | 19.65 | 0.040 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 159 | first row, unseeded | hold fall | 38.84 | 38.88 | 0.041 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 216 | first row, unseeded | setup rise | 87.12 | 87.10 | 0.011 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 216 | first row, unseeded | setup rise | 87.12 | 87.10 | 0.020 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 216 | first row, unseeded | setup fall | 59.89 | 59.89 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 216 | first row, unseeded | hold rise | 22.31 | 22.33 | 0.016 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 216 | first row, unseeded | hold fall | 54.56 | 54.56 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 293.4 | first row, unseeded | setup rise | 78.26 | 78.23 | 0.032 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 216 | first row, unseeded | hold rise | 22.30 | 22.34 | 0.036 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 216 | first row, unseeded | hold fall | 54.53 | 54.56 | 0.036 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 293.4 | first row, unseeded | setup rise | 78.26 | 78.23 | 0.029 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 293.4 | first row, unseeded | setup fall | 38.73 | 38.73 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 293.4 | first row, unseeded | hold rise | 25.30 | 25.31 | 0.009 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 293.4 | first row, unseeded | hold fall | 72.86 | 72.88 | 0.021 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 398.6 | first row, unseeded | setup rise | 67.90 | 67.89 | 0.005 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 293.4 | first row, unseeded | hold rise | 25.31 | 25.31 | 0.003 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 293.4 | first row, unseeded | hold fall | 72.88 | 72.90 | 0.022 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 398.6 | first row, unseeded | setup fall | 14.36 | 14.36 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 398.6 | first row, unseeded | hold rise | 30.36 | 30.37 | 0.012 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 398.6 | first row, unseeded | hold fall | 94.00 | 94.05 | 0.046 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 398.6 | first row, unseeded | hold rise | 30.36 | 30.36 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 398.6 | first row, unseeded | hold fall | 94.01 | 94.05 | 0.042 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 470.1 | first row, unseeded | setup rise | 61.44 | 61.43 | 0.004 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 470.1 | first row, unseeded | setup fall | -0.17 | -0.17 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 470.1 | first row, unseeded | hold rise | 34.02 | 34.01 | 0.002 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 470.1 | first row, unseeded | hold fall | 106.56 | 106.55 | 0.010 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 541.6 | first row, unseeded | setup rise | 55.26 | 55.26 | 0.004 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 470.1 | first row, unseeded | hold fall | 106.56 | 106.59 | 0.025 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 541.6 | first row, unseeded | setup fall | -13.43 | -13.43 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 541.6 | first row, unseeded | hold rise | 37.76 | 37.79 | 0.025 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 541.6 | first row, unseeded | hold rise | 37.76 | 37.80 | 0.033 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 541.6 | first row, unseeded | hold fall | 118.03 | 118.00 | 0.023 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 638.8 | first row, unseeded | setup rise | 47.28 | 47.27 | 0.001 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 638.8 | first row, unseeded | setup fall | -29.92 | -29.92 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 638.8 | first row, unseeded | hold rise | 43.12 | 43.12 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 638.8 | first row, unseeded | hold fall | 132.16 | 132.20 | 0.045 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 735.9 | first row, unseeded | setup rise | 39.69 | 39.69 | 0.002 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 735.9 | first row, unseeded | setup rise | 39.69 | 39.68 | 0.004 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 735.9 | first row, unseeded | setup fall | -45.08 | -45.08 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 735.9 | first row, unseeded | hold rise | 48.36 | 48.37 | 0.012 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 735.9 | first row, unseeded | hold fall | 145.09 | 144.99 | 0.098 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 867.8 | first row, unseeded | setup rise | 29.86 | 29.87 | 0.008 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 867.8 | first row, unseeded | setup fall | -63.88 | -63.88 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 735.9 | first row, unseeded | hold rise | 48.36 | 48.31 | 0.048 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 735.9 | first row, unseeded | hold fall | 145.09 | 145.05 | 0.038 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 867.8 | first row, unseeded | hold rise | 55.54 | 55.52 | 0.026 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 867.8 | first row, unseeded | hold fall | 160.81 | 160.86 | 0.048 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 999.8 | first row, unseeded | setup rise | 20.54 | 20.55 | 0.006 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 867.8 | first row, unseeded | hold fall | 160.81 | 160.86 | 0.047 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 999.8 | first row, unseeded | setup rise | 20.54 | 20.54 | 0.006 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 999.8 | first row, unseeded | setup fall | -81.16 | -81.16 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 999.8 | first row, unseeded | hold rise | 62.55 | 62.59 | 0.032 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 999.8 | first row, unseeded | hold fall | 175.27 | 175.25 | 0.019 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1179 | first row, unseeded | setup rise | 8.61 | 8.63 | 0.014 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1179 | first row, unseeded | setup fall | -102.55 | -102.55 | 0.001 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1179 | first row, unseeded | hold rise | 71.88 | 71.91 | 0.028 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1179 | first row, unseeded | hold fall | 193.15 | 193.19 | 0.037 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1358 | first row, unseeded | setup rise | -2.60 | -2.61 | 0.012 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1358 | first row, unseeded | setup fall | -122.04 | -122.04 | 0.001 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 999.8 | first row, unseeded | hold rise | 62.56 | 62.61 | 0.050 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 1179 | first row, unseeded | hold rise | 71.89 | 71.90 | 0.014 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 1179 | first row, unseeded | hold fall | 193.21 | 193.19 | 0.014 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 1358 | first row, unseeded | setup rise | -2.60 | -2.61 | 0.007 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 1358 | first row, unseeded | setup fall | -122.05 | -122.05 | 0.001 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 1358 | first row, unseeded | hold rise | 80.84 | 80.84 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1358 | first row, unseeded | hold fall | 209.49 | 209.48 | 0.003 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1602 | first row, unseeded | setup rise | -16.91 | -16.88 | 0.036 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1602 | first row, unseeded | setup fall | -146.31 | -146.31 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 1602 | first row, unseeded | hold rise | 92.39 | 92.42 | 0.027 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1602 | first row, unseeded | hold fall | 229.91 | 229.94 | 0.024 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1846 | first row, unseeded | setup rise | -30.19 | -30.17 | 0.017 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1846 | first row, unseeded | setup fall | -168.46 | -168.46 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 1602 | first row, unseeded | hold fall | 229.91 | 229.92 | 0.012 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 1846 | first row, unseeded | setup rise | -30.19 | -30.18 | 0.017 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 1846 | first row, unseeded | setup fall | -168.46 | -168.46 | 0.001 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 1846 | first row, unseeded | hold rise | 103.41 | 103.44 | 0.034 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1846 | first row, unseeded | hold fall | 248.74 | 248.74 | 0.003 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 2176 | first row, unseeded | setup rise | -47.02 | -46.98 | 0.037 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 2176 | first row, unseeded | setup fall | -195.78 | -195.79 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 2176 | first row, unseeded | hold rise | 117.54 | 117.51 | 0.026 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 2176 | first row, unseeded | hold fall | 272.30 | 272.30 | 0.006 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 2507 | first row, unseeded | setup rise | -62.57 | -62.56 | 0.006 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 2176 | first row, unseeded | setup fall | -195.79 | -195.79 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 2176 | first row, unseeded | hold fall | 272.32 | 272.30 | 0.015 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 2507 | first row, unseeded | setup rise | -62.69 | -62.56 | 0.125 | 0.1 | listed miss |
 | sg13g2_dfrbp_2 | 18.6 | 2507 | first row, unseeded | setup fall | -220.90 | -220.90 | 0.001 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 2507 | first row, unseeded | hold rise | 130.78 | 130.75 | 0.037 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 2507 | first row, unseeded | hold fall | 294.21 | 294.23 | 0.022 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 2507 | first row, unseeded | hold rise | 130.79 | 130.75 | 0.041 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 2507 | first row, unseeded | hold fall | 294.23 | 294.23 | 0.000 | 0.1 | pass |
 
 Long-hold reference of hold rise against D's slew:
 
@@ -340,7 +263,7 @@ Long-hold reference of hold rise against D's slew:
 
 ## aged_5y
 
-Worst gate error 1.18 ps. Worst first-row difference 0.062 ps.
+Worst gate error 1.70 ps. Worst first-row difference 0.061 ps.
 
 Listed misses:
 
@@ -349,234 +272,171 @@ Listed misses:
 
 | cell | D slew (ps) | clock slew (ps) | point | constraint | library (ps) | direct (ps) | error (ps) | bound (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | setup rise | 170.51 | 170.17 | 0.345 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | setup fall | 143.59 | 143.80 | 0.211 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | hold rise | -27.39 | -27.75 | 0.365 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | hold fall | -13.16 | -13.49 | 0.325 | 3 | pass |
-| sg13g2_dfrbp_1 | 590.2 | 590.2 | fixed | setup rise | 296.79 | 296.89 | 0.091 | 3 | pass |
-| sg13g2_dfrbp_1 | 590.2 | 590.2 | fixed | setup fall | 169.17 | 169.31 | 0.146 | 3 | pass |
-| sg13g2_dfrbp_1 | 590.2 | 590.2 | fixed | hold rise | -150.37 | -151.13 | 0.759 | 3 | pass |
-| sg13g2_dfrbp_1 | 590.2 | 590.2 | fixed | hold fall | -8.38 | -8.58 | 0.204 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | setup rise | 540.07 | 540.32 | 0.251 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | setup fall | 229.99 | 230.36 | 0.377 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | hold rise | -377.78 | -378.32 | 0.543 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | hold fall | -4.76 | -5.30 | 0.541 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 2342 | fixed | setup rise | -0.94 | -1.12 | 0.179 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 2342 | fixed | setup fall | -219.04 | -219.28 | 0.244 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 2342 | fixed | hold rise | 85.94 | 86.05 | 0.116 | 3 | pass |
-| sg13g2_dfrbp_1 | 52.35 | 2342 | fixed | hold fall | 302.81 | 302.72 | 0.086 | 3 | pass |
+| sg13g2_dfrbp_1 | 88.8 | 32.6 | fixed | setup rise | 186.45 | 185.90 | 0.555 | 3 | pass |
+| sg13g2_dfrbp_1 | 801.9 | 381.8 | fixed | setup rise | 380.03 | 379.57 | 0.456 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 2176 | fixed | setup rise | 549.80 | 549.23 | 0.563 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 2176 | fixed | hold rise | -381.59 | -382.74 | 1.147 | 3 | pass |
+| sg13g2_dfrbp_1 | 88.8 | 2176 | fixed | setup rise | 21.98 | 21.74 | 0.242 | 3 | pass |
 | sg13g2_dfrbp_1 | 2342 | 32.6 | fixed | setup rise | 781.00 | 781.29 | 0.292 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 32.6 | fixed | setup fall | 566.72 | 567.25 | 0.524 | 3 | pass |
-| sg13g2_dfrbp_1 | 2342 | 32.6 | fixed | hold rise | -297.69 | -298.36 | 0.666 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 32.6 | fixed | hold rise | -297.70 | -298.36 | 0.653 | 3 | pass |
 | sg13g2_dfrbp_1 | 2342 | 32.6 | fixed | hold fall | -7.44 | -7.17 | 0.266 | 3 | pass |
-| sg13g2_dfrbp_1 | 346 | 66.35 | worst cell of setup rise, 1.27 ps by second differences | setup rise | 283.82 | 283.39 | 0.428 | 3 | pass |
-| sg13g2_dfrbp_1 | 346 | 66.35 | worst cell of setup rise, 1.27 ps by second differences | setup fall | 242.44 | 242.84 | 0.396 | 3 | pass |
-| sg13g2_dfrbp_1 | 346 | 66.35 | worst cell of setup rise, 1.27 ps by second differences | hold rise | -103.41 | -103.56 | 0.153 | 3 | pass |
-| sg13g2_dfrbp_1 | 346 | 66.35 | worst cell of setup rise, 1.27 ps by second differences | hold fall | -65.02 | -65.30 | 0.289 | 3 | pass |
-| sg13g2_dfrbp_1 | 2011 | 346 | worst cell of setup fall, 1.40 ps by second differences | setup rise | 648.77 | 648.86 | 0.088 | 3 | pass |
-| sg13g2_dfrbp_1 | 2011 | 346 | worst cell of setup fall, 1.40 ps by second differences | setup fall | 442.40 | 442.71 | 0.314 | 3 | pass |
-| sg13g2_dfrbp_1 | 2011 | 346 | worst cell of setup fall, 1.40 ps by second differences | hold rise | -308.70 | -308.93 | 0.232 | 3 | pass |
-| sg13g2_dfrbp_1 | 2011 | 346 | worst cell of setup fall, 1.40 ps by second differences | hold fall | -61.42 | -62.16 | 0.738 | 3 | pass |
-| sg13g2_dfrbp_1 | 2011 | 1480 | worst cell of hold rise, 1.40 ps by second differences | setup rise | 537.85 | 538.20 | 0.352 | 3 | pass |
-| sg13g2_dfrbp_1 | 2011 | 1480 | worst cell of hold rise, 1.40 ps by second differences | setup fall | 278.21 | 278.82 | 0.604 | 3 | pass |
-| sg13g2_dfrbp_1 | 2011 | 1480 | worst cell of hold rise, 1.40 ps by second differences | hold rise | -358.40 | -359.51 | 1.105 | 3 | pass |
-| sg13g2_dfrbp_1 | 2011 | 1480 | worst cell of hold rise, 1.40 ps by second differences | hold fall | -42.00 | -42.76 | 0.759 | 3 | pass |
+| sg13g2_dfrbp_1 | 638.8 | 122.6 | worst cell, 2.38 ps by second differences | setup rise | 373.42 | 373.57 | 0.155 | 3 | pass |
+| sg13g2_dfrbp_1 | 88.8 | 52.35 | fixed | setup fall | 149.26 | 150.06 | 0.802 | 3 | pass |
+| sg13g2_dfrbp_1 | 801.9 | 470.1 | fixed | setup fall | 244.58 | 244.40 | 0.173 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | setup fall | 229.99 | 230.36 | 0.376 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 2342 | fixed | hold fall | -4.75 | -5.30 | 0.543 | 3 | pass |
+| sg13g2_dfrbp_1 | 88.8 | 2342 | fixed | setup fall | -204.37 | -203.69 | 0.681 | 3 | pass |
+| sg13g2_dfrbp_1 | 2342 | 52.35 | fixed | setup fall | 558.64 | 558.73 | 0.086 | 3 | pass |
+| sg13g2_dfrbp_1 | 638.8 | 1602 | worst cell, 2.74 ps by second differences | setup fall | 44.19 | 44.01 | 0.172 | 3 | pass |
+| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | hold rise | -27.39 | -27.75 | 0.365 | 3 | pass |
+| sg13g2_dfrbp_1 | 52.35 | 32.6 | fixed | hold fall | -13.16 | -13.49 | 0.326 | 3 | pass |
+| sg13g2_dfrbp_1 | 638.8 | 505.9 | fixed | hold rise | -157.09 | -158.18 | 1.090 | 3 | pass |
+| sg13g2_dfrbp_1 | 52.35 | 2176 | fixed | hold rise | 79.79 | 80.15 | 0.360 | 3 | pass |
+| sg13g2_dfrbp_1 | 867.9 | 801.9 | worst cell, 2.11 ps by second differences | hold rise | -203.32 | -205.02 | 1.697 | 3 | pass |
+| sg13g2_dfrbp_1 | 590.2 | 505.9 | fixed | hold fall | -20.18 | -20.39 | 0.212 | 3 | pass |
+| sg13g2_dfrbp_1 | 52.35 | 2342 | fixed | hold fall | 302.82 | 302.72 | 0.100 | 3 | pass |
+| sg13g2_dfrbp_1 | 346 | 81.8 | worst cell, 2.50 ps by second differences | hold fall | -62.05 | -62.27 | 0.224 | 3 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 18.6 | first row, unseeded | setup rise | 162.31 | 162.32 | 0.001 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 18.6 | first row, unseeded | setup fall | 135.50 | 135.50 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 18.6 | first row, unseeded | hold rise | -18.89 | -18.85 | 0.044 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 18.6 | first row, unseeded | hold fall | -5.39 | -5.37 | 0.024 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 46.6 | first row, unseeded | setup rise | 149.91 | 149.91 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 46.6 | first row, unseeded | setup fall | 122.50 | 122.50 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 46.6 | first row, unseeded | hold rise | -8.99 | -9.01 | 0.021 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 46.6 | first row, unseeded | hold fall | 6.04 | 6.00 | 0.041 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 86.1 | first row, unseeded | setup rise | 137.14 | 137.14 | 0.001 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 86.1 | first row, unseeded | setup fall | 103.00 | 103.00 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 86.1 | first row, unseeded | hold rise | 4.26 | 4.27 | 0.012 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 86.1 | first row, unseeded | hold fall | 21.82 | 21.86 | 0.040 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 117 | first row, unseeded | setup rise | 130.25 | 130.25 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 117 | first row, unseeded | setup fall | 89.07 | 89.07 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 117 | first row, unseeded | hold rise | 10.83 | 10.83 | 0.001 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 117 | first row, unseeded | hold fall | 33.44 | 33.47 | 0.025 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 117 | first row, unseeded | hold rise | 10.83 | 10.83 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 117 | first row, unseeded | hold fall | 33.47 | 33.49 | 0.022 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 159 | first row, unseeded | setup rise | 122.89 | 122.89 | 0.001 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 159 | first row, unseeded | setup fall | 72.24 | 72.24 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 159 | first row, unseeded | hold rise | 15.42 | 15.45 | 0.023 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 159 | first row, unseeded | hold fall | 47.79 | 47.79 | 0.002 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 216 | first row, unseeded | setup rise | 114.94 | 114.94 | 0.001 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 216 | first row, unseeded | setup fall | 52.49 | 52.49 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 216 | first row, unseeded | hold rise | 17.91 | 17.92 | 0.003 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 216 | first row, unseeded | hold fall | 64.70 | 64.70 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 293.4 | first row, unseeded | setup rise | 106.47 | 106.47 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 293.4 | first row, unseeded | setup fall | 29.75 | 29.75 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 293.4 | first row, unseeded | hold rise | 18.54 | 18.54 | 0.006 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 293.4 | first row, unseeded | hold fall | 84.54 | 84.58 | 0.031 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 398.6 | first row, unseeded | setup rise | 96.97 | 96.97 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 293.4 | first row, unseeded | hold rise | 18.54 | 18.57 | 0.021 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 293.4 | first row, unseeded | hold fall | 84.55 | 84.58 | 0.026 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 398.6 | first row, unseeded | setup fall | 3.60 | 3.60 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 398.6 | first row, unseeded | hold rise | 20.69 | 20.72 | 0.036 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 398.6 | first row, unseeded | hold fall | 107.72 | 107.72 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 398.6 | first row, unseeded | hold fall | 107.72 | 107.68 | 0.047 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 470.1 | first row, unseeded | setup rise | 91.10 | 91.10 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 470.1 | first row, unseeded | setup fall | -11.90 | -11.90 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 470.1 | first row, unseeded | hold rise | 23.09 | 23.06 | 0.023 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 470.1 | first row, unseeded | hold fall | 121.44 | 121.42 | 0.013 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 541.6 | first row, unseeded | setup rise | 85.57 | 85.57 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 541.6 | first row, unseeded | setup fall | -26.16 | -26.16 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 541.6 | first row, unseeded | hold rise | 25.86 | 25.89 | 0.029 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 541.6 | first row, unseeded | hold fall | 134.00 | 133.96 | 0.037 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 638.8 | first row, unseeded | setup rise | 78.38 | 78.38 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 638.8 | first row, unseeded | setup fall | -43.97 | -43.97 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 541.6 | first row, unseeded | hold rise | 25.86 | 25.87 | 0.010 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 541.6 | first row, unseeded | hold fall | 134.00 | 133.99 | 0.009 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 638.8 | first row, unseeded | hold rise | 30.02 | 30.01 | 0.007 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 638.8 | first row, unseeded | hold fall | 149.41 | 149.44 | 0.024 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 638.8 | first row, unseeded | hold fall | 149.41 | 149.44 | 0.027 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 735.9 | first row, unseeded | setup rise | 71.51 | 71.51 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 735.9 | first row, unseeded | setup fall | -60.28 | -60.28 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 735.9 | first row, unseeded | hold rise | 34.34 | 34.34 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 735.9 | first row, unseeded | hold fall | 163.61 | 163.56 | 0.047 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 867.8 | first row, unseeded | setup rise | 62.63 | 62.63 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 867.8 | first row, unseeded | setup fall | -80.54 | -80.54 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 735.9 | first row, unseeded | hold rise | 34.34 | 34.33 | 0.012 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 735.9 | first row, unseeded | hold fall | 163.61 | 163.57 | 0.041 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 867.8 | first row, unseeded | hold rise | 40.29 | 40.29 | 0.006 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 867.8 | first row, unseeded | hold fall | 180.97 | 180.96 | 0.012 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 999.8 | first row, unseeded | setup rise | 54.18 | 54.18 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 999.8 | first row, unseeded | setup fall | -99.04 | -99.04 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 999.8 | first row, unseeded | hold rise | 46.32 | 46.34 | 0.016 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 999.8 | first row, unseeded | hold fall | 196.86 | 196.90 | 0.043 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1179 | first row, unseeded | setup rise | 43.32 | 43.32 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1179 | first row, unseeded | setup fall | -121.82 | -121.82 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 999.8 | first row, unseeded | hold rise | 46.33 | 46.34 | 0.016 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 1179 | first row, unseeded | hold rise | 54.35 | 54.38 | 0.028 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1179 | first row, unseeded | hold fall | 216.61 | 216.64 | 0.027 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 1179 | first row, unseeded | hold fall | 216.70 | 216.65 | 0.053 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 1358 | first row, unseeded | setup rise | 33.14 | 33.14 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1358 | first row, unseeded | setup fall | -142.55 | -142.55 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 1358 | first row, unseeded | setup fall | -142.56 | -142.56 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 1358 | first row, unseeded | hold rise | 62.15 | 62.15 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1358 | first row, unseeded | hold fall | 234.72 | 234.72 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1602 | first row, unseeded | setup rise | 20.15 | 20.15 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1602 | first row, unseeded | setup fall | -168.23 | -168.23 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 1602 | first row, unseeded | hold rise | 72.27 | 72.27 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1602 | first row, unseeded | hold fall | 257.42 | 257.43 | 0.017 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 1602 | first row, unseeded | hold fall | 257.40 | 257.43 | 0.029 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 1846 | first row, unseeded | setup rise | 7.92 | 7.92 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 1846 | first row, unseeded | setup fall | -191.61 | -191.61 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 1846 | first row, unseeded | hold rise | 81.81 | 81.79 | 0.016 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 1846 | first row, unseeded | hold fall | 278.47 | 278.47 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 2176 | first row, unseeded | setup rise | -7.69 | -7.69 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 2176 | first row, unseeded | setup fall | -220.37 | -220.37 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 2176 | first row, unseeded | hold rise | 94.13 | 94.13 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 2176 | first row, unseeded | hold fall | 304.83 | 304.85 | 0.022 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 2176 | first row, unseeded | hold fall | 304.88 | 304.87 | 0.003 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 2507 | first row, unseeded | setup rise | -22.49 | -22.49 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_1 | 18.6 | 2507 | first row, unseeded | setup fall | -246.67 | -246.67 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 2507 | first row, unseeded | hold rise | 105.76 | 105.71 | 0.049 | 0.1 | pass |
-| sg13g2_dfrbp_1 | 18.6 | 2507 | first row, unseeded | hold fall | 329.54 | 329.53 | 0.010 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | setup rise | 172.26 | 171.94 | 0.322 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | setup fall | 144.97 | 145.11 | 0.138 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | hold rise | -26.12 | -26.61 | 0.499 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | hold fall | -14.65 | -14.94 | 0.291 | 3 | pass |
-| sg13g2_dfrbp_2 | 590.2 | 590.2 | fixed | setup rise | 299.51 | 299.65 | 0.137 | 3 | pass |
-| sg13g2_dfrbp_2 | 590.2 | 590.2 | fixed | setup fall | 170.79 | 170.93 | 0.138 | 3 | pass |
-| sg13g2_dfrbp_2 | 590.2 | 590.2 | fixed | hold rise | -140.67 | -141.26 | 0.586 | 3 | pass |
-| sg13g2_dfrbp_2 | 590.2 | 590.2 | fixed | hold fall | -10.27 | -10.32 | 0.056 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | setup rise | 546.89 | 547.08 | 0.189 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | setup fall | 232.39 | 232.79 | 0.404 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | hold rise | -367.23 | -367.89 | 0.659 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | hold fall | -19.73 | -20.18 | 0.458 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 2342 | fixed | setup rise | 1.16 | 0.95 | 0.211 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 2342 | fixed | setup fall | -217.41 | -217.64 | 0.230 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 2342 | fixed | hold rise | 89.99 | 90.08 | 0.090 | 3 | pass |
-| sg13g2_dfrbp_2 | 52.35 | 2342 | fixed | hold fall | 298.74 | 298.64 | 0.101 | 3 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 2507 | first row, unseeded | hold rise | 105.76 | 105.76 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_1 | 18.6 | 2507 | first row, unseeded | hold fall | 329.54 | 329.53 | 0.009 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 88.8 | 32.6 | fixed | setup rise | 188.20 | 187.69 | 0.510 | 3 | pass |
+| sg13g2_dfrbp_2 | 801.9 | 381.8 | fixed | setup rise | 383.11 | 382.58 | 0.531 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 2176 | fixed | setup rise | 556.63 | 556.17 | 0.463 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 2176 | fixed | hold rise | -370.55 | -371.83 | 1.275 | 3 | pass |
+| sg13g2_dfrbp_2 | 88.8 | 2176 | fixed | setup rise | 24.05 | 23.72 | 0.329 | 3 | pass |
 | sg13g2_dfrbp_2 | 2342 | 32.6 | fixed | setup rise | 787.98 | 788.25 | 0.268 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 32.6 | fixed | setup fall | 570.14 | 570.64 | 0.495 | 3 | pass |
-| sg13g2_dfrbp_2 | 2342 | 32.6 | fixed | hold rise | -292.45 | -293.33 | 0.884 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 32.6 | fixed | hold rise | -292.57 | -293.33 | 0.757 | 3 | pass |
 | sg13g2_dfrbp_2 | 2342 | 32.6 | fixed | hold fall | -28.18 | -27.92 | 0.264 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 66.35 | worst cell of setup rise, 1.28 ps by second differences | setup rise | 717.42 | 717.85 | 0.433 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 66.35 | worst cell of setup rise, 1.28 ps by second differences | setup fall | 528.86 | 529.50 | 0.632 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 66.35 | worst cell of setup rise, 1.28 ps by second differences | hold rise | -272.46 | -271.83 | 0.623 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 66.35 | worst cell of setup rise, 1.28 ps by second differences | hold fall | -49.16 | -49.02 | 0.138 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 346 | worst cell of setup fall, 1.43 ps by second differences | setup rise | 654.64 | 655.01 | 0.367 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 346 | worst cell of setup fall, 1.43 ps by second differences | setup fall | 444.39 | 444.72 | 0.325 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 346 | worst cell of setup fall, 1.43 ps by second differences | hold rise | -296.17 | -296.49 | 0.319 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 346 | worst cell of setup fall, 1.43 ps by second differences | hold fall | -70.41 | -70.64 | 0.227 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 1480 | worst cell of hold rise, 1.31 ps by second differences | setup rise | 543.96 | 544.19 | 0.227 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 1480 | worst cell of hold rise, 1.31 ps by second differences | setup fall | 280.16 | 280.77 | 0.610 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 1480 | worst cell of hold rise, 1.31 ps by second differences | hold rise | -346.60 | -347.78 | 1.176 | 3 | pass |
-| sg13g2_dfrbp_2 | 2011 | 1480 | worst cell of hold rise, 1.31 ps by second differences | hold fall | -48.93 | -49.61 | 0.683 | 3 | pass |
-| sg13g2_dfrbp_2 | 346 | 66.35 | worst cell of hold fall, 1.69 ps by second differences | setup rise | 285.63 | 285.15 | 0.488 | 3 | pass |
-| sg13g2_dfrbp_2 | 346 | 66.35 | worst cell of hold fall, 1.69 ps by second differences | setup fall | 243.91 | 244.31 | 0.396 | 3 | pass |
-| sg13g2_dfrbp_2 | 346 | 66.35 | worst cell of hold fall, 1.69 ps by second differences | hold rise | -101.04 | -101.22 | 0.184 | 3 | pass |
-| sg13g2_dfrbp_2 | 346 | 66.35 | worst cell of hold fall, 1.69 ps by second differences | hold fall | -71.05 | -71.31 | 0.265 | 3 | pass |
+| sg13g2_dfrbp_2 | 638.8 | 122.6 | worst cell, 2.32 ps by second differences | setup rise | 375.81 | 375.97 | 0.161 | 3 | pass |
+| sg13g2_dfrbp_2 | 88.8 | 52.35 | fixed | setup fall | 150.70 | 151.50 | 0.791 | 3 | pass |
+| sg13g2_dfrbp_2 | 801.9 | 470.1 | fixed | setup fall | 246.23 | 246.10 | 0.129 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | setup fall | 232.39 | 232.79 | 0.406 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 2342 | fixed | hold fall | -19.71 | -20.18 | 0.477 | 3 | pass |
+| sg13g2_dfrbp_2 | 88.8 | 2342 | fixed | setup fall | -202.75 | -202.06 | 0.685 | 3 | pass |
+| sg13g2_dfrbp_2 | 2342 | 52.35 | fixed | setup fall | 561.99 | 562.11 | 0.117 | 3 | pass |
+| sg13g2_dfrbp_2 | 638.8 | 1602 | worst cell, 2.75 ps by second differences | setup fall | 45.92 | 45.74 | 0.180 | 3 | pass |
+| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | hold rise | -26.12 | -26.61 | 0.498 | 3 | pass |
+| sg13g2_dfrbp_2 | 52.35 | 32.6 | fixed | hold fall | -14.65 | -14.94 | 0.291 | 3 | pass |
+| sg13g2_dfrbp_2 | 638.8 | 505.9 | fixed | hold rise | -146.50 | -147.19 | 0.686 | 3 | pass |
+| sg13g2_dfrbp_2 | 52.35 | 2176 | fixed | hold rise | 83.81 | 84.14 | 0.330 | 3 | pass |
+| sg13g2_dfrbp_2 | 590.2 | 505.9 | fixed | hold fall | -22.23 | -22.46 | 0.233 | 3 | pass |
+| sg13g2_dfrbp_2 | 52.35 | 2342 | fixed | hold fall | 298.73 | 298.64 | 0.095 | 3 | pass |
+| sg13g2_dfrbp_2 | 470.1 | 81.8 | worst cell, 2.72 ps by second differences | hold fall | -77.78 | -77.81 | 0.028 | 3 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 18.6 | first row, unseeded | setup rise | 164.04 | 164.04 | 0.002 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 18.6 | first row, unseeded | setup fall | 136.82 | 136.82 | 0.001 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 18.6 | first row, unseeded | hold rise | -17.92 | -17.88 | 0.037 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 18.6 | first row, unseeded | hold fall | -6.66 | -6.66 | 0.002 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 46.6 | first row, unseeded | setup rise | 151.67 | 151.67 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 46.6 | first row, unseeded | setup fall | 123.92 | 123.92 | 0.001 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 46.6 | first row, unseeded | hold rise | -7.33 | -7.33 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 46.6 | first row, unseeded | hold rise | -7.33 | -7.33 | 0.001 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 46.6 | first row, unseeded | hold fall | 4.81 | 4.78 | 0.026 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 86.1 | first row, unseeded | setup rise | 138.88 | 138.88 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 86.1 | first row, unseeded | setup fall | 104.51 | 104.51 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 86.1 | first row, unseeded | hold rise | 6.43 | 6.50 | 0.062 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 86.1 | first row, unseeded | hold fall | 20.79 | 20.76 | 0.030 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 117 | first row, unseeded | setup rise | 131.96 | 131.96 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 117 | first row, unseeded | setup fall | 90.54 | 90.54 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 117 | first row, unseeded | hold rise | 13.86 | 13.87 | 0.006 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 117 | first row, unseeded | hold fall | 32.43 | 32.44 | 0.010 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 159 | first row, unseeded | setup rise | 124.61 | 124.60 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 159 | first row, unseeded | setup fall | 73.75 | 73.75 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 159 | first row, unseeded | hold rise | 19.99 | 19.99 | 0.004 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 159 | first row, unseeded | hold fall | 46.77 | 46.80 | 0.022 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 86.1 | first row, unseeded | hold rise | 6.53 | 6.50 | 0.030 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 117 | first row, unseeded | hold rise | 13.85 | 13.87 | 0.012 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 117 | first row, unseeded | hold fall | 32.44 | 32.44 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 159 | first row, unseeded | setup rise | 124.60 | 124.60 | 0.001 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 159 | first row, unseeded | setup fall | 73.75 | 73.75 | 0.001 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 159 | first row, unseeded | hold rise | 19.98 | 19.99 | 0.011 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 216 | first row, unseeded | setup rise | 116.71 | 116.71 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 216 | first row, unseeded | setup fall | 54.04 | 54.04 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 216 | first row, unseeded | hold rise | 23.94 | 23.98 | 0.041 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 216 | first row, unseeded | hold fall | 63.79 | 63.79 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 216 | first row, unseeded | setup fall | 54.04 | 54.04 | 0.001 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 216 | first row, unseeded | hold rise | 23.93 | 23.98 | 0.047 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 216 | first row, unseeded | hold fall | 63.75 | 63.79 | 0.043 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 293.4 | first row, unseeded | setup rise | 108.35 | 108.35 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 293.4 | first row, unseeded | setup fall | 31.23 | 31.23 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 293.4 | first row, unseeded | hold rise | 25.60 | 25.58 | 0.021 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 293.4 | first row, unseeded | hold fall | 83.71 | 83.74 | 0.027 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 398.6 | first row, unseeded | setup rise | 98.93 | 98.93 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 293.4 | first row, unseeded | hold rise | 25.60 | 25.60 | 0.001 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 293.4 | first row, unseeded | hold fall | 83.70 | 83.74 | 0.037 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 398.6 | first row, unseeded | setup fall | 5.10 | 5.10 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 398.6 | first row, unseeded | hold rise | 27.04 | 27.04 | 0.003 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 398.6 | first row, unseeded | hold rise | 27.04 | 27.00 | 0.036 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 398.6 | first row, unseeded | hold fall | 106.86 | 106.89 | 0.025 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 470.1 | first row, unseeded | setup rise | 93.11 | 93.11 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 470.1 | first row, unseeded | setup fall | -10.40 | -10.40 | 0.001 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 470.1 | first row, unseeded | hold rise | 28.81 | 28.78 | 0.030 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 470.1 | first row, unseeded | hold rise | 28.81 | 28.78 | 0.031 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 470.1 | first row, unseeded | hold fall | 120.66 | 120.70 | 0.041 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 541.6 | first row, unseeded | setup rise | 87.71 | 87.71 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 541.6 | first row, unseeded | setup fall | -24.69 | -24.69 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 541.6 | first row, unseeded | hold rise | 31.11 | 31.13 | 0.017 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 541.6 | first row, unseeded | hold fall | 133.21 | 133.26 | 0.051 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 638.8 | first row, unseeded | setup rise | 80.55 | 80.55 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 638.8 | first row, unseeded | setup fall | -42.50 | -42.50 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 541.6 | first row, unseeded | hold rise | 31.12 | 31.13 | 0.016 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 541.6 | first row, unseeded | hold fall | 133.21 | 133.26 | 0.050 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 638.8 | first row, unseeded | hold rise | 34.88 | 34.85 | 0.026 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 638.8 | first row, unseeded | hold fall | 148.83 | 148.79 | 0.048 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 638.8 | first row, unseeded | hold fall | 148.84 | 148.78 | 0.051 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 735.9 | first row, unseeded | setup rise | 73.74 | 73.74 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 735.9 | first row, unseeded | setup fall | -58.85 | -58.85 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 735.9 | first row, unseeded | hold rise | 38.88 | 38.88 | 0.004 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 735.9 | first row, unseeded | hold fall | 162.81 | 162.85 | 0.046 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 867.8 | first row, unseeded | setup rise | 64.86 | 64.86 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 867.8 | first row, unseeded | setup fall | -79.11 | -79.11 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 867.8 | first row, unseeded | hold rise | 44.53 | 44.55 | 0.015 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 867.8 | first row, unseeded | hold fall | 180.25 | 180.21 | 0.040 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 735.9 | first row, unseeded | hold rise | 38.89 | 38.89 | 0.002 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 735.9 | first row, unseeded | hold fall | 162.81 | 162.85 | 0.041 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 867.8 | first row, unseeded | hold rise | 44.53 | 44.55 | 0.014 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 867.8 | first row, unseeded | hold fall | 180.26 | 180.21 | 0.041 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 999.8 | first row, unseeded | setup rise | 56.38 | 56.38 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 999.8 | first row, unseeded | setup fall | -97.57 | -97.57 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 999.8 | first row, unseeded | setup fall | -97.58 | -97.58 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 999.8 | first row, unseeded | hold rise | 50.38 | 50.38 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 999.8 | first row, unseeded | hold fall | 195.95 | 196.01 | 0.057 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1179 | first row, unseeded | setup rise | 45.47 | 45.47 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1179 | first row, unseeded | setup fall | -120.38 | -120.38 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1179 | first row, unseeded | hold rise | 58.21 | 58.20 | 0.012 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1179 | first row, unseeded | hold fall | 215.41 | 215.46 | 0.045 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1358 | first row, unseeded | setup rise | 35.20 | 35.20 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1358 | first row, unseeded | setup fall | -141.11 | -141.11 | 0.001 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1358 | first row, unseeded | hold rise | 66.01 | 65.97 | 0.041 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1358 | first row, unseeded | hold fall | 233.15 | 233.13 | 0.025 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1602 | first row, unseeded | setup rise | 22.10 | 22.10 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1602 | first row, unseeded | setup fall | -166.76 | -166.76 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 1179 | first row, unseeded | hold rise | 58.22 | 58.21 | 0.012 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 1179 | first row, unseeded | hold fall | 215.41 | 215.47 | 0.061 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 1358 | first row, unseeded | setup rise | 35.19 | 35.19 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 1358 | first row, unseeded | setup fall | -141.12 | -141.12 | 0.000 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 1358 | first row, unseeded | hold rise | 66.02 | 66.02 | 0.001 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 1602 | first row, unseeded | hold rise | 76.09 | 76.09 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1602 | first row, unseeded | hold fall | 255.31 | 255.33 | 0.021 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 1602 | first row, unseeded | hold fall | 255.33 | 255.33 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 1846 | first row, unseeded | setup rise | 9.81 | 9.81 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1846 | first row, unseeded | setup fall | -190.05 | -190.05 | 0.001 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 1846 | first row, unseeded | setup fall | -190.05 | -190.05 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 1846 | first row, unseeded | hold rise | 85.77 | 85.77 | 0.003 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 1846 | first row, unseeded | hold fall | 275.70 | 275.74 | 0.040 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 2176 | first row, unseeded | setup rise | -5.72 | -5.72 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 2176 | first row, unseeded | setup fall | -218.79 | -218.79 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 2176 | first row, unseeded | hold rise | 98.10 | 98.12 | 0.019 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 2176 | first row, unseeded | hold fall | 301.21 | 301.21 | 0.003 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 2176 | first row, unseeded | hold fall | 301.20 | 301.22 | 0.021 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 2507 | first row, unseeded | setup rise | -20.27 | -20.27 | 0.000 | 0.1 | pass |
 | sg13g2_dfrbp_2 | 18.6 | 2507 | first row, unseeded | setup fall | -245.03 | -245.03 | 0.000 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 2507 | first row, unseeded | hold rise | 109.81 | 109.85 | 0.043 | 0.1 | pass |
-| sg13g2_dfrbp_2 | 18.6 | 2507 | first row, unseeded | hold fall | 324.97 | 324.99 | 0.014 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 2507 | first row, unseeded | hold rise | 109.81 | 109.84 | 0.031 | 0.1 | pass |
+| sg13g2_dfrbp_2 | 18.6 | 2507 | first row, unseeded | hold fall | 324.96 | 324.99 | 0.029 | 0.1 | pass |
 
 Long-hold reference of hold rise against D's slew:
 

@@ -301,7 +301,12 @@ holds the same probe to 0.01 ps over the probe before and stands as a listed mis
 With each table on its own index and the 0.09 ns tail (``make lib`` at 8368e83), three one-year
 first-row points miss: the setup point above by the same 0.180 ps, the hold point by 0.105 ps
 (the unseeded search now reads 16.879 ps), and setup rise of sg13g2_dfrbp_2 at clock 2507 ps by
-0.125 ps (-62.688 ps seeded against -62.564 ps). That last point has not been run at 1 ps yet.
+0.125 ps (-62.688 ps seeded against -62.564 ps). Run again by ``scripts/first_row_step.py``
+(at 8368e83, its rows searched per table as characterise searches them), that point reads
+-62.688 ps seeded, as the library does, and at 1 ps the two searches agree within 0.004 ps
+(-62.361 against -62.357 ps), so the time step's noise is its cause too. Its T_DQ differs by
+0.02 ps or less between -64 and -62 ps of skew, and the same probe reads T_CQ between 692.464 and
+692.527 ps with the probe before it (reports/first_row_step.md).
 
 The CI window
 -------------

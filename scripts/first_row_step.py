@@ -11,11 +11,12 @@ own. Appends a Markdown section to --out.
 
 import argparse
 import shlex
+import subprocess
 import sys
 from pathlib import Path
 
 from twilight import cells, constraint, kit, netlist, waveform
-from twilight.characterise import (BUILD, constraint_line, constraint_point, constraint_round, corner, line_seeds,
+from twilight.characterise import (BUILD, constraint_line, constraint_point, constraint_round, corner,
                                    setup_from_header)
 from twilight.characterise import setup_hold
 from twilight.step_error import REFERENCE_OPTIONS, REFERENCE_STEP
@@ -25,18 +26,21 @@ PS = 1e-12
 
 
 def row(cell, subckt, place, setup, count, folder, seeds=None):
-    points = [(setup.d_slews[0], clock_slew) for clock_slew in setup.clock_slews[:count]]
-    return constraint_line(cell, subckt, place, setup, points, folder, seeds)["values"]
+    """The first row up to its count-th clock slew, each table at its own points."""
+    points, names_at = setup_hold.row_points(setup)
+    return constraint_line(cell, subckt, place, setup, points[:count], folder, seeds, names_at=names_at[:count])["values"]
 
 
 def searches(cell, subckt, place, setup, point, seeds, near, folder):
-    """{(step, seeded): {constraint: value}} at the decks' step and at 1 ps, and the probe logs."""
+    """{(step, seeded): {constraint: value}} of the tables seeded, at the decks' step and at 1 ps,
+    and the probe logs."""
     found, logs = {}, {}
     for step_name, precision in (("decks", None), ("1 ps", (REFERENCE_STEP, REFERENCE_OPTIONS))):
         for seeded in (True, False):
             side = f"{'seeded' if seeded else 'unseeded'}_{step_name.replace(' ', '')}"
             values, _, log, _ = constraint_point(cell, subckt, place, setup, *point, seeds if seeded else {},
-                                                 folder / side, near=near if seeded else False, precision=precision)
+                                                 folder / side, near=near if seeded else False, precision=precision,
+                                                 names=list(seeds))
             found[(step_name, seeded)], logs[(step_name, seeded)] = values, log
     return found, logs
 
@@ -106,18 +110,22 @@ def main(argv=None):
     # the rows as characterise searches them, up to this point
     fresh = row(cell, subckt, corner("tt"), setup, column + 1, folder / "fresh_row")
     aged = row(cell, subckt, place, setup, column + 1, folder / "aged_row", seeds=fresh)
-    before = {name: values[:column] for name, values in aged.items()}
-    seeds, near = line_seeds(column, setup.clock_slews[:column + 1], before, fresh)
     point = (setup.d_slews[0], setup.clock_slews[column])
+    asked = setup.names_at(*point)
+    if args.constraint not in asked:
+        parser.error(f"{args.constraint} has no point at clock {args.clock_slew:g} ps")
+    before = {name: values[:column] + [None] for name, values in aged.items()}
+    seeds, near = setup_hold.point_seeds(column, setup.clock_slews[:column + 1], before, asked, fresh)
     found, logs = searches(cell, subckt, place, setup, point, seeds, near, folder)
 
     command = shlex.join(["scripts/first_row_step.py"] + list(argv if argv is not None else sys.argv[1:]))
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     lines = [f"## {args.cell}, {args.corner}, D {point[0] / PS:.4g} ps, clock {point[1] / PS:.4g} ps", "",
-             f"From `{command}`. The first row of `twilight characterise` gives {aged[args.constraint][column] / PS:.3f} ps for "
+             f"From `{command}` at {commit or 'a tree outside git'}. The first row of `twilight characterise` gives {aged[args.constraint][column] / PS:.3f} ps for "
              f"{args.constraint} here.", "",
              "| constraint | seed (ps) | seeded, decks (ps) | unseeded, decks (ps) | difference (ps) | "
              "seeded, 1 ps (ps) | unseeded, 1 ps (ps) | difference (ps) |", "|---|---|---|---|---|---|---|---|"]
-    for name in NAMES:
+    for name in asked:
         a, b = found[("decks", True)][name], found[("decks", False)][name]
         c, d = found[("1 ps", True)][name], found[("1 ps", False)][name]
         lines.append(f"| {name} | {seeds[name] / PS:.3f} | {a / PS:.3f} | {b / PS:.3f} | {abs(a - b) / PS:.3f} | "

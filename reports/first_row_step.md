@@ -73,3 +73,33 @@ One setup rise probe at 120 ps skew, at the decks' step, and what the probe befo
 | after setup rise, Q left at 1 | 278.531 | 0.324 | 0.456 |
 | after setup fall, Q left at 0 | 278.579 | 0.351 | 0.450 |
 
+## sg13g2_dfrbp_2, aged_1y, D 18.6 ps, clock 2507 ps
+
+From `scripts/first_row_step.py --cell sg13g2_dfrbp_2 --corner aged_1y --clock-slew 2507 --constraint 'setup rise' --nodes net9 net3 --out reports/first_row_step.md` at 8368e83. The first row of `twilight characterise` gives -62.688 ps for setup rise here.
+
+| constraint | seed (ps) | seeded, decks (ps) | unseeded, decks (ps) | difference (ps) | seeded, 1 ps (ps) | unseeded, 1 ps (ps) | difference (ps) |
+|---|---|---|---|---|---|---|---|
+| setup rise | -60.809 | -62.688 | -62.564 | 0.125 | -62.361 | -62.357 | 0.004 |
+| setup fall | -220.605 | -220.898 | -220.899 | 0.000 | -220.699 | -220.700 | 0.000 |
+| hold rise | 130.440 | 130.788 | 130.747 | 0.042 | 130.664 | 130.619 | 0.044 |
+| hold fall | 293.810 | 294.228 | 294.228 | 0.000 | 294.063 | 294.061 | 0.001 |
+
+The setup rise probes of both searches at the decks' step within 6 ps of the seeded value, as T_DQ (ps):
+
+| skew (ps) | seeded | unseeded |
+|---|---|---|
+| -68 | 631.841 | not probed |
+| -66 | 630.868 | 630.868 |
+| -64 | 630.481 | 630.481 |
+| -62 | 630.482 | 630.464 |
+| -60 | 630.719 | 630.702 |
+| -58 | not probed | 631.141 |
+
+One setup rise probe at -62 ps skew, at the decks' step, and what the probe before it in the same run left behind:
+
+| probe before | T_CQ (ps) | net9 at the probed edge (V) | net3 at the probed edge (V) |
+|---|---|---|---|
+| first in its run | 692.464 | 0.334 | 0.293 |
+| after setup rise, Q left at 1 | 692.482 | 0.334 | 0.464 |
+| after setup fall, Q left at 0 | 692.527 | 0.370 | 0.457 |
+

@@ -12,8 +12,8 @@ from dataclasses import asdict, replace
 from pathlib import Path
 
 from . import cells, constraint, kit, netlist, spice, waveform
-from .characterise import (BUILD, CharacteriseError, clock_to_output_job, constraint_point, corner, corners, sha256,
-                           setup_from_header)
+from .characterise import (BUILD, MEASUREMENT_MODULES, CharacteriseError, clock_to_output_job, constraint_point,
+                           corner, corners, measurement_code, sha256, setup_from_header)
 from .waveform import NotWorking
 
 REFERENCE_STEP = 1e-12
@@ -24,7 +24,7 @@ REPORT = Path("reports") / "step_error.md"
 # what the figures depend on
 STEP_DECKS = ("delay.sp", "constraint.sp")
 PACKAGE = Path(__file__).resolve().parent
-CODE = ("constraint.py", "waveform.py", "spice.py", "step_error.py")
+CODE = MEASUREMENT_MODULES + ("step_error.py",)
 MODELS = Path("libs.tech") / "ngspice" / "models"
 INPUTS_LINE = re.compile(r"<!-- inputs sha256: ([0-9a-f]{64}), verdict: (PASS|FAIL) -->")
 INPUT_ROW = re.compile(r"\| (.+) \| ([0-9a-f]{64}) \|")
@@ -289,10 +289,10 @@ def inputs(cell_name, corner_names):
     digests.update({name: sha256(data) for name, data in model_files(templates).items()})
 
     # measurement code
-    files = sorted((PACKAGE / "characterise").glob("*.py"))
-    if not files:
+    files = measurement_code(PACKAGE)
+    if len(files) == len(MEASUREMENT_MODULES):
         raise StepError(f"no measurement code in {PACKAGE / 'characterise'}")
-    for path in files + [PACKAGE / name for name in CODE]:
+    for path in files + [PACKAGE / "step_error.py"]:
         digests[f"twilight/{path.relative_to(PACKAGE).as_posix()}"] = sha256(read(path, "measurement code"))
 
     # netlists, fresh and aged

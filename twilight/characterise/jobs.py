@@ -127,14 +127,21 @@ def sources(cell_name, corner_name):
     return {"netlist": str(path), "sha256": digests}
 
 
+# modules beside this package that write decks or read waveforms
+MEASUREMENT_MODULES = ("constraint.py", "waveform.py", "spice.py")
+
+
+def measurement_code(package=Path(__file__).parent.parent):
+    """The files of the code that writes the decks and measures the waveforms, under the
+    twilight package folder given."""
+    return sorted((package / "characterise").glob("*.py")) + [package / name for name in MEASUREMENT_MODULES]
+
+
 def job_key(job, cell, subckt, setup, found, seeds=None):
     """sha256 of everything a job's result depends on. The code that writes the decks and
     measures the waveforms is in it too, so that a changed measurement is never resumed,
     and so are the seeds a constraint column takes from the fresh table."""
-    package = Path(__file__).parent
-    files = sorted(package.glob("*.py"))
-    files += [package.parent / name for name in ("constraint.py", "waveform.py", "spice.py")]
-    code = {f"{path.parent.name}/{path.name}": sha256(path.read_bytes()) for path in files}
+    code = {f"{path.parent.name}/{path.name}": sha256(path.read_bytes()) for path in measurement_code()}
     text = json.dumps({"job": list(job), "cell": asdict(cell), "ports": subckt.pins, "setup": asdict(setup),
                        "sources": found["sha256"], "code": code, "seeds": seeds}, sort_keys=True)
     return sha256(text)

@@ -10,7 +10,7 @@ STAGE := scripts/stage
 JOBS ?= $(shell nproc)
 
 # cells built so far, and the corners of the full library
-CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2
+CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1
 AGES := 1 5 10
 CORNERS := tt $(foreach y,$(AGES),aged_$(y)y)
 

@@ -70,6 +70,7 @@ class Setup:
     clock_slews: list = field(default_factory=list)   # constraint index_2, related pin transition
     window: str = ""       # name of the window the indexes were cut to, empty for the release
     tables: dict = field(default_factory=dict)        # "setup rise" and the like: [D slews, clock slews]
+    owner: str = ""        # the cell whose own constraint index this is, empty for the shared one
 
     def ramp(self, slew):
         return slew / (self.thresholds["slew_upper"] - self.thresholds["slew_lower"])
@@ -98,11 +99,35 @@ def section(name):
     return name.replace(" ", "_")
 
 
-def constraint_index(path=None):
+def read_tables(path, group, where):
+    """The four tables of one group of the index file, in seconds."""
+    expected = [section(name) for name in TABLES]
+    if not isinstance(group, dict) or sorted(group) != sorted(expected):
+        found = ", ".join(group) if isinstance(group, dict) else repr(group)
+        raise CharacteriseError(f"{path}: {where}expected the tables {', '.join(expected)}, got {found or 'none'}")
+    found = {}
+    for name in TABLES:
+        axes = group[section(name)]
+        label = f"{where}[{section(name)}]"
+        if not isinstance(axes, dict) or sorted(axes) != sorted(AXES):
+            raise CharacteriseError(f"{path}: {label} must hold {' and '.join(AXES)}")
+        found[name] = []
+        for key in AXES:
+            values = axes[key]
+            if (not isinstance(values, list) or len(values) < 2 or not all(isinstance(v, (int, float)) for v in values)
+                    or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0):
+                raise CharacteriseError(f"{path}: {label} {key} must be two or more rising slews in ps, "
+                                        f"got {values!r}")
+            found[name].append([v * 1e-12 for v in values])
+    return found
+
+
+def constraint_index(path=None, cell=None):
     """{"setup rise": [D slews, clock slews], ...} in seconds, each table's own index from the
-    file `twilight constraint-index` writes. Every index must start at the same fastest and end
-    at the same slowest slew on each axis, so that the first row and the pins' max_transition
-    are shared."""
+    file `twilight constraint-index` writes: the shared indexes, or the cell's own where the
+    file has a group under its name. Every index of the file must start at the same fastest
+    and end at the same slowest slew on each axis, so that the first row and the pins'
+    max_transition are shared."""
     path = Path(path or INDEX_FILE)
     try:
         with open(path, "rb") as handle:
@@ -111,28 +136,29 @@ def constraint_index(path=None):
         raise CharacteriseError(f"constraint index missing: {path} (run `twilight constraint-index`)") from None
     except tomllib.TOMLDecodeError as error:
         raise CharacteriseError(f"{path}: {error}") from None
-    expected = [section(name) for name in TABLES]
-    if sorted(table) != sorted(expected):
-        raise CharacteriseError(f"{path}: expected the tables {', '.join(expected)}, got {', '.join(table) or 'none'}")
-    found = {}
-    for name in TABLES:
-        axes = table[section(name)]
-        if not isinstance(axes, dict) or sorted(axes) != sorted(AXES):
-            raise CharacteriseError(f"{path}: [{section(name)}] must hold {' and '.join(AXES)}")
-        found[name] = []
-        for key in AXES:
-            values = axes[key]
-            if (not isinstance(values, list) or len(values) < 2 or not all(isinstance(v, (int, float)) for v in values)
-                    or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0):
-                raise CharacteriseError(f"{path}: [{section(name)}] {key} must be two or more rising slews in ps, "
-                                        f"got {values!r}")
-            found[name].append([v * 1e-12 for v in values])
+    shared = {key: value for key, value in table.items() if key in [section(name) for name in TABLES]}
+    own = {key: value for key, value in table.items() if key not in shared}
+    groups = {"": read_tables(path, shared, "")}
+    for name, group in own.items():
+        if not re.fullmatch(r"sg13g2_\w+", name):
+            raise CharacteriseError(f"{path}: [{name}] is neither a table nor a cell's own index")
+        groups[name] = read_tables(path, group, f"{name}: ")
     for number, key in enumerate(AXES):
-        ends = {(found[name][number][0], found[name][number][-1]) for name in TABLES}
+        ends = {(found[name][number][0], found[name][number][-1]) for found in groups.values() for name in TABLES}
         if len(ends) != 1:
             raise CharacteriseError(f"{path}: {key} must start and end at the same slews in every table, got "
                                     + ", ".join(f"{a * 1e12:g} to {b * 1e12:g} ps" for a, b in sorted(ends)))
-    return found
+    return groups.get(cell or "", groups[""])
+
+
+def own_index(cell, path=None):
+    """True where the index file holds a group of the cell's own."""
+    path = Path(path or INDEX_FILE)
+    try:
+        with open(path, "rb") as handle:
+            return cell in tomllib.load(handle)
+    except (FileNotFoundError, tomllib.TOMLDecodeError):
+        return False
 
 
 def tree(window=""):
@@ -191,9 +217,10 @@ def windowed(setup, window):
     return with_tables(cut_setup, tables)
 
 
-def setup_from_header(path=None, index=None, constraints=True, window=None):
+def setup_from_header(path=None, index=None, constraints=True, window=None, cell=None):
     """constraints=False leaves the constraint index out, for the runs that choose it; window
-    names a window (read_window) whose ranges cut every index, as for the CI sample."""
+    names a window (read_window) whose ranges cut every index, as for the CI sample; cell takes
+    that cell's own constraint index where the file has one."""
     header = liberty.read_header(path or kit.stdcell_liberty())
     setup = Setup(
         thresholds={
@@ -206,5 +233,7 @@ def setup_from_header(path=None, index=None, constraints=True, window=None):
         loads=[c * header.capacitive_load_unit for c in sorted(header.load_index + ADDED_LOADS)],
     )
     if constraints:
-        setup = with_tables(setup, constraint_index(index))
+        setup = with_tables(setup, constraint_index(index, cell))
+        if cell and own_index(cell, index):
+            setup = replace(setup, owner=cell)
     return windowed(setup, window) if window else setup

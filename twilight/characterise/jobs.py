@@ -15,11 +15,12 @@ from .. import ageing, cells, constraint, kit, netlist, spice, waveform
 from ..waveform import NotWorking
 from . import corners
 from .corners import CharacteriseError, corner, setup_from_header
+from .clear import clear_job, clear_pin
 from .delay import clock_to_output_job, delay_plan
 from .setup_hold import column_points, constraint_job, row_job, row_points
 from .capacitance import capacitance_job, resistors_on
 
-DECK_FILES = ("delay.sp", "pin_cap.sp", "constraint.sp")
+DECK_FILES = ("delay.sp", "clear.sp", "pin_cap.sp", "constraint.sp")
 RESULT_FILE = "result.json"
 ROW = "constraint_row"
 
@@ -32,6 +33,7 @@ class Outcome:
     reason: str = ""
     errors: list = field(default_factory=list)
     delay: dict = field(default_factory=dict)
+    clear: dict = field(default_factory=dict)
     capacitance: list = field(default_factory=list)
     constraint: dict = field(default_factory=dict)
     probes: int = 0
@@ -52,21 +54,41 @@ def has_constraints(cell):
     return cell.kind == "ff" and cell.rule == "paper"
 
 
+def has_clear(cell):
+    return cell.kind == "ff" and "clear" in (cell.ff or {})
+
+
+def setup_of(setup, cell_name):
+    """The setup of one cell: a setup serves every cell, a mapping by cell name its own."""
+    if isinstance(setup, dict):
+        if cell_name not in setup:
+            raise CharacteriseError(f"cell {cell_name}: no setup given")
+        return setup[cell_name]
+    return setup
+
+
 def jobs_for(cell_names, corner_names, setup, constraints=True):
     """The fastest clock slew of each cell and corner first, whose function check ends the
     runs of a cell that does not work there; then the first constraint row, whose values
     start the constraint columns; then the columns and the other clock slews, the slowest
-    first, so that no long job is left to run alone at the end; then the pins. A column runs
-    once the row of its cell and corner has finished."""
+    first, so that no long job is left to run alone at the end, and the clear arcs; then the
+    pins. A column runs once the row of its cell and corner has finished. setup is one for
+    every cell or a mapping by cell name."""
     jobs = [("clock_to_output", name, corner_name, 0) for name in cell_names for corner_name in corner_names]
     constrained = [(name, corner_name) for name in cell_names for corner_name in corner_names
                    if constraints and has_constraints(cells.get(name))]
     jobs += [(ROW, name, corner_name, 0) for name, corner_name in constrained]
     for name, corner_name in constrained:
-        jobs += [("constraint", name, corner_name, j) for j in reversed(range(len(setup.clock_slews)))]
+        jobs += [("constraint", name, corner_name, j)
+                 for j in reversed(range(len(setup_of(setup, name).clock_slews)))]
     for name in cell_names:
         for corner_name in corner_names:
-            jobs += [("clock_to_output", name, corner_name, i) for i in reversed(range(1, len(setup.slews)))]
+            jobs += [("clock_to_output", name, corner_name, i)
+                     for i in reversed(range(1, len(setup_of(setup, name).slews)))]
+    for name in cell_names:
+        if has_clear(cells.get(name)):
+            for corner_name in corner_names:
+                jobs += [("clear", name, corner_name, i) for i in reversed(range(len(setup_of(setup, name).slews)))]
     for name in cell_names:
         for corner_name in corner_names:
             jobs += [("pin_capacitance", name, corner_name, pin) for pin in cells.get(name).inputs]
@@ -94,7 +116,10 @@ def check_request(cell_names, corner_names, workers, setup):
     for name in cell_names:
         cell = cells.get(name)
         cells.check_pins(cell, netlist.read_subckt(kit.stdcell_spice(), name))
-        delay_plan(cell, setup, setup.slews[0], setup.loads[0])
+        own = setup_of(setup, name)
+        delay_plan(cell, own, own.slews[0], own.loads[0])
+        if has_clear(cell):
+            clear_pin(cell)
 
 
 def check_netlists(cell_names, corner_names):
@@ -131,10 +156,15 @@ def sources(cell_name, corner_name):
 MEASUREMENT_MODULES = ("constraint.py", "waveform.py", "spice.py")
 
 
+# files of this package that only gather finished results into records
+GATHERING = ("__init__.py", "records.py")
+
+
 def measurement_code(package=Path(__file__).parent.parent):
     """The files of the code that writes the decks and measures the waveforms, under the
     twilight package folder given."""
-    return sorted((package / "characterise").glob("*.py")) + [package / name for name in MEASUREMENT_MODULES]
+    return (sorted(path for path in (package / "characterise").glob("*.py") if path.name not in GATHERING)
+            + [package / name for name in MEASUREMENT_MODULES])
 
 
 def job_key(job, cell, subckt, setup, found, seeds=None):
@@ -151,7 +181,8 @@ def job_key(job, cell, subckt, setup, found, seeds=None):
 
 def job_folder(job, window=""):
     kind, name, corner_name, point = job
-    place = {"clock_to_output": f"slew{point}", "constraint": f"clock{point}", ROW: "row"}.get(kind, point)
+    place = {"clock_to_output": f"slew{point}", "clear": f"slew{point}", "constraint": f"clock{point}",
+             ROW: "row"}.get(kind, point)
     return corners.tree(window) / "runs" / name / corner_name / ("constraint" if kind == ROW else kind) / str(place)
 
 
@@ -180,8 +211,11 @@ def fresh_seeds(cell_name, setup, job):
     return seeds
 
 
+DELAY_KINDS = ("clock_to_output", "clear")
+
+
 def encode(kind, result):
-    if kind != "clock_to_output":
+    if kind not in DELAY_KINDS:
         return result
     tables = [{"output": output, "kind": edge, "load": j, "states": states}
               for (output, edge), by_load in result["tables"].items() for j, states in by_load.items()]
@@ -189,7 +223,7 @@ def encode(kind, result):
 
 
 def decode(kind, stored):
-    if kind != "clock_to_output":
+    if kind not in DELAY_KINDS:
         return stored
     tables = {}
     for entry in stored["tables"]:
@@ -244,6 +278,8 @@ def run_job(job, setup, head=None):
     try:
         if kind == "clock_to_output":
             result = clock_to_output_job(cell, subckt, place, setup, point, folder)
+        elif kind == "clear":
+            result = clear_job(cell, subckt, place, setup, point, folder)
         elif kind == ROW:
             result = row_job(cell, subckt, place, setup, folder, seeds)
         elif kind == "constraint":
@@ -272,8 +308,10 @@ def take_sources(outcome, found, what):
 
 
 def characterise(cell_names, corner_names, workers=None, setup=None, constraints=True):
-    """Every job of the cells and corners; constraints=False leaves setup and hold out."""
-    setup = setup or setup_from_header()
+    """Every job of the cells and corners; constraints=False leaves setup and hold out. setup
+    is one for every cell, a mapping by cell name, or by default each cell's own from the
+    kit's header and the constraint index."""
+    setup = setup or {name: setup_from_header(cell=name) for name in cell_names}
     check_request(cell_names, corner_names, workers, setup)
     waiting = jobs_for(cell_names, corner_names, setup, constraints)
     total = len(waiting)
@@ -308,7 +346,7 @@ def characterise(cell_names, corner_names, workers=None, setup=None, constraints
                     break
                 waiting.remove(job)
                 head = head_of(rows[job[1:3]], job[3]) if job[0] == "constraint" else None
-                running[pool.submit(run_job, job, setup, head)] = job
+                running[pool.submit(run_job, job, setup_of(setup, job[1]), head)] = job
             finished, _ = wait(running, return_when=FIRST_COMPLETED)
             for future in finished:
                 kind, name, corner_name, point = job = running.pop(future)
@@ -348,6 +386,8 @@ def characterise(cell_names, corner_names, workers=None, setup=None, constraints
                     outcome.transients += result["transients"]
                     if kind == "clock_to_output":
                         outcome.delay[point] = result["tables"]
+                    elif kind == "clear":
+                        outcome.clear[point] = result["tables"]
                     elif kind in ("constraint", ROW):
                         if kind == ROW:
                             rows[(name, corner_name)] = result

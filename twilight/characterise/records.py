@@ -9,7 +9,8 @@ from .. import cells, constraint
 from . import corners
 from .corners import TABLES, CharacteriseError
 from .delay import OPEN, OTHER_STATES
-from .jobs import characterise, check_netlists, has_constraints
+from .clear import SIDES, clear_pin, side_name
+from .jobs import characterise, check_netlists, has_clear, has_constraints, setup_of
 from .setup_hold import column_points
 
 def entry_states(outcome, output, kind, i, j):
@@ -48,6 +49,42 @@ def tables_of(outcome, setup, fastest=False):
             tables[f"{kind}_transition"] = slews
         arcs.append({"pin": output, "related_pin": cell.clock, "timing_type": "rising_edge",
                      "timing_sense": "non_unate", "tables": tables})
+    return arcs + clear_arcs_of(outcome, setup, fastest)
+
+
+def clear_arcs_of(outcome, setup, fastest=False):
+    """The clear arc of each output: the main library takes the slowest side state with the
+    other output unloaded, the fastest twin the fastest of every side and other-output state.
+    Q falls as the clear pin falls (positive_unate), Q_N rises (negative_unate)."""
+    cell = cells.get(outcome.cell)
+    if not has_clear(cell):
+        return []
+    pin = clear_pin(cell)
+    expected = {(state, side_name(cell, side)) for state in (OTHER_STATES if len(cell.outputs) > 1 else (OPEN,))
+                for side in SIDES}
+    arcs = []
+    for output in cell.outputs:
+        inverted = cell.function[output] == "IQN"
+        kind = "rise" if inverted else "fall"
+        delays = [[None] * len(setup.loads) for _ in setup.slews]
+        slews = [[None] * len(setup.loads) for _ in setup.slews]
+        for i in range(len(setup.slews)):
+            if i not in outcome.clear:
+                raise CharacteriseError(f"{outcome.cell} {outcome.corner}: no clear arcs at slew {i}")
+            for j in range(len(setup.loads)):
+                edges = outcome.clear[i].get((output, kind), {}).get(j, [])
+                missing = expected - {(state, side) for state, side, _, _ in edges}
+                if missing:
+                    state, side = sorted(missing)[0]
+                    raise CharacteriseError(f"{outcome.cell} {outcome.corner} {pin} to {output} {kind} [{i},{j}]: "
+                                            f"no run with the other output {state} at {side}")
+                kept = edges if fastest else [e for e in edges if e[0] == OPEN]
+                pick = min if fastest else max
+                delays[i][j] = pick(d for _, _, d, _ in kept)
+                slews[i][j] = pick(t for _, _, _, t in kept)
+        arcs.append({"pin": output, "related_pin": pin, "timing_type": "clear",
+                     "timing_sense": "negative_unate" if inverted else "positive_unate",
+                     "tables": {f"cell_{kind}": delays, f"{kind}_transition": slews}})
     return arcs
 
 
@@ -129,17 +166,19 @@ def capacitance_of(outcome):
     return pins
 
 
-def write_results(outcomes, setup, folder=None):
-    folder = folder or corners.tree(setup.window) / "char"
+def write_results(outcomes, setups, folder=None):
+    """One record a cell and corner; setups is one setup for every cell or a mapping by cell."""
     records = []
     for outcome in outcomes:
+        setup = setup_of(setups, outcome.cell)
+        where = Path(folder or corners.tree(setup.window) / "char")
         record = {"cell": outcome.cell, "corner": outcome.corner, "works": outcome.works,
                   "reason": outcome.reason, "errors": outcome.errors,
                   "seconds": round(outcome.seconds, 2), "cpu_seconds": round(outcome.cpu, 2),
                   "transients": outcome.transients,
                   "index_1": setup.slews, "index_2": setup.loads, "sources": outcome.sources,
                   "constraint_index_1": setup.d_slews, "constraint_index_2": setup.clock_slews,
-                  "constraint_tables": setup.tables,
+                  "constraint_tables": setup.tables, "constraint_owner": setup.owner,
                   "window": setup.window, "constraints_run": outcome.constraints_run,
                   "constraint_cost": {"points": table_points(setup), "searches": searches(setup),
                                       "runs": outcome.constraint_runs, "probes": outcome.probes,
@@ -157,7 +196,7 @@ def write_results(outcomes, setup, folder=None):
             record["other_output"] = other_output_of(outcome, setup)
             record["pins"] = capacitance_of(outcome)
             record["constraints"] = constraints_of(outcome, setup)
-        records.append((Path(folder) / outcome.corner / f"{outcome.cell}.json", record))
+        records.append((where / outcome.corner / f"{outcome.cell}.json", record))
 
     for path, record in records:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -169,9 +208,10 @@ def write_results(outcomes, setup, folder=None):
 
 def command(args):
     check_netlists(args.cells, args.corners)
-    outcomes, setup = characterise(args.cells, args.corners, workers=args.jobs, constraints=not args.no_constraints,
-                                   setup=corners.setup_from_header(window=args.window))
-    write_results(outcomes, setup)
+    setups = {name: corners.setup_from_header(window=args.window, cell=name) for name in args.cells}
+    outcomes, _ = characterise(args.cells, args.corners, workers=args.jobs, constraints=not args.no_constraints,
+                               setup=setups)
+    write_results(outcomes, setups)
     status = 0
     for outcome in outcomes:
         resumed = f"{outcome.resumed} of {outcome.jobs} jobs resumed"
@@ -182,6 +222,7 @@ def command(args):
         elif not outcome.works:
             print(f"{outcome.cell} {outcome.corner}: does not work, {resumed}: {outcome.reason}")
         else:
+            setup = setups[outcome.cell]
             points = table_points(setup)
             simulated = sum(p["simulated_ns"] for p in outcome.constraint_points)
             print(f"{outcome.cell} {outcome.corner}: characterised, {outcome.transients} transients, "

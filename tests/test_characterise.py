@@ -303,19 +303,19 @@ def test_progress_counts_failed_and_resumed_jobs(setup, monkeypatch, capsys):
             raise spice.SpiceError(f"{kind} {point}: ngspice exited 1")
         if point == 2:
             raise NotWorking("Q does not settle")
-        if kind == "clock_to_output":
+        if kind in ("clock_to_output", "clear"):
             return {"tables": {}, "seconds": 1.0, "cpu": 0.9, "transients": 3, "resumed": point in (0, 4)}
         if kind in ("constraint", characterise.ROW):
             return {"values": {}, "seconds": 1.0, "cpu": 0.9, "transients": 2, "probes": 4, "points": [], "resumed": False}
         return {"pin": point, "states": [], "seconds": 1.0, "cpu": 0.9, "transients": 2, "resumed": False}
     monkeypatch.setattr(characterise.jobs, "run_job", run_job)
-    # seven clock slews, three pins, the first constraint row and two constraint columns, of
-    # which column 1 fails
+    # seven clock slews, seven clear-pin slews, three pins, the first constraint row and two
+    # constraint columns, of which column 1 fails
     two = replace(setup, clock_slews=[18.6e-12, 2507.4e-12])
     outcomes, _ = characterise.characterise([CELL], ["tt"], workers=1, setup=two)
-    assert len(outcomes[0].errors) == 4 and outcomes[0].resumed == 2 and outcomes[0].jobs == 13
+    assert len(outcomes[0].errors) == 6 and outcomes[0].resumed == 4 and outcomes[0].jobs == 20
     last = capsys.readouterr().err.strip().splitlines()[-1]
-    assert last == ("characterise: 13/13 runs done, 2 resumed, 4 not working or failed, "
+    assert last == ("characterise: 20/20 runs done, 4 resumed, 6 not working or failed, "
                     "0 skipped on cells that do not work or after a failed first row")
 
 
@@ -361,7 +361,7 @@ def test_failed_first_row_skips_its_columns_only(setup, monkeypatch, capsys):
     outcomes, _ = characterise.characterise([CELL], ["tt"], workers=2, setup=two)
     assert not [job for job in started if job[0] == "constraint"]
     assert outcomes[0].errors == ["row point 3: no bracket"]
-    assert len(started) == 7 + 3 + 1
+    assert len(started) == 7 + 7 + 3 + 1
     assert "2 skipped" in capsys.readouterr().err.strip().splitlines()[-1]
 
 
@@ -427,7 +427,7 @@ def test_request_with_one_slew_and_one_load_passes(setup):
     one = replace(setup, slews=setup.slews[-1:], loads=setup.loads[-1:], clock_slews=setup.clock_slews[:2])
     characterise.check_request([CELL], ["tt"], 1, one)
     jobs = characterise.jobs_for([CELL], ["tt"], one)
-    assert len(jobs) == 1 + 2 + 1 + len(cells.get(CELL).inputs)
+    assert len(jobs) == 1 + 2 + 1 + 1 + len(cells.get(CELL).inputs)
     # the fastest clock slew first, then the first constraint row and the columns, the longest jobs
     assert [job[0] for job in jobs[:4]] == ["clock_to_output", characterise.ROW, "constraint", "constraint"]
 
@@ -486,11 +486,16 @@ def test_outcome_sums_the_seconds_cpu_and_transients_of_its_jobs(setup, monkeypa
     # every job reports other figures, so a sum that drops or subtracts one is seen
     def figures(job):
         kind, _, _, point = job
-        number = point if kind == "clock_to_output" else 10 + cells.get(CELL).inputs.index(point)
+        if kind == "clock_to_output":
+            number = point
+        elif kind == "clear":
+            number = 20 + point
+        else:
+            number = 10 + cells.get(CELL).inputs.index(point)
         return {"seconds": 1.5 * (number + 1), "cpu": 0.25 * (number + 1), "transients": number + 2}
 
     def run_job(job, setup, head=None):
-        if job[0] == "clock_to_output":
+        if job[0] in ("clock_to_output", "clear"):
             return {"tables": {}, **figures(job)}
         return {"pin": job[3], "states": [], **figures(job)}
     monkeypatch.setattr(characterise.jobs, "run_job", run_job)

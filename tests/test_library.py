@@ -44,6 +44,13 @@ def outcome(setup, corner="tt"):
                                               ("largest", 0.9e-10 * (1 + i + j), 1.9e-11 * (1 + i + j))]
                                           for j in range(len(setup.loads))}
                          for output in ("Q", "Q_N") for kind in ("rise", "fall")}
+    # clear arcs: 3 ps slower with the clock high than low
+    for i in range(len(setup.slews)):
+        made.clear[i] = {(output, kind): {j: [(state, f"CLK={level} D=1", 2e-10 * (1 + i + j) + 3e-12 * level,
+                                               2e-11 * (1 + i + j) + 1e-12 * level)
+                                              for state in ("open", "equal", "largest") for level in (1, 0)]
+                                          for j in range(len(setup.loads))}
+                         for output, kind in (("Q", "fall"), ("Q_N", "rise"))}
     made.capacitance = [{"pin": pin, "states": [{"state": {}, "rise": 2e-15, "fall": 2.1e-15, "dc_current": 1e-9}]}
                         for pin in cells.get(CELL).inputs]
     # setup and hold: value (ps) = 100 * kind + 10 * edge + D slew position, minus the clock slew
@@ -143,6 +150,7 @@ def test_library_is_the_merge_of_its_parts(build, setup):
 
 
 def test_a_cell_that_stops_working_leaves_no_part_behind(build, setup):
+    written(build, setup)
     written(build, setup, corner="aged_5y")
     path, _ = library.build("aged_5y", [CELL])
     part = path.parent / "cells" / f"{CELL}.lib"
@@ -195,7 +203,7 @@ def test_row_of_three_values_names_record_cell_pin_arc_and_table(build):
      r"pin Q_N, .* table fall_transition: row 2 holds -1e-11"),
     (lambda r: r["arcs"][0]["tables"]["cell_rise"][0].__setitem__(0, 0.0), r"pin Q, .* table cell_rise: row 1 holds 0.0"),
     (lambda r: r["arcs"][0]["tables"].pop("cell_rise"), r"pin Q, .* table cell_rise: missing"),
-    (lambda r: r["arcs"].pop(), r"pin Q_N: 0 arcs in arcs, expected 1"),
+    (lambda r: r["arcs"].pop(), r"pin Q_N: 0 arcs from RESET_B in arcs, expected 1"),
     (lambda r: r["arcs"][0].update(related_pin="D"), r"pin Q, arc D .* not the clock CLK"),
     (lambda r: r["pins"].pop("RESET_B"), r"pin RESET_B: no capacitance"),
     (lambda r: r["pins"]["D"].update(fall_capacitance=-2.1e-15), r"pin D: fall_capacitance is -2.1e-15"),
@@ -395,6 +403,7 @@ def test_a_build_that_stops_takes_its_older_library_with_it(build, setup):
 
 
 def test_aged_library_and_its_cells_carry_the_notice_after_the_merge(build, setup):
+    written(build, setup)
     written(build, setup, corner="aged_5y")
     for fastest in (False, True):
         tree = library.liberty.read(library.build("aged_5y", [CELL], fastest=fastest)[0])
@@ -444,29 +453,29 @@ def test_record_without_a_window_is_refused(build, setup):
 
 def axes_of(setup, clock_slews=None):
     return {"input_net_transition": setup.slews, "total_output_net_capacitance": setup.loads,
-            "constrained_pin_transition": {name: setup.grid(name)[0] for name in characterise.TABLES},
-            "related_pin_transition": {name: clock_slews or setup.grid(name)[1] for name in characterise.TABLES}}
+            "constrained_pin_transition": {"": {name: setup.grid(name)[0] for name in characterise.TABLES}},
+            "related_pin_transition": {"": {name: clock_slews or setup.grid(name)[1] for name in characterise.TABLES}}}
 
 
 def test_release_index_passes_whole_tables_and_names_each_partial_one(build, setup):
     written(build, setup)
     path, _ = library.build("tt", [CELL])
     partial, count = library.partial_tables(path, axes_of(setup))
-    # four tables an output arc, two a constraint group, and the templates are not tables
-    assert count == 2 * 4 + 2 * 2 and not partial
+    # four tables a clock arc, two a clear arc and two a constraint group; templates are not tables
+    assert count == 2 * 4 + 2 * 2 + 2 * 2 and not partial
     # the same library against a release index one clock slew longer
     longer = axes_of(setup, clock_slews=setup.clock_slews + [3000e-12])
     partial, _ = library.partial_tables(path, longer)
     assert len(partial) == 4 and {variable for _, variable, _, _ in partial} == {"related_pin_transition"}
     # and against a release whose setup fall takes the 100 ps D slew as well
     wider = axes_of(setup)
-    wider["constrained_pin_transition"]["setup fall"] = setup.d_slews
+    wider["constrained_pin_transition"][""]["setup fall"] = setup.d_slews
     partial, _ = library.partial_tables(path, wider)
     assert [(where.split(": ")[-1], variable) for where, variable, _, _ in partial] == [
         ("fall_constraint (setup_fall_2x2)", "constrained_pin_transition")]
     # and against one whose last load differs by more than the rounding of the written numbers
     moved = dict(axes_of(setup), total_output_net_capacitance=setup.loads[:-1] + [setup.loads[-1] * 1.001])
-    assert len(library.partial_tables(path, moved)[0]) == 8
+    assert len(library.partial_tables(path, moved)[0]) == 12
 
 
 def test_release_index_fails_the_committed_window_samples():
@@ -474,8 +483,8 @@ def test_release_index_fails_the_committed_window_samples():
     assert len(samples) == 2
     for path in samples:
         partial, count = library.partial_tables(path)
-        # every table, each with both its axes cut
-        assert count == 12 and len({where for where, _, _, _ in partial}) == count and len(partial) == 2 * count, path
+        # every table (clock arcs, clear arcs, setup and hold), each with both its axes cut
+        assert count == 16 and len({where for where, _, _, _ in partial}) == count and len(partial) == 2 * count, path
 
 
 @pytest.mark.parametrize("case, pattern", [

@@ -17,14 +17,14 @@ from twilight.waveform import NotWorking
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sg13g2_dfrbp_1"
-JOBS = 5                  # two clock slews and three input pins
+JOBS = 7                  # two clock slews, two clear-pin slews and three input pins
 POLLS = 4000              # at 50 ms, longer than a whole run
 PAUSE = 0.05
 
 
 def small_kit(place):
     """The kit with its delay index cut to the two fastest slews and the lightest load,
-    so that one cell at tt is five short jobs. Every other kit file is the installed one."""
+    so that one cell at tt is seven short jobs. Every other kit file is the installed one."""
     real = kit.root()
     stdcell = place / kit.KIT / "libs.ref" / "sg13g2_stdcell"
     (stdcell / "lib").mkdir(parents=True)
@@ -44,7 +44,7 @@ def small_kit(place):
 
 def tree(place):
     """Code, decks and cell list with a build/ of their own. The copied cell list gives the cell
-    the latch rule, which has no setup and hold search yet, so that the run is five short jobs
+    the latch rule, which has no setup and hold search yet, so that the run is seven short jobs
     and not also its constraint columns of tens of seconds each."""
     for name in ("twilight", "decks", "cells"):
         shutil.copytree(ROOT / name, place / name, ignore=shutil.ignore_patterns("__pycache__"))

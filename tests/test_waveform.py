@@ -134,3 +134,19 @@ def test_read_garbled(tmp_path, text, where):
 def test_read_missing(tmp_path):
     with pytest.raises(WaveformError, match="missing"):
         waveform.read(tmp_path / "none.txt")
+
+
+def test_read_keeps_the_last_sample_of_a_repeated_time(tmp_path):
+    # the shape ngspice wrote at the end of a 2.1 ns clear ramp, its step cut below 1e-18 s
+    path = tmp_path / "repeated.txt"
+    path.write_text(" time v(q)\n 0 1.2\n 2.2596e-08 0.3\n 2.2596e-08 0.2\n 2.2596e-08 0.1\n 2.2598e-08 0.0\n")
+    wave = waveform.read(path)
+    assert list(wave.time) == [0, 2.2596e-08, 2.2598e-08]
+    assert list(wave["Q"]) == [1.2, 0.1, 0.0]
+
+
+def test_read_refuses_a_file_of_one_repeated_time(tmp_path):
+    path = tmp_path / "stuck.txt"
+    path.write_text(" time v(q)\n 1e-12 0\n 1e-12 0.6\n")
+    with pytest.raises(waveform.WaveformError, match="fewer than two time points"):
+        waveform.read(path)

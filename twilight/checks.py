@@ -84,6 +84,11 @@ class Faster:
         return f"twilight:aged-vs-fresh:{self.cell}/{corner_name}/{self.related}-{self.pin}/{self.table}"
 
 
+def arc_key(cell, corner_name, related, pin):
+    """The pending key of an arc left out of an age's libraries because it got faster."""
+    return f"twilight:aged-vs-fresh:{cell}/{corner_name}/{related}-{pin}"
+
+
 def timing_tables(cell_group):
     tables = {}
     for pin in cell_group.findall("pin"):
@@ -98,12 +103,21 @@ def timing_tables(cell_group):
     return tables
 
 
-def aged_against_fresh(fresh_lib, aged_lib, cell_names):
-    """Every aged entry against its fresh twin; returns the entries that got faster."""
+def aged_against_fresh(fresh_lib, aged_lib, cell_names, absent=None):
+    """Every aged entry against its fresh twin; returns the entries that got faster. Where
+    absent is given, a clear arc of the fresh library may be missing from the aged one, and
+    each such arc is added to it as (cell, related pin, pin); any other difference fails."""
     faster = []
     for name in cell_names:
         fresh = timing_tables(fresh_lib.find("cell", name))
         aged = timing_tables(aged_lib.find("cell", name))
+        missing = {(pin, related, kind) for pin, related, kind, _ in set(fresh) - set(aged)}
+        if absent is not None and not set(aged) - set(fresh) and all(kind == "clear" for _, _, kind in missing):
+            for pin, related, kind in sorted(missing):
+                if any((pin, related, kind, table) in aged for table in TABLES):
+                    raise CheckError(f"{name}: the aged library holds part of the clear arc {related} to {pin}")
+                absent.append((name, related, pin))
+            fresh = {key: value for key, value in fresh.items() if key[:3] not in missing}
         if set(fresh) != set(aged):
             raise CheckError(f"{name}: fresh and aged libraries hold different tables: "
                              f"{sorted(set(fresh) ^ set(aged))}")
@@ -121,19 +135,72 @@ def aged_against_fresh(fresh_lib, aged_lib, cell_names):
 
 
 def run_aged_vs_fresh(args):
+    """Entries faster when aged must each stand in the pending list, and so must every clear
+    arc the aged library lacks. On the release libraries a listed arc must be absent as
+    well; a window holds only some entries of an arc, so there a listed arc may be present."""
     fresh_lib, aged_lib = liberty.read_folder(args.fresh), liberty.read_folder(args.aged)
     corner_name = Path(args.aged).name
-    faster = aged_against_fresh(fresh_lib, aged_lib, args.cells)
+    absent = []
+    faster = aged_against_fresh(fresh_lib, aged_lib, args.cells, absent)
     listed = {row.key for row in read_pending(args.pending)}
-    unlisted = 0
+    wrong = 0
     for entry in faster:
         key = entry.key(corner_name)
         mark = "listed" if key in listed else "NOT LISTED"
-        unlisted += key not in listed
+        wrong += key not in listed
         print(f"faster when aged ({mark}): {key} [{entry.index[0]},{entry.index[1]}] "
               f"fresh {entry.fresh:g}, aged {entry.aged:g}")
-    print(f"aged against fresh, {corner_name}: {len(faster)} entries faster than fresh, {unlisted} not in {args.pending}")
-    return 1 if unlisted else 0
+    gone = {arc_key(cell, corner_name, related, pin) for cell, related, pin in absent}
+    for key in sorted(gone):
+        mark = "listed" if key in listed else "NOT LISTED"
+        wrong += key not in listed
+        print(f"left out when aged ({mark}): {key}")
+    prefixes = tuple(arc_key(cell, corner_name, "", "")[:-1] for cell in args.cells)
+    for key in sorted(k for k in listed if k.startswith(prefixes) and k.count("/") == 2 and k not in gone):
+        if args.window:
+            print(f"listed, present in this window: {key}")
+        else:
+            wrong += 1
+            print(f"listed but present: {key}; the row must go")
+    print(f"aged against fresh, {corner_name}: {len(faster)} entries faster than fresh, {len(gone)} clear arcs left "
+          f"out, {wrong} not as {args.pending} lists them")
+    return 1 if wrong else 0
+
+
+# main library and fastest twin read together
+
+def sta_pair(folder):
+    """OpenSTA reads the main library of a folder, then its fastest twin with -min, as a
+    design timed for hold reads them; returns every line it prints."""
+    mains, twins = sorted(Path(folder).glob("*.lib")), sorted((Path(folder) / "fastest").glob("*.lib"))
+    if len(mains) != 1 or len(twins) != 1:
+        raise CheckError(f"{folder}: expected one library and one fastest twin, found {len(mains)} and {len(twins)}")
+    with tempfile.TemporaryDirectory() as work:
+        script = Path(work) / "pair.tcl"
+        script.write_text(f"read_liberty {mains[0].resolve()}\nread_liberty -min {twins[0].resolve()}\n"
+                          "puts \"pair read\"\nexit\n")
+        try:
+            done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                                  text=True, timeout=300, cwd=work)
+        except FileNotFoundError:
+            raise CheckError("OpenSTA (sta) not found on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise CheckError(f"OpenSTA did not finish reading {folder} in 300 s") from None
+    lines = (done.stdout + done.stderr).splitlines()
+    if done.returncode != 0 or "pair read" not in lines:
+        raise CheckError(f"OpenSTA failed reading {folder} (exit {done.returncode}): {' '.join(lines[-3:])}")
+    return [line for line in lines if line != "pair read"]
+
+
+def run_sta_pair(args):
+    status = 0
+    for folder in args.libs:
+        said = sta_pair(folder)
+        for line in said:
+            print(f"{folder}: {line}")
+        print(f"OpenSTA main and fastest twin, {folder}: {len(said)} warnings or messages: {'FAIL' if said else 'pass'}")
+        status |= bool(said)
+    return status
 
 
 # fastest twin against the main library
@@ -325,7 +392,16 @@ def register(subparsers):
     aged.add_argument("--aged", required=True, help="folder of one aged library, named after its corner")
     aged.add_argument("--cells", nargs="+", required=True)
     aged.add_argument("--pending", default="signoff/pending")
+    aged.add_argument("--window", action="store_true",
+                      help="the libraries are a window, so a listed clear arc may be present")
     aged.set_defaults(run=run_aged_vs_fresh)
+
+    pair = actions.add_parser("sta-pair", help="OpenSTA reads each main library and its fastest twin with no message",
+                              description="Reads FOLDER/*.lib and then FOLDER/fastest/*.lib with read_liberty -min, "
+                              "and fails on any line OpenSTA prints, such as Warning 1111 for a group that only one "
+                              "of the two holds.")
+    pair.add_argument("--libs", nargs="+", required=True, help="folders of main libraries, each with fastest/")
+    pair.set_defaults(run=run_sta_pair)
 
     mapping = actions.add_parser("yosys-map", help="map a register with reset onto each library")
     mapping.add_argument("--libs", nargs="+", required=True, help="folders of libraries")

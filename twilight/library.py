@@ -2,6 +2,7 @@
 
 import json
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import LABEL, ageing, cells, characterise, kit, liberty, toolkit
@@ -81,8 +82,11 @@ def constraint_index(record, name):
 
 
 def constraint_template_name(record, name):
+    """The shared indexes go by table and size; a cell's own index carries its name too, so
+    that two cells of one library never give one template name two indexes."""
     d_slews, clock_slews = constraint_index(record, name)
-    return f"{name.replace(' ', '_')}_{len(d_slews)}x{len(clock_slews)}"
+    owner = record.get("constraint_owner") or ""
+    return f"{owner + '_' if owner else ''}{name.replace(' ', '_')}_{len(d_slews)}x{len(clock_slews)}"
 
 
 def constraint_indices(record, header, name):
@@ -185,7 +189,7 @@ def add_cell(library, record, header, area, years, arcs_key="arcs"):
             timing.add_simple("related_pin", liberty.quote(arc["related_pin"]))
             timing.add_simple("timing_sense", arc["timing_sense"])
             timing.add_simple("timing_type", arc["timing_type"])
-            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            for kind in (k for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition") if k in arc["tables"]):
                 table = timing.add_group(kind, [template_name(record)])
                 table.add_complex("index_1", [index_1])
                 table.add_complex("index_2", [index_2])
@@ -271,25 +275,41 @@ def check_arcs(path, record, cell, key):
         where = f"{path}: cell {cell.name}, pin {pin}, arc {arc.get('related_pin')} {arc.get('timing_type')} ({key})"
         if pin not in cell.outputs:
             raise LibraryError(f"{where}: {pin} is not an output of the cell")
-        if arc.get("related_pin") != cell.clock:
-            raise LibraryError(f"{where}: related pin is not the clock {cell.clock}")
+        clear = arc.get("timing_type") == "clear"
+        if clear:
+            expected = clear_tables(cell, pin)
+            if not characterise.has_clear(cell) or arc.get("related_pin") != characterise.clear_pin(cell):
+                raise LibraryError(f"{where}: related pin is not the clear pin of the cell")
+        else:
+            expected = TABLES
+            if arc.get("related_pin") != cell.clock:
+                raise LibraryError(f"{where}: related pin is not the clock {cell.clock}")
         for name in ("timing_type", "timing_sense"):
             if not isinstance(arc.get(name), str) or not arc[name]:
                 raise LibraryError(f"{where}: no {name}")
         tables = arc.get("tables")
         if not isinstance(tables, dict):
             raise LibraryError(f"{where}: no tables")
-        for kind in TABLES:
+        for kind in expected:
             if kind not in tables:
                 raise LibraryError(f"{where}, table {kind}: missing")
             check_table(f"{where}, table {kind}", tables[kind], rows, columns)
-        extra = sorted(set(tables) - set(TABLES))
+        extra = sorted(set(tables) - set(expected))
         if extra:
             raise LibraryError(f"{where}: unknown table {', '.join(extra)}")
+    related = [cell.clock] + ([characterise.clear_pin(cell)] if characterise.has_clear(cell) else [])
     for output in cell.outputs:
-        count = sum(1 for arc in arcs if arc["pin"] == output)
-        if count != 1:
-            raise LibraryError(f"{path}: cell {cell.name}, pin {output}: {count} arcs in {key}, expected 1")
+        for pin in related:
+            count = sum(1 for arc in arcs if arc["pin"] == output and arc["related_pin"] == pin)
+            if count != 1:
+                raise LibraryError(f"{path}: cell {cell.name}, pin {output}: {count} arcs from {pin} in {key}, "
+                                   "expected 1")
+
+
+def clear_tables(cell, output):
+    """The two tables of a clear arc: Q falls as the clear pin is asserted, Q_N rises."""
+    kind = "rise" if cell.function[output] == "IQN" else "fall"
+    return (f"cell_{kind}", f"{kind}_transition")
 
 
 def check_pins(path, record, cell):
@@ -433,12 +453,21 @@ def _build(corner, cell_names, name, path, fastest, window):
         path.unlink(missing_ok=True)
         return None, left_out
 
-    # one index a table for all, so one template a table and one largest load in the comment
-    for record in working[1:]:
-        for axis in ("index_1", "index_2", "constraint_index_1", "constraint_index_2", "constraint_tables"):
-            if record.get(axis) != working[0].get(axis):
-                raise LibraryError(f"{record['cell']} {corner}: {axis} differs from that of {working[0]['cell']}; "
-                                   "characterise the cells of one library together")
+    # one delay index for all, so one template a table and one largest load in the comment; the
+    # shared constraint index for every cell without one of its own
+    shared = [record for record in working if not record.get("constraint_owner")]
+    for group, axes in ((working, ("index_1", "index_2")),
+                        (shared, ("constraint_index_1", "constraint_index_2", "constraint_tables"))):
+        for record in group[1:]:
+            for axis in axes:
+                if record.get(axis) != group[0].get(axis):
+                    raise LibraryError(f"{record['cell']} {corner}: {axis} differs from that of {group[0]['cell']}; "
+                                       "characterise the cells of one library together")
+
+    # an aged clear arc faster than fresh leaves both libraries of the age, main and twin
+    if years:
+        dropped = faster_clear_arcs(corner, [r["cell"] for r in working], window)
+        working = [without_arcs(record, dropped.get(record["cell"], {})) for record in working]
     for record in working:
         if record["cell"] not in areas:
             raise LibraryError(f"{record['cell']}: no MACRO SIZE in {kit.stdcell_lef()}")
@@ -457,6 +486,73 @@ def _build(corner, cell_names, name, path, fastest, window):
     merged = toolkit.merge([liberty.read(part) for part in parts])
     _write(path, merged, generator)
     return path, left_out
+
+
+# aged clear arcs against fresh
+
+@dataclass
+class Faster:
+    """An aged clear arc with entries faster than fresh, and the worst of them."""
+    count: int
+    table: str              # the table of the worst entry, with "fastest" for the twin's
+    index: tuple
+    fresh: float            # seconds
+    aged: float
+
+
+def faster_entries(fresh_arcs, aged_arcs, label):
+    """(fresh minus aged, table, index, fresh, aged) of every aged entry below its fresh twin,
+    by (related pin, pin) of the clear arcs."""
+    fresh = {(a["related_pin"], a["pin"]): a for a in fresh_arcs if a["timing_type"] == "clear"}
+    found = {}
+    for arc in (a for a in aged_arcs if a["timing_type"] == "clear"):
+        key = (arc["related_pin"], arc["pin"])
+        if key not in fresh:
+            raise LibraryError(f"the fresh record has no clear arc {key[0]} to {key[1]}")
+        found.setdefault(key, [])
+        for kind, values in arc["tables"].items():
+            before = fresh[key]["tables"].get(kind)
+            if before is None or len(before) != len(values) or any(len(a) != len(b) for a, b in zip(before, values)):
+                raise LibraryError(f"clear arc {key[0]} to {key[1]}: the fresh and aged {kind} differ in size")
+            for i, (row_before, row_after) in enumerate(zip(before, values)):
+                for j, (b, a) in enumerate(zip(row_before, row_after)):
+                    if a < b:
+                        found[key].append((b - a, f"{kind}{label}", (i, j), b, a))
+    return found
+
+
+def faster_clear_arcs(corner, cell_names, window=""):
+    """The verdict on the clear arcs of an age, taken once from the records: {cell: {(related
+    pin, pin): Faster}} for every arc with any entry of the main or the fastest-twin tables
+    faster than fresh. Both library builds of the age read this, so main and twin lose the
+    same groups."""
+    verdict = {}
+    for cell_name in cell_names:
+        records = {}
+        for place in ("tt", corner):
+            record = read_record(place, cell_name, window)
+            where = record_path(place, cell_name, window)
+            check_outcome(where, record)
+            if not record["works"] or record["errors"]:
+                raise LibraryError(f"{where}: no working record of {cell_name} to hold the aged clear arcs against")
+            check_working(where, record, cells.get(cell_name))
+            records[place] = record
+        found = {}
+        for key, label in (("arcs", ""), ("arcs_fastest", " (fastest)")):
+            for arc, entries in faster_entries(records["tt"][key], records[corner][key], label).items():
+                found.setdefault(arc, []).extend(entries)
+        misses = {arc: Faster(len(entries), *max(entries)[1:]) for arc, entries in found.items() if entries}
+        if misses:
+            verdict[cell_name] = misses
+    return verdict
+
+
+def without_arcs(record, arcs):
+    """A copy of the record without the given (related pin, pin) arcs in either table set."""
+    if not arcs:
+        return record
+    return dict(record, **{key: [a for a in record[key] if (a["related_pin"], a["pin"]) not in arcs]
+                           for key in ("arcs", "arcs_fastest")})
 
 
 def library_comment(record, years, fastest):
@@ -504,22 +600,26 @@ def _write(path, tree, comment):
 
 def release_axes():
     """The whole index of every table variable that the release characterises, in seconds and
-    farads; the constraint variables by constraint table ("setup rise" and the like)."""
+    farads; the constraint variables by cell ("" for the shared index) and constraint table
+    ("setup rise" and the like)."""
     setup = characterise.setup_from_header()
     axes = {"input_net_transition": setup.slews, "total_output_net_capacitance": setup.loads}
+    owners = [""] + [name for name in cells.load() if characterise.own_index(name)]
     for number, variable in enumerate(characterise.AXES):
-        axes[variable] = {name: setup.grid(name)[number] for name in characterise.TABLES}
+        axes[variable] = {owner: {name: characterise.setup_from_header(cell=owner or None).grid(name)[number]
+                                  for name in characterise.TABLES} for owner in owners}
     return axes
 
 
-def tables_with_timing(group, timing=None):
-    """(table, its timing group or None) of every group that holds values."""
+def tables_with_timing(group, timing=None, cell=""):
+    """(table, its timing group or None, its cell's name) of every group that holds values."""
     for child in group.groups:
         if child.type.endswith("_template"):
             continue
         if any(a.name == "values" for a in child.attributes):
-            yield child, timing
-        yield from tables_with_timing(child, child if child.type == "timing" else timing)
+            yield child, timing, cell
+        inner = liberty.unquote(child.names[0]) if child.type == "cell" and child.names else cell
+        yield from tables_with_timing(child, child if child.type == "timing" else timing, inner)
 
 
 def partial_tables(path, axes=None):
@@ -534,7 +634,7 @@ def partial_tables(path, axes=None):
         capacitance_unit = liberty.capacitance_unit(library)
         named = toolkit.templates(library)
         partial, count = [], 0
-        for group, timing in tables_with_timing(library):
+        for group, timing, cell in tables_with_timing(library):
             count += 1
             for variable, index in toolkit.table_axes(group, named):
                 if variable not in axes:
@@ -546,7 +646,7 @@ def partial_tables(path, axes=None):
                     if timing_type not in CONSTRAINT_TYPES or group.type not in CONSTRAINT_TABLES:
                         raise LibraryError(f"{path}:{group.line}: {group.label()} has an axis {variable} outside "
                                            "a setup_rising or hold_rising rise_constraint or fall_constraint")
-                    whole = whole[table_name(timing_type, group.type)]
+                    whole = whole.get(cell, whole[""])[table_name(timing_type, group.type)]
                 unit = capacitance_unit if variable == "total_output_net_capacitance" else time_unit
                 found = [value * unit for value in index]
                 if len(found) != len(whole) or not all(math.isclose(a, b, rel_tol=1e-5) for a, b in zip(found, whole)):
@@ -576,6 +676,13 @@ def run_release_index(args):
 def command(args):
     window = read_window(args.window)[0] if args.window else ""
     path, left_out = build(args.corner, args.cells, args.out, fastest=args.fastest, window=window)
+    if parse_corner(args.corner).years:
+        working = [cell for cell in args.cells if cell not in left_out]
+        for cell, arcs in faster_clear_arcs(args.corner, working, window).items():
+            for (related, pin), miss in sorted(arcs.items()):
+                print(f"{cell} {related} to {pin} left out of {args.corner}: {miss.count} entries faster than fresh, "
+                      f"worst {miss.table} [{miss.index[0]},{miss.index[1]}] fresh {miss.fresh * 1e12:.1f} ps, "
+                      f"aged {miss.aged * 1e12:.1f} ps")
     for cell, reason in left_out.items():
         print(f"{cell} left out of {args.corner}: does not work ({reason})")
     if path is None:

@@ -48,8 +48,15 @@ def read(path):
     if len(rows) < 2:
         raise WaveformError(f"{path}: fewer than two time points")
     data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
         raise WaveformError(f"{path}: time does not increase")
+
+    # At the corner of a slow PWL ramp ngspice can cut its step below the printed resolution
+    # and write the same time many times over; the last sample at a time stands for it.
+    data = data[np.append(steps > 0, True)]
+    if len(data) < 2:
+        raise WaveformError(f"{path}: fewer than two time points")
     signals = {name.lower(): data[:, i] for i, name in enumerate(header[1:], 1)}
     return Waveform(data[:, 0], signals, str(path))
 

@@ -49,7 +49,7 @@ def tables_of(outcome, setup, fastest=False):
             tables[f"{kind}_transition"] = slews
         arcs.append({"pin": output, "related_pin": cell.clock, "timing_type": "rising_edge",
                      "timing_sense": "non_unate", "tables": tables})
-    return arcs + clear_arcs_of(outcome, setup, fastest)
+    return arcs
 
 
 def clear_arcs_of(outcome, setup, fastest=False):
@@ -191,8 +191,8 @@ def write_results(outcomes, setups, folder=None):
             raise CharacteriseError(f"{outcome.cell} {outcome.corner}: no job reported the files it read, "
                                     "no result written")
         if outcome.works and not outcome.errors:
-            record["arcs"] = tables_of(outcome, setup)
-            record["arcs_fastest"] = tables_of(outcome, setup, fastest=True)
+            record["arcs"] = tables_of(outcome, setup) + clear_arcs_of(outcome, setup)
+            record["arcs_fastest"] = tables_of(outcome, setup, fastest=True) + clear_arcs_of(outcome, setup, fastest=True)
             record["other_output"] = other_output_of(outcome, setup)
             record["pins"] = capacitance_of(outcome)
             record["constraints"] = constraints_of(outcome, setup)

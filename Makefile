@@ -21,6 +21,10 @@ SAMPLE_CORNERS := tt aged_5y
 WINDOW := ci_window
 SAMPLE_LIBS := build/$(WINDOW)/lib
 
+# folders of the libraries make lib wrote, read where a sub-make starts after the library
+# stage; an age at which no cell works has none
+LIB_FOLDERS = $(patsubst %/,%,$(dir $(wildcard build/lib/*/*.lib)))
+
 # every Liberty file we write: the libraries, their fastest twins and the per-cell parts they merge
 WRITTEN = build/lib/*/*.lib build/lib/*/fastest/*.lib build/lib/*/cells/*.lib build/lib/*/fastest/cells/*.lib
 WINDOW_WRITTEN = $(subst build/lib/,$(SAMPLE_LIBS)/,$(WRITTEN))
@@ -31,8 +35,8 @@ MARGIN := 1.1
 # the commit a report of make lib names
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unknown commit")
 
-.PHONY: lib index test unit unit-stage sample sample-stage signoff checks pending reports lock clean fault-pmos-sign fault-memory-nodes \
-	fault-exponents fault-constraint-edges fault-liberty-writer fault-liberty-scale
+.PHONY: lib index aged-vs-fresh fastest-twin sta-pair test unit unit-stage sample sample-stage signoff checks pending reports lock clean fault-pmos-sign fault-memory-nodes \
+	fault-exponents fault-constraint-edges fault-liberty-writer fault-liberty-scale fault-clear-verdict
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -51,6 +55,9 @@ lib: $(VENV)/installed
 	$(STAGE) margin $(TWILIGHT) checks margin --fresh build/lib/tt --aged build/lib/aged_5y --cells $(CELLS) \
 	  --factor $(MARGIN) --source "the libraries of \`make lib\` at $(COMMIT)" --out reports/margin.md
 	$(STAGE) output-loading $(TWILIGHT) checks output-loading --cells $(CELLS) --corners $(CORNERS)
+	$(STAGE) aged-vs-fresh $(MAKE) --no-print-directory aged-vs-fresh AGED_CELLS="$(CELLS)"
+	$(STAGE) fastest-twin $(MAKE) --no-print-directory fastest-twin AGED_CELLS="$(CELLS)"
+	$(STAGE) sta-pair $(MAKE) --no-print-directory sta-pair
 	$(STAGE) reference-point $(TWILIGHT) checks reference-point --cells $(CELLS) --corners tt aged_1y aged_5y \
 	  --jobs $(JOBS)
 	$(STAGE) constraint-gate $(TWILIGHT) checks constraint-gate --cells $(CELLS) --corners $(CORNERS) \
@@ -67,6 +74,19 @@ index: $(VENV)/installed
 netlists: $(VENV)/installed
 	for cell in $(NETLIST_CELLS); do for y in $(NETLIST_AGES); do \
 	  $(TWILIGHT) age $$cell --years $$y || exit 1; done; done
+
+# each aged library against the fresh one: entries faster when aged and clear arcs left out
+# must stand in signoff/pending
+aged-vs-fresh: $(VENV)/installed
+	for folder in $(filter-out build/lib/tt,$(LIB_FOLDERS)); do \
+	  $(TWILIGHT) checks aged-vs-fresh --fresh build/lib/tt --aged $$folder --cells $(AGED_CELLS) || exit 1; done
+
+# each main library with its fastest twin: no entry of the twin slower, and OpenSTA reads both silently
+fastest-twin: $(VENV)/installed
+	$(TWILIGHT) checks fastest-twin --libs $(LIB_FOLDERS) --cells $(AGED_CELLS)
+
+sta-pair: $(VENV)/installed
+	$(TWILIGHT) checks sta-pair --libs $(LIB_FOLDERS)
 
 libraries: $(VENV)/installed
 	for corner in $(LIB_CORNERS); do \
@@ -102,8 +122,10 @@ sample: $(VENV)/installed
 	  LIB_WINDOW="--window $(WINDOW)"
 
 checks: $(VENV)/installed
-	$(TWILIGHT) checks aged-vs-fresh --fresh $(SAMPLE_LIBS)/tt --aged $(SAMPLE_LIBS)/aged_5y --cells $(SAMPLE_CELLS)
+	$(TWILIGHT) checks aged-vs-fresh --fresh $(SAMPLE_LIBS)/tt --aged $(SAMPLE_LIBS)/aged_5y --cells $(SAMPLE_CELLS) \
+	  --window
 	$(TWILIGHT) checks fastest-twin --libs $(SAMPLE_LIBS)/tt $(SAMPLE_LIBS)/aged_5y --cells $(SAMPLE_CELLS)
+	$(TWILIGHT) checks sta-pair --libs $(SAMPLE_LIBS)/tt $(SAMPLE_LIBS)/aged_5y
 	$(TWILIGHT) checks yosys-map --libs $(SAMPLE_LIBS)/tt $(SAMPLE_LIBS)/aged_5y $(SAMPLE_LIBS)/tt/fastest \
 	  $(SAMPLE_LIBS)/aged_5y/fastest
 	$(TWILIGHT) checks output-loading --cells $(SAMPLE_CELLS) --corners $(SAMPLE_CORNERS) --window $(WINDOW) \
@@ -130,6 +152,9 @@ fault-liberty-writer: $(VENV)/installed
 
 fault-liberty-scale: $(VENV)/installed
 	$(PY) -m pytest -q tests/test_toolkit.py -k "scale"
+
+fault-clear-verdict: $(VENV)/installed
+	$(PY) -m pytest -q tests/test_library.py -k "faster_than_fresh or worst_of_unequal"
 
 # full sign-off, after make lib, of libraries on the whole release index only
 signoff: $(VENV)/installed

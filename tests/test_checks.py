@@ -97,9 +97,9 @@ def test_aged_vs_fresh_status_fails_until_every_faster_entry_is_listed(tmp_path,
     keys = ["twilight:aged-vs-fresh:ff_x/aged_5y/CK-Q/cell_rise",
             "twilight:aged-vs-fresh:ff_x/aged_5y/CK-Q/rise_transition"]
     pending = write(tmp_path / "pending", "".join(f"{key}  faster when aged\n" for key in keys[:listed]))
-    args = SimpleNamespace(fresh=fresh, aged=aged, cells=["ff_x"], pending=pending)
+    args = SimpleNamespace(fresh=fresh, aged=aged, cells=["ff_x"], pending=pending, window=False)
     assert checks.run_aged_vs_fresh(args) == status
-    assert f"2 entries faster than fresh, {2 - listed} not in" in capsys.readouterr().out
+    assert f"2 entries faster than fresh, 0 clear arcs left out, {2 - listed} not as" in capsys.readouterr().out
 
 
 # error histograms
@@ -262,3 +262,89 @@ def test_mapping_fails_on_an_empty_folder(tmp_path):
     args = SimpleNamespace(libs=[tmp_path])
     with pytest.raises(CheckError, match="no library"):
         checks.run_yosys_map(args)
+
+
+# clear arcs left out of an aged library
+
+def without_clear(text, name):
+    """The library text under another name, with its clear timing group cut out."""
+    start = text.index("      timing () {\n        related_pin : \"RN\"")
+    end = text.index("\n      }\n", text.index("fall_transition", start)) + len("\n      }\n")
+    return text[:start].replace("library (compare_fresh_clear)", f"library ({name})") + text[end:]
+
+
+def clear_folders(tmp_path, aged_text):
+    for name, text in (("tt", (CASES / "compare_fresh_clear.lib").read_text()), ("aged_5y", aged_text)):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / f"{name}.lib").write_text(text)
+    return tmp_path / "tt", tmp_path / "aged_5y"
+
+
+def test_absent_clear_arc_is_named_and_fails_where_no_absence_is_allowed():
+    fresh = liberty.read(CASES / "compare_fresh_clear.lib")
+    aged = liberty.parse(without_clear((CASES / "compare_fresh_clear.lib").read_text(), "aged"), "aged.lib")
+    absent = []
+    assert checks.aged_against_fresh(fresh, aged, ["ff_x"], absent) == []
+    assert absent == [("ff_x", "RN", "Q")]
+    with pytest.raises(CheckError, match="different tables"):
+        checks.aged_against_fresh(fresh, aged, ["ff_x"])
+
+
+def test_half_of_a_clear_arc_fails():
+    text = (CASES / "compare_fresh_clear.lib").read_text()
+    start = text.index("        fall_transition")
+    end = text.index("        }\n", start) + len("        }\n")
+    aged = liberty.parse(text[:start] + text[end:], "half.lib")
+    with pytest.raises(CheckError, match="part of the clear arc RN to Q"):
+        checks.aged_against_fresh(liberty.read(CASES / "compare_fresh_clear.lib"), aged, ["ff_x"], [])
+
+
+KEY = "twilight:aged-vs-fresh:ff_x/aged_5y/RN-Q"
+
+
+@pytest.mark.parametrize("absent, listed, window, status", [
+    (True, False, False, 1),      # left out and not listed
+    (True, True, False, 0),       # left out and listed
+    (False, True, False, 1),      # listed, yet the release library holds it
+    (False, True, True, 0),       # listed, held by a window, which holds only some entries
+    (False, False, False, 0),
+])
+def test_left_out_clear_arc_must_be_listed_exactly(tmp_path, capsys, absent, listed, window, status):
+    text = (CASES / "compare_fresh_clear.lib").read_text()
+    fresh, aged = clear_folders(tmp_path, without_clear(text, "aged") if absent else text)
+    pending = write(tmp_path / "pending", f"{KEY}  left out at five years\n" if listed else "# none\n")
+    args = SimpleNamespace(fresh=fresh, aged=aged, cells=["ff_x"], pending=pending, window=window)
+    assert checks.run_aged_vs_fresh(args) == status
+    out = capsys.readouterr().out
+    assert (f"left out when aged ({'listed' if listed else 'NOT LISTED'}): {KEY}" in out) == absent
+
+
+# main library and fastest twin in OpenSTA
+
+SAMPLE = Path(__file__).parent.parent / "libs" / "twilight_sg13g2_typ_1p20V_25C_fresh_ci_window.lib"
+
+
+def pair_folder(place, cut_pin=None):
+    """The committed fresh window library and a twin of it under its own name, from which the
+    timing groups of one output may be cut."""
+    (place / "fastest").mkdir(parents=True)
+    shutil.copy(SAMPLE, place / "main.lib")
+    twin = liberty.read(SAMPLE)
+    twin.names = ["pair_twin"]
+    if cut_pin:
+        pin = twin.find("cell", "sg13g2_dfrbp_1").find("pin", cut_pin)
+        pin.groups = [group for group in pin.groups if group.type != "timing"]
+    (place / "fastest" / "twin.lib").write_text(liberty.write(twin))
+    return place
+
+
+def test_twin_without_a_group_of_its_main_library_fails_in_opensta(tmp_path, capsys):
+    assert checks.run_sta_pair(SimpleNamespace(libs=[pair_folder(tmp_path / "same")])) == 0
+    assert checks.run_sta_pair(SimpleNamespace(libs=[pair_folder(tmp_path / "cut", "Q_N")])) == 1
+    assert "Warning 1111" in capsys.readouterr().out
+
+
+def test_folder_without_a_twin_fails(tmp_path):
+    shutil.copy(CASES / "compare_fresh_clear.lib", tmp_path / "main.lib")
+    with pytest.raises(CheckError, match="one library and one fastest twin, found 1 and 0"):
+        checks.sta_pair(tmp_path)

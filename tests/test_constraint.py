@@ -539,6 +539,49 @@ def test_constraint_index_file_is_read_and_checked(tmp_path):
         characterise.constraint_index(tmp_path / "none.toml")
 
 
+def own_text(cell, **changes):
+    """The sections of a cell's own index, after the shared ones."""
+    sections = {name: "constrained_pin_transition = [18.6, 70, 2507.4]\nrelated_pin_transition = [18.6, 300, 2507.4]\n"
+                for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")}
+    sections.update(changes)
+    return "".join(f"[{cell}.{name}]\n{body}" for name, body in sections.items() if body is not None)
+
+
+def test_own_index_of_one_cell_beside_the_shared_one(tmp_path):
+    path = tmp_path / "index.toml"
+    path.write_text(index_text() + own_text("sg13g2_dfrbpq_1"))
+    own = characterise.setup_from_header(index=path, cell="sg13g2_dfrbpq_1")
+    shared = characterise.setup_from_header(index=path, cell="sg13g2_dfrbp_1")
+    assert own.owner == "sg13g2_dfrbpq_1" and shared.owner == ""
+    assert own.grid("setup rise")[0] == pytest.approx([18.6e-12, 70e-12, 2507.4e-12])
+    assert own.grid("hold fall")[1] == pytest.approx([18.6e-12, 300e-12, 2507.4e-12])
+    assert shared.grid("setup rise")[0] == pytest.approx([18.6e-12, 50e-12, 2507.4e-12])
+    assert characterise.setup_from_header(index=path).tables == shared.tables
+    for text, message in (
+            (own_text("sg13g2_dfrbpq_1", hold_rise=None), r"sg13g2_dfrbpq_1: expected the tables"),
+            (own_text("sg13g2_dfrbpq_1", setup_fall="constrained_pin_transition = [18.6, 2000]\n"
+                      "related_pin_transition = [18.6, 2507.4]\n"), "must start and end at the same slews"),
+            (own_text("nokit_cell"), r"\[nokit_cell\] is neither a table nor a cell's own index")):
+        bad = tmp_path / "bad.toml"
+        bad.write_text(index_text() + text)
+        with pytest.raises(characterise.CharacteriseError, match=message):
+            characterise.constraint_index(bad, "sg13g2_dfrbpq_1")
+
+
+def test_own_index_is_written_beside_the_shared_one_and_replaced_in_place(tmp_path):
+    path = tmp_path / "index.toml"
+    path.write_text("# shared header\n" + index_text())
+    grid = {name: {axis: [18.6e-12, 80e-12, 2507.4e-12] for axis in index.DENSE} for name in characterise.TABLES}
+    index.write_index(grid, path, "first", own="sg13g2_dfrbpq_1")
+    grid["setup rise"]["constrained_pin_transition"] = [18.6e-12, 90e-12, 2507.4e-12]
+    index.write_index(grid, path, "second", own="sg13g2_dfrbpq_1")
+    text = path.read_text()
+    assert text.startswith("# shared header\n") and "first" not in text and text.count("its own index") == 1
+    found = characterise.constraint_index(path, "sg13g2_dfrbpq_1")
+    assert found["setup rise"][0] == pytest.approx([18.6e-12, 90e-12, 2507.4e-12])
+    assert characterise.constraint_index(path)["setup rise"][0] == pytest.approx([18.6e-12, 50e-12, 2507.4e-12])
+
+
 def test_setup_takes_every_slew_of_any_table_and_each_tables_own_points(tmp_path):
     path = tmp_path / "index.toml"
     path.write_text(index_text())

@@ -512,3 +512,80 @@ def test_release_index_command_fails_on_a_partial_table(build, setup, capsys, mo
     monkeypatch.setattr(library, "release_axes", lambda: dict(axes_of(setup), input_net_transition=setup.slews[:1]))
     assert library.run_release_index(type("Args", (), {"libs": [path]})) == 1
     assert "input_net_transition runs 2 points from 18.6 to" in capsys.readouterr().out
+
+
+# aged clear arcs against fresh
+
+def clear_arc(record, key, pin):
+    return next(a for a in record[key] if a["related_pin"] == "RESET_B" and a["pin"] == pin)
+
+
+def timing_groups(path, pin):
+    cell = library.liberty.read(path).find("cell", CELL)
+    return sorted(library.liberty.unquote(t.simple("related_pin")) for t in cell.find("pin", pin).findall("timing"))
+
+
+def test_clear_arcs_are_written_with_the_sense_of_their_output(build, setup):
+    written(build, setup)
+    cell = library.liberty.read(library.build("tt", [CELL])[0]).find("cell", CELL)
+    for pin, sense, tables in (("Q", "positive_unate", ["cell_fall", "fall_transition"]),
+                               ("Q_N", "negative_unate", ["cell_rise", "rise_transition"])):
+        [timing] = [t for t in cell.find("pin", pin).findall("timing") if t.simple("timing_type") == "clear"]
+        assert library.liberty.unquote(timing.simple("related_pin")) == "RESET_B"
+        assert timing.simple("timing_sense") == sense
+        assert [g.type for g in timing.groups] == tables
+
+
+@pytest.mark.parametrize("key, delta, left_out", [
+    ("arcs", 0.0, False),             # as slow as fresh
+    ("arcs", -1e-15, True),           # just faster, main table
+    ("arcs_fastest", -1e-15, True),   # just faster, twin only
+])
+def test_aged_clear_arc_faster_than_fresh_leaves_main_and_twin(build, setup, key, delta, left_out):
+    written(build, setup)
+    aged = written(build, setup, corner="aged_5y")
+    change(aged, lambda r: clear_arc(r, key, "Q")["tables"]["cell_fall"][1].__setitem__(
+        2, clear_arc(r, key, "Q")["tables"]["cell_fall"][1][2] + delta))
+    verdict = library.faster_clear_arcs("aged_5y", [CELL])
+    expected = ["CLK"] if left_out else ["CLK", "RESET_B"]
+    for fastest in (False, True):
+        path = library.build("aged_5y", [CELL], fastest=fastest)[0]
+        assert timing_groups(path, "Q") == expected
+        assert timing_groups(path, "Q_N") == ["CLK", "RESET_B"]
+    if not left_out:
+        assert verdict == {}
+        return
+    miss = verdict[CELL][("RESET_B", "Q")]
+    assert miss.count == 1 and miss.index == (1, 2)
+    assert miss.table == "cell_fall" + (" (fastest)" if key == "arcs_fastest" else "")
+    assert miss.fresh - miss.aged == pytest.approx(1e-15)
+
+
+@pytest.mark.parametrize("order", [(1e-13, 3e-13), (3e-13, 1e-13)])
+def test_verdict_names_the_worst_of_unequal_faster_entries(build, setup, order):
+    written(build, setup)
+    aged = written(build, setup, corner="aged_5y")
+
+    def edit(record):
+        rows = clear_arc(record, "arcs", "Q_N")["tables"]["cell_rise"]
+        rows[0][0] -= order[0]
+        rows[1][1] -= order[1]
+    change(aged, edit)
+    miss = library.faster_clear_arcs("aged_5y", [CELL])[CELL][("RESET_B", "Q_N")]
+    assert miss.count == 2 and miss.table == "cell_rise"
+    assert miss.index == ((0, 0) if order[0] > order[1] else (1, 1))
+    assert miss.fresh - miss.aged == pytest.approx(3e-13)
+
+
+def test_aged_clear_arcs_need_a_fresh_record(build, setup):
+    written(build, setup, corner="aged_5y")
+    with pytest.raises(LibraryError, match="characterisation result missing: .*/char/tt/"):
+        library.build("aged_5y", [CELL])
+
+
+def test_own_constraint_index_names_its_templates_after_the_cell(build, setup):
+    written(build, setup)
+    change(build / "char" / "tt" / f"{CELL}.json", lambda r: r.update(constraint_owner=CELL))
+    text = library.build("tt", [CELL])[0].read_text()
+    assert f"lu_table_template ({CELL}_setup_rise_3x2)" in text
+    assert "lu_table_template (setup_rise_3x2)" not in text

@@ -141,7 +141,10 @@ def report(cell_names, corner_names, command_line, window=""):
     for name in cell_names:
         cell = cells.get(name)
         if len(cell.outputs) == 1:
-            left.append(f"{name} has one output, so no other output to load.")
+            left.append(f"{name} has one output, so there is no other output to load and no other-output state to "
+                        "report. Its fastest twin comes from the same runs as its main table: the fastest of the "
+                        "captured edges of a clock arc, and of the two clock levels of a clear arc, where the main "
+                        "table takes the slowest.")
             continue
         for corner_name in corner_names:
             try:

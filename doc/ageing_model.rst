@@ -225,3 +225,84 @@ The stress tables assume that RESET_B stays at 1 for the whole mission. A design
 asserts reset in mission mode gives XN1, XN7 and XN13 a TSP below 1 and therefore a
 different shift, R_GD and end of life. Our stress analysis holds a mission-level pin at one
 value, so such a design is not covered by these libraries.
+
+Clear arcs that get faster with age
+-----------------------------------
+
+The clear arcs of sg13g2_dfrbp_1 (RESET_B to Q falling and to Q_N rising) get faster with age
+at slow RESET_B slews. With 1 fF on the measured output, the other output open and the slowest
+of the four side states (CLK, D), the runs give:
+
+=================  ===========  ===========  =============  =============
+RESET_B slew (ps)  Q fresh      Q 5 years    Q_N fresh      Q_N 5 years
+=================  ===========  ===========  =============  =============
+18.6               239.2 ps     254.4 ps     192.2 ps       202.5 ps
+96.6               272.3 ps     281.1 ps     225.8 ps       229.9 ps
+174                301.0 ps     300.9 ps     259.3 ps       257.4 ps
+329.4              357.2 ps     345.5 ps     320.1 ps       302.8 ps
+640.8              448.6 ps     403.3 ps     411.2 ps       360.1 ps
+1263               574.1 ps     459.1 ps     536.2 ps       414.8 ps
+2507.4             741.3 ps     476.6 ps     702.4 ps       430.3 ps
+=================  ===========  ===========  =============  =============
+
+From 174 ps up both arcs are faster at five years than fresh, and at the slowest slew Q is
+264.7 ps faster. The figures are from ``scripts/clear_knockout.py --jobs 2``
+(reports/clear_knockout.md), which started at commit b2fcddc and finished at 77b223b, a commit
+that leaves the ageing code, the knock-outs and the stress report as they were. The script was
+not yet committed then. It writes its own deck, apart from decks/ and the characterisation
+code, with each side state on an instance of its own. ``tests/test_clear_arc.py`` runs the same
+deck at 2.5074 ns and 1 fF fresh and at five years and holds the clear job of the
+characterisation to it within 1 percent or 1 ps, whichever is larger. There the fresh delays
+of the clear job lie 1.19 ps (clock high) and at most 0.23 ps (clock low) above those of our deck, its
+fresh transitions within 0.04 ps, and every figure at five years within 0.01 ps.
+
+The cell clears Q along two paths. With CLK high the slave is open, and RESET_B must flip the
+master node net6 high through XP7 against the stack of XN5, XN6 and XN7 that holds it low, and
+the new level then passes the open slave to Q. With CLK low the slave holds, and RESET_B flips
+net2 through XP13 against XN12 and XN13, after which XN10 and XN11 pull net5 down. D sits
+behind the closed input gate and moves the delay by 0.4 ps at most in these runs. At 18.6 ps
+the CLK low path is the slower one (239.2 against 229.1 ps fresh), at 2.5074 ns the CLK high
+path is (741.3 against 605.3 ps).
+
+At a slow slew the delay is set by a race, not by the gates along the path. The ramp of the
+2.5074 ns slew lasts 4.18 ns, so XP7 turns on while XN7 still conducts, and net6 flips only
+once XP7 wins. Q crosses 50 percent with RESET_B at 0.39 V fresh and at 0.46 V at five years
+(from the delays and the ramp), so the aged cell flips earlier on the same ramp. XN7 has TSP = 1
+and gets both a 50 mV shift and a 49.9 kOhm resistor from RESET_B to its drain net8, the node
+between it and XN6. The RESET_B PMOS devices XP0, XP7 and XP13 sit with their gate at 1 for the
+whole mission and get neither. The pull-down of the race is therefore weakened and the pull-up
+is not. Taking parts out of the five-year netlist one at a time shows this:
+
+==============================================  ==============  ==================
+run at 2.5074 ns, RESET_B to Q                  delay (ps)      gap to fresh closed
+==============================================  ==============  ==================
+fresh                                           741.3           100 %
+every part (the five-year netlist)              476.6           0 %
+every TDDB resistor removed                     735.7           98 %
+every threshold shift set to zero               521.9           17 %
+XN7 resistor removed                            646.1           64 %
+XN7 shift set to zero                           553.5           29 %
+the RESET_B devices' parts removed              693.9           82 %
+only the RESET_B devices keep their parts       535.8           22 %
+XN8 shift set to zero                           433.6           -16 %
+==============================================  ==============  ==================
+
+XN7 alone accounts for most of the gap, its resistor about twice as much as its shift. The
+resistors of XN1 and XN13 move the CLK high path by less than 0.3 ps. XN13 acts on the CLK low
+path in the same way, where its resistor removed gives 496.6 ps against 337.6 ps aged and 605.3
+ps fresh. The ordinary ageing of the path itself still slows it: without the shift of XN8,
+which pulls net4 down once net6 has flipped, the aged arc would be 43.0 ps faster still.
+
+At 18.6 ps the ramp is over in 31 ps, long before Q moves, so there is no race and the delay is
+the path through the aged gates. Here the arc is 15.2 ps slower at five years, as any arc
+should be. The shifts slow it (every shift set to zero gives 229.1 ps, below fresh), chiefly
+those of XN10 and XN11, which pull net5 down, and of XP15 and XN16 between net5 and Q. The
+resistors speed it by 14.5 ps (every resistor removed gives 268.9 ps), and the RESET_B devices
+alone give the fresh 239.2 ps. The crossover lies between 96.6 and 174 ps of RESET_B slew.
+
+For the libraries this means that an aged clear arc with any entry faster than fresh is left
+out of that age's libraries, from the main library and from the fastest twin alike, and is
+listed in ``signoff/pending`` under ``twilight:aged-vs-fresh:CELL/CORNER/RESET_B-PIN``. At five
+years both clear arcs of sg13g2_dfrbp_1 have such entries at 1 fF, so the five-year libraries
+hold no clear arc for it. A design read at several ages in one OpenSTA session meets Warning
+1111 where an age has lost an arc.

@@ -87,6 +87,39 @@ largest error was 4.48 percent (sg13g2_dfrbp_2, Q fall, 18.6 ps, 64.8 fF, 269.6 
 258.0 ps). The same hand-written deck gives 269.4 ps there with Q_N open and 258.0 ps with
 Q_N at 64.8 fF, so the gap is the loading, not the model.
 
+Clear arcs
+----------
+
+RESET_B to Q and Q_N of the three reset flip-flops are ``timing_type : clear`` arcs on the same
+slew and load index as the clock arcs. Q falls as RESET_B falls (``positive_unate``, tables
+``cell_fall`` and ``fall_transition``), and Q_N rises (``negative_unate``, ``cell_rise`` and
+``rise_transition``). The deck (``decks/clear.sp``) stores a 1 with a clock edge, sets the side
+pins, and lets RESET_B fall as a straight ramp whose 20 to 80 percent time is the table's
+slew. Each run checks the function first: the stored level must move, so a run in which the
+output stays put fails the point. RESET_B is then released and the next side state follows in
+the same transient.
+
+An arc without a ``when`` condition stands for its slowest side state, which is also what
+sign-off simulates. The clock level matters and D does not. In a run of all four states on
+sg13g2_dfrbp_1 (2.507 ns, 1 fF) RESET_B to Q took 742.5 ps fresh with the clock high and
+605.2 ps with it low, and 476.6 and 337.6 ps at five years, while D moved no delay by more than
+0.3 ps. Each run therefore takes both clock levels with D at 1. The main library keeps the
+delay and the transition of the slower clock level with the other output unloaded. The two
+levels must not be mixed there, because the slower one has the sharper edge (15.2 against
+17.6 ps of Q fall transition at that point), and sign-off compares the transition of the state
+it runs. The fastest twin takes the least delay and the least transition of both levels and all
+three other-output states, as for the clock arcs. tests/test_clear_arc.py runs
+all four states at that point in a deck written apart from ours and holds our entry to it.
+
+An aged clear arc can be faster than fresh, which the specification does not allow. Before
+either library of an age is written, ``twilight library`` compares every entry of each clear arc,
+main and twin tables alike, with the fresh record. An arc with any faster entry is left out of
+both libraries of that age, so that OpenSTA reading main and twin together sees the same
+groups, and the command prints the worst entry. ``twilight checks aged-vs-fresh`` then accepts
+exactly the absences that signoff/pending lists (``twilight:aged-vs-fresh:CELL/CORNER/RESET_B-Q``),
+and ``twilight checks sta-pair`` reads each main library and its twin in OpenSTA and fails on any
+message. doc/ageing_model.rst gives the reason from our own runs.
+
 Setup and hold
 --------------
 
@@ -249,6 +282,14 @@ sg13g2_dfrbp_2 at one year, D 735.9 ps and clock 159 ps), and the gate's chord e
 chosen indexes is at most 2.75 ps. Each table is written with its own template
 (``setup_rise_15x12`` and so on). Every age reuses the indexes, and D and CLK keep the kit's
 ``max_transition`` of 2.5074 ns, the index end.
+
+sg13g2_dfrbpq_1 has indexes of its own, chosen by the same method from its own lines
+(``twilight constraint-index --cells sg13g2_dfrbpq_1 --own``, reasons in
+reports/constraint_index_sg13g2_dfrbpq_1.md). They sit under its name in
+cells/constraint_index.toml, start and end at the same slews as the shared ones, and come to
+15 by 12, 15 by 13, 16 by 17 and 17 by 15 points (902 searches an age). Its templates carry the
+cell's name (``sg13g2_dfrbpq_1_setup_rise_15x12``), so that two cells of one library never give
+one template name two indexes.
 
 ``twilight checks constraint-gate`` holds each library to direct runs. At five fixed points
 between the points of each table's own index (the middle of the first, a middle and the last

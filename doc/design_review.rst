@@ -45,8 +45,8 @@ First review of the plan
    * - R6
      - Clear arcs get faster with age, so "every aged arc at least as slow as fresh" fails.
      - serious
-     - The check stays; each faster entry is named in ``signoff/pending`` with both values. The clear arcs themselves are not built yet.
-     - ``tests/test_checks.py`` (faster entries, both orders); ``make checks`` in CI
+     - The check stays. A clear arc with any entry faster than fresh, main or twin, is left out of both libraries of that age by one verdict from the records, and stands in ``signoff/pending`` with its worst entry; doc/ageing_model.rst gives the cause from knock-out runs. Any other faster entry is named in ``signoff/pending`` with both values.
+     - ``tests/test_library.py`` (verdict just past the limit, main and twin, worst of two in both orders), ``tests/test_checks.py`` (listed absences), fault ``clear_verdict_main_only``; ``make lib`` (aged-vs-fresh, sta-pair)
    * - R7
      - A 4 by 4 constraint table misses 3 ps between points.
      - serious
@@ -593,8 +593,8 @@ specification and the plan only (C6 to C13).
    * - C11
      - Templates named by table and size (``hold_rise_15x19``) can collide when cells with indexes of their own are merged into one library.
      - minor
-     - Open. Every flip-flop of a library shares the indexes today, and each table carries its index inline. It waits for sg13g2_dfrbpq_1, whose D gets an index of its own; its template names must then carry the cell.
-     - ``signoff/pending`` (``twilight:build:sg13g2_dfrbpq_1``)
+     - sg13g2_dfrbpq_1 has an index of its own, and its template names carry the cell (``sg13g2_dfrbpq_1_setup_rise_15x12``); the shared templates keep their names.
+     - ``tests/test_library.py::test_own_constraint_index_names_its_templates_after_the_cell``, ``tests/test_constraint.py`` (own index read and written)
    * - C12
      - Tables on different indexes err by different amounts and signs at the same slews, and nothing reports the sign or checks hold in STA against our own interpolation.
      - minor
@@ -693,3 +693,56 @@ Six-cell projection, in ngspice CPU seconds, from the after column. The delay ta
      - 31,431
      -
      - 133,660 (37.1 core-hours; 5.2 h wall on 8 cores, 20.6 h on 2)
+
+Review of sg13g2_dfrbpq_1 and the clear arcs
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - A clear arc has no ``when``, so sign-off simulates its slowest side state; the clock level moves RESET_B to Q of sg13g2_dfrbp_1 by 137 ps (2.507 ns, 1 fF, fresh), so a table from one clock level can be 20 percent fast.
+     - serious
+     - Each run takes both clock levels; the main table keeps the slower, the twin the faster.
+     - ``tests/test_clear.py`` (both orders), ``tests/test_clear_arc.py`` (four states in a deck written apart)
+   * - K2
+     - D is held at 1 in our runs. Its level moved no delay by more than 0.3 ps at the one point where all four states were run; elsewhere it was not run.
+     - minor
+     - Open; the second simulation runs all four states at 2.507 ns and 1 fF fresh and at five years, and sign-off's arcs check takes its own slowest state at the points it samples.
+     - ``tests/test_clear_arc.py``, ``make signoff``
+   * - K3
+     - At the end of a slow RESET_B ramp ngspice cut its step below the printed resolution and wrote one time many times over; the waveform reader refused the file, and the first ``make lib`` of the clear arcs stopped on four fresh jobs.
+     - serious
+     - The reader keeps the last sample written at a time, and still refuses a time that goes back or a file of one time.
+     - ``tests/test_waveform.py`` (the written shape, and a file of one time)
+   * - K4
+     - Main and twin of an age hold different groups where the verdict is taken apart for each; OpenSTA then prints Warning 1111 and a minimum delay comes from the main table.
+     - serious
+     - One verdict from the records, read by both library builds; ``twilight checks sta-pair`` reads each pair and fails on any message.
+     - ``tests/test_library.py`` (both builds), ``tests/test_checks.py`` (a twin without a group of its main fails), ``make lib``, ``make checks``
+   * - K5
+     - A small hand-written library pair without an ff group gave no Warning 1111 in OpenSTA for a missing clear group, in either order, so a test on it would pass a broken pair.
+     - minor
+     - The pair test cuts the timing of Q_N out of the committed window library, where OpenSTA warns.
+     - ``tests/test_checks.py::test_twin_without_a_group_of_its_main_library_fails_in_opensta``
+   * - K6
+     - A job key hashed the files that only gather finished results into records, so a change there ran every job again without a changed result.
+     - minor
+     - ``records.py`` and the package's ``__init__.py`` are left out of the key; everything that writes decks or reads waveforms stays in.
+     - ``twilight/characterise/jobs.py`` (``GATHERING``), ``tests/test_resume.py``
+   * - K7
+     - A one-output cell has no other output to load; its twin differs from its main table only by the fastest captured edge and clock level.
+     - minor
+     - The output-loading report says so for sg13g2_dfrbpq_1 rather than leaving it out silently.
+     - ``reports/output_loading.md``
+   * - K8
+     - Taking the largest delay and the largest transition of the side states apart pairs the clock-high delay of RESET_B to Q with the clock-low transition (17.6 against 15.2 ps at 2.507 ns and 1 fF, fresh), 16 percent off the state sign-off runs.
+     - serious
+     - The main table takes delay and transition from the one side state whose delay is slowest; the twin keeps the least of each.
+     - ``tests/test_clear.py::test_main_takes_the_transition_of_its_slowest_side_state`` (both orders)

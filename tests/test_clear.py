@@ -102,3 +102,17 @@ def test_outcome_without_a_slew_fails(setup):
     made.clear = {}
     with pytest.raises(characterise.CharacteriseError, match="no clear arcs at slew 0"):
         characterise.clear_arcs_of(made, setup)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_main_takes_the_transition_of_its_slowest_side_state(setup, order):
+    # the clock-high edge is slower but sharper, as on sg13g2_dfrbp_1 at 2.507 ns
+    edges = [("open", "CLK=1 D=1", 7.4e-10, 1.5e-11), ("open", "CLK=0 D=1", 6.0e-10, 1.8e-11)]
+    if order == "reversed":
+        edges.reverse()
+    made = characterise.Outcome("sg13g2_dfrbpq_1", "tt")
+    made.clear[0] = {("Q", "fall"): {0: edges}}
+    [main] = characterise.clear_arcs_of(made, setup)
+    [twin] = characterise.clear_arcs_of(made, setup, fastest=True)
+    assert main["tables"] == {"cell_fall": [[7.4e-10]], "fall_transition": [[1.5e-11]]}
+    assert twin["tables"] == {"cell_fall": [[6.0e-10]], "fall_transition": [[1.5e-11]]}

@@ -483,8 +483,9 @@ def test_release_index_fails_the_committed_window_samples():
     assert len(samples) == 2
     for path in samples:
         partial, count = library.partial_tables(path)
-        # every table (clock arcs, clear arcs, setup and hold), each with both its axes cut
-        assert count == 16 and len({where for where, _, _, _ in partial}) == count and len(partial) == 2 * count, path
+        # every table, each with both its axes cut: clock arcs, clear arcs and setup and hold
+        # fresh; at five years the clear arcs are left out as faster than fresh (signoff/pending)
+        assert count == (12 if "aged_5y" in path.name else 16) and len({where for where, _, _, _ in partial}) == count and len(partial) == 2 * count, path
 
 
 @pytest.mark.parametrize("case, pattern", [

@@ -53,8 +53,9 @@ def tables_of(outcome, setup, fastest=False):
 
 
 def clear_arcs_of(outcome, setup, fastest=False):
-    """The clear arc of each output: the main library takes the slowest side state with the
-    other output unloaded, the fastest twin the fastest of every side and other-output state.
+    """The clear arc of each output: the main library takes the delay and transition of the
+    slowest side state with the other output unloaded, the fastest twin the least delay and
+    the least transition of every side and other-output state.
     Q falls as the clear pin falls (positive_unate), Q_N rises (negative_unate)."""
     cell = cells.get(outcome.cell)
     if not has_clear(cell):
@@ -78,10 +79,12 @@ def clear_arcs_of(outcome, setup, fastest=False):
                     state, side = sorted(missing)[0]
                     raise CharacteriseError(f"{outcome.cell} {outcome.corner} {pin} to {output} {kind} [{i},{j}]: "
                                             f"no run with the other output {state} at {side}")
-                kept = edges if fastest else [e for e in edges if e[0] == OPEN]
-                pick = min if fastest else max
-                delays[i][j] = pick(d for _, _, d, _ in kept)
-                slews[i][j] = pick(t for _, _, _, t in kept)
+                if fastest:
+                    delays[i][j] = min(d for _, _, d, _ in edges)
+                    slews[i][j] = min(t for _, _, _, t in edges)
+                else:
+                    # the transition of the slowest side state, which sign-off runs, not the largest
+                    _, _, delays[i][j], slews[i][j] = max((e for e in edges if e[0] == OPEN), key=lambda e: e[2])
         arcs.append({"pin": output, "related_pin": pin, "timing_type": "clear",
                      "timing_sense": "negative_unate" if inverted else "positive_unate",
                      "tables": {f"cell_{kind}": delays, f"{kind}_transition": slews}})

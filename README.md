@@ -69,9 +69,11 @@ tables that `twilight age` reads, and `make reports` rebuilds them.
 | `twilight checks step-error` | reports/step_error.md: our time step against a 1 ps step, with the hash of its inputs; with `--if-changed` (as in `make lib`) it runs only when that hash or a pass is missing |
 
 `twilight constraint-index` (`make index`, outside `make lib`) chooses the index of each
-constraint table (setup and hold, D rising and falling) into cells/constraint_index.toml and reports/constraint_index.md. The other checks
-(`aged-vs-fresh`, `fastest-twin`, `yosys-map`, `pending`) read libraries and print their
-verdicts. The Liberty toolkit (`twilight liberty check`, `subset`, `merge`, `scale`) reads any
+constraint table (setup and hold, D rising and falling) into cells/constraint_index.toml and
+reports/constraint_index.md; with `--own` it chooses one cell's own index, written under the
+cell's name (sg13g2_dfrbpq_1, reports/constraint_index_sg13g2_dfrbpq_1.md). The other checks
+(`aged-vs-fresh`, `fastest-twin`, `sta-pair`, `yosys-map`, `pending`) read libraries and print their
+verdicts; `make lib` runs the first three on every library it wrote. The Liberty toolkit (`twilight liberty check`, `subset`, `merge`, `scale`) reads any
 Liberty file and writes a new one whose first line names the command (doc/liberty.rst).
 `twilight VERB --help` lists every option.
 
@@ -95,7 +97,15 @@ output unloaded, the common use of Q_N. The fastest twin in build/lib/CORNER/fas
 entry the fastest of the other output unloaded, at the table load and at the largest table load,
 for minimum delays in hold checks (OpenSTA `read_liberty -min`). Setup and hold of D follow the
 ageing paper's definitions (Section II.A), each table on its own index of
-cells/constraint_index.toml, which spans the kit's whole range, 18.6 ps to 2.507 ns. doc/characterisation.rst gives the
+cells/constraint_index.toml, which spans the kit's whole range, 18.6 ps to 2.507 ns.
+
+RESET_B to Q and Q_N are clear arcs, with the slower clock level in the main library and the
+faster in the twin. An aged clear arc with any entry faster than fresh is left out of both
+libraries of that age (main and twin), and stands in signoff/pending with its worst entry.
+Read main and twin of one age together, as `make lib` does with `twilight checks sta-pair`, and
+OpenSTA sees the same groups in both. A design read at several ages in one OpenSTA session
+meets the same warning, OpenSTA's Warning 1111, where one age has lost an arc that another
+holds. doc/characterisation.rst gives the
 conditions, and reports/end_of_life.md and doc/ageing_model.rst what the ages mean for a design.
 
 ## Tools the project needs
@@ -119,9 +129,9 @@ libs.ref/sg13g2_stdcell) under their own names, so no substitute is needed.
 
 | cell | kind | built |
 |---|---|---|
-| sg13g2_dfrbp_1 | flip-flop, rising, clear | clock to output, setup and hold of D, pin capacitance |
-| sg13g2_dfrbp_2 | flip-flop, rising, clear, 2x output | clock to output, setup and hold of D, pin capacitance |
-| sg13g2_dfrbpq_1 | flip-flop, rising, clear, Q only | not yet |
+| sg13g2_dfrbp_1 | flip-flop, rising, clear | clock to output, clear (RESET_B to Q and Q_N), setup and hold of D, pin capacitance |
+| sg13g2_dfrbp_2 | flip-flop, rising, clear, 2x output | clock to output, clear, setup and hold of D, pin capacitance |
+| sg13g2_dfrbpq_1 | flip-flop, rising, clear, Q only | clock to Q, clear, setup and hold of D on its own index, pin capacitance |
 | sg13g2_sdfbbp_1 | scan flip-flop, clear and set | not yet |
 | sg13g2_dlhq_1 | latch, transparent high | not yet |
 | sg13g2_dllrq_1 | latch, transparent low, clear | not yet |

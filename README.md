@@ -90,7 +90,7 @@ every job run again.
 | tt | yes | fresh |
 | aged_1y | yes | every built cell works |
 | aged_5y | yes | every built cell works |
-| aged_10y | no | sg13g2_dfrbp_1 and sg13g2_dfrbp_2 stop holding a stored 1 at 6.56 years |
+| aged_10y | no | sg13g2_dfrbp_1 and sg13g2_dfrbp_2 stop holding a stored 1 at 6.56 years, sg13g2_dfrbpq_1 at 6.75 years |
 
 Each delay and transition entry has the measured output at the table load and every other
 output unloaded, the common use of Q_N. The fastest twin in build/lib/CORNER/fastest holds per

@@ -746,3 +746,54 @@ Review of sg13g2_dfrbpq_1 and the clear arcs
      - serious
      - The main table takes delay and transition from the one side state whose delay is slowest; the twin keeps the least of each.
      - ``tests/test_clear.py::test_main_takes_the_transition_of_its_slowest_side_state`` (both orders)
+
+ngspice CPU of three-cell ``make lib`` by stage, in s, from ``make lib JOBS=7`` at b2fcddc from an
+empty build/ (``reports/timing.md``), and the six-cell release projected from it. Each stage is
+scaled by what drives its work: the transients a slew of the clock arcs (95 for these three
+cells, 174 with the scan flip-flop and the two latches, whose D to Q arcs double their runs),
+the transients a slew of the clear and preset arcs (99, and 198 with the scan flip-flop's clear
+and preset and the latch's clear), the constrained pins (3, and 9 with D, SCD and SCE at both
+data values of the scan flip-flop and D of each latch) and the cells (3 and 6). The step check
+is left out, since it runs only when its inputs change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 24 26
+
+   * - Stage
+     - Three cells
+     - Driver
+     - Six cells
+   * - clock arcs (0, 1 and 5 years)
+     - 13,239
+     - transients, x 1.83
+     - 24,250
+   * - clear arcs (0, 1 and 5 years)
+     - 6127
+     - transients, x 2.0
+     - 12,250
+   * - setup and hold (0, 1 and 5 years)
+     - 22,008
+     - constrained pins, x 3
+     - 66,020
+   * - ten-year checks and capacitance
+     - 336
+     - cells, x 2
+     - 670
+   * - reference point
+     - 660
+     - constrained pins, x 3
+     - 1980
+   * - constraint gate
+     - 3437
+     - constrained pins, x 3
+     - 10,310
+   * - end of life
+     - 3396
+     - cells, x 2
+     - 6790
+   * - total, step check skipped
+     - 49,202
+     -
+     - 122,270 (34.0 core-hours; 4.2 h wall on 8 cores, 17.0 h on 2)
+

@@ -11,6 +11,9 @@ JOBS ?= $(shell nproc)
 
 # cells built so far, and the corners of the full library
 CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1
+# flip-flops that share the constraint indexes, and those with indexes of their own
+SHARED_INDEX_CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2
+OWN_INDEX_CELLS := sg13g2_dfrbpq_1
 AGES := 1 5 10
 CORNERS := tt $(foreach y,$(AGES),aged_$(y)y)
 
@@ -69,7 +72,9 @@ lib: $(VENV)/installed
 # constraint index of the flip-flops from the fresh and five-year cells, into cells/constraint_index.toml (outside CI)
 index: $(VENV)/installed
 	$(STAGE) netlists $(MAKE) --no-print-directory netlists NETLIST_CELLS="$(CELLS)" NETLIST_AGES=5
-	$(STAGE) constraint-index $(TWILIGHT) constraint-index --cells $(CELLS) --jobs $(JOBS)
+	$(STAGE) constraint-index $(TWILIGHT) constraint-index --cells $(SHARED_INDEX_CELLS) --jobs $(JOBS)
+	for cell in $(OWN_INDEX_CELLS); do \
+	  $(STAGE) constraint-index-$$cell $(TWILIGHT) constraint-index --cells $$cell --own --jobs $(JOBS) || exit 1; done
 
 netlists: $(VENV)/installed
 	for cell in $(NETLIST_CELLS); do for y in $(NETLIST_AGES); do \

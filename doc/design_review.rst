@@ -741,6 +741,11 @@ Review of sg13g2_dfrbpq_1 and the clear arcs
      - minor
      - The output-loading report says so for sg13g2_dfrbpq_1 rather than leaving it out silently.
      - ``reports/output_loading.md``
+   * - K9
+     - Every clear arc of the three cells has entries faster than fresh at one and at five years (worst 277 ps at five years, RESET_B to Q_N of sg13g2_dfrbp_1, 2.507 ns, 1 fF), so the aged libraries hold no clear arc at all and STA of an aged design does not time RESET_B to the outputs.
+     - serious
+     - None in the model: the knock-out runs put the cause on the TDDB resistor and shift of the RESET_B NMOS, which win the race against the master's pull-up at slow slews. The arcs stand in ``signoff/pending`` by cell, arc and age until they pass.
+     - ``make lib`` (aged-vs-fresh, sta-pair), reports/clear_knockout.md
    * - K8
      - Taking the largest delay and the largest transition of the side states apart pairs the clock-high delay of RESET_B to Q with the clock-low transition (17.6 against 15.2 ps at 2.507 ns and 1 fF, fresh), 16 percent off the state sign-off runs.
      - serious

@@ -468,6 +468,11 @@ A fresh review of the toolkit's plan, given the specification and the plan only.
      - minor
      - Scale converts template indices by their variables, and refuses an unknown variable.
      - ``tests/test_toolkit.py`` (one unit alone, both units); fault ``scale_load_axis_in_time``
+   * - K8
+     - A scaled library keeps its templates' indices in the old unit.
+     - minor
+     - Scale converts template indices by their variables, and refuses an unknown variable.
+     - ``tests/test_toolkit.py`` (one unit alone, both units); fault ``scale_load_axis_in_time``
    * - K9
      - A part that keeps the kit's ``default_wire_load`` without its wire-load groups names a group that is not there.
      - minor
@@ -751,6 +756,7 @@ Review of sg13g2_dfrbpq_1 and the clear arcs
      - serious
      - The main table takes delay and transition from the one side state whose delay is slowest; the twin keeps the least of each.
      - ``tests/test_clear.py::test_main_takes_the_transition_of_its_slowest_side_state`` (both orders)
+
 
 ngspice CPU of three-cell ``make lib`` by stage, in s, from ``make lib JOBS=7`` at b2fcddc from an
 empty build/ (``reports/timing.md``), and the six-cell release projected from it. Each stage is

@@ -711,52 +711,52 @@ Review of sg13g2_dfrbpq_1 and the clear arcs
      - Severity
      - Fix, or reason for none
      - Covered by
-   * - K1
+   * - A1
      - A clear arc has no ``when``, so sign-off simulates its slowest side state; the clock level moves RESET_B to Q of sg13g2_dfrbp_1 by 137 ps (2.507 ns, 1 fF, fresh), so a table from one clock level can be 20 percent fast.
      - serious
      - Each run takes both clock levels; the main table keeps the slower, the twin the faster.
      - ``tests/test_clear.py`` (both orders), ``tests/test_clear_arc.py`` (four states in a deck written apart)
-   * - K2
+   * - A2
      - D is held at 1 in our runs. Its level moved no delay by more than 0.3 ps at the one point where all four states were run; elsewhere it was not run.
      - minor
      - Open; the second simulation runs all four states at 2.507 ns and 1 fF fresh and at five years, and sign-off's arcs check takes its own slowest state at the points it samples.
      - ``tests/test_clear_arc.py``, ``make signoff``
-   * - K3
+   * - A3
      - At the end of a slow RESET_B ramp ngspice cut its step below the printed resolution and wrote one time many times over; the waveform reader refused the file, and the first ``make lib`` of the clear arcs stopped on four fresh jobs.
      - serious
      - The reader keeps the last sample written at a time, and still refuses a time that goes back or a file of one time.
      - ``tests/test_waveform.py`` (the written shape, and a file of one time)
-   * - K4
+   * - A4
      - Main and twin of an age hold different groups where the verdict is taken apart for each; OpenSTA then prints Warning 1111 and a minimum delay comes from the main table.
      - serious
      - One verdict from the records, read by both library builds; ``twilight checks sta-pair`` reads each pair and fails on any message.
      - ``tests/test_library.py`` (both builds), ``tests/test_checks.py`` (a twin without a group of its main fails), ``make lib``, ``make checks``
-   * - K5
+   * - A5
      - A small hand-written library pair without an ff group gave no Warning 1111 in OpenSTA for a missing clear group, in either order, so a test on it would pass a broken pair.
      - minor
      - The pair test cuts the timing of Q_N out of the committed window library, where OpenSTA warns.
      - ``tests/test_checks.py::test_twin_without_a_group_of_its_main_library_fails_in_opensta``
-   * - K6
+   * - A6
      - A job key hashed the files that only gather finished results into records, so a change there ran every job again without a changed result.
      - minor
      - ``records.py`` and the package's ``__init__.py`` are left out of the key; everything that writes decks or reads waveforms stays in.
      - ``twilight/characterise/jobs.py`` (``GATHERING``), ``tests/test_resume.py``
-   * - K7
+   * - A7
      - A one-output cell has no other output to load; its twin differs from its main table only by the fastest captured edge and clock level.
      - minor
      - The output-loading report says so for sg13g2_dfrbpq_1 rather than leaving it out silently.
      - ``reports/output_loading.md``
-   * - K9
-     - Every clear arc of the three cells has entries faster than fresh at one and at five years (worst 277 ps at five years, RESET_B to Q_N of sg13g2_dfrbp_1, 2.507 ns, 1 fF), so the aged libraries hold no clear arc at all and STA of an aged design does not time RESET_B to the outputs.
-     - serious
-     - None in the model: the knock-out runs put the cause on the TDDB resistor and shift of the RESET_B NMOS, which win the race against the master's pull-up at slow slews. The arcs stand in ``signoff/pending`` by cell, arc and age until they pass.
-     - ``make lib`` (aged-vs-fresh, sta-pair), reports/clear_knockout.md
-   * - K8
+   * - A8
      - Taking the largest delay and the largest transition of the side states apart pairs the clock-high delay of RESET_B to Q with the clock-low transition (17.6 against 15.2 ps at 2.507 ns and 1 fF, fresh), 16 percent off the state sign-off runs.
      - serious
      - The main table takes delay and transition from the one side state whose delay is slowest; the twin keeps the least of each.
      - ``tests/test_clear.py::test_main_takes_the_transition_of_its_slowest_side_state`` (both orders)
 
+   * - A9
+     - Every clear arc of the three cells has entries faster than fresh at one and at five years (worst 277 ps at five years, RESET_B to Q_N of sg13g2_dfrbp_1, 2.507 ns, 1 fF), so the aged libraries hold no clear arc at all and STA of an aged design does not time RESET_B to the outputs.
+     - serious
+     - None in the model: the knock-out runs put the cause on the TDDB resistor and shift of the RESET_B NMOS, which win the race against the master's pull-up at slow slews. The arcs stand in ``signoff/pending`` by cell, arc and age until they pass.
+     - ``make lib`` (aged-vs-fresh, sta-pair), reports/clear_knockout.md
 
 ngspice CPU of three-cell ``make lib`` by stage, in s, from ``make lib JOBS=7`` at b2fcddc from an
 empty build/ (``reports/timing.md``), and the six-cell release projected from it. Each stage is

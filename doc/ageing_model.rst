@@ -256,22 +256,20 @@ characterisation to it within 1 percent or 1 ps, whichever is larger. There the 
 of the clear job lie 1.19 ps (clock high) and at most 0.23 ps (clock low) above those of our deck, its
 fresh transitions within 0.04 ps, and every figure at five years within 0.01 ps.
 
-The cell clears Q along two paths. With CLK high the slave is open, and RESET_B must flip the
-master node net6 high through XP7 against the stack of XN5, XN6 and XN7 that holds it low, and
-the new level then passes the open slave to Q. With CLK low the slave holds, and RESET_B flips
-net2 through XP13 against XN12 and XN13, after which XN10 and XN11 pull net5 down. D sits
-behind the closed input gate and moves the delay by 0.4 ps at most in these runs. At 18.6 ps
-the CLK low path is the slower one (239.2 against 229.1 ps fresh), at 2.5074 ns the CLK high
-path is (741.3 against 605.3 ps).
+The two clock levels clear Q along different paths of the netlist. Read from the netlist, not
+from node waveforms: with CLK high the master node net6 must be pulled high through XP7 against
+the stack of XN5, XN6 and XN7, and with CLK low net2 through XP13 against XN12 and XN13. D moves
+the delay by 0.4 ps at most in these runs. At 18.6 ps the CLK low state is the slower one (239.2
+against 229.1 ps fresh), at 2.5074 ns the CLK high state is (741.3 against 605.3 ps).
 
-At a slow slew the delay is set by a race, not by the gates along the path. The ramp of the
-2.5074 ns slew lasts 4.18 ns, so XP7 turns on while XN7 still conducts, and net6 flips only
-once XP7 wins. Q crosses 50 percent with RESET_B at 0.39 V fresh and at 0.46 V at five years
-(from the delays and the ramp), so the aged cell flips earlier on the same ramp. XN7 has TSP = 1
-and gets both a 50 mV shift and a 49.9 kOhm resistor from RESET_B to its drain net8, the node
-between it and XN6. The RESET_B PMOS devices XP0, XP7 and XP13 sit with their gate at 1 for the
-whole mission and get neither. The pull-down of the race is therefore weakened and the pull-up
-is not. Taking parts out of the five-year netlist one at a time shows this:
+Q crosses 50 percent with RESET_B at 0.39 V fresh and at 0.46 V at five years (from the delays
+and the 4.18 ns ramp of the 2.5074 ns slew), so the aged cell switches earlier on the same
+ramp. XN7 has TSP = 1 and gets both a 50 mV shift and a 49.9 kOhm resistor from RESET_B to its
+drain net8. The RESET_B PMOS devices XP0, XP7 and XP13 sit with their gate at 1 for the whole
+mission and get neither. Taking parts out of the five-year netlist one at a time shows that
+XN7's parts carry most of the speed-up:
+
+Taking parts out of the five-year netlist one at a time shows this:
 
 ==============================================  ==============  ==================
 run at 2.5074 ns, RESET_B to Q                  delay (ps)      gap to fresh closed
@@ -287,22 +285,22 @@ only the RESET_B devices keep their parts       535.8           22 %
 XN8 shift set to zero                           433.6           -16 %
 ==============================================  ==============  ==================
 
-XN7 alone accounts for most of the gap, its resistor about twice as much as its shift. The
+XN7 alone accounts for most of the gap, its resistor about twice as much as its shift. Our reading is that XN7 holds net6 low against XP7 for part of the ramp, and that its aged parts let go earlier; the runs show the effect of the parts, not the node voltages. The
 resistors of XN1 and XN13 move the CLK high path by less than 0.3 ps. XN13 acts on the CLK low
 path in the same way, where its resistor removed gives 496.6 ps against 337.6 ps aged and 605.3
 ps fresh. The ordinary ageing of the path itself still slows it: without the shift of XN8,
-which pulls net4 down once net6 has flipped, the aged arc would be 43.0 ps faster still.
+the aged arc would be 43.0 ps faster still.
 
-At 18.6 ps the ramp is over in 31 ps, long before Q moves, so there is no race and the delay is
-the path through the aged gates. Here the arc is 15.2 ps slower at five years, as any arc
+At 18.6 ps the ramp is over in 31 ps, long before Q moves. Here the arc is 15.2 ps slower at five years, as any arc
 should be. The shifts slow it (every shift set to zero gives 229.1 ps, below fresh), chiefly
-those of XN10 and XN11, which pull net5 down, and of XP15 and XN16 between net5 and Q. The
+those of XN10, XN11, XP15 and XN16 (reports/clear_knockout.md ranks them). The
 resistors speed it by 14.5 ps (every resistor removed gives 268.9 ps), and the RESET_B devices
 alone give the fresh 239.2 ps. The crossover lies between 96.6 and 174 ps of RESET_B slew.
 
 For the libraries this means that an aged clear arc with any entry faster than fresh is left
 out of that age's libraries, from the main library and from the fastest twin alike, and is
 listed in ``signoff/pending`` under ``twilight:aged-vs-fresh:CELL/CORNER/RESET_B-PIN``. At five
-years both clear arcs of sg13g2_dfrbp_1 have such entries at 1 fF, so the five-year libraries
-hold no clear arc for it. A design read at several ages in one OpenSTA session meets Warning
+years both clear arcs of sg13g2_dfrbp_1 have such entries at 1 fF. In ``make lib`` at b2fcddc every
+clear arc of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 had such entries at one and at
+five years, so those libraries hold no clear arc. A design read at several ages in one OpenSTA session meets Warning
 1111 where an age has lost an arc.

@@ -100,14 +100,15 @@ output stays put fails the point. RESET_B is then released and the next side sta
 the same transient.
 
 An arc without a ``when`` condition stands for its slowest side state, which is also what
-sign-off simulates. The clock level matters and D does not. In a run of all four states on
-sg13g2_dfrbp_1 (2.507 ns, 1 fF) RESET_B to Q took 742.5 ps fresh with the clock high and
-605.2 ps with it low, and 476.6 and 337.6 ps at five years, while D moved no delay by more than
-0.3 ps. Each run therefore takes both clock levels with D at 1. The main library keeps the
+sign-off simulates. The clock level matters and D does not. In the runs of all four states of
+reports/clear_knockout.md (sg13g2_dfrbp_1, RESET_B to Q, 1 fF, at 2.507 ns and 18.6 ps, made by
+``scripts/clear_knockout.py`` at b2fcddc to 77b223b), RESET_B to Q at 2.507 ns took 741.3 ps fresh
+with the clock high and 605.0 ps with it low, and 476.6 and 337.6 ps at five years, while D
+moved no delay by more than 0.4 ps. Each run therefore takes both clock levels with D at 1. The main library keeps the
 delay and the transition of the slower clock level with the other output unloaded. The two
 levels must not be mixed there, because the slower one has the sharper edge (15.2 against
-17.6 ps of Q fall transition at that point), and sign-off compares the transition of the state
-it runs. The fastest twin takes the least delay and the least transition of both levels and all
+17.6 ps of Q fall transition at 2.507 ns, fresh, in the same report), and sign-off holds an arc to
+its slowest side state (``signoff help models``, arcs). The fastest twin takes the least delay and the least transition of both levels and all
 three other-output states, as for the clock arcs. tests/test_clear_arc.py runs
 all four states at that point in a deck written apart from ours and holds our entry to it.
 

@@ -712,12 +712,12 @@ Review of sg13g2_dfrbpq_1 and the clear arcs
      - Fix, or reason for none
      - Covered by
    * - A1
-     - A clear arc has no ``when``, so sign-off simulates its slowest side state; the clock level moves RESET_B to Q of sg13g2_dfrbp_1 by 137 ps (2.507 ns, 1 fF, fresh), so a table from one clock level can be 20 percent fast.
+     - A clear arc has no ``when``, so sign-off simulates its slowest side state; the clock level moves RESET_B to Q of sg13g2_dfrbp_1 by 136 ps (2.507 ns, 1 fF, fresh, reports/clear_knockout.md), so a table from one clock level can be 20 percent fast.
      - serious
      - Each run takes both clock levels; the main table keeps the slower, the twin the faster.
      - ``tests/test_clear.py`` (both orders), ``tests/test_clear_arc.py`` (four states in a deck written apart)
    * - A2
-     - D is held at 1 in our runs. Its level moved no delay by more than 0.3 ps at the one point where all four states were run; elsewhere it was not run.
+     - D is held at 1 in our runs. Its level moved no delay by more than 0.4 ps in the four-state runs of reports/clear_knockout.md (RESET_B slews 18.6 ps and 2.507 ns at 1 fF, fresh and at five years); at other points it was not run.
      - minor
      - Open; the second simulation runs all four states at 2.507 ns and 1 fF fresh and at five years, and sign-off's arcs check takes its own slowest state at the points it samples.
      - ``tests/test_clear_arc.py``, ``make signoff``

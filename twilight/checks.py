@@ -155,7 +155,8 @@ def run_aged_vs_fresh(args):
         mark = "listed" if key in listed else "NOT LISTED"
         wrong += key not in listed
         print(f"left out when aged ({mark}): {key}")
-    prefixes = tuple(arc_key(cell, corner_name, "", "")[:-1] for cell in args.cells)
+    # arc rows of these cells and this age: CELL/CORNER/RELATED-PIN, without a table
+    prefixes = tuple(f"twilight:aged-vs-fresh:{cell}/{corner_name}/" for cell in args.cells)
     for key in sorted(k for k in listed if k.startswith(prefixes) and k.count("/") == 2 and k not in gone):
         if args.window:
             print(f"listed, present in this window: {key}")

@@ -604,10 +604,10 @@ def release_axes():
     ("setup rise" and the like)."""
     setup = characterise.setup_from_header()
     axes = {"input_net_transition": setup.slews, "total_output_net_capacitance": setup.loads}
-    owners = [""] + [name for name in cells.load() if characterise.own_index(name)]
+    groups = characterise.index_groups()
     for number, variable in enumerate(characterise.AXES):
-        axes[variable] = {owner: {name: characterise.setup_from_header(cell=owner or None).grid(name)[number]
-                                  for name in characterise.TABLES} for owner in owners}
+        axes[variable] = {owner: {name: tables[name][number] for name in characterise.TABLES}
+                          for owner, tables in groups.items()}
     return axes
 
 

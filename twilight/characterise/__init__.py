@@ -12,11 +12,12 @@ records.
 from .capacitance import SETTLE, capacitance_job, resistors_on, side_states
 from .clear import SIDES, clear_edges, clear_job, clear_pin, clear_plan, side_name
 from .corners import (ADDED_LOADS, AXES, BUILD, CORNER, DECKS, INDEX_FILE, ROOT, TABLES, VDD, WINDOW_AXES,
-                      CharacteriseError, Corner, Setup, constraint_index, corner, own_index, read_window, section, setup_from_header,
+                      CharacteriseError, Corner, Setup, constraint_index, corner, index_groups, load_toml, read_window, section, setup_from_header,
                       tree, windowed, with_tables)
 from .decks import (RETRIES, STEP_LIMITS, alter_block, clear_pins, level_lines, load_lines, max_step, ports, pwl,
                     ramp_points, render, run_with_retry, source_name)
-from .delay import EQUAL, LARGEST, OPEN, OTHER_STATES, clock_to_output_job, delay_plan, half_period, output_loads
+from .delay import (EQUAL, LARGEST, OPEN, OTHER_STATES, clock_to_output_job, delay_plan, half_period, output_loads,
+                    run_loads)
 from .jobs import (DECK_FILES, MEASUREMENT_MODULES, RESULT_FILE, ROW, Outcome, characterise, check_netlists,
                    check_request, decode, encode, fresh_seeds, has_clear, has_constraints, head_of, job_folder, job_key, jobs_for,
                    measurement_code, run_job, save_result, setup_of, sha256, sources, stored_result, take_sources)

@@ -11,14 +11,15 @@ import re
 import time
 
 from .. import waveform
-from ..waveform import Edge, NotWorking
+from ..waveform import Edge
 from .corners import VDD, CharacteriseError
-from .decks import alter_block, level_lines, load_lines, ports, ramp_points, render, run_with_retry, source_name
-from .delay import half_period, output_loads
+from .decks import ramp_points
+from .delay import half_period, run_loads
 
-# (clock, data) while the clear pin falls. The data level moved no delay by more than 0.3 ps
-# in a run of all four states (sg13g2_dfrbp_1, 2.507 ns, 1 fF, fresh and at five years), while
-# the clock level moved it by 137 ps, so each run takes the two clock levels with data at 1.
+# (clock, data) while the clear pin falls. In the four-state runs of reports/clear_knockout.md
+# (sg13g2_dfrbp_1, 18.6 ps and 2.507 ns, 1 fF, fresh and at five years) the data level moved no
+# delay by more than 0.4 ps and the clock level moved it by up to 136 ps, so each run takes the
+# two clock levels with data at 1.
 SIDES = ((1, 1), (0, 1))
 SETTLE_SIDE = 0.3e-9      # after the side pins move, before the clear ramp starts
 RECOVER = 0.5e-9          # clear released to the next capturing edge
@@ -97,45 +98,20 @@ def clear_job(cell, subckt, corner, setup, slew_index, folder, step=None):
     as (other-output state, side state, delay, transition)."""
     pin = clear_pin(cell)
     slew = setup.slews[slew_index]
-    largest = max(setup.loads)
-    plans = []
-    for j, load in enumerate(setup.loads):
-        for k, (loads, measured) in enumerate(output_loads(cell, load, largest)):
-            sources, edges, stop, settle_from = clear_plan(cell, setup, slew, max(loads.values()))
-            plans.append((j, f"load{j}_{k}.txt", sources, loads, measured, stop, edges, settle_from))
-    vectors = [f"v({pin})"] + [f"v({out})" for out in cell.outputs]
-    driven = plans[0][2]
-    stimulus = "\n".join(f"{source_name(name)} {name} 0 PWL(0 0 1 0)" for name in driven)
-
-    def deck(attempt):
-        runs = [alter_block(sources, loads, stop, name, vectors, attempt, setup.loads[j], step)
-                for j, name, sources, loads, _, stop, _, _ in plans]
-        return render("clear.sp", cell=cell.name, corner=corner.name, pin=pin, slew_ps=f"{slew * 1e12:.4g}",
-                      netlist=corner.netlist(cell.name), vdd=VDD, levels=level_lines(cell, skip=driven),
-                      stimulus=stimulus, ports=ports(subckt), loads=load_lines(cell), runs="\n\n".join(runs),
-                      count=len(runs))
-
     started = time.time()
-    result, folder, attempt = run_with_retry(deck, folder)
-    if result.one("runs") != len(plans):
-        raise CharacteriseError(f"{folder}: deck reported {result.one('runs')} runs, expected {len(plans)}")
-
+    checked, result, attempt = run_loads(cell, subckt, corner, setup, lambda load: clear_plan(cell, setup, slew, load),
+                                         "clear.sp", pin, folder, step, pin=pin, slew_ps=f"{slew * 1e12:.4g}")
     tables = {}
-    for j, name, _, loads, measured, _, edges, settle_from in plans:
-        wave = waveform.read(folder / name)
-        try:
-            waveform.check_function(wave, edges, VDD, settle_from)
-        except NotWorking as error:
-            raise NotWorking(f"{folder}/{name}: {error}") from None
+    for j, measured, edges, wave in checked:
         for output in measured:
             mine = [edge for edge in clear_edges(edges) if edge.output == output]
             if len(mine) != len(SIDES):
-                raise CharacteriseError(f"{folder}/{name}: {len(mine)} clear edges of {output}, expected {len(SIDES)}")
+                raise CharacteriseError(f"{folder}: {len(mine)} clear edges of {output}, expected {len(SIDES)}")
             for edge, side in zip(mine, SIDES):
                 delay, transition = waveform.delay_and_slew(wave, pin, edge, VDD, setup.thresholds)
                 kind = "rise" if edge.direction > 0 else "fall"
                 for state in measured[output]:
                     tables.setdefault((output, kind), {}).setdefault(j, []).append(
                         (state, side_name(cell, side), delay, transition))
-    return {"tables": tables, "seconds": time.time() - started, "cpu": result.cpu_seconds, "transients": len(plans),
+    return {"tables": tables, "seconds": time.time() - started, "cpu": result.cpu_seconds, "transients": len(checked),
             "retries": attempt}

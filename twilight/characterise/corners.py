@@ -122,20 +122,24 @@ def read_tables(path, group, where):
     return found
 
 
-def constraint_index(path=None, cell=None):
-    """{"setup rise": [D slews, clock slews], ...} in seconds, each table's own index from the
-    file `twilight constraint-index` writes: the shared indexes, or the cell's own where the
-    file has a group under its name. Every index of the file must start at the same fastest
-    and end at the same slowest slew on each axis, so that the first row and the pins'
-    max_transition are shared."""
-    path = Path(path or INDEX_FILE)
+def load_toml(path, missing):
+    """A TOML file as a dict; missing says what to run when the file is not there."""
     try:
         with open(path, "rb") as handle:
-            table = tomllib.load(handle)
+            return tomllib.load(handle)
     except FileNotFoundError:
-        raise CharacteriseError(f"constraint index missing: {path} (run `twilight constraint-index`)") from None
+        raise CharacteriseError(missing) from None
     except tomllib.TOMLDecodeError as error:
         raise CharacteriseError(f"{path}: {error}") from None
+
+
+def index_groups(path=None):
+    """{"": the shared indexes, cell: that cell's own, ...} of the file `twilight
+    constraint-index` writes, each {"setup rise": [D slews, clock slews], ...} in seconds.
+    Every index of the file must start at the same fastest and end at the same slowest slew on
+    each axis, so that the first row and the pins' max_transition are shared."""
+    path = Path(path or INDEX_FILE)
+    table = load_toml(path, f"constraint index missing: {path} (run `twilight constraint-index`)")
     shared = {key: value for key, value in table.items() if key in [section(name) for name in TABLES]}
     own = {key: value for key, value in table.items() if key not in shared}
     groups = {"": read_tables(path, shared, "")}
@@ -148,17 +152,14 @@ def constraint_index(path=None, cell=None):
         if len(ends) != 1:
             raise CharacteriseError(f"{path}: {key} must start and end at the same slews in every table, got "
                                     + ", ".join(f"{a * 1e12:g} to {b * 1e12:g} ps" for a, b in sorted(ends)))
+    return groups
+
+
+def constraint_index(path=None, cell=None):
+    """The indexes a cell takes: its own where the file has a group under its name, else the
+    shared ones."""
+    groups = index_groups(path)
     return groups.get(cell or "", groups[""])
-
-
-def own_index(cell, path=None):
-    """True where the index file holds a group of the cell's own."""
-    path = Path(path or INDEX_FILE)
-    try:
-        with open(path, "rb") as handle:
-            return cell in tomllib.load(handle)
-    except (FileNotFoundError, tomllib.TOMLDecodeError):
-        return False
 
 
 def tree(window=""):
@@ -173,13 +174,7 @@ def read_window(window):
     name = path.stem
     if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
         raise CharacteriseError(f"{path}: a window's name must be a lower-case word such as ci_window")
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise CharacteriseError(f"window missing: {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{path}: {error}") from None
+    table = load_toml(path, f"window missing: {path}")
     if sorted(table) != sorted(WINDOW_AXES):
         raise CharacteriseError(f"{path}: expected the ranges {', '.join(WINDOW_AXES)}, got {', '.join(table)}")
     ranges = {}
@@ -233,7 +228,8 @@ def setup_from_header(path=None, index=None, constraints=True, window=None, cell
         loads=[c * header.capacitive_load_unit for c in sorted(header.load_index + ADDED_LOADS)],
     )
     if constraints:
-        setup = with_tables(setup, constraint_index(index, cell))
-        if cell and own_index(cell, index):
+        groups = index_groups(index)
+        setup = with_tables(setup, groups.get(cell or "", groups[""]))
+        if cell in groups:
             setup = replace(setup, owner=cell)
     return windowed(setup, window) if window else setup

@@ -88,6 +88,44 @@ def output_loads(cell, load, largest):
     return runs
 
 
+def run_loads(cell, subckt, corner, setup, plan, template, trigger, folder, step=None, options="", **fields):
+    """One deck of a slew over the loads, each load with its other-output runs, as the clock
+    arcs and the clear arcs run it: plan(load) gives the sources, edges, stop and settle start
+    of a run. Returns the (load index, measured states, edges, waveform) of every run after
+    its function check, the ngspice result and the retries it took."""
+    largest = max(setup.loads)
+    plans = []
+    for j, load in enumerate(setup.loads):
+        for k, (loads, measured) in enumerate(output_loads(cell, load, largest)):
+            sources, edges, stop, settle_from = plan(max(loads.values()))
+            plans.append((j, f"load{j}_{k}.txt", sources, loads, measured, stop, edges, settle_from))
+    vectors = [f"v({trigger})"] + [f"v({out})" for out in cell.outputs]
+    driven = plans[0][2]
+    stimulus = "\n".join(f"{source_name(pin)} {pin} 0 PWL(0 0 1 0)" for pin in driven)
+
+    def deck(attempt):
+        runs = [alter_block(sources, loads, stop, name, vectors, attempt, setup.loads[j], step)
+                for j, name, sources, loads, _, stop, _, _ in plans]
+        return render(template, cell=cell.name, corner=corner.name, netlist=corner.netlist(cell.name), vdd=VDD,
+                      levels=level_lines(cell, skip=driven), stimulus=stimulus,
+                      ports=ports(subckt), loads=load_lines(cell), runs="\n\n".join([options] * bool(options) + runs),
+                      count=len(runs), **fields)
+
+    result, folder, attempt = run_with_retry(deck, folder)
+    if result.one("runs") != len(plans):
+        raise CharacteriseError(f"{folder}: deck reported {result.one('runs')} runs, expected {len(plans)}")
+
+    checked = []
+    for j, name, _, _, measured, _, edges, settle_from in plans:
+        wave = waveform.read(folder / name)
+        try:
+            waveform.check_function(wave, edges, VDD, settle_from)
+        except NotWorking as error:
+            raise NotWorking(f"{folder}/{name}: {error}") from None
+        checked.append((j, measured, edges, wave))
+    return checked, result, attempt
+
+
 def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder, half=None, step=None, options=""):
     """Delay and slew tables of one clock slew over the loads, each edge as (other-output
     state, delay, slew). half and step fix the clock phase and the maximum time step, for
@@ -95,37 +133,12 @@ def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder, half=No
     clock phase follows the largest load of the run, so that an output at the largest load
     settles too."""
     slew = setup.slews[slew_index]
-    largest = max(setup.loads)
-    plans = []
-    for j, load in enumerate(setup.loads):
-        for k, (loads, measured) in enumerate(output_loads(cell, load, largest)):
-            sources, edges, stop, settle_from = delay_plan(cell, setup, slew, max(loads.values()), half)
-            plans.append((j, f"load{j}_{k}.txt", sources, loads, measured, stop, edges, settle_from))
-    vectors = [f"v({cell.clock})"] + [f"v({out})" for out in cell.outputs]
-    driven = plans[0][2]
-    stimulus = "\n".join(f"{source_name(pin)} {pin} 0 PWL(0 0 1 0)" for pin in driven)
-
-    def deck(attempt):
-        runs = [alter_block(sources, loads, stop, name, vectors, attempt, setup.loads[j], step)
-                for j, name, sources, loads, _, stop, _, _ in plans]
-        return render("delay.sp", cell=cell.name, corner=corner.name, slew_ps=f"{slew * 1e12:.4g}",
-                      netlist=corner.netlist(cell.name), vdd=VDD,
-                      levels=level_lines(cell, skip=driven), stimulus=stimulus,
-                      ports=ports(subckt), loads=load_lines(cell), runs="\n\n".join([options] * bool(options) + runs),
-                      count=len(runs))
-
     started = time.time()
-    result, folder, attempt = run_with_retry(deck, folder)
-    if result.one("runs") != len(plans):
-        raise CharacteriseError(f"{folder}: deck reported {result.one('runs')} runs, expected {len(plans)}")
-
+    checked, result, attempt = run_loads(cell, subckt, corner, setup,
+                                         lambda load: delay_plan(cell, setup, slew, load, half), "delay.sp",
+                                         cell.clock, folder, step, options, slew_ps=f"{slew * 1e12:.4g}")
     tables = {}
-    for j, name, _, loads, measured, _, edges, settle_from in plans:
-        wave = waveform.read(folder / name)
-        try:
-            waveform.check_function(wave, edges, VDD, settle_from)
-        except NotWorking as error:
-            raise NotWorking(f"{folder}/{name}: {error}") from None
+    for j, measured, edges, wave in checked:
         for edge in edges:
             if edge.output not in measured:
                 continue
@@ -133,7 +146,5 @@ def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder, half=No
             kind = "rise" if edge.direction > 0 else "fall"
             for state in measured[edge.output]:
                 tables.setdefault((edge.output, kind), {}).setdefault(j, []).append((state, delay, transition))
-    return {"tables": tables, "seconds": time.time() - started, "cpu": result.cpu_seconds, "transients": len(plans),
+    return {"tables": tables, "seconds": time.time() - started, "cpu": result.cpu_seconds, "transients": len(checked),
             "retries": attempt}
-
-

@@ -105,7 +105,8 @@ libraries of that age (main and twin), and stands in signoff/pending with its wo
 Read main and twin of one age together, as `make lib` does with `twilight checks sta-pair`, and
 OpenSTA sees the same groups in both. A design read at several ages in one OpenSTA session
 meets the same warning, OpenSTA's Warning 1111, where one age has lost an arc that another
-holds. doc/characterisation.rst gives the
+holds: reading the fresh and five-year libraries of `make lib` at b2fcddc as two corners
+(`define_corners fresh aged`, `read_liberty -corner`) prints it for RESET_B to Q of every cell. doc/characterisation.rst gives the
 conditions, and reports/end_of_life.md and doc/ageing_model.rst what the ages mean for a design.
 
 ## Tools the project needs

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from twilight import ageing, cells, characterise, library
+from twilight import ageing, cells, characterise, library, release_index, verdict
 from twilight.library import LibraryError
 
 CASES = Path(__file__).parent / "cases"
@@ -460,29 +460,29 @@ def axes_of(setup, clock_slews=None):
 def test_release_index_passes_whole_tables_and_names_each_partial_one(build, setup):
     written(build, setup)
     path, _ = library.build("tt", [CELL])
-    partial, count = library.partial_tables(path, axes_of(setup))
+    partial, count = release_index.partial_tables(path, axes_of(setup))
     # four tables a clock arc, two a clear arc and two a constraint group; templates are not tables
     assert count == 2 * 4 + 2 * 2 + 2 * 2 and not partial
     # the same library against a release index one clock slew longer
     longer = axes_of(setup, clock_slews=setup.clock_slews + [3000e-12])
-    partial, _ = library.partial_tables(path, longer)
+    partial, _ = release_index.partial_tables(path, longer)
     assert len(partial) == 4 and {variable for _, variable, _, _ in partial} == {"related_pin_transition"}
     # and against a release whose setup fall takes the 100 ps D slew as well
     wider = axes_of(setup)
     wider["constrained_pin_transition"][""]["setup fall"] = setup.d_slews
-    partial, _ = library.partial_tables(path, wider)
+    partial, _ = release_index.partial_tables(path, wider)
     assert [(where.split(": ")[-1], variable) for where, variable, _, _ in partial] == [
         ("fall_constraint (setup_fall_2x2)", "constrained_pin_transition")]
     # and against one whose last load differs by more than the rounding of the written numbers
     moved = dict(axes_of(setup), total_output_net_capacitance=setup.loads[:-1] + [setup.loads[-1] * 1.001])
-    assert len(library.partial_tables(path, moved)[0]) == 12
+    assert len(release_index.partial_tables(path, moved)[0]) == 12
 
 
 def test_release_index_fails_the_committed_window_samples():
     samples = sorted((Path(__file__).parent.parent / "libs").glob("*_ci_window.lib"))
     assert len(samples) == 2
     for path in samples:
-        partial, count = library.partial_tables(path)
+        partial, count = release_index.partial_tables(path)
         # every table, each with both its axes cut: clock arcs, clear arcs and setup and hold
         # fresh; at five years the clear arcs are left out as faster than fresh (signoff/pending)
         assert count == (12 if "aged_5y" in path.name else 16) and len({where for where, _, _, _ in partial}) == count and len(partial) == 2 * count, path
@@ -495,23 +495,23 @@ def test_release_index_fails_the_committed_window_samples():
 ])
 def test_release_index_fails_on_a_file_it_cannot_read(case, pattern):
     with pytest.raises(LibraryError, match=pattern):
-        library.partial_tables(CASES / case)
+        release_index.partial_tables(CASES / case)
 
 
 def test_release_index_fails_on_a_library_without_tables(tmp_path):
     path = tmp_path / "empty.lib"
     path.write_text('library (empty) {\n  time_unit : "1ns" ;\n  capacitive_load_unit (1, pf) ;\n}\n')
     with pytest.raises(LibraryError, match="no table to check"):
-        library.partial_tables(path, {})
+        release_index.partial_tables(path, {})
 
 
 def test_release_index_command_fails_on_a_partial_table(build, setup, capsys, monkeypatch):
     written(build, setup)
     path, _ = library.build("tt", [CELL])
-    monkeypatch.setattr(library, "release_axes", lambda: axes_of(setup))
-    assert library.run_release_index(type("Args", (), {"libs": [path]})) == 0
-    monkeypatch.setattr(library, "release_axes", lambda: dict(axes_of(setup), input_net_transition=setup.slews[:1]))
-    assert library.run_release_index(type("Args", (), {"libs": [path]})) == 1
+    monkeypatch.setattr(release_index, "release_axes", lambda: axes_of(setup))
+    assert release_index.run_release_index(type("Args", (), {"libs": [path]})) == 0
+    monkeypatch.setattr(release_index, "release_axes", lambda: dict(axes_of(setup), input_net_transition=setup.slews[:1]))
+    assert release_index.run_release_index(type("Args", (), {"libs": [path]})) == 1
     assert "input_net_transition runs 2 points from 18.6 to" in capsys.readouterr().out
 
 
@@ -547,16 +547,16 @@ def test_aged_clear_arc_faster_than_fresh_leaves_main_and_twin(build, setup, key
     aged = written(build, setup, corner="aged_5y")
     change(aged, lambda r: clear_arc(r, key, "Q")["tables"]["cell_fall"][1].__setitem__(
         2, clear_arc(r, key, "Q")["tables"]["cell_fall"][1][2] + delta))
-    verdict = library.faster_clear_arcs("aged_5y", [CELL])
+    found = verdict.faster_clear_arcs("aged_5y", [CELL])
     expected = ["CLK"] if left_out else ["CLK", "RESET_B"]
     for fastest in (False, True):
         path = library.build("aged_5y", [CELL], fastest=fastest)[0]
         assert timing_groups(path, "Q") == expected
         assert timing_groups(path, "Q_N") == ["CLK", "RESET_B"]
     if not left_out:
-        assert verdict == {}
+        assert found == {}
         return
-    miss = verdict[CELL][("RESET_B", "Q")]
+    miss = found[CELL][("RESET_B", "Q")]
     assert miss.count == 1 and miss.index == (1, 2)
     assert miss.table == "cell_fall" + (" (fastest)" if key == "arcs_fastest" else "")
     assert miss.fresh - miss.aged == pytest.approx(1e-15)
@@ -572,7 +572,7 @@ def test_verdict_names_the_worst_of_unequal_faster_entries(build, setup, order):
         rows[0][0] -= order[0]
         rows[1][1] -= order[1]
     change(aged, edit)
-    miss = library.faster_clear_arcs("aged_5y", [CELL])[CELL][("RESET_B", "Q_N")]
+    miss = verdict.faster_clear_arcs("aged_5y", [CELL])[CELL][("RESET_B", "Q_N")]
     assert miss.count == 2 and miss.table == "cell_rise"
     assert miss.index == ((0, 0) if order[0] > order[1] else (1, 1))
     assert miss.fresh - miss.aged == pytest.approx(3e-13)

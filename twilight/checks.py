@@ -7,7 +7,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, end_of_life, gate, kit, liberty, library, loading, margin, reference_point, step_error
+from . import cells, end_of_life, gate, kit, liberty, library, loading, margin, reference_point, release_index, step_error
 from .characterise import ROOT
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -424,7 +424,7 @@ def register(subparsers):
                                  "characterises (the kit's delay index with the added loads, and "
                                  "cells/constraint_index.toml), such as a table of a window library.")
     release.add_argument("libs", nargs="+", help="Liberty files")
-    release.set_defaults(run=library.run_release_index)
+    release.set_defaults(run=release_index.run_release_index)
 
     loading.register(actions)
     gate.register(actions)

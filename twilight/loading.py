@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import cells
 from .characterise import EQUAL, LARGEST, OPEN, OTHER_STATES, ROOT, read_window
-from .library import LibraryError, check_sources, check_table, read_record, record_path
+from .record import LibraryError, check_sources, check_table, read_record, record_path
 
 
 TABLES = ("delay_max", "delay_min", "transition_max", "transition_min")

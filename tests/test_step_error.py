@@ -11,6 +11,8 @@ import pytest
 
 from twilight import cells, kit, spice, step_error
 from twilight.characterise import TABLES, CharacteriseError, Setup, corners
+from twilight.characterise import inputs
+from twilight.characterise.inputs import InputError
 
 PS = 1e-12
 REPO = Path(__file__).resolve().parent.parent
@@ -101,11 +103,7 @@ def lay_out(folder, monkeypatch):
     (folder / "decks").mkdir()
     for name in step_error.STEP_DECKS:
         shutil.copy(REPO / "decks" / name, folder / "decks" / name)
-    (folder / "twilight" / "characterise").mkdir(parents=True)
-    for path in (REPO / "twilight" / "characterise").glob("*.py"):
-        shutil.copy(path, folder / "twilight" / "characterise" / path.name)
-    for name in step_error.CODE:
-        shutil.copy(REPO / "twilight" / name, folder / "twilight" / name)
+    shutil.copytree(REPO / "twilight", folder / "twilight", ignore=shutil.ignore_patterns("__pycache__"))
     (folder / "cells").mkdir()
     shutil.copy(REPO / "cells" / "cells.toml", folder / "cells" / "cells.toml")
     aged = folder / "build" / "netlist" / "aged_5y"
@@ -396,12 +394,12 @@ def drop_spiceinit(place):
 
 
 @pytest.mark.parametrize("drop, error, message", [
-    (drop_model, step_error.StepError, "model file named by ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mod.lib "
+    (drop_model, InputError, "model file named by ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mod.lib "
                                        "missing: .*sg13g2_moslv_parm.lib"),
-    (drop_section, step_error.StepError, "cornerMOSlv.lib: no .lib section mos_tt"),
-    (drop_deck, step_error.StepError, "deck template missing: .*constraint.sp"),
+    (drop_section, InputError, "cornerMOSlv.lib: no .lib section mos_tt"),
+    (drop_deck, InputError, "deck template missing: .*constraint.sp"),
     (drop_aged_netlist, CharacteriseError, "aged netlist missing"),
-    (empty_aged_netlist, step_error.StepError, "holds no circuit"),
+    (empty_aged_netlist, InputError, "holds no circuit"),
     (drop_spiceinit, kit.KitError, "kit file missing: .*.spiceinit"),
 ])
 def test_missing_input_fails_and_never_skips(place, runs, committed, drop, error, message):
@@ -423,14 +421,14 @@ BANNER = """******
 
 
 def test_version_line_is_the_first_that_names_ngspice():
-    assert step_error.version_line(BANNER) == VERSION
-    assert step_error.version_line("******\n******\n") is None
-    assert step_error.version_line("usage: something else\n") is None
+    assert inputs.version_line(BANNER) == VERSION
+    assert inputs.version_line("******\n******\n") is None
+    assert inputs.version_line("usage: something else\n") is None
 
 
 def test_ngspice_that_is_not_there_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "NGSPICE", str(tmp_path / "ngspice"))
-    with pytest.raises(step_error.StepError, match="not found"):
+    with pytest.raises(InputError, match="not found"):
         step_error.ngspice_version()
 
 
@@ -439,5 +437,5 @@ def test_ngspice_without_a_version_line_fails(tmp_path, monkeypatch):
     program.write_text("#!/bin/sh\necho '******'\n")
     program.chmod(0o755)
     monkeypatch.setattr(spice, "NGSPICE", str(program))
-    with pytest.raises(step_error.StepError, match="without a line naming its version"):
+    with pytest.raises(InputError, match="without a line naming its version"):
         step_error.ngspice_version()

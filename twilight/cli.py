@@ -4,7 +4,7 @@ import argparse
 import importlib
 import sys
 
-COMMANDS = ["stress", "ageing", "toolkit", "characterise", "index", "library", "checks"]
+COMMANDS = ["stress", "ageing", "toolkit", "characterise", "index", "library", "parts", "checks"]
 
 
 def main(argv=None):

@@ -12,8 +12,10 @@ from dataclasses import asdict, replace
 from pathlib import Path
 
 from . import cells, constraint, kit, netlist, spice, waveform
-from .characterise import (BUILD, MEASUREMENT_MODULES, CharacteriseError, clock_to_output_job, constraint_point,
-                           corner, corners, measurement_code, sha256, setup_from_header)
+from .characterise import (BUILD, CharacteriseError, clock_to_output_job, constraint_point, corner, corners,
+                           setup_from_header)
+from .characterise.inputs import (circuit_lines, code_digests, combined, job_kinds, model_files, ngspice_version,
+                                  read, sha256)
 from .waveform import NotWorking
 
 REFERENCE_STEP = 1e-12
@@ -24,8 +26,6 @@ REPORT = Path("reports") / "step_error.md"
 # what the figures depend on
 STEP_DECKS = ("delay.sp", "constraint.sp")
 PACKAGE = Path(__file__).resolve().parent
-CODE = MEASUREMENT_MODULES + ("step_error.py",)
-MODELS = Path("libs.tech") / "ngspice" / "models"
 INPUTS_LINE = re.compile(r"<!-- inputs sha256: ([0-9a-f]{64}), verdict: (PASS|FAIL) -->")
 INPUT_ROW = re.compile(r"\| (.+) \| ([0-9a-f]{64}) \|")
 
@@ -159,125 +159,6 @@ def library_seeds(cell_name, corner_name):
 
 # inputs of the figures
 
-def read(path, what):
-    try:
-        return Path(path).read_bytes()
-    except FileNotFoundError:
-        raise StepError(f"{what} missing: {path}") from None
-    except OSError as error:
-        raise StepError(f"{what} {path}: {error.strerror}") from None
-
-
-def text_of(data):
-    return data.decode(errors="replace")
-
-
-def circuit_lines(path, what, name=None):
-    """The lines of a netlist that ngspice reads, or of one subcircuit of it. Comments are left
-    out because the aged netlist names the kit's absolute path in one."""
-    lines, inside = [], name is None
-    for line in text_of(read(path, what)).splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if not inside and words[0].lower() == ".subckt" and words[1:2] == [name]:
-            inside = True
-        if inside:
-            lines.append(line.strip())
-            if name is not None and words[0].lower() == ".ends":
-                break
-    if not lines:
-        raise StepError(f"{what} {path} holds no circuit{f' {name}' if name else ''}")
-    return "\n".join(lines)
-
-
-def references(text, section, where):
-    """(file, section) of every .include and .lib that reads a file, in the whole text or in one
-    .lib section of it. A .lib section that is only defined in the text pulls in nothing."""
-    found, active, seen = [], section is None, False
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".lib" and len(words) == 2:
-            active = section is not None and words[1].lower() == section.lower()
-            seen = seen or active
-        elif keyword == ".endl":
-            active = section is None
-        elif active and keyword == ".lib" and len(words) == 3:
-            found.append((words[1].strip("'\""), words[2]))
-        elif active and keyword in (".include", ".inc") and len(words) == 2:
-            found.append((words[1].strip("'\""), None))
-    if section is not None and not seen:
-        raise StepError(f"{where}: no .lib section {section}")
-    return found
-
-
-def kit_name(path):
-    """A kit file's name under PDK_ROOT, such as ihp-sg13g2/libs.tech/ngspice/.spiceinit."""
-    root = kit.root()
-    try:
-        relative = Path(os.path.normpath(path)).relative_to(root)
-    except ValueError:
-        raise StepError(f"{path} is outside the kit {root}") from None
-    return f"{kit.KIT}/{relative.as_posix()}"
-
-
-def model_files(templates):
-    """{kit name: contents} of the model files the decks pull in and of the kit's .spiceinit with
-    the OSDI models it loads. A deck's .lib is found in the kit's models folder, which is where the
-    .spiceinit's sourcepath points, and a file a model file names is found beside it."""
-    files = {}
-    pending = []
-    for name, data in templates.items():
-        pending += [(kit.root() / MODELS / file, section, f"decks/{name}")
-                    for file, section in references(text_of(data), None, f"decks/{name}") if "{" not in file]
-    done = set()
-    while pending:
-        path, section, named_by = pending.pop()
-        if (path, section) in done:
-            continue
-        done.add((path, section))
-        data = read(path, f"model file named by {named_by}")
-        where = kit_name(path)
-        files[where] = data
-        pending += [(path.parent / file, inner, where) for file, inner in references(text_of(data), section, where)]
-
-    spiceinit = kit.spiceinit()
-    data = read(spiceinit, "kit .spiceinit")
-    files[kit_name(spiceinit)] = data
-    for line in text_of(data).splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == "osdi":
-            text = words[1].strip("'\"").replace("$PDK_ROOT", str(kit.root().parent)).replace("$PDK", kit.KIT)
-            files[kit_name(text)] = read(text, f"OSDI model named by {kit_name(spiceinit)}")
-    return files
-
-
-def version_line(text):
-    """The first line of ngspice's version banner that holds more than asterisks."""
-    for line in text.splitlines():
-        words = line.strip("* \t")
-        if words:
-            return words if words.startswith("ngspice") else None
-    return None
-
-
-def ngspice_version():
-    try:
-        done = subprocess.run([spice.NGSPICE, "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                              timeout=60)
-    except FileNotFoundError:
-        raise StepError(f"{spice.NGSPICE} not found, so its version cannot go into the inputs") from None
-    except subprocess.TimeoutExpired:
-        raise StepError(f"`{spice.NGSPICE} --version` did not end within 60 s") from None
-    line = version_line(done.stdout)
-    if done.returncode != 0 or line is None:
-        raise StepError(f"`{spice.NGSPICE} --version` exited {done.returncode} without a line naming its version")
-    return line
-
-
 def inputs(cell_name, corner_names):
     """{input: sha256} of everything the figures of one run depend on. Files are named by their
     place in the checkout or under PDK_ROOT, so that a clone elsewhere gives the same hashes."""
@@ -288,12 +169,9 @@ def inputs(cell_name, corner_names):
     digests.update({f"decks/{name}": sha256(data) for name, data in templates.items()})
     digests.update({name: sha256(data) for name, data in model_files(templates).items()})
 
-    # measurement code
-    files = measurement_code(PACKAGE)
-    if len(files) == len(MEASUREMENT_MODULES):
-        raise StepError(f"no measurement code in {PACKAGE / 'characterise'}")
-    for path in files + [PACKAGE / "step_error.py"]:
-        digests[f"twilight/{path.relative_to(PACKAGE).as_posix()}"] = sha256(read(path, "measurement code"))
+    # measurement code of the cell's jobs, and this check's own
+    digests.update(code_digests(job_kinds(cells.get(cell_name)), ("job",), PACKAGE))
+    digests["twilight/step_error.py"] = sha256(read(PACKAGE / "step_error.py", "step check code"))
 
     # netlists, fresh and aged
     fresh = kit.stdcell_spice()
@@ -315,10 +193,6 @@ def inputs(cell_name, corner_names):
     digests["cell and corners of the run"] = sha256(json.dumps({"cell": cell_name, "corners": list(corner_names)}))
     digests["ngspice version"] = sha256(ngspice_version())
     return digests
-
-
-def combined(digests):
-    return sha256("".join(f"{name}\t{digest}\n" for name, digest in sorted(digests.items())))
 
 
 def recorded(path):

@@ -18,9 +18,10 @@ from .decks import (RETRIES, STEP_LIMITS, alter_block, clear_pins, level_lines, 
                     ramp_points, render, run_with_retry, source_name)
 from .delay import (EQUAL, LARGEST, OPEN, OTHER_STATES, clock_to_output_job, delay_plan, half_period, output_loads,
                     run_loads)
-from .jobs import (DECK_FILES, MEASUREMENT_MODULES, RESULT_FILE, ROW, Outcome, characterise, check_netlists,
+from .jobs import (DECK_FILES, RESULT_FILE, ROW, Outcome, characterise, check_netlists,
                    check_request, decode, encode, fresh_seeds, has_clear, has_constraints, head_of, job_folder, job_key, jobs_for,
-                   measurement_code, run_job, save_result, setup_of, sha256, sources, stored_result, take_sources)
+                   run_job, save_result, setup_of, sha256, sources, stored_result, take_sources)
+from .inputs import CODE, InputError, code_digests, code_files, job_kinds, part_hash, part_inputs
 from .records import (capacitance_of, clear_arcs_of, command, constraints_of, entry_states, job_count, other_output_of, register,
                       tables_of, write_results)
 from .setup_hold import (column_points, constraint_job, constraint_line, constraint_output, constraint_point,

@@ -1,7 +1,6 @@
 """The job list, the key of everything a result is computed from, the results finished jobs
 leave in their folders, and the pool that runs the jobs."""
 
-import hashlib
 import json
 import os
 import shutil
@@ -19,6 +18,7 @@ from .clear import clear_job, clear_pin
 from .delay import clock_to_output_job, delay_plan
 from .setup_hold import column_points, constraint_job, row_job, row_points
 from .capacitance import capacitance_job, resistors_on
+from .inputs import code_digests, has_clear, has_constraints, job_kinds, sha256
 
 DECK_FILES = ("delay.sp", "clear.sp", "pin_cap.sp", "constraint.sp")
 RESULT_FILE = "result.json"
@@ -48,14 +48,6 @@ class Outcome:
     jobs: int = 0
     resumed: int = 0
     sources: dict = field(default_factory=dict)
-
-
-def has_constraints(cell):
-    return cell.kind == "ff" and cell.rule == "paper"
-
-
-def has_clear(cell):
-    return cell.kind == "ff" and "clear" in (cell.ff or {})
 
 
 def setup_of(setup, cell_name):
@@ -137,43 +129,24 @@ def check_netlists(cell_names, corner_names):
 
 # what a result is computed from
 
-def sha256(data):
-    return hashlib.sha256(data.encode() if isinstance(data, str) else data).hexdigest()
-
-
 def sources(cell_name, corner_name):
     """The netlist the decks of a cell and corner include, with the sha256 of it, of the
-    ageing constants and of every deck template. A record carries these, and the library
-    writer refuses a record whose hashes no longer match."""
+    ageing constants, of every deck template and of the code its jobs run. A record carries
+    these, and the library writer refuses a record whose hashes no longer match."""
     path = Path(corner(corner_name).netlist(cell_name))
     digests = {"netlist": sha256(path.read_bytes()), "ageing constants": sha256(ageing.load().constants())}
     for name in DECK_FILES:
         digests[f"decks/{name}"] = sha256((corners.DECKS / name).read_bytes())
+    digests.update(code_digests(job_kinds(cells.get(cell_name)), ("job",)))
     return {"netlist": str(path), "sha256": digests}
-
-
-# modules beside this package that write decks or read waveforms
-MEASUREMENT_MODULES = ("constraint.py", "waveform.py", "spice.py")
-
-
-# files of this package that only gather finished results into records
-GATHERING = ("__init__.py", "records.py")
-
-
-def measurement_code(package=Path(__file__).parent.parent):
-    """The files of the code that writes the decks and measures the waveforms, under the
-    twilight package folder given."""
-    return (sorted(path for path in (package / "characterise").glob("*.py") if path.name not in GATHERING)
-            + [package / name for name in MEASUREMENT_MODULES])
 
 
 def job_key(job, cell, subckt, setup, found, seeds=None):
     """sha256 of everything a job's result depends on. The code that writes the decks and
-    measures the waveforms is in it too, so that a changed measurement is never resumed,
-    and so are the seeds a constraint column takes from the fresh table."""
-    code = {f"{path.parent.name}/{path.name}": sha256(path.read_bytes()) for path in measurement_code()}
+    measures the waveforms is in it too, through the sources, so that a changed measurement is
+    never resumed, and so are the seeds a constraint column takes from the fresh table."""
     text = json.dumps({"job": list(job), "cell": asdict(cell), "ports": subckt.pins, "setup": asdict(setup),
-                       "sources": found["sha256"], "code": code, "seeds": seeds}, sort_keys=True)
+                       "sources": found["sha256"], "seeds": seeds}, sort_keys=True)
     return sha256(text)
 
 

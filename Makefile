@@ -35,8 +35,14 @@ WINDOW_WRITTEN = $(subst build/lib/,$(SAMPLE_LIBS)/,$(WRITTEN))
 # flat margin of the margin report, against which the five-year tables are held
 MARGIN := 1.1
 
-# the commit a report of make lib names
+# the commit a report of make lib names, and the build its libraries and parts name: one
+# identifier a make run, handed to its sub-makes
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unknown commit")
+ifndef BUILD_ID
+BUILD_ID := $(shell date -u +%Y%m%dT%H%M%SZ)-$(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+endif
+export BUILD_ID
+RUN = \`make lib\` build $(BUILD_ID)
 
 .PHONY: lib index aged-vs-fresh fastest-twin sta-pair test unit unit-stage sample sample-stage signoff checks pending reports lock clean fault-pmos-sign fault-memory-nodes \
 	fault-exponents fault-constraint-edges fault-liberty-writer fault-liberty-scale fault-clear-verdict
@@ -52,7 +58,8 @@ lib: $(VENV)/installed
 	$(STAGE) netlists $(MAKE) --no-print-directory netlists NETLIST_CELLS="$(CELLS)" NETLIST_AGES="$(AGES)"
 	$(STAGE) characterise-fresh $(TWILIGHT) characterise --cells $(CELLS) --corners tt --jobs $(JOBS)
 	$(STAGE) characterise-aged $(TWILIGHT) characterise --cells $(CELLS) --corners $(filter-out tt,$(CORNERS)) --jobs $(JOBS)
-	$(STAGE) library $(MAKE) --no-print-directory libraries LIB_CELLS="$(CELLS)" LIB_CORNERS="$(CORNERS)"
+	$(STAGE) library $(MAKE) --no-print-directory libraries LIB_CELLS="$(CELLS)" LIB_CORNERS="$(CORNERS)" \
+	  LIB_BUILD="--build $(BUILD_ID)"
 	$(STAGE) release-index $(TWILIGHT) checks release-index $(WRITTEN)
 	$(STAGE) round-trip $(TWILIGHT) liberty roundtrip --kit $(WRITTEN)
 	$(STAGE) margin $(TWILIGHT) checks margin --fresh build/lib/tt --aged build/lib/aged_5y --cells $(CELLS) \
@@ -95,8 +102,8 @@ sta-pair: $(VENV)/installed
 
 libraries: $(VENV)/installed
 	for corner in $(LIB_CORNERS); do \
-	  $(TWILIGHT) library --corner $$corner --cells $(LIB_CELLS) $(LIB_WINDOW) || exit 1; \
-	  $(TWILIGHT) library --corner $$corner --cells $(LIB_CELLS) $(LIB_WINDOW) --fastest || exit 1; done
+	  $(TWILIGHT) library --corner $$corner --cells $(LIB_CELLS) $(LIB_WINDOW) $(LIB_BUILD) || exit 1; \
+	  $(TWILIGHT) library --corner $$corner --cells $(LIB_CELLS) $(LIB_WINDOW) $(LIB_BUILD) --fastest || exit 1; done
 
 # tests: unit tests, the CI sample characterised afresh, sign-off and our own checks. The unit
 # tests run one process, so the sample shares the machine with them.

@@ -9,8 +9,10 @@ TWILIGHT := $(PY) -m twilight.cli
 STAGE := scripts/stage
 JOBS ?= $(shell nproc)
 
-# cells built so far, and the corners of the full library
-CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1
+# cells built so far, and the corners of the full library; `make lib CELLS=...` builds some of them.
+# PART_CELLS are the cells whose parts libs/parts holds, merged by `make merge`.
+PART_CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1
+CELLS := $(PART_CELLS)
 # flip-flops that share the constraint indexes, and those with indexes of their own
 SHARED_INDEX_CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2
 OWN_INDEX_CELLS := sg13g2_dfrbpq_1
@@ -28,7 +30,9 @@ SAMPLE_LIBS := build/$(WINDOW)/lib
 # stage; an age at which no cell works has none
 LIB_FOLDERS = $(patsubst %/,%,$(dir $(wildcard build/lib/*/*.lib)))
 
-# every Liberty file we write: the libraries, their fastest twins and the per-cell parts they merge
+# the full libraries of `make merge`, and every Liberty file we write: the libraries, their fastest
+# twins and the per-cell parts they merge
+MERGED = build/lib/*/*.lib build/lib/*/fastest/*.lib
 WRITTEN = build/lib/*/*.lib build/lib/*/fastest/*.lib build/lib/*/cells/*.lib build/lib/*/fastest/cells/*.lib
 WINDOW_WRITTEN = $(subst build/lib/,$(SAMPLE_LIBS)/,$(WRITTEN))
 
@@ -45,7 +49,8 @@ export BUILD_ID
 RUN = \`make lib\` build $(BUILD_ID)
 
 .PHONY: lib index aged-vs-fresh fastest-twin sta-pair test unit unit-stage sample sample-stage signoff checks pending reports lock clean fault-pmos-sign fault-memory-nodes \
-	fault-exponents fault-constraint-edges fault-liberty-writer fault-liberty-scale fault-clear-verdict
+	fault-exponents fault-constraint-edges fault-liberty-writer fault-liberty-scale fault-clear-verdict \
+	fault-part-hash parts merge
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -113,6 +118,9 @@ test: $(VENV)/installed
 	$(STAGE) signoff-aged signoff run signoff/ci-aged.toml
 	$(STAGE) round-trip $(TWILIGHT) liberty roundtrip --kit $(WINDOW_WRITTEN)
 	$(STAGE) checks $(MAKE) --no-print-directory checks
+	$(STAGE) merge $(MAKE) --no-print-directory merge
+	$(STAGE) signoff-full-fresh signoff run signoff/full-fresh.toml
+	$(STAGE) signoff-full-aged signoff run signoff/full-aged.toml
 	$(STAGE) pending $(TWILIGHT) checks pending signoff/pending
 
 unit: $(VENV)/installed
@@ -168,11 +176,27 @@ fault-liberty-scale: $(VENV)/installed
 fault-clear-verdict: $(VENV)/installed
 	$(PY) -m pytest -q tests/test_library.py -k "faster_than_fresh or worst_of_unequal"
 
-# full sign-off, after make lib, of libraries on the whole release index only
-signoff: $(VENV)/installed
-	$(TWILIGHT) checks release-index $(WRITTEN)
-	signoff run signoff/fresh.toml
-	signoff run signoff/aged.toml
+fault-part-hash: $(VENV)/installed
+	$(PY) -m pytest -q tests/test_parts.py -k "aged_netlist_alone"
+
+# a build's parts of CELLS into libs/parts, after `make lib CELLS=...`
+parts: $(VENV)/installed
+	$(TWILIGHT) parts copy --cells $(CELLS)
+
+# the full libraries and their fastest twins from the current parts of libs/parts, with no
+# ngspice run: the aged netlists of every cell first, which the parts' inputs sha256 reads
+merge: $(VENV)/installed
+	$(MAKE) --no-print-directory netlists NETLIST_CELLS="$(PART_CELLS)" NETLIST_AGES="$(AGES)"
+	$(TWILIGHT) parts merge --corners $(CORNERS)
+	$(TWILIGHT) checks release-index $(MERGED)
+	$(MAKE) --no-print-directory sta-pair
+
+# full sign-off after `make lib CELLS=...`: the merged libraries, and each built cell's parts
+# against the committed ones
+signoff: merge
+	for cell in $(CELLS); do \
+	  signoff run signoff/fresh.toml -D cell=$$cell || exit 1; \
+	  signoff run signoff/aged.toml -D cell=$$cell || exit 1; done
 
 # generated reports, committed
 reports: $(VENV)/installed

@@ -808,3 +808,61 @@ is left out, since it runs only when its inputs change.
      -
      - 122,270 (34.0 core-hours; 4.2 h wall on 8 cores, 17.0 h on 2)
 
+
+Review of the full libraries from per-cell parts
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - J1
+     - A part's hash that misses the netlist writer reads current after a fix to the shift's sign, while every aged number moves; sign-off never compares setup and hold values.
+     - serious
+     - The hash takes the netlist text ngspice read for the cell and age (the aged netlist, or the kit's subcircuit fresh), the deck templates with the kit files they pull in, and every module of the code list in ``twilight/characterise/inputs.py`` that renders, measures, searches, reduces, writes netlists or writes a part. The job key takes the same list.
+     - ``tests/test_parts.py`` (aged netlist, deck, measurement module, writer, model file, ngspice release, cell entry, index); fault ``part_hash_fresh_netlist`` in ``signoff/ci-aged.toml``
+   * - J2
+     - One rebuilt cell makes the set of parts unmergeable until every cell is rebuilt, and stale aged parts fail sign-off against the checkout's netlists.
+     - serious
+     - A stale part is left out of the merge and stands in ``signoff/pending`` under sign-off's own key (``full-fresh:liberty:CELL/tt/present``, ``full-aged:liberty:CELL/CORNER/present``) with its sha256; ``make merge`` fails when the stale set and those rows differ.
+     - ``tests/test_parts.py`` (stale part not listed, listed part current, row without the part's sha256); ``make merge`` in ``.ci/run``
+   * - J3
+     - The release configurations name netlists and rebuilt files that CI does not write, and a rebuilt check on merged parts compares them with themselves.
+     - serious
+     - ``signoff/full-fresh.toml`` and ``signoff/full-aged.toml`` read the merged libraries, CI writes every aged netlist first (no ngspice) and runs both whole; their rebuilt check is left out with the reason in the file. ``signoff/fresh.toml`` and ``aged.toml`` include them and add the rebuilt check of the parts of the cells ``make lib CELLS=...`` has just built (``make signoff``).
+     - ``.ci/run`` (stages ``merge``, ``signoff-full-fresh``, ``signoff-full-aged``)
+   * - J4
+     - A rebuild that stops at one year leaves the old one-year part beside a new fresh part, and an aged table faster than fresh ships unseen.
+     - serious
+     - The merge takes a cell only when all its parts name one build, and ``make parts`` copies the parts of one build, replacing all earlier parts of the cell. The merge runs the aged-against-fresh entry check on the merged tables.
+     - ``tests/test_parts.py`` (parts of two builds, in the merge and in the copy; an aged entry 0.1 percent below and above fresh)
+   * - J5
+     - The CI budgets did not add up once the merged sign-off joined the sample.
+     - serious
+     - One budget, 45 minutes on two cores for ``.ci/run`` in all, each stage's time printed by ``scripts/stage``.
+     - Stage times of ``.ci/run`` in ``reports/timing.md``
+   * - J6
+     - A missing part reads like a dead cell.
+     - moderate
+     - The merge fails on a cell and age with neither a part nor an end-of-life age at or before it in ``reports/end_of_life.md``, and on a part past the end of life.
+     - ``tests/test_parts.py::test_merge_wants_a_part_or_an_end_of_life_at_every_corner``
+   * - J7
+     - Two cells' templates of one name with different load points read one cell's tables on the other's loads.
+     - moderate
+     - The merge refuses same-named templates with different indexes, and headers that differ beyond the first comment, naming the part.
+     - ``tests/test_parts.py`` (templates, headers, first comment alone)
+   * - J8
+     - A hash of the ngspice and OSDI binaries reads stale on another install, and CI's stale set drifts from the list.
+     - moderate
+     - The hash takes the ngspice release number from ``ngspice --version`` and the kit's model, ``.spiceinit`` and OSDI files by their names under the kit; CI fails when its stale set differs from ``signoff/pending``.
+     - ``tests/test_parts.py`` (release number, unreadable version lines, another clone)
+   * - J9
+     - One hash for all ages marks fresh parts stale when an ageing constant changes.
+     - moderate
+     - One hash a cell and age: the fresh part reads neither the aged netlist nor the netlist writer.
+     - ``tests/test_parts.py`` (a changed ageing module or aged netlist moves the aged hashes alone)

@@ -13,7 +13,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from .. import cells, kit, liberty, spice
-from .corners import DECKS, corner, setup_from_header
+from .corners import DECKS, corner, index_groups, setup_from_header
 
 PACKAGE = Path(__file__).resolve().parent.parent
 MODELS = Path("libs.tech") / "ngspice" / "models"
@@ -289,12 +289,23 @@ def header_text(header):
     return json.dumps(figures, sort_keys=True)
 
 
+@functools.lru_cache(maxsize=4)
+def delay_index(path, size, modified):
+    """The delay index of the kit's header, by its path and stat, as header_digest."""
+    setup = setup_from_header(path=path, constraints=False)
+    return setup.slews, setup.loads
+
+
 def index_text(cell_name):
     """The delay index and, for a cell with setup and hold, the index of each constraint table."""
-    cell = cells.get(cell_name)
-    setup = setup_from_header(cell=cell_name, constraints=has_constraints(cell))
-    return json.dumps({"slews": setup.slews, "loads": setup.loads, "constraint tables": setup.tables},
-                      sort_keys=True)
+    path = kit.stdcell_liberty()
+    stat = Path(path).stat()
+    slews, loads = delay_index(str(path), stat.st_size, stat.st_mtime_ns)
+    tables = {}
+    if has_constraints(cells.get(cell_name)):
+        groups = index_groups()
+        tables = groups.get(cell_name, groups[""])
+    return json.dumps({"slews": slews, "loads": loads, "constraint tables": tables}, sort_keys=True)
 
 
 def part_inputs(cell_name, corner_name, version=None):

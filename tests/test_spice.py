@@ -28,6 +28,27 @@ def test_bad_runs_fail(text, message):
         spice.parse(text, "run")
 
 
+STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 6.368e-09\n\ntran simulation(s) aborted\n"
+
+
+def test_stopped_transients_are_named_when_asked_for():
+    text = "TRANSIENT a.txt\n" + STOPPED + "TRANSIENT b.txt\nNo. of Data Rows : 10\nTRANSIENT c.txt\n" + STOPPED
+    result = spice.parse(text + "RESULT runs 3\n", "run", stops=True)
+    assert result.stopped == ["a.txt", "c.txt"] and result.one("runs") == 3
+    with pytest.raises(SpiceError, match="Timestep too small"):
+        spice.parse(text + "RESULT runs 3\n", "run")
+
+
+@pytest.mark.parametrize("text, message", [
+    (STOPPED + "TRANSIENT a.txt\nRESULT runs 1\n", "Timestep too small"),
+    ("TRANSIENT a.txt\ntran simulation(s) aborted\nRESULT runs 1\n", "aborted"),
+    ("TRANSIENT a.txt\n" + STOPPED + "Error: unknown subckt: xdut\nRESULT runs 1\n", "unknown subckt"),
+])
+def test_a_stop_outside_a_transient_or_another_error_still_fails(text, message):
+    with pytest.raises(SpiceError, match=message):
+        spice.parse(text, "run", stops=True)
+
+
 GMIN = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
 
 

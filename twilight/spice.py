@@ -9,6 +9,11 @@ the run folder. ngspice runs under setpriv with a death signal, so it ends with
 the thread that started it when our process is killed. Each run's CPU seconds are read
 from the kernel when it is reaped, and a run is added to the ledger file named by
 TWILIGHT_LEDGER when that is set, so that a stage can sum the ngspice time it spent.
+
+A deck of several transients can name each one with an `echo "TRANSIENT name"` line before
+it. In batch mode ngspice goes on after a transient that stopped on "Timestep too small",
+exits 0 and lets wrdata write the waveform up to the stop, so run(..., stops=True) lists such
+transients in Result.stopped instead of raising, and the caller must not read their files.
 """
 
 import os
@@ -24,6 +29,8 @@ FATAL = re.compile(
     r"(timestep too small|simulation\(s\) aborted|singular matrix|"
     r"could not find|unknown subckt|unknown model|no such file|"
     r"fatal|aborted|analysis not run)", re.IGNORECASE)
+TIMESTEP = re.compile(r"timestep too small", re.IGNORECASE)
+MARK = re.compile(r"^TRANSIENT (\S+)$")
 MEASURE_ERRORS = re.compile(
     r"^Error: (measure\s+\S+|&\S+: no such variable|.*\bfailed!?$)", re.IGNORECASE)
 
@@ -42,6 +49,7 @@ class Result:
     folder: Path
     values: dict = field(default_factory=dict)   # name -> list of floats or None, in print order
     cpu_seconds: float = 0.0                     # user and system time of the ngspice process
+    stopped: list = field(default_factory=list)  # transients that stopped on their time step, with stops
 
     def one(self, name):
         series = self.values.get(name)
@@ -61,7 +69,7 @@ def command():
     return [str(SETPRIV), "--pdeathsig", "KILL", NGSPICE, "-b", "deck.sp"]
 
 
-def run(deck, folder):
+def run(deck, folder, stops=False):
     folder = Path(folder)
     line = command()
     folder.mkdir(parents=True, exist_ok=True)
@@ -78,7 +86,7 @@ def run(deck, folder):
         fatal = [line.strip() for line in text.splitlines() if FATAL.search(line) and not line.startswith("Note")]
         cause = f": {fatal[0]}" if fatal else ", see run.log"
         raise SpiceError(f"{folder}: ngspice exited {returncode}{cause}")
-    result = parse(text, folder)
+    result = parse(text, folder, stops)
     result.cpu_seconds = cpu
     return result
 
@@ -113,12 +121,21 @@ def recovered(lines, at):
     return following[:2] == ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
 
 
-def parse(text, folder):
+def parse(text, folder, stops=False):
     result = Result(Path(folder))
     lines = text.splitlines()
+    transient = None
     for number, line in enumerate(lines, 1):
         stripped = line.strip()
-        if stripped.startswith("RESULT"):
+        mark = MARK.match(stripped)
+        if mark:
+            transient = mark.group(1)
+        elif stops and transient and TIMESTEP.search(stripped):
+            if transient not in result.stopped:
+                result.stopped.append(transient)
+        elif stops and transient in result.stopped and stripped == "tran simulation(s) aborted":
+            continue
+        elif stripped.startswith("RESULT"):
             words = stripped.split()
             if len(words) == 2:
                 result.values.setdefault(words[1], []).append(None)

@@ -15,7 +15,7 @@ from .corners import (ADDED_LOADS, AXES, BUILD, CORNER, DECKS, INDEX_FILE, ROOT,
                       CharacteriseError, Corner, Setup, constraint_index, corner, index_groups, load_toml, read_window, section, setup_from_header,
                       tree, windowed, with_tables)
 from .decks import (RETRIES, STEP_LIMITS, alter_block, clear_pins, level_lines, load_lines, max_step, ports, pwl,
-                    ramp_points, render, run_with_retry, source_name)
+                    ramp_points, render, run_transients, run_with_retry, source_name)
 from .delay import (EQUAL, LARGEST, OPEN, OTHER_STATES, clock_to_output_job, delay_plan, half_period, output_loads,
                     run_loads)
 from .jobs import (DECK_FILES, RESULT_FILE, ROW, Outcome, characterise, check_netlists,

@@ -99,8 +99,8 @@ def clear_job(cell, subckt, corner, setup, slew_index, folder, step=None):
     pin = clear_pin(cell)
     slew = setup.slews[slew_index]
     started = time.time()
-    checked, result, attempt = run_loads(cell, subckt, corner, setup, lambda load: clear_plan(cell, setup, slew, load),
-                                         "clear.sp", pin, folder, step, pin=pin, slew_ps=f"{slew * 1e12:.4g}")
+    checked, cpu, retries = run_loads(cell, subckt, corner, setup, lambda load: clear_plan(cell, setup, slew, load),
+                                      "clear.sp", pin, folder, step, pin=pin, slew_ps=f"{slew * 1e12:.4g}")
     tables = {}
     for j, measured, edges, wave in checked:
         for output in measured:
@@ -113,5 +113,5 @@ def clear_job(cell, subckt, corner, setup, slew_index, folder, step=None):
                 for state in measured[output]:
                     tables.setdefault((output, kind), {}).setdefault(j, []).append(
                         (state, side_name(cell, side), delay, transition))
-    return {"tables": tables, "seconds": time.time() - started, "cpu": result.cpu_seconds, "transients": len(checked),
-            "retries": attempt}
+    return {"tables": tables, "seconds": time.time() - started, "cpu": cpu, "transients": len(checked),
+            "retries": retries}

@@ -6,7 +6,7 @@ import time
 from .. import waveform
 from ..waveform import Edge, NotWorking
 from .corners import VDD, CharacteriseError
-from .decks import (alter_block, clear_pins, level_lines, load_lines, ports, ramp_points, render, run_with_retry,
+from .decks import (alter_block, clear_pins, level_lines, load_lines, ports, ramp_points, render, run_transients,
                     source_name)
 
 def half_period(ramp, load):
@@ -92,7 +92,8 @@ def run_loads(cell, subckt, corner, setup, plan, template, trigger, folder, step
     """One deck of a slew over the loads, each load with its other-output runs, as the clock
     arcs and the clear arcs run it: plan(load) gives the sources, edges, stop and settle start
     of a run. Returns the (load index, measured states, edges, waveform) of every run after
-    its function check, the ngspice result and the retries it took."""
+    its function check, the ngspice CPU seconds of the deck and its retries, and the attempts
+    of each transient that was run again."""
     largest = max(setup.loads)
     plans = []
     for j, load in enumerate(setup.loads):
@@ -103,27 +104,24 @@ def run_loads(cell, subckt, corner, setup, plan, template, trigger, folder, step
     driven = plans[0][2]
     stimulus = "\n".join(f"{source_name(pin)} {pin} 0 PWL(0 0 1 0)" for pin in driven)
 
-    def deck(attempt):
+    def deck(attempt, names):
         runs = [alter_block(sources, loads, stop, name, vectors, attempt, setup.loads[j], step)
-                for j, name, sources, loads, _, stop, _, _ in plans]
+                for j, name, sources, loads, _, stop, _, _ in plans if name in names]
         return render(template, cell=cell.name, corner=corner.name, netlist=corner.netlist(cell.name), vdd=VDD,
                       levels=level_lines(cell, skip=driven), stimulus=stimulus,
                       ports=ports(subckt), loads=load_lines(cell), runs="\n\n".join([options] * bool(options) + runs),
                       count=len(runs), **fields)
 
-    result, folder, attempt = run_with_retry(deck, folder)
-    if result.one("runs") != len(plans):
-        raise CharacteriseError(f"{folder}: deck reported {result.one('runs')} runs, expected {len(plans)}")
-
+    places, results, retries = run_transients(deck, [plan[1] for plan in plans], folder)
     checked = []
     for j, name, _, _, measured, _, edges, settle_from in plans:
-        wave = waveform.read(folder / name)
+        wave = waveform.read(places[name] / name)
         try:
             waveform.check_function(wave, edges, VDD, settle_from)
         except NotWorking as error:
-            raise NotWorking(f"{folder}/{name}: {error}") from None
+            raise NotWorking(f"{places[name]}/{name}: {error}") from None
         checked.append((j, measured, edges, wave))
-    return checked, result, attempt
+    return checked, sum(result.cpu_seconds for result in results), retries
 
 
 def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder, half=None, step=None, options=""):
@@ -134,9 +132,9 @@ def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder, half=No
     settles too."""
     slew = setup.slews[slew_index]
     started = time.time()
-    checked, result, attempt = run_loads(cell, subckt, corner, setup,
-                                         lambda load: delay_plan(cell, setup, slew, load, half), "delay.sp",
-                                         cell.clock, folder, step, options, slew_ps=f"{slew * 1e12:.4g}")
+    checked, cpu, retries = run_loads(cell, subckt, corner, setup,
+                                      lambda load: delay_plan(cell, setup, slew, load, half), "delay.sp",
+                                      cell.clock, folder, step, options, slew_ps=f"{slew * 1e12:.4g}")
     tables = {}
     for j, measured, edges, wave in checked:
         for edge in edges:
@@ -146,5 +144,5 @@ def clock_to_output_job(cell, subckt, corner, setup, slew_index, folder, half=No
             kind = "rise" if edge.direction > 0 else "fall"
             for state in measured[edge.output]:
                 tables.setdefault((edge.output, kind), {}).setdefault(j, []).append((state, delay, transition))
-    return {"tables": tables, "seconds": time.time() - started, "cpu": result.cpu_seconds, "transients": len(checked),
-            "retries": attempt}
+    return {"tables": tables, "seconds": time.time() - started, "cpu": cpu, "transients": len(checked),
+            "retries": retries}

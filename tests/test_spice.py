@@ -38,6 +38,12 @@ def test_stopped_transients_are_named_when_asked_for():
     with pytest.raises(SpiceError, match="Timestep too small"):
         spice.parse(text + "RESULT runs 3\n", "run")
 
+    # ngspice's closing complaint when the last transient stopped
+    ending = "Error: incomplete or empty netlist\nno simulations run!\nRESULT runs 3\n"
+    assert spice.parse(text + ending, "run", stops=True).stopped == ["a.txt", "c.txt"]
+    with pytest.raises(SpiceError, match="empty netlist"):
+        spice.parse(text.replace(STOPPED, "", 2) + ending, "run", stops=True)
+
 
 @pytest.mark.parametrize("text, message", [
     (STOPPED + "TRANSIENT a.txt\nRESULT runs 1\n", "Timestep too small"),

@@ -12,8 +12,9 @@ TWILIGHT_LEDGER when that is set, so that a stage can sum the ngspice time it sp
 
 A deck of several transients can name each one with an `echo "TRANSIENT name"` line before
 it. In batch mode ngspice goes on after a transient that stopped on "Timestep too small",
-exits 0 and lets wrdata write the waveform up to the stop, so run(..., stops=True) lists such
-transients in Result.stopped instead of raising, and the caller must not read their files.
+exits 0 (1, with an empty netlist error, when the last transient stopped) and lets wrdata
+write the waveform up to the stop, so run(..., stops=True) lists such transients in
+Result.stopped instead of raising, and the caller must not read their files.
 """
 
 import os
@@ -30,7 +31,9 @@ FATAL = re.compile(
     r"could not find|unknown subckt|unknown model|no such file|"
     r"fatal|aborted|analysis not run)", re.IGNORECASE)
 TIMESTEP = re.compile(r"timestep too small", re.IGNORECASE)
-MARK = re.compile(r"^TRANSIENT (\S+)$")
+MARK = re.compile(r"^TRANSIENT (\S+)$", re.MULTILINE)
+# lines after a stopped transient, the last two where it was the last of the deck
+STOP_FOLLOWS = ("tran simulation(s) aborted", "Error: incomplete or empty netlist")
 MEASURE_ERRORS = re.compile(
     r"^Error: (measure\s+\S+|&\S+: no such variable|.*\bfailed!?$)", re.IGNORECASE)
 
@@ -82,13 +85,19 @@ def run(deck, folder, stops=False):
                                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL))
     record(folder, cpu)
     text = log.read_text(errors="replace")
-    if returncode != 0:
+    if returncode != 0 and not (stops and last_stopped(text, folder)):
         fatal = [line.strip() for line in text.splitlines() if FATAL.search(line) and not line.startswith("Note")]
         cause = f": {fatal[0]}" if fatal else ", see run.log"
         raise SpiceError(f"{folder}: ngspice exited {returncode}{cause}")
     result = parse(text, folder, stops)
     result.cpu_seconds = cpu
     return result
+
+
+def last_stopped(text, folder):
+    """ngspice -b exits 1 when the last transient of the deck stopped on its time step."""
+    marks = MARK.findall(text)
+    return bool(marks) and parse(text, folder, stops=True).stopped[-1:] == marks[-1:]
 
 
 def reaped(process):
@@ -133,7 +142,7 @@ def parse(text, folder, stops=False):
         elif stops and transient and TIMESTEP.search(stripped):
             if transient not in result.stopped:
                 result.stopped.append(transient)
-        elif stops and transient in result.stopped and stripped == "tran simulation(s) aborted":
+        elif stops and transient in result.stopped and stripped in STOP_FOLLOWS:
             continue
         elif stripped.startswith("RESULT"):
             words = stripped.split()

@@ -568,7 +568,7 @@ specification and the plan only (C6 to C13).
    * - C5
      - Two-cell ``make lib`` stays over the 20,000 s of ngspice CPU aimed at.
      - serious
-     - Measured at 33,265 s in ``make lib`` at 8368e83 (table below). Every clock-to-output job at clock slews 2, 4, 5 and 6 stopped on "Timestep too small" in a few of its 43 transients and was run again whole with a smaller step, at every age and in both runs: the 24 repeated jobs took 5032 s of the later run's CPU. Now only the transients that stopped are run again, in a retry folder, and the others are read from the first run. For sg13g2_dfrbp_1 at tt these four jobs (three or four stopped transients each) went from 2089 to 1080 s of ngspice CPU, and the rerun transients' delays and slews equal those of the whole-deck retry. C2's is the next lever.
+     - Measured at 33,265 s in ``make lib`` at 8368e83 (table below). Every clock-to-output job at clock slews 2, 4, 5 and 6 stopped on "Timestep too small" in a few of its 43 transients and was run again whole with a smaller step, at every age and in both runs: the 24 repeated jobs took 5032 s of the later run's CPU. Now only the transients that stopped are run again, in a retry folder, and the others are read from the first run. For sg13g2_dfrbp_1 at tt these four jobs (three or four stopped transients each) went from 1600 to 879 s of ngspice CPU, and the rerun transients' delays and slews equal those of the whole-deck retry. C2's is the next lever.
      - ``signoff/pending`` (``twilight:budget:make-lib-time``); ``tests/test_retry.py``
    * - C6
      - An index chosen from five lines an axis cannot see a bend between the lines, and one year is not among its inputs.

@@ -335,6 +335,14 @@ def test_stress_past_one_fails(case):
         ageing.read_tables(path)
 
 
+@pytest.mark.parametrize("case, what", [("paper_tables_one_level.csv", "n from PMOS rows"),
+                                        ("paper_tables_two_resistances.csv", "p")])
+def test_exponent_without_one_value_at_each_of_two_levels_fails(case, what):
+    rows = ageing.read_tables(CASES / case)
+    with pytest.raises(AgeingError, match=f"paper tables: {what} needs one value at each of two stress levels"):
+        ageing.fit(rows)
+
+
 def age(args, capsys):
     from twilight import cli
 

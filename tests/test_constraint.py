@@ -250,6 +250,24 @@ def test_hold_search_takes_its_own_reference_placed_at_its_seed():
     assert stub.asked[0] is references[0]
 
 
+@pytest.mark.parametrize("wider, rounds", [(1.0, [3]), (1.001, [3, 1])])
+def test_hold_bracket_one_resolution_wide_is_done(wider, rounds):
+    # the first two skews lie one resolution apart (or just over) about zero, and only the
+    # lower one violates, so the bracket needs no root finding (or one Illinois probe, which
+    # moves the violating end)
+    asked_counts = []
+
+    def run_round(asked):
+        asked_counts.append(len(asked))
+        return [Probe(None, True, 100 * PS, VDD) if isinstance(s, constraint.Long)
+                else Probe(s, True, (200 if s < 0 else 100) * PS, VDD) for _, s in asked]
+
+    side = wider * constraint.RESOLUTION / 2
+    (value, log), = constraint.lockstep([constraint.hold_search(0.0, side)], run_round)
+    assert asked_counts == rounds and len(log) == sum(rounds)
+    assert value == side
+
+
 def test_hold_bracket_that_never_forms_fails():
     def run_round(asked):
         return [Probe(None, True, 100 * PS, VDD) if isinstance(s, constraint.Long) else Probe(s, False, None, VDD)
@@ -1026,6 +1044,12 @@ def test_candidates_are_the_dense_grid_with_the_forced_slews():
     assert len(index.lines()) == 2 * len(index.FIXED) >= 6
 
 
+def test_clock_candidates_are_the_d_candidates_and_46_6_ps():
+    # both axes are the grid every table shared before, less 46.6 ps on the D axis
+    d_slews, clock_slews = index.DENSE["constrained_pin_transition"], index.DENSE["related_pin_transition"]
+    assert clock_slews == sorted(d_slews + [46.6])
+
+
 def test_forced_slews_stay_points_of_a_straight_table():
     # a straight line needs no point between its ends, yet keeps the forced slews
     xs = [1e-12 * x for x in (1, 2, 3, 4, 5, 6)]
@@ -1099,6 +1123,30 @@ def test_index_line_job_reuses_a_result_of_its_own_key_only(tmp_path, monkeypatc
     assert calls == [None]
     index.line_job(*job, first={"setup rise": 1e-10})
     assert calls == [None, {"setup rise": 1e-10}]
+
+
+def test_line_counts_the_runs_and_probes_of_its_points(tmp_path, monkeypatch):
+    # rounds of 4, 2 and 1 probes at the first point and two of 3 at the second, and a first
+    # point taken from the row costs none
+    given = []
+
+    def point(cell, subckt, place, setup, d_slew, clock_slew, seeds, folder, near=False, precision=None, names=None):
+        rounds = given.pop(0)
+        cost = {name: {"probes": 1, "simulated_ns": 1.0, "cpu_seconds": 0.5} for name in names}
+        return {name: -10 * PS for name in names}, rounds, {name: [] for name in names}, cost
+    monkeypatch.setattr(characterise.setup_hold, "constraint_point", point)
+    points = [(18.6e-12, 18.6e-12), (86.1e-12, 18.6e-12)]
+
+    given[:] = [[4, 2, 1], [3, 3]]
+    result = characterise.constraint_line(None, None, None, None, points, tmp_path / "row")
+    assert (result["transients"], result["probes"]) == (5, 13)
+    assert [p["rounds"] for p in result["points"]] == [3, 2]
+
+    given[:] = [[3, 3]]
+    head = {name: -10 * PS for name in characterise.TABLES}
+    result = characterise.constraint_line(None, None, None, None, points, tmp_path / "column", head=head)
+    assert (result["transients"], result["probes"]) == (2, 6)
+    assert [p["rounds"] for p in result["points"]] == [2]
 
 
 def test_clear_of_each_probe_is_asserted_with_the_clock_fall():

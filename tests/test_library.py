@@ -177,13 +177,18 @@ def test_record_of_a_cell_that_does_not_work(build, setup):
 # table and pin shapes
 
 def test_constraint_cost_counts_the_points_and_keeps_hundredths_of_a_second(build, setup):
-    # three D slews by two clock slews
+    # three D slews by two clock slews, and the points' simulated time (each to 0.001 ns) summed
+    # to a tenth of a nanosecond
     made = outcome(setup)
     made.constraint_seconds, made.constraint_cpu = 12.34567, 7.65432
+    made.constraint_points = [{"d_slew": 100e-12, "clock_slew": 18.6e-12, "simulated_ns": 8.125},
+                              {"d_slew": 18.6e-12, "clock_slew": 18.6e-12, "simulated_ns": 4.212}]
     [path] = characterise.write_results([made], setup, folder=build / "char")
     cost = json.loads(path.read_text())["constraint_cost"]
     assert cost["points"] == 6
     assert cost["seconds"] == 12.35 and cost["cpu_seconds"] == 7.65
+    assert cost["simulated_ns"] == 12.3
+    assert [p["d_slew"] for p in cost["by_point"]] == [18.6e-12, 100e-12]
 
 
 def test_row_of_three_values_names_record_cell_pin_arc_and_table(build):

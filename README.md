@@ -10,12 +10,12 @@ that OpenSTA and Yosys read. The ageing constants are an assumed ageing model, n
 ## On a fresh machine
 
     make lib     # every cell built so far, fresh and at 1, 5 and 10 years, into build/lib
-    make test    # unit tests, the CI sample characterised afresh, sign-off and our own checks
+    make test    # unit tests, the CI sample characterised afresh, the merged libraries, sign-off and our own checks
 
 Both install what they need into a local virtual environment (.venv), expect the installed
 ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk), and set PDK to ihp-sg13g2 themselves.
 `make lib` runs one ngspice process per core unless JOBS is set (`make lib JOBS=4`), and
-`make signoff` then signs off what it wrote. CI runs `make test` through `.ci/run`. The time of
+`make signoff` then signs off the full libraries with the parts it wrote (Libraries, below). CI runs `make test` through `.ci/run`. The time of
 each stage, with the run and machine it comes from, is in reports/timing.md.
 
 The libraries of `make test` are a window, not a release. Each of their tables holds only the
@@ -83,7 +83,24 @@ every job run again.
 
 ## Libraries
 
-`make lib` writes one library per age into build/lib/CORNER, and sign-off reads it.
+The full libraries are merged from per-cell parts committed in libs/parts, one file a cell and
+age (libs/parts/CORNER/CELL.lib) with its fastest twin (libs/parts/CORNER/fastest/CELL.lib):
+
+    make merge      # build/lib/CORNER/NAME.lib and build/lib/CORNER/fastest/NAME_fastest.lib, no ngspice run
+
+No sitting characterises every cell, so `make lib CELLS="..."` builds some cells, `make parts
+CELLS="..."` copies that build's parts into libs/parts in place of the cells' older parts, and
+`make signoff CELLS="..."` merges the libraries and signs them off, with the new parts held
+against the committed ones. Each part's first comment names its command, commit and build and the
+sha256 of what its numbers depend on: the netlist ngspice read, the deck templates, the code that
+runs, measures, reduces and writes, the kit's model files, the ngspice release, the cell's entry
+and indexes and the kit header (twilight/characterise/inputs.py). A part whose sha256 differs from
+what the checkout computes is stale: `make merge` leaves it out and fails unless it stands in
+signoff/pending (`full-fresh:liberty:CELL/tt/present` or `full-aged:liberty:CELL/CORNER/present`,
+with its sha256), and `make lib` of that cell rebuilds it. CI merges the current parts and signs
+them off whole (signoff/full-fresh.toml, signoff/full-aged.toml).
+
+Every age where a cell works has a library.
 
 | corner | library | why |
 |---|---|---|
@@ -147,7 +164,7 @@ What is not built or not met yet stands in signoff/pending, which CI prints.
 | cells/ | cells.toml (pin roles, mission levels, functions), constraint_index.toml (generated), ci_window.toml |
 | decks/ | SPICE deck templates |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| libs/ | the CI window libraries of the last CI run, generated |
+| libs/ | the per-cell parts of the full libraries (libs/parts), and the CI window libraries of the last CI run, generated |
 | reports/ | short generated reports, and timing.md with the stage times |
 | designs/ | small designs for the Yosys check |
 | scripts/ | the stage timer, the stage-time table, the paper-table reader and the first-row investigation |

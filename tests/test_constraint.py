@@ -1,13 +1,14 @@
 """Setup and hold searches on stubs, the probe reading, the table lookup, the index choice,
 and the real searches against independent sweeps and a hand deck."""
 
+import ast
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from twilight import cells, characterise, constraint, gate, index, kit, netlist, waveform
+from twilight import cells, characterise, constraint, gate, index, kit, lookup, netlist, waveform
 from twilight.constraint import PS, Probe, Request, SearchError
 from twilight.waveform import Waveform
 
@@ -288,16 +289,16 @@ VALUES = [[1.0, 2.0, 5.0], [3.0, 7.0, 11.0], [13.0, 17.0, 23.0]]
     (4.0, 40.0, 23.0),                                           # last corner
 ])
 def test_bilinear_off_the_grid_and_in_the_last_interval(x, y, expected):
-    assert gate.bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(expected)
+    assert lookup.bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(expected)
 
 
 def test_bilinear_weights_each_axis_by_its_own_index():
     # the same point read from the transposed table gives the same value, and a lookup that
     # mixed the axes up would not (every corner differs)
     transposed = [list(row) for row in zip(*VALUES)]
-    assert gate.bilinear(INDEX_1, INDEX_2, VALUES, 1.5, 30.0) == pytest.approx(0.25 * (2 + 5 + 7 + 11))
-    assert gate.bilinear(INDEX_2, INDEX_1, transposed, 30.0, 1.5) == pytest.approx(0.25 * (2 + 5 + 7 + 11))
-    assert gate.bilinear(INDEX_1, INDEX_2, transposed, 1.5, 30.0) != pytest.approx(0.25 * (2 + 5 + 7 + 11))
+    assert lookup.bilinear(INDEX_1, INDEX_2, VALUES, 1.5, 30.0) == pytest.approx(0.25 * (2 + 5 + 7 + 11))
+    assert lookup.bilinear(INDEX_2, INDEX_1, transposed, 30.0, 1.5) == pytest.approx(0.25 * (2 + 5 + 7 + 11))
+    assert lookup.bilinear(INDEX_1, INDEX_2, transposed, 1.5, 30.0) != pytest.approx(0.25 * (2 + 5 + 7 + 11))
 
 
 @pytest.mark.parametrize("index_1, values, x, message", [
@@ -307,8 +308,16 @@ def test_bilinear_weights_each_axis_by_its_own_index():
     (INDEX_1, VALUES[:2], 2.0, "does not fit"),
 ])
 def test_bilinear_refuses_points_outside_and_garbled_tables(index_1, values, x, message):
-    with pytest.raises(gate.GateError, match=message):
-        gate.bilinear(index_1, INDEX_2, values, x, 15.0)
+    with pytest.raises(lookup.TableError, match=message):
+        lookup.bilinear(index_1, INDEX_2, values, x, 15.0)
+
+
+def test_gate_and_index_take_the_lookup_from_neither_other():
+    for module, other in ((gate, "index"), (index, "gate")):
+        tree = ast.parse(Path(module.__file__).read_text())
+        imported = {alias.name for node in ast.walk(tree) if isinstance(node, (ast.Import, ast.ImportFrom))
+                    for alias in node.names}
+        assert other not in imported and "lookup" in imported
 
 
 def test_gate_points_take_the_middle_interval_of_each_axis():
@@ -338,13 +347,13 @@ def bent_table(bend_at):
                                             ((2, 2), {(1, 1), (1, 2), (2, 1), (2, 2)})])
 def test_worst_cell_lies_next_to_the_kink_in_either_place(bend_at, cells):
     index_1, index_2, values = bent_table(bend_at)
-    estimate, i, j = gate.worst_cell(index_1, index_2, values)
+    estimate, i, j = lookup.worst_cell(index_1, index_2, values)
     assert (i, j) in cells and estimate > 0
     # the same table flipped in both axes puts the worst cell at the mirrored place
     flipped = [row[::-1] for row in values[::-1]]
     mirror_1 = [index_1[-1] + index_1[0] - x for x in index_1[::-1]]
     mirror_2 = [index_2[-1] + index_2[0] - y for y in index_2[::-1]]
-    _, k, m = gate.worst_cell(mirror_1, mirror_2, flipped)
+    _, k, m = lookup.worst_cell(mirror_1, mirror_2, flipped)
     assert (2 - k, 2 - m) in cells
 
 
@@ -356,7 +365,7 @@ def test_gate_adds_the_middle_of_each_tables_worst_cell():
     found = dict(gate.gate_points(tables))
     fixed = gate.points(index_1, index_2)
     assert all(found[point] == {name: "fixed" for name in tables} for point in fixed)
-    _, i, j = gate.worst_cell(index_1, index_2, bent)
+    _, i, j = lookup.worst_cell(index_1, index_2, bent)
     point = (gate.middle(index_1, i), gate.middle(index_2, j))
     assert point not in fixed and found[point]["hold rise"].startswith("worst cell")
     assert point in {(3.0, 15.0), (3.0, 25.0), (6.0, 15.0), (6.0, 25.0)}
@@ -393,7 +402,7 @@ class StubGate:
         class Library:
             def simple(self, name):
                 return "1ns"
-        monkeypatch.setattr(gate, "constraint_tables", lambda *args: self.tables)
+        monkeypatch.setattr(lookup, "constraint_tables", lambda *args: self.tables)
         monkeypatch.setattr(gate.liberty, "read", lambda path: Library())
         monkeypatch.setattr(gate, "corner_library", lambda corner_name, cell_names, window="": tmp_path / "x.lib")
         monkeypatch.setattr(characterise.corners, "BUILD", tmp_path)

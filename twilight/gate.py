@@ -5,14 +5,13 @@ are reported and do not fail the check: the first row of an aged library against
 searches (the seeds must not move an answer), and the long-hold reference T_CQ placed at the
 fastest and at the slowest D slew (the clock-low time before the edge must not move it)."""
 
-import bisect
 import json
 import os
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cells, constraint, index, kit, liberty, netlist, spice, waveform
+from . import cells, constraint, kit, liberty, lookup, netlist, spice, waveform
 from .characterise import (CharacteriseError, constraint_point, constraint_round, corner, read_window,
                            setup_from_header, tree)
 from .waveform import NotWorking
@@ -20,7 +19,6 @@ from .waveform import NotWorking
 BOUND = 3e-12                 # the specification's, absolute
 SEED_BOUND = 0.1e-12          # listed case: a seeded search against an unseeded one at the same point
 REFERENCE_BOUND = 0.02e-12    # listed case: long-hold reference T_CQ at the fastest against the slowest D
-KINDS = {"setup_rising": "setup", "hold_rising": "hold"}
 FIRST_ROW = "first row, unseeded"
 LISTED = "listed miss"
 RUN_ERRORS = (CharacteriseError, constraint.SearchError, NotWorking, spice.SpiceError, waveform.WaveformError, OSError)
@@ -28,24 +26,6 @@ RUN_ERRORS = (CharacteriseError, constraint.SearchError, NotWorking, spice.Spice
 
 class GateError(Exception):
     pass
-
-
-def bilinear(index_1, index_2, values, x, y):
-    """Linear in each axis between the neighbouring index points, as STA reads a table; a point
-    outside the index is refused."""
-    for axis, index, value in (("index_1", index_1, x), ("index_2", index_2, y)):
-        if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
-            raise GateError(f"{axis} is not a rising list of two or more points: {index}")
-        if not index[0] <= value <= index[-1]:
-            raise GateError(f"{value:g} lies outside {axis} ({index[0]:g} to {index[-1]:g})")
-    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
-        raise GateError(f"table of {len(values)} rows does not fit an index of {len(index_1)} by {len(index_2)}")
-    i = min(bisect.bisect_right(index_1, x), len(index_1) - 1) - 1
-    j = min(bisect.bisect_right(index_2, y), len(index_2) - 1) - 1
-    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
 def middle(index, interval):
@@ -61,22 +41,6 @@ def points(index_1, index_2):
     return [(middle(index_1, a), middle(index_2, b)) for a, b in dict.fromkeys(pairs)]
 
 
-def worst_cell(index_1, index_2, values):
-    """The cell of a table whose bilinear reading its own second differences put furthest off,
-    as (estimate, i, j): the chord error along each axis, the larger of the cell's two edges
-    in that axis, summed over both axes."""
-    columns = [list(column) for column in zip(*values)]
-
-    def along_1(i, j):
-        return index.curvature_error(index_1, columns[j], i, i + 1)[0]
-
-    def along_2(i, j):
-        return index.curvature_error(index_2, values[i], j, j + 1)[0]
-
-    return max((max(along_1(i, j), along_1(i, j + 1)) + max(along_2(i, j), along_2(i + 1, j)), i, j)
-               for i in range(len(index_1) - 1) for j in range(len(index_2) - 1))
-
-
 def gate_points(tables):
     """Each table's own fixed points and the middle of its own worst cell, as (point,
     {table: why}); a point that two tables share is searched once for both."""
@@ -84,37 +48,10 @@ def gate_points(tables):
     for name, (first, second, values) in tables.items():
         for point in points(first, second):
             found.setdefault(point, {}).setdefault(name, "fixed")
-        estimate, i, j = worst_cell(first, second, values)
+        estimate, i, j = lookup.worst_cell(first, second, values)
         point = (middle(first, i), middle(second, j))
         found.setdefault(point, {}).setdefault(name, f"worst cell, {estimate * 1e12:.2f} ps by second differences")
     return list(found.items())
-
-
-def constraint_tables(library, cell_name, pin, clock, time_unit):
-    """{"setup rise": (index_1, index_2, values), ...} of one cell's pin, in seconds."""
-    cell = library.find("cell", cell_name)
-    if cell is None:
-        raise GateError(f"cell {cell_name} is not in the library")
-    group = cell.find("pin", pin)
-    if group is None:
-        raise GateError(f"cell {cell_name} has no pin {pin}")
-    found = {}
-    for timing in group.findall("timing"):
-        kind = KINDS.get(timing.simple("timing_type"))
-        if kind is None or liberty.unquote(timing.simple("related_pin")) != clock:
-            continue
-        for edge in constraint.EDGES:
-            table = timing.find(f"{edge}_constraint")
-            if table is None:
-                raise GateError(f"cell {cell_name} pin {pin} {kind}: no {edge}_constraint")
-            index_1 = [t * time_unit for t in liberty.floats(table.complex("index_1")[0])]
-            index_2 = [t * time_unit for t in liberty.floats(table.complex("index_2")[0])]
-            values = [[t * time_unit for t in liberty.floats(row)] for row in table.complex("values")]
-            found[f"{kind} {edge}"] = (index_1, index_2, values)
-    missing = [f"{k} {e}" for k in KINDS.values() for e in constraint.EDGES if f"{k} {e}" not in found]
-    if missing:
-        raise GateError(f"cell {cell_name} pin {pin}: no {', '.join(missing)} in the library")
-    return found
 
 
 def direct(cell_name, corner_name, point, seeds, folder, names=None):
@@ -138,9 +75,9 @@ def jobs_of(library, corner_name, cell_names, time_unit, window=""):
     runs = tree(window) / "runs"
     for cell_name in cell_names:
         cell = cells.get(cell_name)
-        tables = constraint_tables(library, cell_name, cell.data[0], cell.clock, time_unit)
+        tables = lookup.constraint_tables(library, cell_name, cell.data[0], cell.clock, time_unit)
         for number, (point, why) in enumerate(gate_points(tables)):
-            expected = {name: bilinear(*tables[name], *point) for name in why}
+            expected = {name: lookup.bilinear(*tables[name], *point) for name in why}
             folder = runs / cell_name / corner_name / "constraint_gate" / f"point{number}"
             jobs.append((cell_name, point, why, expected, expected, BOUND, folder))
         if corner(corner_name).years == 0:
@@ -215,7 +152,7 @@ def references(library_path, corner_name, cell_names, window=""):
     rows, passed = [], True
     for cell_name in cell_names:
         cell = cells.get(cell_name)
-        index_1, index_2, values = constraint_tables(library, cell_name, cell.data[0], cell.clock, time_unit)["hold rise"]
+        index_1, index_2, values = lookup.constraint_tables(library, cell_name, cell.data[0], cell.clock, time_unit)["hold rise"]
         place, clock_slew = values[0][0], index_2[0]
         folder = tree(window) / "runs" / cell_name / corner_name / "constraint_gate" / "reference"
         found = []

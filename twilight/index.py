@@ -16,7 +16,7 @@ import os
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from . import cells, constraint, gate, kit, liberty, netlist
+from . import cells, constraint, kit, liberty, lookup, netlist
 from .characterise import (BUILD, INDEX_FILE, ROOT, TABLES, CharacteriseError, check_netlists, constraint_line, corner,
                            has_constraints, job_key, section, setup_from_header, sources)
 
@@ -53,28 +53,12 @@ def lines():
     return found
 
 
-def curvature_error(xs, ys, a, b):
-    """Largest error of a straight line from a to b estimated from the second differences of
-    the neighbouring sample triples, for an interval with no sample inside."""
-    worst, where = 0.0, None
-    for first in (a - 1, a):
-        if first < 0 or first + 2 >= len(xs):
-            continue
-        x0, x1, x2 = xs[first:first + 3]
-        y0, y1, y2 = ys[first:first + 3]
-        second = 2 * ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
-        error = abs(second) * (xs[b] - xs[a]) ** 2 / 8
-        if error > worst:
-            worst, where = error, first + 1
-    return worst, where
-
-
 def largest_error(xs, ys, a, b):
     """Largest error of the straight line from a to b, from the second difference at each
     sample between them scaled to the middle of the interval, as (error, sample index); for
     neighbouring samples from the second differences around them."""
     if b == a + 1:
-        return curvature_error(xs, ys, a, b)
+        return lookup.curvature_error(xs, ys, a, b)
     worst, where = 0.0, None
     for c in range(a + 1, b):
         line = ys[a] + (ys[b] - ys[a]) * (xs[c] - xs[a]) / (xs[b] - xs[a])
@@ -222,8 +206,8 @@ def replay(chosen, folders, cell_names):
         for cell_name in cell_names:
             cell = cells.get(cell_name)
             try:
-                tables = gate.constraint_tables(library, cell_name, cell.data[0], cell.clock, time_unit)
-            except gate.GateError as error:
+                tables = lookup.constraint_tables(library, cell_name, cell.data[0], cell.clock, time_unit)
+            except lookup.TableError as error:
                 raise IndexChoiceError(f"{libraries[0]}: {error}") from None
             for name, (index_1, index_2, values) in tables.items():
                 d_slews, clock_slews = chosen[name]["constrained_pin_transition"], chosen[name]["related_pin_transition"]
@@ -234,9 +218,9 @@ def replay(chosen, folders, cell_names):
                                            "replayed grid")
                 sub = [[values[i][j] for j in columns] for i in rows]
                 sub_1, sub_2 = [index_1[i] for i in rows], [index_2[j] for j in columns]
-                worst = max((abs(gate.bilinear(sub_1, sub_2, sub, d, c) - values[i][j]), d, c)
+                worst = max((abs(lookup.bilinear(sub_1, sub_2, sub, d, c) - values[i][j]), d, c)
                             for i, d in enumerate(index_1) for j, c in enumerate(index_2))
-                estimate = gate.worst_cell(sub_1, sub_2, sub)[0]
+                estimate = lookup.worst_cell(sub_1, sub_2, sub)[0]
                 found[name].append((libraries[0].parent.name, cell_name, *worst, estimate))
     return found
 

@@ -9,7 +9,7 @@ import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cells, constraint, end_of_life, gate, kit, liberty, netlist
+from . import cells, constraint, end_of_life, gate, kit, liberty, lookup, netlist
 from .characterise import BUILD, Corner, constraint_point, corner, setup_from_header
 
 NAMES = [f"{kind} {edge}" for kind in constraint.KINDS for edge in constraint.EDGES]
@@ -28,8 +28,8 @@ def library_values(corner_name, cell_name):
         library = liberty.read_folder(BUILD / "lib" / corner_name)
         time_unit = liberty.unit_factor(library.simple("time_unit"), "s")
         cell = cells.get(cell_name)
-        tables = gate.constraint_tables(library, cell_name, cell.data[0], cell.clock, time_unit)
-    except (liberty.LibertyError, gate.GateError) as error:
+        tables = lookup.constraint_tables(library, cell_name, cell.data[0], cell.clock, time_unit)
+    except (liberty.LibertyError, lookup.TableError) as error:
         raise ReferencePointError(f"{corner_name}: {error}") from None
     index_1, index_2, _ = tables["setup rise"]
     return index_1[0], index_2[0], {name: values[0][0] for name, (_, _, values) in tables.items()}

@@ -35,9 +35,8 @@ WINDOW_WRITTEN = $(subst build/lib/,$(SAMPLE_LIBS)/,$(WRITTEN))
 # flat margin of the margin report, against which the five-year tables are held
 MARGIN := 1.1
 
-# the commit a report of make lib names, and the build its libraries and parts name: one
-# identifier a make run, handed to its sub-makes
-COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unknown commit")
+# the build that the libraries, parts and report sections of make lib name: one identifier a
+# make run, handed to its sub-makes
 ifndef BUILD_ID
 BUILD_ID := $(shell date -u +%Y%m%dT%H%M%SZ)-$(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 endif
@@ -63,18 +62,20 @@ lib: $(VENV)/installed
 	$(STAGE) release-index $(TWILIGHT) checks release-index $(WRITTEN)
 	$(STAGE) round-trip $(TWILIGHT) liberty roundtrip --kit $(WRITTEN)
 	$(STAGE) margin $(TWILIGHT) checks margin --fresh build/lib/tt --aged build/lib/aged_5y --cells $(CELLS) \
-	  --factor $(MARGIN) --source "the libraries of \`make lib\` at $(COMMIT)" --out reports/margin.md
-	$(STAGE) output-loading $(TWILIGHT) checks output-loading --cells $(CELLS) --corners $(CORNERS)
+	  --factor $(MARGIN) --source "the libraries of $(RUN)" --out reports/margin.md
+	$(STAGE) output-loading $(TWILIGHT) checks output-loading --cells $(CELLS) --corners $(CORNERS) \
+	  --made-by "$(RUN)"
 	$(STAGE) aged-vs-fresh $(MAKE) --no-print-directory aged-vs-fresh AGED_CELLS="$(CELLS)"
 	$(STAGE) fastest-twin $(MAKE) --no-print-directory fastest-twin AGED_CELLS="$(CELLS)"
 	$(STAGE) sta-pair $(MAKE) --no-print-directory sta-pair
 	$(STAGE) reference-point $(TWILIGHT) checks reference-point --cells $(CELLS) --corners tt aged_1y aged_5y \
-	  --jobs $(JOBS)
+	  --jobs $(JOBS) --made-by "$(RUN)"
 	$(STAGE) constraint-gate $(TWILIGHT) checks constraint-gate --cells $(CELLS) --corners $(CORNERS) \
-	  --jobs $(JOBS) --out reports/constraint_gate.md
-	$(STAGE) end-of-life $(TWILIGHT) checks end-of-life --cells $(CELLS) --jobs $(JOBS)
-	$(STAGE) step-error $(TWILIGHT) checks step-error --cell $(SAMPLE_CELLS) --corners tt aged_5y --jobs $(JOBS) \
-	  --if-changed
+	  --jobs $(JOBS) --out reports/constraint_gate.md --made-by "$(RUN)"
+	$(STAGE) end-of-life $(TWILIGHT) checks end-of-life --cells $(CELLS) --jobs $(JOBS) \
+	  --made-by "$(RUN)"
+	$(STAGE) step-error $(TWILIGHT) checks step-error --cell $(firstword $(CELLS)) --corners tt aged_5y --jobs $(JOBS) \
+	  --if-changed --made-by "$(RUN)"
 
 # constraint index of the flip-flops from the fresh and five-year cells, into cells/constraint_index.toml (outside CI)
 index: $(VENV)/installed

@@ -166,7 +166,7 @@ def test_command_prints_the_age_of_every_clock_and_anchor(tmp_path, monkeypatch,
     knocked = [Removal("R", "XN13", True, 1.0, 12.5e3, 0.0555, later=6.81)]
     monkeypatch.setattr(end_of_life, "scan", lambda name, setup, jobs: (lives, knocked))
     out = tmp_path / "end_of_life.md"
-    args = type("Args", (), {"cells": [CELL], "jobs": 1, "report": str(out)})
+    args = type("Args", (), {"cells": [CELL], "jobs": 1, "report": str(out), "made_by": ""})
     assert end_of_life.command(args) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed[:2] == [f"{CELL}, {stopped.describe()}, kept: end of life 6.56 years",

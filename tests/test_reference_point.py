@@ -70,7 +70,7 @@ def test_a_search_that_fails_fails_the_command(stubbed, monkeypatch, tmp_path, c
         return dict(seeds)
     monkeypatch.setattr(reference_point, "search", search)
     out = tmp_path / "reference_point.md"
-    args = type("Args", (), {"cells": [CELL], "corners": ["tt", "aged_5y"], "jobs": 1, "out": str(out)})
+    args = type("Args", (), {"cells": [CELL], "corners": ["tt", "aged_5y"], "jobs": 1, "out": str(out), "made_by": ""})
     assert reference_point.command(args) == 1
     assert "| resistors on RESET_B removed (XN13, XN1, XN7) | search failed: no bracket" in out.read_text()
     assert "search failed" in capsys.readouterr().out
@@ -78,7 +78,7 @@ def test_a_search_that_fails_fails_the_command(stubbed, monkeypatch, tmp_path, c
 
 @pytest.mark.parametrize("corners", [["aged_5y", "tt"], ["tt"]])
 def test_command_wants_fresh_first_and_an_age(corners):
-    args = type("Args", (), {"cells": [CELL], "corners": corners, "jobs": 1, "out": "x.md"})
+    args = type("Args", (), {"cells": [CELL], "corners": corners, "jobs": 1, "out": "x.md", "made_by": ""})
     with pytest.raises(ReferencePointError, match="tt first"):
         reference_point.command(args)
 

@@ -71,11 +71,11 @@ def test_no_figures_is_no_pass():
 def test_report_names_the_worst_of_each_quantity():
     ours, reference = delay_pair(0.15 * PS)
     rows = [("tt", "clock slew 18.6 ps", *row) for row in step_error.compare(ours, reference, step_error.delay_quantities)]
-    text = step_error.report(rows, ["delay tt 6: ngspice exited 1"], "twilight checks step-error --cell X --corners tt",
+    text = step_error.report("X", rows, ["delay tt 6: ngspice exited 1"], "twilight checks step-error --cell X --corners tt",
                              {"decks/delay.sp": "0" * 64})
     assert "| delay | 0.150 | 0.2 |" in text and "| transition | 0.075 | 0.2 |" in text
     assert "Runs that failed" in text and "ngspice exited 1" in text
-    assert "verdict: FAIL -->" in text.splitlines()[1] and f"| decks/delay.sp | {'0' * 64} |" in text
+    assert "<!-- inputs sha256: " in text and "verdict: FAIL -->" in text and f"| decks/delay.sp | {'0' * 64} |" in text
 
 
 def test_missing_record_stops_the_check(tmp_path, monkeypatch):
@@ -147,7 +147,7 @@ def committed(monkeypatch):
 
 def check(out, if_changed=True, cell=CELL, corner_names=("tt", "aged_5y")):
     return step_error.command(argparse.Namespace(cell=cell, corners=list(corner_names), out=str(out), jobs=1,
-                                                 if_changed=if_changed))
+                                                 if_changed=if_changed, made_by=""))
 
 
 def replace_in(path, old, new, after=""):
@@ -221,8 +221,8 @@ def test_each_input_changes_the_hash_and_reruns(place, runs, monkeypatch, capsys
     out = place / "step_error.md"
     assert check(out, if_changed=False) == 0
     before = step_error.inputs(CELL, ["tt", "aged_5y"])
-    assert step_error.recorded(out) == (step_error.combined(before), "PASS")
-    assert step_error.recorded_inputs(out) == before
+    assert step_error.recorded(out, CELL) == (step_error.combined(before), "PASS")
+    assert step_error.recorded_inputs(out, CELL) == before
     capsys.readouterr()
 
     name = change(place, monkeypatch)
@@ -231,7 +231,7 @@ def test_each_input_changes_the_hash_and_reruns(place, runs, monkeypatch, capsys
     assert check(out) == 0
     assert len(runs) == 2
     assert f"step error: running, inputs sha256 {step_error.combined(after)} differ" in capsys.readouterr().out
-    assert step_error.recorded(out) == (step_error.combined(after), "PASS")
+    assert step_error.recorded(out, CELL) == (step_error.combined(after), "PASS")
 
 
 def test_one_tables_own_index_changes_the_hash(place, monkeypatch):
@@ -311,8 +311,8 @@ def odd_verdict(text):
 
 
 def two_lines(text):
-    line = next(line for line in text.splitlines(True) if "inputs sha256" in line)
-    return line + text
+    line = next(line for line in text.splitlines(True) if line.startswith("<!-- inputs sha256"))
+    return text.replace(line, line + line, 1)
 
 
 @pytest.mark.parametrize("spoil, reason", [
@@ -329,7 +329,7 @@ def test_missing_report_or_unreadable_hash_line_reruns(place, runs, committed, c
     capsys.readouterr()
     assert check(out) == 0
     assert len(runs) == 2 and reason in capsys.readouterr().out
-    assert step_error.recorded(out)[0] == step_error.combined(step_error.inputs(CELL, ["tt", "aged_5y"]))
+    assert step_error.recorded(out, CELL)[0] == step_error.combined(step_error.inputs(CELL, ["tt", "aged_5y"]))
 
 
 def test_failed_check_at_equal_inputs_reruns(place, runs, committed, monkeypatch, capsys):
@@ -339,7 +339,7 @@ def test_failed_check_at_equal_inputs_reruns(place, runs, committed, monkeypatch
                                                                               step_error.delay_quantities)]
     monkeypatch.setattr(step_error, "run", lambda *arguments: (rows, []))
     assert check(out, if_changed=False) == 1
-    assert step_error.recorded(out)[1] == "FAIL"
+    assert step_error.recorded(out, CELL)[1] == "FAIL"
     assert check(out) == 1
     assert "records a failed check at these inputs" in capsys.readouterr().out
 

@@ -7,7 +7,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, end_of_life, gate, kit, liberty, library, loading, margin, reference_point, release_index, step_error
+from . import (cells, end_of_life, gate, kit, liberty, library, loading, margin, reference_point, release_index, sections,
+               step_error)
 from .characterise import ROOT
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -440,4 +441,5 @@ def register(subparsers):
     life.add_argument("--cells", nargs="+", required=True)
     life.add_argument("--report", default="reports/end_of_life.md", help="report to write")
     life.add_argument("--jobs", type=int, default=1, help="ngspice processes at once")
+    sections.add_made_by(life)
     life.set_defaults(run=end_of_life.command)

@@ -132,34 +132,37 @@ def check_builds(parts):
 
 
 def end_of_life_ages(path=END_OF_LIFE):
-    """{cell: end of life in years} under the kept K anchor, the least over the report's clocks."""
+    """{cell: end of life in years} under the kept K anchor, the least over the report's clocks.
+    Every table with the columns cell, K anchor and end of life (years) is read, one a cell's section."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise PartError(f"{path}: cannot read: {error.strerror}") from None
-    heading = next((i for i, line in enumerate(lines)
-                    if line.startswith("|") and "end of life (years)" in line and "K anchor" in line), None)
-    if heading is None:
+    headings = [i for i, line in enumerate(lines)
+                if line.startswith("|") and "end of life (years)" in line and "K anchor" in line]
+    if not headings:
         raise PartError(f"{path}: no table with the columns cell, K anchor and end of life (years)")
-    names = [word.strip() for word in lines[heading].strip().strip("|").split("|")]
     ages = {}
-    for number, line in enumerate(lines[heading + 2:], heading + 3):
-        if not line.startswith("|"):
-            break
-        words = [word.strip() for word in line.strip().strip("|").split("|")]
-        if len(words) != len(names):
-            raise PartError(f"{path}:{number}: {len(words)} columns, the heading has {len(names)}")
-        row = dict(zip(names, words))
-        if "kept" not in row["K anchor"]:
-            continue
-        try:
-            years = float(row["end of life (years)"])
-        except ValueError:
-            if row["end of life (years)"].startswith("none"):
+    for heading in headings:
+        names = [word.strip() for word in lines[heading].strip().strip("|").split("|")]
+        for number, line in enumerate(lines[heading + 2:], heading + 3):
+            if not line.startswith("|"):
+                break
+            words = [word.strip() for word in line.strip().strip("|").split("|")]
+            if len(words) != len(names):
+                raise PartError(f"{path}:{number}: {len(words)} columns, the heading has {len(names)}")
+            row = dict(zip(names, words))
+            if "kept" not in row["K anchor"]:
                 continue
-            raise PartError(f"{path}:{number}: cannot read the end of life {row['end of life (years)']!r}") from None
-        ages[row["cell"]] = min(years, ages.get(row["cell"], years))
+            try:
+                years = float(row["end of life (years)"])
+            except ValueError:
+                if row["end of life (years)"].startswith("none"):
+                    continue
+                raise PartError(f"{path}:{number}: cannot read the end of life "
+                                f"{row['end of life (years)']!r}") from None
+            ages[row["cell"]] = min(years, ages.get(row["cell"], years))
     return ages
 
 

@@ -1,7 +1,8 @@
 """The time step's own error: our decks against the same decks at a 1 ps maximum step with reltol
 1e-4, at a fixed list of reference points. Delay and transition must stay within a tenth of the
-2 ps bound, setup and hold within a tenth of the 3 ps bound. The report carries the sha256 of
-everything its figures depend on, and --if-changed runs no ngspice when that is unchanged."""
+2 ps bound, setup and hold within a tenth of the 3 ps bound. Each cell's section of the report
+carries the sha256 of everything its figures depend on, and --if-changed runs no ngspice when
+that is unchanged."""
 
 import json
 import os
@@ -11,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, replace
 from pathlib import Path
 
-from . import cells, constraint, kit, netlist, spice, waveform
+from . import cells, constraint, kit, netlist, sections, spice, waveform
 from .characterise import (BUILD, CharacteriseError, clock_to_output_job, constraint_point, corner, corners,
                            setup_from_header)
 from .characterise.inputs import (circuit_lines, code_digests, combined, job_kinds, model_files, ngspice_version,
@@ -195,32 +196,47 @@ def inputs(cell_name, corner_names):
     return digests
 
 
-def recorded(path):
-    """(sha256, verdict) of a report's inputs line, or (None, why there is none to trust)."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except FileNotFoundError:
+def old_sections(path, lines):
+    """The one cell of a report written before sections, named by --cell in its opening line: its
+    inputs line and its tables, the inputs under a heading of the section."""
+    match = re.search(r"--cell (\S+) ", lines[0])
+    start = next((k for k, line in enumerate(lines) if line.startswith("| quantity |")), None)
+    if not match or start is None:
+        raise sections.SectionError(f"{path}: cannot read the report before sections: no cell or no table")
+    body = [line for line in lines[1:start] if "inputs sha256" in line] + [""]
+    body += [f"#{line}" if line.startswith("## ") else line for line in lines[start:]
+             if not line.startswith("The sha256 at the top")]
+    return {match.group(1): [f"## {match.group(1)}", "", sections.kept_line(lines[0], whole=True), "", *body]}
+
+
+def cell_lines(path, cell_name):
+    """The lines of a cell's section, or None when the report or the section is missing. A report
+    that cannot be read or split into sections fails."""
+    return sections.read(path, NAME, old_sections).get(cell_name)
+
+
+def recorded(path, cell_name):
+    """(sha256, verdict) of the inputs line of a cell's section, or (None, why there is none to trust)."""
+    if not Path(path).exists():
         return None, f"no report at {path}"
-    except OSError as error:
-        return None, f"{path}: {error.strerror}"
-    found = [line.strip() for line in text.splitlines() if "inputs sha256" in line]
+    lines = cell_lines(path, cell_name)
+    if lines is None:
+        return None, f"{path} has no section of {cell_name}"
+    found = [line.strip() for line in lines if "inputs sha256" in line]
     if not found:
-        return None, f"{path} has no inputs sha256 line"
+        return None, f"{path} has no inputs sha256 line for {cell_name}"
     if len(found) > 1:
-        return None, f"{path} has {len(found)} inputs sha256 lines"
+        return None, f"{path} has {len(found)} inputs sha256 lines for {cell_name}"
     match = INPUTS_LINE.fullmatch(found[0])
     if not match:
         return None, f"{path}: cannot read {found[0]!r}"
     return match.group(1), match.group(2)
 
 
-def recorded_inputs(path):
-    """{input: sha256} of a report's input table, empty when there is none."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError:
-        return {}
-    return {match.group(1): match.group(2) for match in map(INPUT_ROW.fullmatch, text.splitlines()) if match}
+def recorded_inputs(path, cell_name):
+    """{input: sha256} of the input table of a cell's section, empty when there is none."""
+    lines = cell_lines(path, cell_name) if Path(path).exists() else None
+    return {match.group(1): match.group(2) for match in map(INPUT_ROW.fullmatch, lines or []) if match}
 
 
 def git(path, *words):
@@ -246,11 +262,11 @@ def commit_of(path):
     return f"at commit {commit}"
 
 
-def why_run(path, before, verdict, digest, digests):
+def why_run(path, cell_name, before, verdict, digest, digests):
     if before is None:
         return verdict
     if before != digest:
-        old = recorded_inputs(path)
+        old = recorded_inputs(path, cell_name)
         changed = sorted(name for name in set(old) | set(digests) if old.get(name) != digests.get(name))
         return f"inputs sha256 {digest} differ from {before} of {path} ({', '.join(changed) or 'no table of inputs'})"
     return f"{path} records a failed check at these inputs"
@@ -263,14 +279,20 @@ def describe(key):
     return key
 
 
-def report(rows, failures, command, digests):
+NAME = "step-error"
+HEAD = sections.head(NAME, "Time-step error", [
+    "Each row holds a figure of our decks against the same deck at a 1 ps maximum step with reltol 1e-4. The bounds "
+    "are a tenth of the specification's: 0.2 ps for delay and transition, 0.3 ps for setup and hold.",
+    "Each cell has its own section from the ngspice runs in build/runs/CELL/CORNER/step_error of the run it names. "
+    "The section's inputs sha256 is taken over the hashes in its table of inputs, and with `--if-changed` the "
+    "check runs no ngspice for the cell while it stays the same and the verdict was a pass. Netlists are hashed "
+    "without their comment lines, and the fresh netlist is the cell's own subcircuit in the kit's file."])
+
+
+def report(cell_name, rows, failures, command, digests, run="", kept=None):
+    """The report with the cell's section, and the sections of kept for every other cell."""
     verdict = "PASS" if passed(rows) and not failures else "FAIL"
-    lines = [f"<!-- Generated by `{command}` from ngspice runs in build/runs/CELL/CORNER/step_error. -->",
-             f"<!-- inputs sha256: {combined(digests)}, verdict: {verdict} -->", "",
-             "# Time-step error", "",
-             "Each row holds a figure of our decks against the same deck at a 1 ps maximum step with reltol 1e-4. "
-             "The bounds are a tenth of the specification's: 0.2 ps for delay and transition, 0.3 ps for setup "
-             "and hold.", ""]
+    lines = [f"<!-- inputs sha256: {combined(digests)}, verdict: {verdict} -->", ""]
     worst = {}
     for _, _, _, quantity, _, _, error, _, _ in rows:
         if error is not None:
@@ -285,30 +307,29 @@ def report(rows, failures, command, digests):
                      f"{verdict} |")
     if failures:
         lines += ["", "Runs that failed:", ""] + [f"- {text}" for text in failures]
-    lines += ["", "## Inputs", "",
-              "The sha256 at the top is taken over the hashes below. With `--if-changed` the check runs no ngspice "
-              "while it stays the same and the verdict was a pass. Netlists are hashed without their comment lines, "
-              "and the fresh netlist is the cell's own subcircuit in the kit's file.", "",
-              "| input | sha256 |", "|---|---|"]
+    lines += ["", "### Inputs", "", "| input | sha256 |", "|---|---|"]
     lines += [f"| {name} | {digest} |" for name, digest in sorted(digests.items())]
-    return "\n".join(lines) + "\n"
+    found = dict(kept or {})
+    found[cell_name] = sections.section(cell_name, command, run, lines,
+                                        ", from ngspice runs in build/runs/CELL/CORNER/step_error")
+    return sections.join(HEAD, found)
 
 
 def command(args):
     out = Path(args.out)
+    kept = sections.read(out, NAME, old_sections)
     digests = inputs(args.cell, args.corners)
     digest = combined(digests)
     if args.if_changed:
-        before, verdict = recorded(out)
+        before, verdict = recorded(out, args.cell)
         if before == digest and verdict == "PASS":
             print(f"step error: skipped, no ngspice run, inputs sha256 {digest} equal those of {out} {commit_of(out)}")
             return 0
-        print(f"step error: running, {why_run(out, before, verdict, digest, digests)}")
+        print(f"step error: running, {why_run(out, args.cell, before, verdict, digest, digests)}")
 
     rows, failures = run(args.cell, args.corners, args.jobs or os.cpu_count() or 1)
     text = f"twilight checks step-error --cell {args.cell} --corners {' '.join(args.corners)}"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(report(rows, failures, text, digests))
+    sections.write(out, report(args.cell, rows, failures, text, digests, args.made_by, kept))
     ok = passed(rows) and not failures
     misses = [row for row in rows if row[8] != "pass"]
     for row in misses:
@@ -326,13 +347,14 @@ def register(actions):
                                "constraint index, once as characterise runs them and once at a 1 ps maximum step "
                                "with reltol 1e-4, in build/runs/CELL/CORNER/step_error, and holds delay and "
                                "transition to 0.2 ps and setup and hold to 0.3 ps. Setup and hold are seeded from "
-                               "the corner's record in build/char. The report carries the sha256 of every input of "
-                               "its figures.")
+                               "the corner's record in build/char. The cell's section of the report carries the sha256 "
+                               "of every input of its figures, and the sections of other cells are kept.")
     check.add_argument("--cell", required=True)
     check.add_argument("--corners", nargs="+", required=True, help="tt or aged_Ny, each with its record in build/char")
     check.add_argument("--out", default=str(REPORT), help=f"report to write (default {REPORT})")
     check.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: one a core)")
     check.add_argument("--if-changed", action="store_true",
-                       help="run no ngspice when the report's inputs sha256 equals that of the inputs now and its "
-                       "verdict was a pass")
+                       help="run no ngspice when the inputs sha256 of the cell's section equals that of the inputs "
+                       "now and its verdict was a pass")
+    sections.add_made_by(check)
     check.set_defaults(run=command)

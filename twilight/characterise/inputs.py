@@ -86,10 +86,12 @@ CODE = {
     "index.py": ("none", None),
     "kit.py": ("job", None),
     "loading.py": ("none", None),
+    "lookup.py": ("none", None),
     "margin.py": ("none", None),
     "parts.py": ("none", None),
     "reference_point.py": ("none", None),
     "release_index.py": ("none", None),
+    "sections.py": ("none", None),
     "step_error.py": ("none", None),
     "stress.py": ("none", None),
 }

@@ -158,7 +158,7 @@ def end_of_life_ages(path=END_OF_LIFE):
             try:
                 years = float(row["end of life (years)"])
             except ValueError:
-                if row["end of life (years)"].startswith("none"):
+                if row["end of life (years)"].startswith(("none", "beyond")):
                     continue
                 raise PartError(f"{path}:{number}: cannot read the end of life "
                                 f"{row['end of life (years)']!r}") from None

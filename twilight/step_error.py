@@ -202,7 +202,7 @@ def old_sections(path, lines):
     match = re.search(r"--cell (\S+) ", lines[0])
     start = next((k for k, line in enumerate(lines) if line.startswith("| quantity |")), None)
     if not match or start is None:
-        raise sections.SectionError(f"{path}: cannot read the report before sections: no cell or no table")
+        raise sections.SectionError(f"{path}:1: cannot read the report before sections: no cell or no table")
     body = [line for line in lines[1:start] if "inputs sha256" in line] + [""]
     body += [f"#{line}" if line.startswith("## ") else line for line in lines[start:]
              if not line.startswith("The sha256 at the top")]

@@ -320,6 +320,38 @@ def test_gate_and_index_take_the_lookup_from_neither_other():
         assert other not in imported and "lookup" in imported
 
 
+def package_imports():
+    """{module: the package's modules it imports}, from the source of every module."""
+    root = Path(gate.__file__).parent
+    names = {".".join(path.relative_to(root.parent).with_suffix("").parts).removesuffix(".__init__"): path
+             for path in root.rglob("*.py")}
+    found = {}
+    for name, path in names.items():
+        package = name if path.name == "__init__.py" else name.rpartition(".")[0]
+        found[name] = set()
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.ImportFrom):
+                base = package.split(".")[:len(package.split(".")) - node.level + 1] if node.level else []
+                target = ".".join(base + ([node.module] if node.module else []))
+                for alias in node.names:
+                    whole = f"{target}.{alias.name}"
+                    found[name] |= {whole} if whole in names else {target} & set(names)
+            elif isinstance(node, ast.Import):
+                found[name] |= {alias.name for alias in node.names} & set(names)
+        found[name].discard(name)
+    return found
+
+
+def test_no_import_circle_in_the_package():
+    imports = package_imports()
+    assert "twilight.lookup" in imports["twilight.gate"] and "twilight.lookup" in imports["twilight.index"]
+
+    def reaches(start, goal, seen):
+        return any(step == goal or (step not in seen and not seen.add(step) and reaches(step, goal, seen))
+                   for step in imports[start])
+    assert [name for name in sorted(imports) if reaches(name, name, set())] == []
+
+
 def test_gate_points_take_the_middle_interval_of_each_axis():
     # eight D slews (intervals 0 to 6) and six clock slews (0 to 4): the inner point is the
     # middle of interval 3 and interval 2, distinct from every other fixed point
@@ -428,7 +460,7 @@ class StubGate:
 
     def run(self, corners=("aged_5y",)):
         args = type("Args", (), {"corners": list(corners), "cells": [CELL], "out": str(self.out), "jobs": 1,
-                                 "window": None})
+                                 "window": None, "made_by": ""})
         return gate.command(args), self.out.read_text()
 
 
@@ -1071,7 +1103,7 @@ def test_dense_replay_reads_a_table_between_its_points(tmp_path, monkeypatch):
     d_slews, clock_slews = [18.6e-12, 100e-12, 2507e-12], [18.6e-12, 200e-12, 2507e-12]
     values = [[10e-12, 12e-12, 30e-12], [11e-12, 19e-12, 33e-12], [14e-12, 17e-12, 50e-12]]
     tables = {name: (d_slews, clock_slews, values) for name in characterise.TABLES}
-    monkeypatch.setattr(index.gate, "constraint_tables", lambda *args: tables)
+    monkeypatch.setattr(index.lookup, "constraint_tables", lambda *args: tables)
     monkeypatch.setattr(index.liberty, "read", lambda path: index.liberty.parse('library (x) { time_unit : "1ns" ; }'))
     (tmp_path / "x.lib").write_text("")
     chosen = {name: {"constrained_pin_transition": [18.6e-12, 2507e-12], "related_pin_transition": clock_slews}

@@ -101,7 +101,7 @@ def passed(rows):
 
 def run(cell_name, corner_names, workers):
     """Every reference point at every corner, ours and the reference side by side."""
-    setup = setup_from_header()
+    setup = setup_from_header(cell=cell_name)
     slews, loads = delay_points(setup)
     jobs = []
     for corner_name in corner_names:
@@ -188,7 +188,7 @@ def inputs(cell_name, corner_names):
     entry = asdict(cells.get(cell_name))
     entry.pop("source")
     digests[f"cells/cells.toml {cell_name}"] = sha256(json.dumps(entry, sort_keys=True))
-    digests["indexes and thresholds"] = sha256(json.dumps(asdict(setup_from_header()), sort_keys=True))
+    digests["indexes and thresholds"] = sha256(json.dumps(asdict(setup_from_header(cell=cell_name)), sort_keys=True))
     seeds = {corner_name: library_seeds(cell_name, corner_name) for corner_name in corner_names}
     digests["constraint seeds from build/char"] = sha256(json.dumps(seeds, sort_keys=True))
     digests["cell and corners of the run"] = sha256(json.dumps({"cell": cell_name, "corners": list(corner_names)}))

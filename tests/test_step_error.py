@@ -114,7 +114,7 @@ def lay_out(folder, monkeypatch):
     monkeypatch.setattr(corners, "BUILD", folder / "build")
     monkeypatch.setattr(step_error, "PACKAGE", folder / "twilight")
     monkeypatch.setattr(cells, "CELLS_FILE", folder / "cells" / "cells.toml")
-    monkeypatch.setattr(step_error, "setup_from_header", lambda: SETUP)
+    monkeypatch.setattr(step_error, "setup_from_header", lambda cell=None: SETUP)
     monkeypatch.setattr(step_error, "library_seeds", lambda cell_name, corner_name: SEEDS)
     monkeypatch.setattr(step_error, "ngspice_version", lambda: VERSION)
     return folder
@@ -211,7 +211,7 @@ def change_seeds(place, monkeypatch):
 
 
 def change_points(place, monkeypatch):
-    monkeypatch.setattr(step_error, "setup_from_header", lambda: replace(SETUP, loads=[1e-15, 2e-13]))
+    monkeypatch.setattr(step_error, "setup_from_header", lambda cell=None: replace(SETUP, loads=[1e-15, 2e-13]))
     return "indexes and thresholds"
 
 
@@ -236,7 +236,7 @@ def test_each_input_changes_the_hash_and_reruns(place, runs, monkeypatch, capsys
 
 def test_one_tables_own_index_changes_the_hash(place, monkeypatch):
     tables = {name: [[18.6e-12, 2.5e-9], [18.6e-12, 2.5e-9]] for name in TABLES}
-    monkeypatch.setattr(step_error, "setup_from_header", lambda: replace(SETUP, tables=tables))
+    monkeypatch.setattr(step_error, "setup_from_header", lambda cell=None: replace(SETUP, tables=tables))
     before = step_error.inputs(CELL, ["tt", "aged_5y"])
 
     # hold fall loses its slow D slew, which setup rise still holds

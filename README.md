@@ -59,6 +59,8 @@ tables that `twilight age` reads, and `make reports` rebuilds them.
 | `twilight age CELL --years Y` | build/netlist/aged_Yy/CELL.sp |
 | `twilight characterise --cells C... --corners tt aged_1y ...` | runs in build/runs/CELL/CORNER, records in build/char/CORNER/CELL.json; with `--window ci_window` both under build/ci_window |
 | `twilight library --corner CORNER --cells C...` | build/lib/CORNER/NAME.lib, its parts in cells/, and with `--fastest` the twin in fastest/ |
+| `twilight parts copy --cells C...` | libs/parts/CORNER/CELL.lib and fastest/CELL.lib from one build's parts (`make parts`) |
+| `twilight parts merge --corners tt aged_1y ...` | build/lib/CORNER/NAME.lib and its fastest twin from the current parts, the stale ones held against signoff/pending (`make merge`) |
 | `twilight checks release-index FILE...` | fails on a table whose index is not the whole release index |
 | `twilight liberty roundtrip --kit FILE...` | the round-trip proof of each file and of the six shipped files |
 | `twilight checks margin` | reports/margin.md: five-year tables against fresh ones under a flat 10 percent |

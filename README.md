@@ -102,14 +102,17 @@ signoff/pending (`full-fresh:liberty:CELL/tt/present` or `full-aged:liberty:CELL
 with its sha256), and `make lib` of that cell rebuilds it. CI merges the current parts and signs
 them off whole (signoff/full-fresh.toml, signoff/full-aged.toml).
 
-Every age where a cell works has a library.
+libs/parts holds the parts of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 at 0, 1 and 5
+years, built at dc3727d (sg13g2_dfrbpq_1 in one build, the other two in the next), and every
+one of them is current: `make merge` lists none as stale. Every age where a cell works has a
+library.
 
 | corner | library | why |
 |---|---|---|
 | tt | yes | fresh |
 | aged_1y | yes | every built cell works |
 | aged_5y | yes | every built cell works |
-| aged_10y | no | sg13g2_dfrbp_1 and sg13g2_dfrbp_2 stop holding a stored 1 at 6.56 years, sg13g2_dfrbpq_1 at 6.75 years |
+| aged_10y | no | sg13g2_dfrbp_1 and sg13g2_dfrbp_2 stop holding a stored 1 at 6.56 years, sg13g2_dfrbpq_1 at 6.75 years (reports/end_of_life.md, the `make lib` builds at dc3727d) |
 
 Each delay and transition entry has the measured output at the table load and every other
 output unloaded, the common use of Q_N. The fastest twin in build/lib/CORNER/fastest holds per

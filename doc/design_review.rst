@@ -845,7 +845,7 @@ Review of the full libraries from per-cell parts
      - The CI budgets did not add up once the merged sign-off joined the sample.
      - serious
      - One budget, 45 minutes on two cores for ``.ci/run`` in all, each stage's time printed by ``scripts/stage``.
-     - Stage times of ``.ci/run`` in ``reports/timing.md``
+     - Stage times of ``.ci/run`` in ``reports/timing.md`` (ci-ba7e517: 1083 s on two cores, the full sign-off 47 s)
    * - J6
      - A missing part reads like a dead cell.
      - moderate

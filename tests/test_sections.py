@@ -171,23 +171,20 @@ def test_an_unreadable_report_fails(tmp_path):
         sections.read(path, end_of_life.NAME)
 
 
-def test_an_old_report_with_a_row_of_a_cell_it_does_not_name_fails(tmp_path):
-    path = tmp_path / "end_of_life.md"
-    text = (CASES / "end_of_life_before_sections.md").read_text().replace("| sg13g2_dfrbpq_1 | 6.75 |",
-                                                                          "| sg13g2_dfrbp_4 | 6.75 |")
-    path.write_text(text)
-    number = next(n for n, line in enumerate(text.splitlines(), 1) if line.startswith("| sg13g2_dfrbp_4"))
-    with pytest.raises(sections.SectionError, match=rf"{path}:{number}: a row of sg13g2_dfrbp_4"):
-        sections.read(path, end_of_life.NAME)
-
-
-def test_an_old_report_with_a_garbled_row_fails(tmp_path):
+@pytest.mark.parametrize("old, new, marks, message", [
+    ("| sg13g2_dfrbpq_1 | 6.75 |", "| sg13g2_dfrbp_4 | 6.75 |", lambda line: line.startswith("| sg13g2_dfrbp_4"),
+     "a row of sg13g2_dfrbp_4"),
+    ("| resistor of XN12 | 6.69 |", "| resistor of XN12 | 6.69", lambda line: line.endswith("XN12 | 6.69"),
+     "cannot read the table line"),
+])
+def test_an_old_report_with_a_foreign_or_garbled_row_fails(tmp_path, old, new, marks, message):
     path = tmp_path / "end_of_life.md"
     text = (CASES / "end_of_life_before_sections.md").read_text()
-    text = text.replace("| resistor of XN12 | 6.69 |", "| resistor of XN12 | 6.69")
+    assert old in text
+    text = text.replace(old, new)
     path.write_text(text)
-    number = next(n for n, line in enumerate(text.splitlines(), 1) if line.endswith("XN12 | 6.69"))
-    with pytest.raises(sections.SectionError, match=rf"{path}:{number}: cannot read the table line"):
+    number = next(n for n, line in enumerate(text.splitlines(), 1) if marks(line))
+    with pytest.raises(sections.SectionError, match=rf"{path}:{number}: {message}"):
         sections.read(path, end_of_life.NAME)
 
 

@@ -15,8 +15,8 @@ from pathlib import Path
 from . import cells, constraint, kit, netlist, sections, spice, waveform
 from .characterise import (BUILD, CharacteriseError, clock_to_output_job, constraint_point, corner, corners,
                            setup_from_header)
-from .characterise.inputs import (circuit_lines, code_digests, combined, job_kinds, model_files, ngspice_version,
-                                  read, sha256)
+from .characterise.inputs import (cell_entry, code_digests, combined, job_kinds, model_files, netlist_text,
+                                  ngspice_version, read, sha256)
 from .waveform import NotWorking
 
 REFERENCE_STEP = 1e-12
@@ -175,19 +175,12 @@ def inputs(cell_name, corner_names):
     digests["twilight/step_error.py"] = sha256(read(PACKAGE / "step_error.py", "step check code"))
 
     # netlists, fresh and aged
-    fresh = kit.stdcell_spice()
-    netlist.read_subckt(fresh, cell_name)
-    digests[f"netlist tt {cell_name}"] = sha256(circuit_lines(fresh, "kit netlist", cell_name))
-    for corner_name in corner_names:
-        place = corner(corner_name)
-        if place.years:
-            aged = circuit_lines(place.netlist(cell_name), "aged netlist")
-            digests[f"netlist {corner_name} {cell_name}"] = sha256(aged)
+    netlist.read_subckt(kit.stdcell_spice(), cell_name)
+    for corner_name in ["tt"] + [name for name in corner_names if corner(name).years]:
+        digests[f"netlist {corner_name} {cell_name}"] = sha256(netlist_text(cell_name, corner_name))
 
     # the cell, the run's points and seeds, and the simulator
-    entry = asdict(cells.get(cell_name))
-    entry.pop("source")
-    digests[f"cells/cells.toml {cell_name}"] = sha256(json.dumps(entry, sort_keys=True))
+    digests[f"cells/cells.toml {cell_name}"] = sha256(cell_entry(cell_name))
     digests["indexes and thresholds"] = sha256(json.dumps(asdict(setup_from_header(cell=cell_name)), sort_keys=True))
     seeds = {corner_name: library_seeds(cell_name, corner_name) for corner_name in corner_names}
     digests["constraint seeds from build/char"] = sha256(json.dumps(seeds, sort_keys=True))

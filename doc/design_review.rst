@@ -568,7 +568,7 @@ specification and the plan only (C6 to C13).
    * - C5
      - Two-cell ``make lib`` stays over the 20,000 s of ngspice CPU aimed at.
      - serious
-     - Measured at 33,265 s in ``make lib`` at 8368e83 (table below). Every clock-to-output job at clock slews 2, 4, 5 and 6 stopped on "Timestep too small" in a few of its 43 transients and was run again whole with a smaller step, at every age and in both runs: the 24 repeated jobs took 5032 s of the later run's CPU. Now only the transients that stopped are run again, in a retry folder, and the others are read from the first run. For sg13g2_dfrbp_1 at tt these four jobs (three or four stopped transients each), run alone on three cores with the code at d8a473c and at 1598675, went from 1600 to 879 s of ngspice CPU, and the rerun transients' delays and slews equal those of the whole-deck retry. A whole cell: characterising sg13g2_dfrbpq_1 took 2350 s of ngspice CPU fresh and 4637 s aged in ``make lib`` at dc3727d (six cores), against 4197 s and 7376 s in a review run at ce983cf (five cores, other runs beside it), and the three flip-flops 37,305 s in all against 51,132 s at b2fcddc (``reports/timing.md``). C2's is the next lever.
+     - Measured at 33,265 s in ``make lib`` at 8368e83 (table below). Every clock-to-output job at clock slews 2, 4, 5 and 6 stopped on "Timestep too small" in a few of its 43 transients and was run again whole with a smaller step, at every age and in both runs: the 24 repeated jobs took 5032 s of the later run's CPU. Now only the transients that stopped are run again, in a retry folder, and the others are read from the first run. For sg13g2_dfrbp_1 at tt these four jobs (three or four stopped transients each), run alone on three cores with the code at d8a473c and at 1598675, went from 1600 to 879 s of ngspice CPU, and the rerun transients' delays and slews equal those of the whole-deck retry. A whole cell: characterising sg13g2_dfrbpq_1 took 2350 s of ngspice CPU fresh and 4637 s aged in ``make lib`` at dc3727d (six cores, unit tests and a CI run on the other two), against 4197 s and 7376 s in a review run at ce983cf (five cores, other runs on the other three), and the three flip-flops 37,305 s in all against 51,132 s at b2fcddc (``reports/timing.md``). C2's is the next lever.
      - ``signoff/pending`` (``twilight:budget:make-lib-time``); ``tests/test_retry.py``
    * - C6
      - An index chosen from five lines an axis cannot see a bend between the lines, and one year is not among its inputs.
@@ -845,7 +845,7 @@ Review of the full libraries from per-cell parts
      - The CI budgets did not add up once the merged sign-off joined the sample.
      - serious
      - One budget, 45 minutes on two cores for ``.ci/run`` in all, each stage's time printed by ``scripts/stage``.
-     - Stage times of ``.ci/run`` in ``reports/timing.md`` (ci-ba7e517: 1083 s on two cores, the full sign-off 47 s)
+     - Stage times of ``.ci/run`` in ``reports/timing.md`` (ci-ba7e517: 1083 s on two cores with nothing else running, the full sign-off 47 s)
    * - J6
      - A missing part reads like a dead cell.
      - moderate

@@ -105,6 +105,7 @@ fastest-twin: $(VENV)/installed
 
 sta-pair: $(VENV)/installed
 	$(TWILIGHT) checks sta-pair --libs $(LIB_FOLDERS)
+	$(TWILIGHT) checks sta-edges $(foreach folder,$(LIB_FOLDERS),$(wildcard $(folder)/*.lib $(folder)/fastest/*.lib))
 
 libraries: $(VENV)/installed
 	for corner in $(LIB_CORNERS); do \
@@ -147,6 +148,8 @@ checks: $(VENV)/installed
 	  --window
 	$(TWILIGHT) checks fastest-twin --libs $(SAMPLE_LIBS)/tt $(SAMPLE_LIBS)/aged_5y --cells $(SAMPLE_CELLS)
 	$(TWILIGHT) checks sta-pair --libs $(SAMPLE_LIBS)/tt $(SAMPLE_LIBS)/aged_5y
+	$(TWILIGHT) checks sta-edges $(SAMPLE_LIBS)/tt/*.lib $(SAMPLE_LIBS)/aged_5y/*.lib $(SAMPLE_LIBS)/tt/fastest/*.lib \
+	  $(SAMPLE_LIBS)/aged_5y/fastest/*.lib
 	$(TWILIGHT) checks yosys-map --libs $(SAMPLE_LIBS)/tt $(SAMPLE_LIBS)/aged_5y $(SAMPLE_LIBS)/tt/fastest \
 	  $(SAMPLE_LIBS)/aged_5y/fastest
 	$(TWILIGHT) checks output-loading --cells $(SAMPLE_CELLS) --corners $(SAMPLE_CORNERS) --window $(WINDOW) \

@@ -348,3 +348,54 @@ def test_folder_without_a_twin_fails(tmp_path):
     shutil.copy(CASES / "compare_fresh_clear.lib", tmp_path / "main.lib")
     with pytest.raises(CheckError, match="one library and one fastest twin, found 1 and 0"):
         checks.sta_pair(tmp_path)
+
+
+# every written delay arc an OpenSTA edge
+
+PARTS = Path(__file__).parent.parent / "libs" / "parts"
+
+
+@pytest.mark.parametrize("part", sorted(PARTS.glob("**/*.lib")), ids=lambda p: p.relative_to(PARTS).as_posix())
+def test_every_delay_arc_of_a_committed_part_is_an_opensta_edge(part):
+    count, missing = checks.sta_edges(part)
+    assert count and missing == []
+
+
+def test_clear_and_preset_arcs_each_become_their_edge():
+    assert checks.sta_edges(CASES / "edges_reset_ff.lib") == (4, [])
+
+
+def test_reset_to_the_rising_output_typed_clear_has_no_edge(tmp_path):
+    text = (CASES / "edges_reset_ff.lib").read_text().replace("timing_type : preset", "timing_type : clear")
+    count, missing = checks.sta_edges(write(tmp_path / "clear_qn.lib", text))
+    assert (count, missing) == (4, ["ff_x RN -> QN (clear, output ^)"])
+
+
+def test_reset_to_the_falling_output_typed_preset_has_no_edge(tmp_path, capsys):
+    text = (CASES / "edges_reset_ff.lib").read_text().replace("timing_type : clear", "timing_type : preset")
+    path = write(tmp_path / "preset_q.lib", text)
+    assert checks.run_sta_edges(SimpleNamespace(libs=[CASES / "edges_reset_ff.lib", path])) == 1
+    said = capsys.readouterr().out
+    assert "no OpenSTA edge for ff_x RN -> Q (preset, output v)" in said
+    assert said.count("FAIL") == 1
+
+
+def test_edges_of_a_missing_or_arcless_library_fail(tmp_path):
+    with pytest.raises(LibertyError):
+        checks.sta_edges(tmp_path / "none.lib")
+    with pytest.raises(CheckError, match="no delay arc"):
+        checks.sta_edges(CASES / "latch_only.lib")
+
+
+def test_garbled_report_edges_line_fails():
+    assert checks.read_edges("CK -> Q Reg Clk to Q\n  ^ -> v 0.11:0.11\n", "x") == {("CK", "Q"): {("^", "v")}}
+    with pytest.raises(CheckError, match="unparsed OpenSTA line"):
+        checks.read_edges("CK -> Q Reg Clk to Q\n  ^ -> ? 0.11\n", "x")
+    with pytest.raises(CheckError, match="unparsed OpenSTA line"):
+        checks.read_edges("  ^ -> v 0.11:0.11\n", "x")
+
+
+def test_edges_without_opensta_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CheckError, match="not found on PATH"):
+        checks.sta_edges(CASES / "edges_reset_ff.lib")

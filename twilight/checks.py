@@ -205,6 +205,108 @@ def run_sta_pair(args):
     return status
 
 
+# every written delay arc an OpenSTA timing edge
+
+DELAY_TABLES = {"cell_rise": "^", "cell_fall": "v"}
+CLOCK_EDGES = {"rising_edge": "^", "falling_edge": "v"}
+EDGE_HEADER = re.compile(r"^(\S+) -> (\S+) (.+)$")
+EDGE_LINE = re.compile(r"^  ([v^]) -> ([v^]) \S+$")
+
+
+def written_arcs(library):
+    """{(cell, related pin, pin): (timing type, {output edge})} of every delay arc of a library,
+    an output edge for each of its cell_rise and cell_fall tables."""
+    arcs = {}
+    for cell in library.findall("cell"):
+        for pin in cell.findall("pin"):
+            for timing in pin.findall("timing"):
+                edges = {DELAY_TABLES[t.type] for t in timing.groups if t.type in DELAY_TABLES}
+                if not edges:
+                    continue
+                key = (cell.names[0], liberty.unquote(timing.simple("related_pin")), pin.names[0])
+                if key in arcs:
+                    raise CheckError(f"{key[0]}: two delay arcs from {key[1]} to {key[2]}")
+                arcs[key] = (liberty.unquote(timing.simple("timing_type") or "combinational"), edges)
+    return arcs
+
+
+def edge_netlist(library):
+    """A Verilog top with one instance of every cell, each pin on a wire of its own, and the
+    instance names by cell."""
+    lines, names = ["module edges;"], {}
+    for number, cell in enumerate(library.findall("cell"), 1):
+        name, instance = cell.names[0], f"u{number}"
+        pins = [p.names[0] for p in cell.findall("pin")]
+        lines.append("  wire " + ", ".join(f"{instance}_{p}" for p in pins) + ";")
+        lines.append(f"  {name} {instance} (" + ", ".join(f".{p}({instance}_{p})" for p in pins) + ");")
+        names[name] = instance
+    return "\n".join(lines + ["endmodule", ""]), names
+
+
+def read_edges(text, where):
+    """{(from pin, to pin): {(input edge, output edge)}} of report_edges output; any other
+    line fails."""
+    found, current = {}, None
+    for line in text.splitlines():
+        header, edge = EDGE_HEADER.match(line), EDGE_LINE.match(line)
+        if edge and current is not None:
+            found[current].add(edge.groups())
+        elif header and not line.startswith(" "):
+            current = (header.group(1), header.group(2))
+            found.setdefault(current, set())
+        else:
+            raise CheckError(f"{where}: unparsed OpenSTA line {line!r}")
+    return found
+
+
+def sta_edges(lib_path):
+    """Reads one library in OpenSTA with preset and clear arcs enabled, on a netlist of every
+    cell, and returns each written delay arc that has no timing edge to its output edge."""
+    library = liberty.read(lib_path)
+    arcs = written_arcs(library)
+    if not arcs:
+        raise CheckError(f"{lib_path}: no delay arc")
+    netlist, instances = edge_netlist(library)
+    related = sorted({(cell, pin) for cell, pin, _ in arcs})
+    with tempfile.TemporaryDirectory() as work:
+        Path(work, "edges.v").write_text(netlist)
+        script = [f"read_liberty {Path(lib_path).resolve()}", "read_verilog edges.v", "link_design edges",
+                  "set sta_preset_clear_arcs_enabled 1"]
+        script += [f"report_edges -from {instances[cell]}/{pin}" for cell, pin in related]
+        Path(work, "edges.tcl").write_text("\n".join(script + ["exit", ""]))
+        try:
+            done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "edges.tcl"], capture_output=True,
+                                  text=True, timeout=300, cwd=work)
+        except FileNotFoundError:
+            raise CheckError("OpenSTA (sta) not found on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise CheckError(f"OpenSTA did not finish the edges of {lib_path} in 300 s") from None
+    if done.returncode != 0 or done.stderr.strip():
+        raise CheckError(f"OpenSTA failed on the edges of {lib_path} (exit {done.returncode}): "
+                         f"{' '.join((done.stdout + done.stderr).splitlines()[-3:])}")
+    edges = read_edges(done.stdout, lib_path)
+    missing = []
+    for (cell, pin, output), (timing_type, outputs) in sorted(arcs.items()):
+        found = edges.get((pin, output), set())
+        for out in sorted(outputs):
+            inputs = {CLOCK_EDGES[timing_type]} if timing_type in CLOCK_EDGES else {"^", "v"}
+            if not any((i, out) in found for i in inputs):
+                missing.append(f"{cell} {pin} -> {output} ({timing_type}, output {out})")
+    return len(arcs), missing
+
+
+def run_sta_edges(args):
+    status = 0
+    for lib_path in args.libs:
+        count, missing = sta_edges(lib_path)
+        for arc in missing:
+            print(f"{lib_path}: no OpenSTA edge for {arc}")
+        print(f"OpenSTA edges of {lib_path}: {count} delay arcs, {len(missing)} output edges without an edge: "
+              f"{'FAIL' if missing else 'pass'}")
+        status |= bool(missing)
+    return status
+
+
 # fastest twin against the main library
 
 def run_fastest_twin(args):
@@ -404,6 +506,13 @@ def register(subparsers):
                               "of the two holds.")
     pair.add_argument("--libs", nargs="+", required=True, help="folders of main libraries, each with fastest/")
     pair.set_defaults(run=run_sta_pair)
+
+    edges = actions.add_parser("sta-edges", help="every written delay arc an OpenSTA timing edge",
+                               description="Reads each library alone in OpenSTA on a netlist of every cell, with "
+                               "sta_preset_clear_arcs_enabled set, and fails unless each delay arc (clock, clear, "
+                               "preset) has an edge from its related pin to each output edge its tables give.")
+    edges.add_argument("libs", nargs="+", help="Liberty files")
+    edges.set_defaults(run=run_sta_edges)
 
     mapping = actions.add_parser("yosys-map", help="map a register with reset onto each library")
     mapping.add_argument("--libs", nargs="+", required=True, help="folders of libraries")

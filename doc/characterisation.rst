@@ -90,10 +90,14 @@ Q_N at 64.8 fF, so the gap is the loading, not the model.
 Clear arcs
 ----------
 
-RESET_B to Q and Q_N of the three reset flip-flops are ``timing_type : clear`` arcs on the same
-slew and load index as the clock arcs. Q falls as RESET_B falls (``positive_unate``, tables
-``cell_fall`` and ``fall_transition``), and Q_N rises (``negative_unate``, ``cell_rise`` and
-``rise_transition``). The deck (``decks/clear.sp``) stores a 1 with a clock edge, sets the side
+In the three reset flip-flops RESET_B to Q is a ``timing_type : clear`` arc and RESET_B to Q_N a
+``timing_type : preset`` arc, both on the same slew and load index as the clock arcs. Q falls as
+RESET_B falls (``positive_unate``, tables ``cell_fall`` and ``fall_transition``), and Q_N rises
+(``negative_unate``, ``cell_rise`` and ``rise_transition``). Liberty types such an arc by the edge
+it drives, and OpenSTA builds no timing edge for a clear arc that drives its pin high, without a
+message. ``twilight checks sta-edges`` therefore reads each written library alone in OpenSTA, with
+``sta_preset_clear_arcs_enabled`` set, and fails unless every delay arc is a timing edge to each
+output edge its tables give. The deck (``decks/clear.sp``) stores a 1 with a clock edge, sets the side
 pins, and lets RESET_B fall as a straight ramp whose 20 to 80 percent time is the table's
 slew. Each run checks the function first: the stored level must move, so a run in which the
 output stays put fails the point. RESET_B is then released and the next side state follows in
@@ -112,8 +116,8 @@ its slowest side state (``signoff help models``, arcs). The fastest twin takes t
 three other-output states, as for the clock arcs. tests/test_clear_arc.py runs
 all four states at that point in a deck written apart from ours and holds our entry to it.
 
-An aged clear arc can be faster than fresh, which the specification does not allow. Before
-either library of an age is written, ``twilight library`` compares every entry of each clear arc,
+An aged RESET_B arc can be faster than fresh, which the specification does not allow. Before
+either library of an age is written, ``twilight library`` compares every entry of each RESET_B arc,
 main and twin tables alike, with the fresh record. An arc with any faster entry is left out of
 both libraries of that age, so that OpenSTA reading main and twin together sees the same
 groups, and the command prints the worst entry. ``twilight checks aged-vs-fresh`` then accepts

@@ -866,3 +866,21 @@ Review of the full libraries from per-cell parts
      - moderate
      - One hash a cell and age: the fresh part reads neither the aged netlist nor the netlist writer.
      - ``tests/test_parts.py`` (a changed ageing module or aged netlist moves the aged hashes alone)
+
+Review of faults found after the full libraries
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - RESET_B to Q_N was typed clear, so OpenSTA built no edge for it and timed no path through it, silently.
+     - serious
+     - Typed preset. ``twilight checks sta-edges`` fails on any written delay arc left without its edge.
+     - ``tests/test_checks.py`` (parts, case library); ``make merge``

@@ -73,7 +73,7 @@ def test_main_takes_the_slowest_open_side_and_the_twin_the_fastest_of_all(setup,
     main = characterise.clear_arcs_of(outcome_with(delays), setup)
     twin = characterise.clear_arcs_of(outcome_with(delays), setup, fastest=True)
     assert [(a["pin"], a["related_pin"], a["timing_type"], a["timing_sense"]) for a in main] == [
-        ("Q", "RESET_B", "clear", "positive_unate"), ("Q_N", "RESET_B", "clear", "negative_unate")]
+        ("Q", "RESET_B", "clear", "positive_unate"), ("Q_N", "RESET_B", "preset", "negative_unate")]
     assert main[0]["tables"] == {"cell_fall": [[7.4e-10]], "fall_transition": [[7.4e-11]]}
     assert main[1]["tables"] == {"cell_rise": [[7.4e-10]], "rise_transition": [[7.4e-11]]}
     assert twin[0]["tables"]["cell_fall"] == [[5.8e-10]]

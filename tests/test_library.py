@@ -289,6 +289,14 @@ def test_arc_on_an_input_pin_is_refused(build, setup):
     refused(build, "tt", rf"{path}: cell {CELL}, pin D, arc CLK rising_edge \(arcs\): D is not an output of the cell")
 
 
+@pytest.mark.parametrize("pin, wrong, right, edge", [("Q", "preset", "clear", "fall"), ("Q_N", "clear", "preset", "rise")])
+def test_clear_pin_arc_typed_against_its_output_edge_is_refused(build, setup, pin, wrong, right, edge):
+    path = written(build, setup)
+    change(path, lambda r: clear_arc(r, "arcs", pin).update(timing_type=wrong))
+    refused(build, "tt", rf"{path}: cell {CELL}, pin {pin}, arc RESET_B {wrong} \(arcs\): the arc drives {pin} {edge}, "
+            rf"so its type is {right}$")
+
+
 @pytest.mark.parametrize("edit, name", [
     (lambda arc: arc.update(timing_type=""), "timing_type"),
     (lambda arc: arc.pop("timing_sense"), "timing_sense"),
@@ -531,12 +539,12 @@ def timing_groups(path, pin):
     return sorted(library.liberty.unquote(t.simple("related_pin")) for t in cell.find("pin", pin).findall("timing"))
 
 
-def test_clear_arcs_are_written_with_the_sense_of_their_output(build, setup):
+def test_clear_pin_arcs_are_written_with_the_type_and_sense_of_their_output(build, setup):
     written(build, setup)
     cell = library.liberty.read(library.build("tt", [CELL])[0]).find("cell", CELL)
-    for pin, sense, tables in (("Q", "positive_unate", ["cell_fall", "fall_transition"]),
-                               ("Q_N", "negative_unate", ["cell_rise", "rise_transition"])):
-        [timing] = [t for t in cell.find("pin", pin).findall("timing") if t.simple("timing_type") == "clear"]
+    for pin, kind, sense, tables in (("Q", "clear", "positive_unate", ["cell_fall", "fall_transition"]),
+                                     ("Q_N", "preset", "negative_unate", ["cell_rise", "rise_transition"])):
+        [timing] = [t for t in cell.find("pin", pin).findall("timing") if t.simple("timing_type") == kind]
         assert library.liberty.unquote(timing.simple("related_pin")) == "RESET_B"
         assert timing.simple("timing_sense") == sense
         assert [g.type for g in timing.groups] == tables

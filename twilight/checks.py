@@ -10,6 +10,7 @@ from pathlib import Path
 from . import (cells, end_of_life, gate, kit, liberty, library, loading, margin, reference_point, release_index, sections,
                step_error)
 from .characterise import ROOT
+from .record import CLEAR_PIN_TYPES
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -113,7 +114,7 @@ def aged_against_fresh(fresh_lib, aged_lib, cell_names, absent=None):
         fresh = timing_tables(fresh_lib.find("cell", name))
         aged = timing_tables(aged_lib.find("cell", name))
         missing = {(pin, related, kind) for pin, related, kind, _ in set(fresh) - set(aged)}
-        if absent is not None and not set(aged) - set(fresh) and all(kind == "clear" for _, _, kind in missing):
+        if absent is not None and not set(aged) - set(fresh) and all(kind in CLEAR_PIN_TYPES for _, _, kind in missing):
             for pin, related, kind in sorted(missing):
                 if any((pin, related, kind, table) in aged for table in TABLES):
                     raise CheckError(f"{name}: the aged library holds part of the clear arc {related} to {pin}")

@@ -9,6 +9,7 @@ from .characterise import tree
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
+CLEAR_PIN_TYPES = ("clear", "preset")
 PIN_FIGURES = ("rise_capacitance", "fall_capacitance", "dc_current")
 
 
@@ -100,11 +101,13 @@ def check_arcs(path, record, cell, key):
         where = f"{path}: cell {cell.name}, pin {pin}, arc {arc.get('related_pin')} {arc.get('timing_type')} ({key})"
         if pin not in cell.outputs:
             raise LibraryError(f"{where}: {pin} is not an output of the cell")
-        clear = arc.get("timing_type") == "clear"
-        if clear:
+        if arc.get("timing_type") in CLEAR_PIN_TYPES:
             expected = clear_tables(cell, pin)
             if not characterise.has_clear(cell) or arc.get("related_pin") != characterise.clear_pin(cell):
                 raise LibraryError(f"{where}: related pin is not the clear pin of the cell")
+            if arc["timing_type"] != clear_pin_type(cell, pin):
+                raise LibraryError(f"{where}: the arc drives {pin} {expected[0][5:]}, so its type is "
+                                   f"{clear_pin_type(cell, pin)}")
         else:
             expected = TABLES
             if arc.get("related_pin") != cell.clock:
@@ -132,9 +135,14 @@ def check_arcs(path, record, cell, key):
 
 
 def clear_tables(cell, output):
-    """The two tables of a clear arc: Q falls as the clear pin is asserted, Q_N rises."""
+    """The two tables of a clear-pin arc: Q falls as the clear pin is asserted, Q_N rises."""
     kind = "rise" if cell.function[output] == "IQN" else "fall"
     return (f"cell_{kind}", f"{kind}_transition")
+
+
+def clear_pin_type(cell, output):
+    """Liberty's timing_type of a clear-pin arc: clear where the output falls, preset where it rises."""
+    return "preset" if cell.function[output] == "IQN" else "clear"
 
 
 def check_pins(path, record, cell):

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from . import cells
-from .record import LibraryError, check_outcome, check_working, read_record, record_path
+from .record import CLEAR_PIN_TYPES, LibraryError, check_outcome, check_working, read_record, record_path
 
 
 @dataclass
@@ -19,9 +19,9 @@ class Faster:
 def faster_entries(fresh_arcs, aged_arcs, label):
     """(fresh minus aged, table, index, fresh, aged) of every aged entry below its fresh twin,
     by (related pin, pin) of the clear arcs."""
-    fresh = {(a["related_pin"], a["pin"]): a for a in fresh_arcs if a["timing_type"] == "clear"}
+    fresh = {(a["related_pin"], a["pin"]): a for a in fresh_arcs if a["timing_type"] in CLEAR_PIN_TYPES}
     found = {}
-    for arc in (a for a in aged_arcs if a["timing_type"] == "clear"):
+    for arc in (a for a in aged_arcs if a["timing_type"] in CLEAR_PIN_TYPES):
         key = (arc["related_pin"], arc["pin"])
         if key not in fresh:
             raise LibraryError(f"the fresh record has no clear arc {key[0]} to {key[1]}")

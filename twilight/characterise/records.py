@@ -56,7 +56,8 @@ def clear_arcs_of(outcome, setup, fastest=False):
     """The clear arc of each output: the main library takes the delay and transition of the
     slowest side state with the other output unloaded, the fastest twin the least delay and
     the least transition of every side and other-output state.
-    Q falls as the clear pin falls (positive_unate), Q_N rises (negative_unate)."""
+    Q falls as the clear pin falls, a clear arc (positive_unate). Q_N rises, which Liberty
+    types as a preset arc (negative_unate), since a clear arc acts on the fall of its pin."""
     cell = cells.get(outcome.cell)
     if not has_clear(cell):
         return []
@@ -85,7 +86,7 @@ def clear_arcs_of(outcome, setup, fastest=False):
                 else:
                     # the transition of the slowest side state, which sign-off runs, not the largest
                     _, _, delays[i][j], slews[i][j] = max((e for e in edges if e[0] == OPEN), key=lambda e: e[2])
-        arcs.append({"pin": output, "related_pin": pin, "timing_type": "clear",
+        arcs.append({"pin": output, "related_pin": pin, "timing_type": "preset" if inverted else "clear",
                      "timing_sense": "negative_unate" if inverted else "positive_unate",
                      "tables": {f"cell_{kind}": delays, f"{kind}_transition": slews}})
     return arcs

@@ -74,8 +74,8 @@ tables that `twilight age` reads, and `make reports` rebuilds them.
 constraint table (setup and hold, D rising and falling) into cells/constraint_index.toml and
 reports/constraint_index.md; with `--own` it chooses one cell's own index, written under the
 cell's name (sg13g2_dfrbpq_1, reports/constraint_index_sg13g2_dfrbpq_1.md). The other checks
-(`aged-vs-fresh`, `fastest-twin`, `sta-pair`, `yosys-map`, `pending`) read libraries and print their
-verdicts; `make lib` runs the first three on every library it wrote. The Liberty toolkit (`twilight liberty check`, `subset`, `merge`, `scale`) reads any
+(`aged-vs-fresh`, `fastest-twin`, `sta-pair`, `sta-edges`, `yosys-map`, `pending`) read libraries and print their
+verdicts; `make lib` runs the first four on every library it wrote, and `make merge` the last two of them. The Liberty toolkit (`twilight liberty check`, `subset`, `merge`, `scale`) reads any
 Liberty file and writes a new one whose first line names the command (doc/liberty.rst).
 `twilight VERB --help` lists every option.
 
@@ -121,8 +121,8 @@ for minimum delays in hold checks (OpenSTA `read_liberty -min`). Setup and hold 
 ageing paper's definitions (Section II.A), each table on its own index of
 cells/constraint_index.toml, which spans the kit's whole range, 18.6 ps to 2.507 ns.
 
-RESET_B to Q and Q_N are clear arcs, with the slower clock level in the main library and the
-faster in the twin. An aged clear arc with any entry faster than fresh is left out of both
+RESET_B to Q is a clear arc and RESET_B to Q_N a preset arc, each with the slower clock level in
+the main library and the faster in the twin. An aged RESET_B arc with any entry faster than fresh is left out of both
 libraries of that age (main and twin), and stands in signoff/pending with its worst entry.
 Read main and twin of one age together, as `make lib` does with `twilight checks sta-pair`, and
 OpenSTA sees the same groups in both. A design read at several ages in one OpenSTA session

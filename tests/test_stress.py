@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from twilight import cells, cli, kit, netlist, stress
+from twilight import cells, cli, kit, netlist, spice, stress
 from twilight.stress import StressError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -113,6 +113,20 @@ def test_dfrbp_1(dfrbp):
     assert {row.tsp for row in dfrbp.rows} <= {0, Fraction(1, 4), HALF, 1}
     assert all(row.tswp <= Fraction(1, 4) for row in dfrbp.rows)
     assert all(row.tswp == 0 for row in dfrbp.rows if row.kind == "pmos")
+
+
+def test_drains_charged_through_an_nmos_pass_device_are_not_counted_in_tswp(dfrbp, tmp_path):
+    """net12 (drain of XN11) is charged only through XN10 from net5, net9 (drain of XN6) only
+    through XN5 from net6. ngspice on the kit netlist holds each a threshold below VDD while
+    its source net is at VDD, so neither NMOS switches its drain from the full level."""
+    deck = (CASES / "pass_levels.sp").read_text().replace("{netlist}", str(kit.stdcell_spice()))
+    found = spice.run(deck, tmp_path)
+    assert found.one("q_stored") > 1.19 and found.one("q_captured") < 0.01
+    for source, drain in (("net5_low_clock", "net12_low_clock"), ("net6_high_clock", "net9_high_clock")):
+        assert found.one(source) > 1.19
+        assert found.one(drain) < 0.95
+    stress_of = by_device(dfrbp)
+    assert stress_of["XN11"][1] == 0 and stress_of["XN6"][1] == 0
 
 
 def test_dfrbp_1_captures_on_rising_clock(dfrbp):

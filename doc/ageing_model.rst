@@ -18,8 +18,11 @@ equations (2) and (3) of the ageing paper as they stand::
 
 TSP is the fraction of time a device sits with its gate on and its source at the opposite
 rail, and TSwP the weight of the transitions in which an NMOS switches its drain from VDD to
-VSS (the ageing paper, Section II.B). Both come from our stress analysis. We use one a for
-NMOS and PMOS alike, and t is in years.
+VSS (the ageing paper, Section II.B). Both come from our stress analysis. TSwP counts only a
+drain at the full VDD level and a source at the full VSS level. A node charged through NMOS
+channels alone, such as net12 behind XN10 in sg13g2_dfrbp_1, sits a threshold below VDD
+(0.872 V in tests/test_stress.py), so its NMOS does not see the full drain-source voltage.
+We use one a for NMOS and PMOS alike, and t is in years.
 
 Exponents
 ---------

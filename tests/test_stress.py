@@ -68,6 +68,29 @@ def test_latch_stress():
     assert by_device(latch()) == expected
 
 
+def test_discharge_from_a_level_passed_by_an_nmos_alone_is_not_counted():
+    # With the feedback passed by XN4 alone, m held at 1 sits a threshold below VDD (S4), so
+    # XN1 discharging it into D = 0 as GATE rises no longer counts; mb then rises from its
+    # PMOS to the full level, so XN3 and XN5 still count. Every other row is unchanged.
+    subckt = netlist.read_subckt(CASES / "latch_nmos_keeper.sp", "latch_nmos_keeper")
+    keeper = by_device(stress.analyse(subckt, "GATE", ["D"], {}, {"D": HALF, "GATE": HALF}))
+    full = by_device(latch())
+    assert full["XN1"] == (Fraction(1, 4), Fraction(1, 16)) and keeper["XN1"] == (Fraction(1, 4), 0)
+    assert keeper["XN3"] == keeper["XN5"] == (HALF, Fraction(3, 16))
+    assert {device: keeper[device] for device in keeper if device != "XN1"} == \
+        {device: full[device] for device in full if device not in ("XN1", "XP4")}
+
+
+@pytest.mark.parametrize("name, counted", [("pulldown_nmos", Fraction(1, 4)), ("pulldown_pmos", 0)])
+def test_pull_down_into_a_source_a_threshold_above_vss_is_not_counted(name, counted):
+    # XN0 switches d from VDD as A rises in the two states with A = 0 (a quarter, half of it
+    # for A's toggle); its source s reaches VSS through XN1 in full, through XP1 a threshold short
+    subckt = netlist.read_subckt(CASES / "pulldown_source.sp", name)
+    stress_of = by_device(stress.analyse(subckt, "A", ["D"], {}, {"D": HALF, "A": HALF}))
+    assert stress_of["XN0"] == (HALF, counted)
+    assert stress_of["XN2"] == (HALF, Fraction(1, 4))
+
+
 def test_latch_weights_follow_pin_probability():
     # GATE high a quarter of the time and D high a quarter of the time
     analysis = latch({"D": Fraction(1, 4), "GATE": Fraction(1, 4)})
@@ -361,9 +384,9 @@ def test_settling_takes_at_most_four_rounds_a_net(monkeypatch):
     asked = []
     real = stress.settle
 
-    def counting(devices, nets, sources, stored, rounds):
+    def counting(devices, nets, sources, stored, rounds, stored_full=None):
         asked.append((len(nets), rounds))
-        return real(devices, nets, sources, stored, rounds)
+        return real(devices, nets, sources, stored, rounds, stored_full)
     monkeypatch.setattr(stress, "settle", counting)
     latch()
     assert asked and all(rounds == 4 * nets for nets, rounds in asked)

@@ -24,6 +24,7 @@ from . import cells, kit, netlist
 
 RAILS = {"VDD": 1, "VSS": 0}
 ON = {"nmos": 1, "pmos": 0}
+FULL = {1: "pmos", 0: "nmos"}       # the channel that passes each level without a threshold drop
 MEMORY_SEARCH_LIMIT = 100_000       # candidate sets tried before giving up
 ROUND_FACTOR = 4                    # fixed-point rounds per net
 
@@ -37,6 +38,7 @@ class State:
     pins: dict          # every driven pin, switching and held
     values: dict        # net -> 0, 1 or None (undecided)
     rails: dict         # net -> rail its group reaches, None when floating
+    full: dict          # net -> True when at the full rail level, not a threshold short of it
     memory: tuple
     weight: Fraction = Fraction(0)
 
@@ -80,14 +82,16 @@ def _nets(devices):
     return sorted({net for device in devices for net in (device.drain, device.gate, device.source)})
 
 
-def settle(devices, nets, sources, stored, rounds):
+def settle(devices, nets, sources, stored, rounds, stored_full=None):
     """Fixed point of the net values, or None when there is none within the rounds.
 
-    sources maps the rails and driven pins to their values, stored the values held before.
-    Returns (values, rails, conflict). A gate that is undecided is taken as off.
+    sources maps the rails and driven pins to their values, stored the values held before and
+    stored_full which of them were at the full rail level. Returns (values, rails, full,
+    conflict). A gate that is undecided is taken as off.
     """
     values = {net: stored.get(net) for net in nets}
     values.update(sources)
+    stored_full = stored_full or {}
     for _ in range(rounds):
         # groups of nets joined by conducting channels, cut at the rails and driven pins
         parent = {net: net for net in nets if net not in sources}
@@ -97,7 +101,7 @@ def settle(devices, nets, sources, stored, rounds):
                 net = parent[net]
             return net
 
-        touched, conflict = [], False
+        touched, channels, conflict = [], [], False
         for device in devices:
             if values[device.gate] != ON[device.kind]:
                 continue
@@ -106,11 +110,12 @@ def settle(devices, nets, sources, stored, rounds):
             if len(held) == 2:
                 conflict |= sources[held[0]] != sources[held[1]]
             elif held:
-                touched.append((ends[1] if ends[0] in sources else ends[0], sources[held[0]]))
+                touched.append((ends[1] if ends[0] in sources else ends[0], sources[held[0]], device.kind))
             else:
                 parent[root(device.drain)] = root(device.source)
+                channels.append((device.drain, device.source, device.kind))
         reached = {}
-        for net, value in touched:
+        for net, value, _ in touched:
             reached.setdefault(root(net), set()).add(value)
         groups = {}
         for net in parent:
@@ -131,10 +136,32 @@ def settle(devices, nets, sources, stored, rounds):
                 value, rail = (known.pop() if len(known) == 1 else None), None
             for net in members:
                 new[net], rails[net] = value, rail
+        full = full_level(new, rails, sources, stored_full, touched, channels)
         if new == values:
-            return values, rails, conflict
+            return values, rails, full, conflict
         values = new
     return None
+
+
+def full_level(values, rails, sources, stored_full, touched, channels):
+    """Nets at the full rail level. A net driven to a rail reaches its full level only along
+    channels that pass that level without a threshold drop (PMOS for 1, NMOS for 0), so a net
+    charged through NMOS alone sits a threshold below VDD. A floating net keeps what it held."""
+    full = {net: True for net in sources}
+    for net, value in values.items():
+        if net not in sources and rails[net] is None:
+            full[net] = bool(stored_full.get(net)) and value is not None
+    front = [net for net, value, kind in touched if rails[net] == value and kind == FULL[value]]
+    while front:
+        net = front.pop()
+        if full.get(net):
+            continue
+        full[net] = True
+        for drain, source, kind in channels:
+            for one, other in ((drain, source), (source, drain)):
+                if one == net and kind == FULL[values[net]] and rails[other] == rails[net] and not full.get(other):
+                    front.append(other)
+    return {net: full.get(net, False) for net in values}
 
 
 # memory nodes
@@ -273,13 +300,13 @@ def analyse(subckt, clock, data, levels, probability):
             result = settle(devices, nets, {**RAILS, **pins}, dict(zip(memory, assumed)), rounds)
             if result is None:
                 continue
-            values, rails, conflict = result
+            values, rails, full, conflict = result
             if conflict:
                 conflicts += 1
                 continue
             if tuple(values[net] for net in memory) != assumed:
                 continue
-            kept.append(State(pins, values, rails, assumed))
+            kept.append(State(pins, values, rails, full, assumed))
         states.append((pin_values, kept))
 
     if conflicts == tried:
@@ -306,18 +333,18 @@ def analyse(subckt, clock, data, levels, probability):
     for state in flat:
         for pin in switching:
             pins = {**state.pins, pin: 1 - state.pins[pin]}
-            result = settle(devices, nets, {**RAILS, **pins}, state.values, rounds)
+            result = settle(devices, nets, {**RAILS, **pins}, state.values, rounds, state.full)
             what = f"toggling {pin} from state {state.label()}"
             if result is None:
                 raise StressError(f"{name}: {what} reaches no fixed point")
-            values, rails, conflict = result
+            values, rails, full, conflict = result
             if conflict:
                 raise StressError(f"{name}: {what} ends in a conflict")
             reached = tuple(values[net] for net in memory)
             if (tuple(sorted(pins.items())), reached) not in by_key:
                 raise StressError(f"{name}: {what} ends outside the kept states")
             _undecided(devices, values, what)
-            end = State(pins, values, rails, reached)
+            end = State(pins, values, rails, full, reached)
             transitions.append(Transition(state, pin, end, state.weight / len(switching)))
 
     rows = []
@@ -332,14 +359,17 @@ def analyse(subckt, clock, data, levels, probability):
 
 
 def _switches(device, transition):
-    """NMOS whose gate rises while its drain falls from 1 to VSS through it, source already at VSS."""
+    """NMOS whose gate rises while its drain falls from the full VDD level to VSS through it,
+    source already at the full VSS level. A drain a threshold below VDD, or a source a threshold
+    above VSS, does not see the full drain-source voltage (the ageing paper, Section II.B)."""
     if device.kind != "nmos":
         return False
     start, end = transition.start, transition.end
     if not (start.values[device.gate] == 0 and end.values[device.gate] == 1):
         return False
     for drain, source in ((device.drain, device.source), (device.source, device.drain)):
-        if start.values[drain] == 1 and start.rails[source] == 0 and end.rails[drain] == 0:
+        if start.values[drain] == 1 and start.full[drain] and start.rails[source] == 0 and start.full[source] \
+                and end.rails[drain] == 0:
             return True
     return False
 

@@ -232,27 +232,25 @@ value, so such a design is not covered by these libraries.
 Clear arcs that get faster with age
 -----------------------------------
 
-The clear arcs of sg13g2_dfrbp_1 (RESET_B to Q falling and to Q_N rising) get faster with age
+The RESET_B arcs of sg13g2_dfrbp_1 (the clear arc to Q falling and the preset arc to Q_N rising) get faster with age
 at slow RESET_B slews. With 1 fF on the measured output, the other output open and the slowest
 of the four side states (CLK, D), the runs give:
 
 =================  ===========  ===========  =============  =============
 RESET_B slew (ps)  Q fresh      Q 5 years    Q_N fresh      Q_N 5 years
 =================  ===========  ===========  =============  =============
-18.6               239.2 ps     254.4 ps     192.2 ps       202.5 ps
-96.6               272.3 ps     281.1 ps     225.8 ps       229.9 ps
-174                301.0 ps     300.9 ps     259.3 ps       257.4 ps
-329.4              357.2 ps     345.5 ps     320.1 ps       302.8 ps
-640.8              448.6 ps     403.3 ps     411.2 ps       360.1 ps
-1263               574.1 ps     459.1 ps     536.2 ps       414.8 ps
-2507.4             741.3 ps     476.6 ps     702.4 ps       430.3 ps
+18.6               239.2 ps     251.8 ps     192.2 ps       202.7 ps
+96.6               272.3 ps     278.4 ps     225.8 ps       230.1 ps
+174                301.0 ps     300.3 ps     259.3 ps       257.6 ps
+329.4              357.2 ps     345.8 ps     320.1 ps       303.1 ps
+640.8              448.6 ps     403.8 ps     411.2 ps       360.6 ps
+1263               574.1 ps     459.8 ps     536.2 ps       415.6 ps
+2507.4             741.3 ps     478.5 ps     702.4 ps       432.2 ps
 =================  ===========  ===========  =============  =============
 
 From 174 ps up both arcs are faster at five years than fresh, and at the slowest slew Q is
-264.7 ps faster. The figures are from ``scripts/clear_knockout.py --jobs 2``
-(reports/clear_knockout.md), which started at commit b2fcddc and finished at 77b223b, a commit
-that leaves the ageing code, the knock-outs and the stress report as they were. The script was
-not yet committed then. It writes its own deck, apart from decks/ and the characterisation
+262.8 ps faster. The figures are from ``scripts/clear_knockout.py --jobs 2``
+(reports/clear_knockout.md), run at commit 38c32c7. It writes its own deck, apart from decks/ and the characterisation
 code, with each side state on an instance of its own. ``tests/test_clear_arc.py`` runs the same
 deck at 2.5074 ns and 1 fF fresh and at five years and holds the clear job of the
 characterisation to it within 1 percent or 1 ps, whichever is larger. There the fresh delays
@@ -272,32 +270,30 @@ drain net8. The RESET_B PMOS devices XP0, XP7 and XP13 sit with their gate at 1 
 mission and get neither. Taking parts out of the five-year netlist one at a time shows that
 XN7's parts carry most of the speed-up:
 
-Taking parts out of the five-year netlist one at a time shows this:
-
 ==============================================  ==============  ==================
 run at 2.5074 ns, RESET_B to Q                  delay (ps)      gap to fresh closed
 ==============================================  ==============  ==================
 fresh                                           741.3           100 %
-every part (the five-year netlist)              476.6           0 %
-every TDDB resistor removed                     735.7           98 %
+every part (the five-year netlist)              478.5           0 %
+every TDDB resistor removed                     736.1           98 %
 every threshold shift set to zero               521.9           17 %
-XN7 resistor removed                            646.1           64 %
-XN7 shift set to zero                           553.5           29 %
-the RESET_B devices' parts removed              693.9           82 %
+XN7 resistor removed                            646.8           64 %
+XN7 shift set to zero                           555.6           29 %
+the RESET_B devices' parts removed              694.6           82 %
 only the RESET_B devices keep their parts       535.8           22 %
-XN8 shift set to zero                           433.6           -16 %
+XN8 shift set to zero                           435.3           -16 %
 ==============================================  ==============  ==================
 
 XN7 alone accounts for most of the gap, its resistor about twice as much as its shift. Our reading is that XN7 holds net6 low against XP7 for part of the ramp, and that its aged parts let go earlier; the runs show the effect of the parts, not the node voltages. The
 resistors of XN1 and XN13 move the CLK high path by less than 0.3 ps. XN13 acts on the CLK low
-path in the same way, where its resistor removed gives 496.6 ps against 337.6 ps aged and 605.3
+path in the same way, where its resistor removed gives 491.8 ps against 330.8 ps aged and 605.3
 ps fresh. The ordinary ageing of the path itself still slows it: without the shift of XN8,
-the aged arc would be 43.0 ps faster still.
+the aged arc would be 43.2 ps faster still.
 
-At 18.6 ps the ramp is over in 31 ps, long before Q moves. Here the arc is 15.2 ps slower at five years, as any arc
+At 18.6 ps the ramp is over in 31 ps, long before Q moves. Here the arc is 12.6 ps slower at five years, as any arc
 should be. The shifts slow it (every shift set to zero gives 229.1 ps, below fresh), chiefly
-those of XN10, XN11, XP15 and XN16 (reports/clear_knockout.md ranks them). The
-resistors speed it by 14.5 ps (every resistor removed gives 268.9 ps), and the RESET_B devices
+those of XP15, XN11, XN10 and XN16 (reports/clear_knockout.md ranks them). The
+resistors speed it by 14.1 ps (every resistor removed gives 265.9 ps), and the RESET_B devices
 alone give the fresh 239.2 ps. The crossover lies between 96.6 and 174 ps of RESET_B slew.
 
 For the libraries this means that an aged clear arc with any entry faster than fresh is left

@@ -106,8 +106,8 @@ the same transient.
 An arc without a ``when`` condition stands for its slowest side state, which is also what
 sign-off simulates. The clock level matters and D does not. In the runs of all four states of
 reports/clear_knockout.md (sg13g2_dfrbp_1, RESET_B to Q, 1 fF, at 2.507 ns and 18.6 ps, made by
-``scripts/clear_knockout.py`` at b2fcddc to 77b223b), RESET_B to Q at 2.507 ns took 741.3 ps fresh
-with the clock high and 605.0 ps with it low, and 476.6 and 337.6 ps at five years, while D
+``scripts/clear_knockout.py`` at 38c32c7), RESET_B to Q at 2.507 ns took 741.3 ps fresh
+with the clock high and 605.0 ps with it low, and 478.5 and 330.8 ps at five years, while D
 moved no delay by more than 0.4 ps. Each run therefore takes both clock levels with D at 1. The main library keeps the
 delay and the transition of the slower clock level with the other output unloaded. The two
 levels must not be mixed there, because the slower one has the sharper edge (15.2 against

@@ -157,55 +157,57 @@ shift source out of the aged netlist in turn at the end-of-life age, repeats the
 for each removal that restores function finds the end of life without that part. No single
 device fails first. In sg13g2_dfrbp_1, 14 of the 62 removals restore function at 6.56
 years, and every one of them has its gate or drain on a node of the slave latch (net5, net2
-or net11), which is where the stored 1 is lost. The resistors of XN12, XN13, XP10 and XP12
-and the shift of XN12 each move the end of life furthest, to 6.67 to 6.70 years. XN13 is the only one of these with TSP = 1
+or net11), which is where the stored 1 is lost. The resistors of XN13, XN12, XP10 and XP12
+move the end of life furthest, to 6.71 years (XN13) and 6.69 years (``make lib`` build
+20261225T121317Z-8a5d0c6). XN13 is the only one of these with TSP = 1
 (12.8 kOhm), the others have TSP = 0.5 (410 kOhm). The resistors of XN1 and XN7, which also
 have TSP = 1 but sit in the input stage and the master, restore nothing. sg13g2_dfrbp_2
-gives the same set. The knock-out test in tests/test_end_of_life.py holds the
+gives the same 14 removals. The knock-out test in tests/test_end_of_life.py holds the
 sg13g2_dfrbp_1 result at 6.6 years: without XN13's resistor the cell works, without XN1's
 it still fails.
 
 The aged netlists of sg13g2_dfrbp_1 at 5, 6.55, 6.6, 7 and 10 years are kept as test cases.
-sg13g2_dfrbpq_1, sg13g2_sdfbbp_1 and sg13g2_dllrq_1 have RESET_B devices of the same kind,
-but their end of life is not run yet.
+sg13g2_dfrbpq_1 stops holding a stored 1 at 6.75 years (reports/end_of_life.md).
+sg13g2_sdfbbp_1 and sg13g2_dllrq_1 have RESET_B devices of the same kind, but are not built yet.
 
 Setup and hold against age
 --------------------------
 
 Setup rise of sg13g2_dfrbp_1 at the fastest slews (D and clock at 18.6 ps, the first entry of
-its table) grows with age, 117.05, 131.96 and 162.31 ps at 0, 1 and 5 years, but hold
-rise there does not. It moves from -18.88 ps fresh to -14.79 ps at one year and back to -18.89
+its table) grows with age, 117.05, 131.78 and 161.63 ps at 0, 1 and 5 years, but hold
+rise there does not. It moves from -18.88 ps fresh to -14.85 ps at one year and back to -18.92
 ps at five years, and setup fall lies 1.6 ps lower at five years than at one.
-reports/reference_point.md (the reference-point stage of ``make lib`` at 1505011) puts the three
+reports/reference_point.md (the reference-point stage of ``make lib`` build 20261225T121317Z-8a5d0c6) puts the three
 libraries side by side and searches that point again on each aged netlist with parts taken out,
 the way the end-of-life scan takes out one part at a time:
 
 ================================================================  ==============  ===============
 netlist, hold rise of sg13g2_dfrbp_1                              one year (ps)   five years (ps)
 ================================================================  ==============  ===============
-as written                                                        -14.75          -18.85
-every TDDB resistor removed                                       -14.75          -11.76
-every threshold shift set to zero                                 -18.83          -24.18
-the RESET_B resistors removed (XN1, XN7, XN13)                    -14.75          -12.32
-the net5 resistors removed (XN12, XN14, XN15, XP12, XP14, XP15)   -14.75          -14.94
-the net6 resistors removed (XN8, XP8)                             -14.75          -24.31
+as written                                                        -14.80          -18.92
+every TDDB resistor removed                                       -14.80          -11.86
+every threshold shift set to zero                                 -18.82          -24.18
+the RESET_B resistors removed (XN1, XN7, XN13)                    -14.80          -12.40
+the net5 resistors removed (XN12, XN14, XN15, XP12, XP14, XP15)   -14.80          -15.00
+the net6 resistors removed (XN8, XP8)                             -14.80          -24.37
 ================================================================  ==============  ===============
 
 Two effects pull against each other. The threshold shifts make hold rise later: without them the
-one-year netlist gives the fresh -18.83 ps, and with them alone the five-year netlist would give
--11.76 ps, 7.1 ps after fresh. The TDDB resistors pull it back at five years, where they have
-come down to 49.9 kOhm at full stress from 156 MOhm at one year, and at one year no group of
-them moves the point by more than 0.05 ps. At five years the three RESET_B resistors alone give
+one-year netlist gives nearly the fresh value (-18.82 ps), and with them alone the five-year
+netlist would give -11.86 ps, 7.0 ps after fresh. The TDDB resistors pull it back at five years,
+where they have come down to 49.9 kOhm at full stress from 156 MOhm at one year, and at one year
+no group of them moves the point by 0.01 ps. At five years the three RESET_B resistors alone give
 6.5 of the 7.1 ps: they run from RESET_B, held at 1.2 V, into the stack nodes net10, net8 and
 net11 of the input stage, the master and the slave. The net5 resistors push the same way by 3.9
 ps, and the resistors on the master node net6 the other way by 5.5 ps, so the groups do not add
 up to the whole. A second simulation outside the project (independent decks, 1 ps maximum step,
-reltol 1e-4) gave -12.10 ps at five years with every resistor removed, 0.34 ps from our -11.76
-ps.
+reltol 1e-4), on the five-year netlist of the earlier stress table that still counted XN11 and
+XN6 in TSwP, gave -12.10 ps with every resistor removed, 0.34 ps from our -11.76 ps on that
+netlist (``make lib`` at 1505011).
 
-The same resistors move setup rise far more: without the RESET_B resistors it is 136.24 ps at
-five years instead of 162.31 ps. sg13g2_dfrbp_2 behaves alike (hold rise -17.19, -13.89 and
--17.92 ps at 0, 1 and 5 years, -10.91 ps without resistors). A hold time that stays near its fresh
+The same resistors move setup rise far more: without the RESET_B resistors it is 135.76 ps at
+five years instead of 161.63 ps. sg13g2_dfrbp_2 behaves alike (hold rise -17.19, -13.96 and
+-17.94 ps at 0, 1 and 5 years, -11.01 ps without resistors). A hold time that stays near its fresh
 value is therefore no sign that the cell has not aged, and the aged library, not a shifted fresh
 one, is what to time with (reports/margin.md gives how a flat margin fares).
 
@@ -296,10 +298,10 @@ those of XP15, XN11, XN10 and XN16 (reports/clear_knockout.md ranks them). The
 resistors speed it by 14.1 ps (every resistor removed gives 265.9 ps), and the RESET_B devices
 alone give the fresh 239.2 ps. The crossover lies between 96.6 and 174 ps of RESET_B slew.
 
-For the libraries this means that an aged clear arc with any entry faster than fresh is left
+For the libraries this means that an aged RESET_B arc with any entry faster than fresh is left
 out of that age's libraries, from the main library and from the fastest twin alike, and is
 listed in ``signoff/pending`` under ``twilight:aged-vs-fresh:CELL/CORNER/RESET_B-PIN``. At five
-years both clear arcs of sg13g2_dfrbp_1 have such entries at 1 fF. In ``make lib`` at b2fcddc every
-clear arc of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 had such entries at one and at
-five years, so those libraries hold no clear arc. A design read at several ages in one OpenSTA session meets Warning
+years both RESET_B arcs of sg13g2_dfrbp_1 have such entries at 1 fF. In ``make lib`` build
+20261225T121317Z-8a5d0c6 every RESET_B arc of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 had such
+entries at one and at five years, so those libraries hold no RESET_B arc. A design read at several ages in one OpenSTA session meets Warning
 1111 where an age has lost an arc.

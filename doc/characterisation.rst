@@ -61,7 +61,7 @@ library comments state their condition.
 
 Loading Q_N speeds up both edges of Q. In the characterise run behind reports/output_loading.md,
 Q_N at 300 fF brings Q rise of sg13g2_dfrbp_2 (18.6 ps, 1 fF) from 221 to 200 ps, which is
-9.5 percent fresh and 10.2 percent (25.7 ps) at five years. With Q_N at the table load it is
+9.5 percent fresh and 10.1 percent (25.7 ps) at five years. With Q_N at the table load it is
 220.4 ps, so a twin taken with both outputs equally loaded would be 20 ps late for hold
 there. Delay falls steadily with the Q_N load. The hand-written deck of
 ``tests/cases/other_output.sp`` shows it at that point over 0, 1, 20 and 300 fF, and at every

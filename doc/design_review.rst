@@ -880,7 +880,12 @@ Review of faults found after the full libraries
      - Fix, or reason for none
      - Covered by
    * - K1
-     - RESET_B to Q_N was typed clear, so OpenSTA built no edge for it and timed no path through it, silently.
+     - RESET_B to Q_N was typed clear, so OpenSTA silently built no edge and timed no path through it.
      - serious
-     - Typed preset. ``twilight checks sta-edges`` fails on any written delay arc left without its edge.
+     - Typed preset; ``twilight checks sta-edges`` fails on any written delay arc without its edge.
      - ``tests/test_checks.py`` (parts, case library); ``make merge``
+   * - K2
+     - TSwP counted XN11 and XN6, whose drains sit a threshold below VDD, so both shifted 12.5 mV too much at five years.
+     - moderate
+     - TSwP counts only drains at full VDD and sources at full VSS.
+     - ``tests/test_stress.py`` (ngspice levels, hand cases)

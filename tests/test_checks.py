@@ -99,7 +99,7 @@ def test_aged_vs_fresh_status_fails_until_every_faster_entry_is_listed(tmp_path,
     pending = write(tmp_path / "pending", "".join(f"{key}  faster when aged\n" for key in keys[:listed]))
     args = SimpleNamespace(fresh=fresh, aged=aged, cells=["ff_x"], pending=pending, window=False)
     assert checks.run_aged_vs_fresh(args) == status
-    assert f"2 entries faster than fresh, 0 clear arcs left out, {2 - listed} not as" in capsys.readouterr().out
+    assert f"2 entries faster than fresh, 0 clear and preset arcs left out, {2 - listed} not as" in capsys.readouterr().out
 
 
 # error histograms

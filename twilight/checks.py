@@ -107,7 +107,7 @@ def timing_tables(cell_group):
 
 def aged_against_fresh(fresh_lib, aged_lib, cell_names, absent=None):
     """Every aged entry against its fresh twin; returns the entries that got faster. Where
-    absent is given, a clear arc of the fresh library may be missing from the aged one, and
+    absent is given, a clear or preset arc of the fresh library may be missing from the aged one, and
     each such arc is added to it as (cell, related pin, pin); any other difference fails."""
     faster = []
     for name in cell_names:
@@ -117,7 +117,7 @@ def aged_against_fresh(fresh_lib, aged_lib, cell_names, absent=None):
         if absent is not None and not set(aged) - set(fresh) and all(kind in CLEAR_PIN_TYPES for _, _, kind in missing):
             for pin, related, kind in sorted(missing):
                 if any((pin, related, kind, table) in aged for table in TABLES):
-                    raise CheckError(f"{name}: the aged library holds part of the clear arc {related} to {pin}")
+                    raise CheckError(f"{name}: the aged library holds part of the {kind} arc {related} to {pin}")
                 absent.append((name, related, pin))
             fresh = {key: value for key, value in fresh.items() if key[:3] not in missing}
         if set(fresh) != set(aged):
@@ -165,7 +165,7 @@ def run_aged_vs_fresh(args):
         else:
             wrong += 1
             print(f"listed but present: {key}; the row must go")
-    print(f"aged against fresh, {corner_name}: {len(faster)} entries faster than fresh, {len(gone)} clear arcs left "
+    print(f"aged against fresh, {corner_name}: {len(faster)} entries faster than fresh, {len(gone)} clear and preset arcs left "
           f"out, {wrong} not as {args.pending} lists them")
     return 1 if wrong else 0
 
@@ -498,7 +498,7 @@ def register(subparsers):
     aged.add_argument("--cells", nargs="+", required=True)
     aged.add_argument("--pending", default="signoff/pending")
     aged.add_argument("--window", action="store_true",
-                      help="the libraries are a window, so a listed clear arc may be present")
+                      help="the libraries are a window, so a listed clear or preset arc may be present")
     aged.set_defaults(run=run_aged_vs_fresh)
 
     pair = actions.add_parser("sta-pair", help="OpenSTA reads each main library and its fastest twin with no message",

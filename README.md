@@ -103,8 +103,8 @@ with its sha256), and `make lib` of that cell rebuilds it. CI merges the current
 them off whole (signoff/full-fresh.toml, signoff/full-aged.toml).
 
 libs/parts holds the parts of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 at 0, 1 and 5
-years, built at dc3727d (sg13g2_dfrbpq_1 in one build, the other two in the next), and every
-one of them is current: `make merge` lists none as stale. Every age where a cell works has a
+years, built at 8a5d0c6 in one build (20261225T121317Z-8a5d0c6), and every one of them is current:
+`make merge` lists none as stale. Every age where a cell works has a
 library.
 
 | corner | library | why |
@@ -112,7 +112,7 @@ library.
 | tt | yes | fresh |
 | aged_1y | yes | every built cell works |
 | aged_5y | yes | every built cell works |
-| aged_10y | no | sg13g2_dfrbp_1 and sg13g2_dfrbp_2 stop holding a stored 1 at 6.56 years, sg13g2_dfrbpq_1 at 6.75 years (reports/end_of_life.md, the `make lib` builds at dc3727d) |
+| aged_10y | no | sg13g2_dfrbp_1 and sg13g2_dfrbp_2 stop holding a stored 1 at 6.56 years, sg13g2_dfrbpq_1 at 6.75 years (reports/end_of_life.md, `make lib` build 20261225T121317Z-8a5d0c6) |
 
 Each delay and transition entry has the measured output at the table load and every other
 output unloaded, the common use of Q_N. The fastest twin in build/lib/CORNER/fastest holds per
@@ -127,8 +127,9 @@ libraries of that age (main and twin), and stands in signoff/pending with its wo
 Read main and twin of one age together, as `make lib` does with `twilight checks sta-pair`, and
 OpenSTA sees the same groups in both. A design read at several ages in one OpenSTA session
 meets the same warning, OpenSTA's Warning 1111, where one age has lost an arc that another
-holds: reading the fresh and five-year libraries of `make lib` at b2fcddc as two corners
-(`define_corners fresh aged`, `read_liberty -corner`) prints it for RESET_B to Q of every cell. doc/characterisation.rst gives the
+holds: reading the fresh and five-year libraries of `make lib` build 20261225T121317Z-8a5d0c6 as two
+corners (`define_corners fresh aged`, `read_liberty -corner`) prints it for RESET_B to Q of every
+cell and for RESET_B to Q_N of sg13g2_dfrbp_1 and sg13g2_dfrbp_2. doc/characterisation.rst gives the
 conditions, and reports/end_of_life.md and doc/ageing_model.rst what the ages mean for a design.
 
 ## Tools the project needs

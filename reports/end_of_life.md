@@ -10,7 +10,7 @@ Each cell has its own section, from the runs in build/runs/CELL/end_of_life of t
 
 ## sg13g2_dfrbp_1
 
-Made by `make lib` build 20261225T023106Z-dc3727d: `twilight checks end-of-life --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2`.
+Made by `make lib` build 20261225T121317Z-8a5d0c6: `twilight checks end-of-life --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1`.
 
 | cell | clock | K anchor | works at 10 years | end of life (years) | first failure seen |
 |---|---|---|---|---|---|
@@ -23,12 +23,12 @@ Made by `make lib` build 20261225T023106Z-dc3727d: `twilight checks end-of-life 
 
 | cell | end of life (years) | fails first: removals that move it furthest | to (years) |
 |---|---|---|---|
-| sg13g2_dfrbp_1 | 6.56 | resistor of XN12, resistor of XN13, resistor of XP10, resistor of XP12, shift of XN12, shift of XN13, resistor of XN14, resistor of XN15, shift of XP10, resistor of XP14, resistor of XP15 | 6.69 |
+| sg13g2_dfrbp_1 | 6.56 | resistor of XN13, resistor of XN12, resistor of XP10, resistor of XP12 | 6.71 |
 
 | cell | age (years) | removed | device | TSP | R_GD | dVth (mV) | end of life without it (years) |
 |---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XN13 | 1 | 12.8kOhm | 52.3 | 6.71 |
 | sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XN12 | 0.5 | 410kOhm | 60.9 | 6.69 |
-| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XN13 | 1 | 12.8kOhm | 52.3 | 6.69 |
 | sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XP10 | 0.5 | 410kOhm | 46.6 | 6.69 |
 | sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XP12 | 0.5 | 410kOhm | 46.6 | 6.69 |
 | sg13g2_dfrbp_1 | 6.56 | shift source | XN12 | 0.5 | 410kOhm | 60.9 | 6.66 |
@@ -38,14 +38,14 @@ Made by `make lib` build 20261225T023106Z-dc3727d: `twilight checks end-of-life 
 | sg13g2_dfrbp_1 | 6.56 | shift source | XP10 | 0.5 | 410kOhm | 46.6 | 6.66 |
 | sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XP14 | 0.5 | 410kOhm | 46.6 | 6.66 |
 | sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XP15 | 0.5 | 410kOhm | 46.6 | 6.66 |
-| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XN11 | 0.5 | 410kOhm | 60.9 | 6.61 |
+| sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XN11 | 0.5 | 410kOhm | 46.6 | 6.61 |
 | sg13g2_dfrbp_1 | 6.56 | TDDB resistor | XP11 | 0.25 | 13.1MegOhm | 41.5 | 6.61 |
 | sg13g2_dfrbp_1 | 6.56 | shift source | XP11 | 0.25 | 13.1MegOhm | 41.5 | 6.61 |
 | sg13g2_dfrbp_1 | 6.56 | 48 other removals of 62 | | | | | still fails |
 
 ## sg13g2_dfrbp_2
 
-Made by `make lib` build 20261225T023106Z-dc3727d: `twilight checks end-of-life --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2`.
+Made by `make lib` build 20261225T121317Z-8a5d0c6: `twilight checks end-of-life --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1`.
 
 | cell | clock | K anchor | works at 10 years | end of life (years) | first failure seen |
 |---|---|---|---|---|---|
@@ -58,29 +58,29 @@ Made by `make lib` build 20261225T023106Z-dc3727d: `twilight checks end-of-life 
 
 | cell | end of life (years) | fails first: removals that move it furthest | to (years) |
 |---|---|---|---|
-| sg13g2_dfrbp_2 | 6.56 | resistor of XN12, resistor of XP10, resistor of XP12, shift of XN12, resistor of XN13, shift of XN13, resistor of XN14, resistor of XN15, shift of XP10, resistor of XP14, resistor of XP15 | 6.69 |
+| sg13g2_dfrbp_2 | 6.56 | resistor of XN12, resistor of XN13, resistor of XP10, resistor of XP12, shift of XN12, shift of XN13, resistor of XN14, resistor of XN15, shift of XP10, resistor of XP14, resistor of XP15 | 6.69 |
 
 | cell | age (years) | removed | device | TSP | R_GD | dVth (mV) | end of life without it (years) |
 |---|---|---|---|---|---|---|---|
 | sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XN12 | 0.5 | 410kOhm | 60.9 | 6.69 |
+| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XN13 | 1 | 12.8kOhm | 52.3 | 6.69 |
 | sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XP10 | 0.5 | 410kOhm | 46.6 | 6.69 |
 | sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XP12 | 0.5 | 410kOhm | 46.6 | 6.69 |
 | sg13g2_dfrbp_2 | 6.56 | shift source | XN12 | 0.5 | 410kOhm | 60.9 | 6.66 |
-| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XN13 | 1 | 12.8kOhm | 52.3 | 6.66 |
 | sg13g2_dfrbp_2 | 6.56 | shift source | XN13 | 1 | 12.8kOhm | 52.3 | 6.66 |
 | sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XN14 | 0.5 | 410kOhm | 60.9 | 6.66 |
 | sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XN15 | 0.5 | 410kOhm | 60.9 | 6.66 |
 | sg13g2_dfrbp_2 | 6.56 | shift source | XP10 | 0.5 | 410kOhm | 46.6 | 6.66 |
 | sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XP14 | 0.5 | 410kOhm | 46.6 | 6.66 |
 | sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XP15 | 0.5 | 410kOhm | 46.6 | 6.66 |
-| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XN11 | 0.5 | 410kOhm | 60.9 | 6.61 |
+| sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XN11 | 0.5 | 410kOhm | 46.6 | 6.61 |
 | sg13g2_dfrbp_2 | 6.56 | TDDB resistor | XP11 | 0.25 | 13.1MegOhm | 41.5 | 6.61 |
 | sg13g2_dfrbp_2 | 6.56 | shift source | XP11 | 0.25 | 13.1MegOhm | 41.5 | 6.61 |
 | sg13g2_dfrbp_2 | 6.56 | 48 other removals of 62 | | | | | still fails |
 
 ## sg13g2_dfrbpq_1
 
-Made by `make lib` build 20261225T015946Z-dc3727d: `twilight checks end-of-life --cells sg13g2_dfrbpq_1`.
+Made by `make lib` build 20261225T121317Z-8a5d0c6: `twilight checks end-of-life --cells sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1`.
 
 | cell | clock | K anchor | works at 10 years | end of life (years) | first failure seen |
 |---|---|---|---|---|---|
@@ -93,17 +93,18 @@ Made by `make lib` build 20261225T015946Z-dc3727d: `twilight checks end-of-life 
 
 | cell | end of life (years) | fails first: removals that move it furthest | to (years) |
 |---|---|---|---|
-| sg13g2_dfrbpq_1 | 6.75 | resistor of XN11, resistor of XN12, shift of XN12, shift of XN13, resistor of XN14, resistor of XP10, shift of XP10, resistor of XP12, resistor of XP14 | 6.80 |
+| sg13g2_dfrbpq_1 | 6.75 | resistor of XN11, resistor of XN12, shift of XN12, resistor of XN13, shift of XN13, resistor of XN14, resistor of XP10, shift of XP10, resistor of XP12, resistor of XP14 | 6.80 |
 
 | cell | age (years) | removed | device | TSP | R_GD | dVth (mV) | end of life without it (years) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_dfrbpq_1 | 6.75 | TDDB resistor | XN11 | 0.5 | 356kOhm | 61.4 | 6.80 |
+| sg13g2_dfrbpq_1 | 6.75 | TDDB resistor | XN11 | 0.5 | 356kOhm | 46.8 | 6.80 |
 | sg13g2_dfrbpq_1 | 6.75 | TDDB resistor | XN12 | 0.5 | 356kOhm | 61.4 | 6.80 |
 | sg13g2_dfrbpq_1 | 6.75 | shift source | XN12 | 0.5 | 356kOhm | 61.4 | 6.80 |
+| sg13g2_dfrbpq_1 | 6.75 | TDDB resistor | XN13 | 1 | 11.1kOhm | 52.6 | 6.80 |
 | sg13g2_dfrbpq_1 | 6.75 | shift source | XN13 | 1 | 11.1kOhm | 52.6 | 6.80 |
 | sg13g2_dfrbpq_1 | 6.75 | TDDB resistor | XN14 | 0.5 | 356kOhm | 61.4 | 6.80 |
 | sg13g2_dfrbpq_1 | 6.75 | TDDB resistor | XP10 | 0.5 | 356kOhm | 46.8 | 6.80 |
 | sg13g2_dfrbpq_1 | 6.75 | shift source | XP10 | 0.5 | 356kOhm | 46.8 | 6.80 |
 | sg13g2_dfrbpq_1 | 6.75 | TDDB resistor | XP12 | 0.5 | 356kOhm | 46.8 | 6.80 |
 | sg13g2_dfrbpq_1 | 6.75 | TDDB resistor | XP14 | 0.5 | 356kOhm | 46.8 | 6.80 |
-| sg13g2_dfrbpq_1 | 6.75 | 49 other removals of 58 | | | | | still fails |
+| sg13g2_dfrbpq_1 | 6.75 | 48 other removals of 58 | | | | | still fails |

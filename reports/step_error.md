@@ -8,15 +8,15 @@ Each cell has its own section from the ngspice runs in build/runs/CELL/CORNER/st
 
 ## sg13g2_dfrbp_1
 
-Made by `make lib` build 20261225T023106Z-dc3727d: `twilight checks step-error --cell sg13g2_dfrbp_1 --corners tt aged_5y`, from ngspice runs in build/runs/CELL/CORNER/step_error.
+Made by `make lib` build 20261225T121317Z-8a5d0c6: `twilight checks step-error --cell sg13g2_dfrbp_1 --corners tt aged_5y`, from ngspice runs in build/runs/CELL/CORNER/step_error.
 
-<!-- inputs sha256: a501d3e6a821ada44526d103543518aaf197922a1aeb0237623e250620e48519, verdict: PASS -->
+<!-- inputs sha256: 2604c019412447c879e92a3459b7a7f0b4efef58813ff15decb082839e66d09d, verdict: PASS -->
 
 | quantity | worst error (ps) | bound (ps) |
 |---|---|---|
 | delay | 0.084 | 0.2 |
 | hold | 0.203 | 0.3 |
-| setup | 0.080 | 0.3 |
+| setup | 0.091 | 0.3 |
 | transition | 0.080 | 0.2 |
 
 | corner | point | figure | quantity | ours (ps) | 1 ps step (ps) | error (ps) | verdict |
@@ -173,89 +173,89 @@ Made by `make lib` build 20261225T023106Z-dc3727d: `twilight checks step-error -
 | tt | D 2507 ps, clock 2507 ps | hold rise | hold | -233.652 | -233.477 | 0.175 | pass |
 | tt | D 2507 ps, clock 2507 ps | setup fall | setup | 355.397 | 355.368 | 0.030 | pass |
 | tt | D 2507 ps, clock 2507 ps | setup rise | setup | 332.165 | 332.162 | 0.003 | pass |
-| aged_5y | clock slew 18.6 ps | Q fall, 1 fF, other output equal | delay | 181.320 | 181.328 | 0.008 | pass |
-| aged_5y | clock slew 18.6 ps | Q fall, 1 fF, other output equal | transition | 17.226 | 17.186 | 0.039 | pass |
+| aged_5y | clock slew 18.6 ps | Q fall, 1 fF, other output equal | delay | 181.314 | 181.322 | 0.008 | pass |
+| aged_5y | clock slew 18.6 ps | Q fall, 1 fF, other output equal | transition | 17.223 | 17.184 | 0.039 | pass |
 | aged_5y | clock slew 18.6 ps | Q fall, 1 fF, other output largest | delay | 175.650 | 175.654 | 0.004 | pass |
-| aged_5y | clock slew 18.6 ps | Q fall, 1 fF, other output largest | transition | 16.188 | 16.123 | 0.065 | pass |
-| aged_5y | clock slew 18.6 ps | Q fall, 1 fF, other output open | delay | 182.949 | 182.955 | 0.007 | pass |
-| aged_5y | clock slew 18.6 ps | Q fall, 1 fF, other output open | transition | 16.942 | 16.893 | 0.050 | pass |
-| aged_5y | clock slew 18.6 ps | Q fall, 39 fF, other output equal | delay | 278.012 | 278.051 | 0.039 | pass |
+| aged_5y | clock slew 18.6 ps | Q fall, 1 fF, other output largest | transition | 16.186 | 16.121 | 0.065 | pass |
+| aged_5y | clock slew 18.6 ps | Q fall, 1 fF, other output open | delay | 182.942 | 182.949 | 0.007 | pass |
+| aged_5y | clock slew 18.6 ps | Q fall, 1 fF, other output open | transition | 16.940 | 16.890 | 0.050 | pass |
+| aged_5y | clock slew 18.6 ps | Q fall, 39 fF, other output equal | delay | 278.007 | 278.046 | 0.039 | pass |
 | aged_5y | clock slew 18.6 ps | Q fall, 39 fF, other output equal | transition | 142.538 | 142.516 | 0.022 | pass |
-| aged_5y | clock slew 18.6 ps | Q fall, 39 fF, other output largest | delay | 277.439 | 277.479 | 0.040 | pass |
+| aged_5y | clock slew 18.6 ps | Q fall, 39 fF, other output largest | delay | 277.438 | 277.478 | 0.040 | pass |
 | aged_5y | clock slew 18.6 ps | Q fall, 39 fF, other output largest | transition | 142.489 | 142.470 | 0.019 | pass |
-| aged_5y | clock slew 18.6 ps | Q fall, 39 fF, other output open | delay | 284.975 | 285.020 | 0.044 | pass |
+| aged_5y | clock slew 18.6 ps | Q fall, 39 fF, other output open | delay | 284.970 | 285.014 | 0.044 | pass |
 | aged_5y | clock slew 18.6 ps | Q fall, 39 fF, other output open | transition | 142.564 | 142.549 | 0.015 | pass |
-| aged_5y | clock slew 18.6 ps | Q fall, 300 fF, other output equal | delay | 934.278 | 934.319 | 0.042 | pass |
+| aged_5y | clock slew 18.6 ps | Q fall, 300 fF, other output equal | delay | 934.277 | 934.318 | 0.042 | pass |
 | aged_5y | clock slew 18.6 ps | Q fall, 300 fF, other output equal | transition | 1034.217 | 1034.217 | 0.001 | pass |
-| aged_5y | clock slew 18.6 ps | Q fall, 300 fF, other output largest | delay | 934.278 | 934.319 | 0.042 | pass |
+| aged_5y | clock slew 18.6 ps | Q fall, 300 fF, other output largest | delay | 934.277 | 934.318 | 0.042 | pass |
 | aged_5y | clock slew 18.6 ps | Q fall, 300 fF, other output largest | transition | 1034.217 | 1034.217 | 0.001 | pass |
-| aged_5y | clock slew 18.6 ps | Q fall, 300 fF, other output open | delay | 941.580 | 941.628 | 0.048 | pass |
+| aged_5y | clock slew 18.6 ps | Q fall, 300 fF, other output open | delay | 941.578 | 941.627 | 0.048 | pass |
 | aged_5y | clock slew 18.6 ps | Q fall, 300 fF, other output open | transition | 1034.230 | 1034.229 | 0.001 | pass |
-| aged_5y | clock slew 18.6 ps | Q rise, 1 fF, other output equal | delay | 203.910 | 203.926 | 0.016 | pass |
-| aged_5y | clock slew 18.6 ps | Q rise, 1 fF, other output equal | transition | 21.711 | 21.689 | 0.022 | pass |
-| aged_5y | clock slew 18.6 ps | Q rise, 1 fF, other output largest | delay | 193.600 | 193.609 | 0.009 | pass |
-| aged_5y | clock slew 18.6 ps | Q rise, 1 fF, other output largest | transition | 19.230 | 19.164 | 0.066 | pass |
-| aged_5y | clock slew 18.6 ps | Q rise, 1 fF, other output open | delay | 206.619 | 206.629 | 0.011 | pass |
-| aged_5y | clock slew 18.6 ps | Q rise, 1 fF, other output open | transition | 20.901 | 20.838 | 0.062 | pass |
-| aged_5y | clock slew 18.6 ps | Q rise, 39 fF, other output equal | delay | 314.651 | 314.706 | 0.055 | pass |
+| aged_5y | clock slew 18.6 ps | Q rise, 1 fF, other output equal | delay | 203.890 | 203.905 | 0.016 | pass |
+| aged_5y | clock slew 18.6 ps | Q rise, 1 fF, other output equal | transition | 21.704 | 21.684 | 0.020 | pass |
+| aged_5y | clock slew 18.6 ps | Q rise, 1 fF, other output largest | delay | 193.589 | 193.598 | 0.009 | pass |
+| aged_5y | clock slew 18.6 ps | Q rise, 1 fF, other output largest | transition | 19.227 | 19.161 | 0.066 | pass |
+| aged_5y | clock slew 18.6 ps | Q rise, 1 fF, other output open | delay | 206.597 | 206.607 | 0.010 | pass |
+| aged_5y | clock slew 18.6 ps | Q rise, 1 fF, other output open | transition | 20.895 | 20.833 | 0.061 | pass |
+| aged_5y | clock slew 18.6 ps | Q rise, 39 fF, other output equal | delay | 314.635 | 314.690 | 0.055 | pass |
 | aged_5y | clock slew 18.6 ps | Q rise, 39 fF, other output equal | transition | 181.115 | 181.112 | 0.003 | pass |
-| aged_5y | clock slew 18.6 ps | Q rise, 39 fF, other output largest | delay | 313.747 | 313.805 | 0.058 | pass |
-| aged_5y | clock slew 18.6 ps | Q rise, 39 fF, other output largest | transition | 181.062 | 181.049 | 0.013 | pass |
-| aged_5y | clock slew 18.6 ps | Q rise, 39 fF, other output open | delay | 326.900 | 326.961 | 0.061 | pass |
-| aged_5y | clock slew 18.6 ps | Q rise, 39 fF, other output open | transition | 181.132 | 181.127 | 0.005 | pass |
-| aged_5y | clock slew 18.6 ps | Q rise, 300 fF, other output equal | delay | 1108.097 | 1108.159 | 0.061 | pass |
+| aged_5y | clock slew 18.6 ps | Q rise, 39 fF, other output largest | delay | 313.734 | 313.792 | 0.058 | pass |
+| aged_5y | clock slew 18.6 ps | Q rise, 39 fF, other output largest | transition | 181.062 | 181.048 | 0.013 | pass |
+| aged_5y | clock slew 18.6 ps | Q rise, 39 fF, other output open | delay | 326.878 | 326.939 | 0.061 | pass |
+| aged_5y | clock slew 18.6 ps | Q rise, 39 fF, other output open | transition | 181.131 | 181.127 | 0.004 | pass |
+| aged_5y | clock slew 18.6 ps | Q rise, 300 fF, other output equal | delay | 1108.085 | 1108.146 | 0.061 | pass |
 | aged_5y | clock slew 18.6 ps | Q rise, 300 fF, other output equal | transition | 1328.369 | 1328.367 | 0.002 | pass |
-| aged_5y | clock slew 18.6 ps | Q rise, 300 fF, other output largest | delay | 1108.097 | 1108.159 | 0.061 | pass |
+| aged_5y | clock slew 18.6 ps | Q rise, 300 fF, other output largest | delay | 1108.085 | 1108.146 | 0.061 | pass |
 | aged_5y | clock slew 18.6 ps | Q rise, 300 fF, other output largest | transition | 1328.369 | 1328.367 | 0.002 | pass |
-| aged_5y | clock slew 18.6 ps | Q rise, 300 fF, other output open | delay | 1120.958 | 1121.027 | 0.069 | pass |
+| aged_5y | clock slew 18.6 ps | Q rise, 300 fF, other output open | delay | 1120.940 | 1121.009 | 0.069 | pass |
 | aged_5y | clock slew 18.6 ps | Q rise, 300 fF, other output open | transition | 1328.377 | 1328.375 | 0.002 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 1 fF, other output equal | delay | 155.799 | 155.814 | 0.015 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 1 fF, other output equal | transition | 36.122 | 36.098 | 0.023 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 1 fF, other output largest | delay | 155.265 | 155.282 | 0.017 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 1 fF, other output largest | transition | 35.892 | 35.885 | 0.008 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 1 fF, other output open | delay | 155.803 | 155.818 | 0.015 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 1 fF, other output open | transition | 36.133 | 36.109 | 0.023 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 39 fF, other output equal | delay | 306.050 | 306.131 | 0.080 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 39 fF, other output equal | transition | 167.472 | 167.436 | 0.036 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 39 fF, other output largest | delay | 305.765 | 305.846 | 0.080 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 39 fF, other output largest | transition | 167.476 | 167.440 | 0.035 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 39 fF, other output open | delay | 305.945 | 306.025 | 0.080 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 39 fF, other output open | transition | 168.141 | 168.105 | 0.036 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 300 fF, other output equal | delay | 993.140 | 993.224 | 0.084 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 300 fF, other output equal | transition | 1081.488 | 1081.486 | 0.002 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 300 fF, other output largest | delay | 993.140 | 993.224 | 0.084 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 300 fF, other output largest | transition | 1081.488 | 1081.486 | 0.002 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 300 fF, other output open | delay | 993.031 | 993.116 | 0.084 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N fall, 300 fF, other output open | transition | 1081.493 | 1081.492 | 0.001 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N rise, 1 fF, other output equal | delay | 139.679 | 139.689 | 0.010 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N rise, 1 fF, other output equal | transition | 27.818 | 27.773 | 0.045 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N rise, 1 fF, other output largest | delay | 139.333 | 139.342 | 0.010 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 1 fF, other output equal | delay | 155.791 | 155.806 | 0.015 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 1 fF, other output equal | transition | 36.107 | 36.084 | 0.023 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 1 fF, other output largest | delay | 155.260 | 155.277 | 0.017 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 1 fF, other output largest | transition | 35.880 | 35.873 | 0.008 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 1 fF, other output open | delay | 155.794 | 155.810 | 0.015 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 1 fF, other output open | transition | 36.118 | 36.095 | 0.023 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 39 fF, other output equal | delay | 306.013 | 306.094 | 0.080 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 39 fF, other output equal | transition | 167.462 | 167.426 | 0.036 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 39 fF, other output largest | delay | 305.733 | 305.813 | 0.080 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 39 fF, other output largest | transition | 167.466 | 167.431 | 0.035 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 39 fF, other output open | delay | 305.908 | 305.989 | 0.080 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 39 fF, other output open | transition | 168.130 | 168.094 | 0.036 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 300 fF, other output equal | delay | 993.103 | 993.187 | 0.084 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 300 fF, other output equal | transition | 1081.483 | 1081.481 | 0.002 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 300 fF, other output largest | delay | 993.103 | 993.187 | 0.084 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 300 fF, other output largest | transition | 1081.483 | 1081.481 | 0.002 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 300 fF, other output open | delay | 992.995 | 993.079 | 0.084 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N fall, 300 fF, other output open | transition | 1081.488 | 1081.487 | 0.001 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N rise, 1 fF, other output equal | delay | 139.675 | 139.685 | 0.010 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N rise, 1 fF, other output equal | transition | 27.816 | 27.772 | 0.045 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N rise, 1 fF, other output largest | delay | 139.333 | 139.343 | 0.010 | pass |
 | aged_5y | clock slew 18.6 ps | Q_N rise, 1 fF, other output largest | transition | 27.584 | 27.543 | 0.041 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N rise, 1 fF, other output open | delay | 139.686 | 139.696 | 0.010 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N rise, 1 fF, other output open | transition | 27.829 | 27.784 | 0.045 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N rise, 39 fF, other output equal | delay | 281.296 | 281.357 | 0.062 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N rise, 39 fF, other output equal | transition | 189.248 | 189.230 | 0.018 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N rise, 1 fF, other output open | delay | 139.682 | 139.692 | 0.010 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N rise, 1 fF, other output open | transition | 27.827 | 27.782 | 0.045 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N rise, 39 fF, other output equal | delay | 281.291 | 281.353 | 0.062 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N rise, 39 fF, other output equal | transition | 189.251 | 189.232 | 0.018 | pass |
 | aged_5y | clock slew 18.6 ps | Q_N rise, 39 fF, other output largest | delay | 281.064 | 281.124 | 0.060 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N rise, 39 fF, other output largest | transition | 189.253 | 189.234 | 0.019 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N rise, 39 fF, other output open | delay | 281.287 | 281.348 | 0.062 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N rise, 39 fF, other output open | transition | 189.719 | 189.697 | 0.023 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N rise, 300 fF, other output equal | delay | 1090.859 | 1090.924 | 0.065 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N rise, 39 fF, other output largest | transition | 189.255 | 189.236 | 0.019 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N rise, 39 fF, other output open | delay | 281.283 | 281.344 | 0.062 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N rise, 39 fF, other output open | transition | 189.722 | 189.699 | 0.023 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N rise, 300 fF, other output equal | delay | 1090.859 | 1090.925 | 0.065 | pass |
 | aged_5y | clock slew 18.6 ps | Q_N rise, 300 fF, other output equal | transition | 1353.444 | 1353.442 | 0.002 | pass |
-| aged_5y | clock slew 18.6 ps | Q_N rise, 300 fF, other output largest | delay | 1090.859 | 1090.924 | 0.065 | pass |
+| aged_5y | clock slew 18.6 ps | Q_N rise, 300 fF, other output largest | delay | 1090.859 | 1090.925 | 0.065 | pass |
 | aged_5y | clock slew 18.6 ps | Q_N rise, 300 fF, other output largest | transition | 1353.444 | 1353.442 | 0.002 | pass |
 | aged_5y | clock slew 18.6 ps | Q_N rise, 300 fF, other output open | delay | 1090.810 | 1090.875 | 0.065 | pass |
 | aged_5y | clock slew 18.6 ps | Q_N rise, 300 fF, other output open | transition | 1353.451 | 1353.449 | 0.002 | pass |
-| aged_5y | clock slew 2507 ps | Q fall, 1 fF, other output equal | delay | 604.268 | 604.263 | 0.005 | pass |
-| aged_5y | clock slew 2507 ps | Q fall, 1 fF, other output equal | transition | 17.177 | 17.158 | 0.019 | pass |
-| aged_5y | clock slew 2507 ps | Q fall, 1 fF, other output largest | delay | 598.961 | 598.951 | 0.011 | pass |
-| aged_5y | clock slew 2507 ps | Q fall, 1 fF, other output largest | transition | 16.162 | 16.112 | 0.050 | pass |
-| aged_5y | clock slew 2507 ps | Q fall, 1 fF, other output open | delay | 605.900 | 605.893 | 0.006 | pass |
-| aged_5y | clock slew 2507 ps | Q fall, 1 fF, other output open | transition | 16.894 | 16.861 | 0.033 | pass |
-| aged_5y | clock slew 2507 ps | Q fall, 39 fF, other output equal | delay | 701.128 | 701.085 | 0.042 | pass |
+| aged_5y | clock slew 2507 ps | Q fall, 1 fF, other output equal | delay | 604.269 | 604.263 | 0.005 | pass |
+| aged_5y | clock slew 2507 ps | Q fall, 1 fF, other output equal | transition | 17.175 | 17.156 | 0.019 | pass |
+| aged_5y | clock slew 2507 ps | Q fall, 1 fF, other output largest | delay | 598.962 | 598.952 | 0.011 | pass |
+| aged_5y | clock slew 2507 ps | Q fall, 1 fF, other output largest | transition | 16.160 | 16.110 | 0.050 | pass |
+| aged_5y | clock slew 2507 ps | Q fall, 1 fF, other output open | delay | 605.900 | 605.894 | 0.006 | pass |
+| aged_5y | clock slew 2507 ps | Q fall, 1 fF, other output open | transition | 16.892 | 16.859 | 0.033 | pass |
+| aged_5y | clock slew 2507 ps | Q fall, 39 fF, other output equal | delay | 701.127 | 701.085 | 0.042 | pass |
 | aged_5y | clock slew 2507 ps | Q fall, 39 fF, other output equal | transition | 142.529 | 142.508 | 0.021 | pass |
 | aged_5y | clock slew 2507 ps | Q fall, 39 fF, other output largest | delay | 700.795 | 700.754 | 0.042 | pass |
 | aged_5y | clock slew 2507 ps | Q fall, 39 fF, other output largest | transition | 142.484 | 142.463 | 0.021 | pass |
-| aged_5y | clock slew 2507 ps | Q fall, 39 fF, other output open | delay | 708.107 | 708.071 | 0.037 | pass |
+| aged_5y | clock slew 2507 ps | Q fall, 39 fF, other output open | delay | 708.107 | 708.070 | 0.037 | pass |
 | aged_5y | clock slew 2507 ps | Q fall, 39 fF, other output open | transition | 142.560 | 142.544 | 0.016 | pass |
 | aged_5y | clock slew 2507 ps | Q fall, 300 fF, other output equal | delay | 1357.640 | 1357.602 | 0.039 | pass |
 | aged_5y | clock slew 2507 ps | Q fall, 300 fF, other output equal | transition | 1034.218 | 1034.216 | 0.002 | pass |
@@ -263,68 +263,68 @@ Made by `make lib` build 20261225T023106Z-dc3727d: `twilight checks step-error -
 | aged_5y | clock slew 2507 ps | Q fall, 300 fF, other output largest | transition | 1034.218 | 1034.216 | 0.002 | pass |
 | aged_5y | clock slew 2507 ps | Q fall, 300 fF, other output open | delay | 1364.978 | 1364.945 | 0.033 | pass |
 | aged_5y | clock slew 2507 ps | Q fall, 300 fF, other output open | transition | 1034.230 | 1034.229 | 0.001 | pass |
-| aged_5y | clock slew 2507 ps | Q rise, 1 fF, other output equal | delay | 669.436 | 669.437 | 0.001 | pass |
-| aged_5y | clock slew 2507 ps | Q rise, 1 fF, other output equal | transition | 23.658 | 23.628 | 0.030 | pass |
-| aged_5y | clock slew 2507 ps | Q rise, 1 fF, other output largest | delay | 656.895 | 656.890 | 0.005 | pass |
-| aged_5y | clock slew 2507 ps | Q rise, 1 fF, other output largest | transition | 20.842 | 20.784 | 0.059 | pass |
-| aged_5y | clock slew 2507 ps | Q rise, 1 fF, other output open | delay | 672.896 | 672.897 | 0.001 | pass |
-| aged_5y | clock slew 2507 ps | Q rise, 1 fF, other output open | transition | 22.538 | 22.479 | 0.059 | pass |
-| aged_5y | clock slew 2507 ps | Q rise, 39 fF, other output equal | delay | 778.245 | 778.218 | 0.027 | pass |
-| aged_5y | clock slew 2507 ps | Q rise, 39 fF, other output equal | transition | 181.219 | 181.209 | 0.010 | pass |
-| aged_5y | clock slew 2507 ps | Q rise, 39 fF, other output largest | delay | 777.395 | 777.369 | 0.026 | pass |
-| aged_5y | clock slew 2507 ps | Q rise, 39 fF, other output largest | transition | 181.154 | 181.147 | 0.007 | pass |
-| aged_5y | clock slew 2507 ps | Q rise, 39 fF, other output open | delay | 793.700 | 793.678 | 0.022 | pass |
-| aged_5y | clock slew 2507 ps | Q rise, 39 fF, other output open | transition | 181.205 | 181.203 | 0.002 | pass |
-| aged_5y | clock slew 2507 ps | Q rise, 300 fF, other output equal | delay | 1571.851 | 1571.832 | 0.019 | pass |
+| aged_5y | clock slew 2507 ps | Q rise, 1 fF, other output equal | delay | 669.431 | 669.432 | 0.001 | pass |
+| aged_5y | clock slew 2507 ps | Q rise, 1 fF, other output equal | transition | 23.654 | 23.623 | 0.031 | pass |
+| aged_5y | clock slew 2507 ps | Q rise, 1 fF, other output largest | delay | 656.893 | 656.888 | 0.005 | pass |
+| aged_5y | clock slew 2507 ps | Q rise, 1 fF, other output largest | transition | 20.839 | 20.780 | 0.059 | pass |
+| aged_5y | clock slew 2507 ps | Q rise, 1 fF, other output open | delay | 672.890 | 672.891 | 0.001 | pass |
+| aged_5y | clock slew 2507 ps | Q rise, 1 fF, other output open | transition | 22.534 | 22.475 | 0.059 | pass |
+| aged_5y | clock slew 2507 ps | Q rise, 39 fF, other output equal | delay | 778.242 | 778.215 | 0.027 | pass |
+| aged_5y | clock slew 2507 ps | Q rise, 39 fF, other output equal | transition | 181.219 | 181.208 | 0.010 | pass |
+| aged_5y | clock slew 2507 ps | Q rise, 39 fF, other output largest | delay | 777.392 | 777.366 | 0.026 | pass |
+| aged_5y | clock slew 2507 ps | Q rise, 39 fF, other output largest | transition | 181.153 | 181.147 | 0.007 | pass |
+| aged_5y | clock slew 2507 ps | Q rise, 39 fF, other output open | delay | 793.693 | 793.671 | 0.022 | pass |
+| aged_5y | clock slew 2507 ps | Q rise, 39 fF, other output open | transition | 181.205 | 181.202 | 0.002 | pass |
+| aged_5y | clock slew 2507 ps | Q rise, 300 fF, other output equal | delay | 1571.848 | 1571.829 | 0.019 | pass |
 | aged_5y | clock slew 2507 ps | Q rise, 300 fF, other output equal | transition | 1328.368 | 1328.367 | 0.000 | pass |
-| aged_5y | clock slew 2507 ps | Q rise, 300 fF, other output largest | delay | 1571.851 | 1571.832 | 0.019 | pass |
+| aged_5y | clock slew 2507 ps | Q rise, 300 fF, other output largest | delay | 1571.848 | 1571.829 | 0.019 | pass |
 | aged_5y | clock slew 2507 ps | Q rise, 300 fF, other output largest | transition | 1328.368 | 1328.367 | 0.000 | pass |
-| aged_5y | clock slew 2507 ps | Q rise, 300 fF, other output open | delay | 1588.214 | 1588.199 | 0.015 | pass |
+| aged_5y | clock slew 2507 ps | Q rise, 300 fF, other output open | delay | 1588.206 | 1588.191 | 0.015 | pass |
 | aged_5y | clock slew 2507 ps | Q rise, 300 fF, other output open | transition | 1328.377 | 1328.376 | 0.001 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 1 fF, other output equal | delay | 616.569 | 616.571 | 0.002 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 1 fF, other output equal | transition | 47.933 | 47.923 | 0.010 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 1 fF, other output largest | delay | 616.521 | 616.524 | 0.003 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 1 fF, other output largest | transition | 47.844 | 47.834 | 0.010 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 1 fF, other output open | delay | 616.573 | 616.575 | 0.002 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 1 fF, other output open | transition | 47.944 | 47.933 | 0.010 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 39 fF, other output equal | delay | 773.908 | 773.899 | 0.009 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 39 fF, other output equal | transition | 169.647 | 169.612 | 0.035 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 39 fF, other output largest | delay | 774.003 | 773.993 | 0.009 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 39 fF, other output largest | transition | 169.664 | 169.628 | 0.036 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 39 fF, other output open | delay | 773.739 | 773.730 | 0.009 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 39 fF, other output open | transition | 170.405 | 170.375 | 0.031 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 300 fF, other output equal | delay | 1462.108 | 1462.102 | 0.005 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 300 fF, other output equal | transition | 1081.607 | 1081.604 | 0.003 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 300 fF, other output largest | delay | 1462.108 | 1462.102 | 0.005 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 300 fF, other output largest | transition | 1081.607 | 1081.604 | 0.003 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 300 fF, other output open | delay | 1461.935 | 1461.930 | 0.005 | pass |
-| aged_5y | clock slew 2507 ps | Q_N fall, 300 fF, other output open | transition | 1081.613 | 1081.610 | 0.003 | pass |
-| aged_5y | clock slew 2507 ps | Q_N rise, 1 fF, other output equal | delay | 562.747 | 562.742 | 0.005 | pass |
-| aged_5y | clock slew 2507 ps | Q_N rise, 1 fF, other output equal | transition | 27.882 | 27.845 | 0.036 | pass |
-| aged_5y | clock slew 2507 ps | Q_N rise, 1 fF, other output largest | delay | 562.682 | 562.677 | 0.005 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 1 fF, other output equal | delay | 616.573 | 616.575 | 0.002 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 1 fF, other output equal | transition | 47.916 | 47.906 | 0.011 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 1 fF, other output largest | delay | 616.525 | 616.527 | 0.003 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 1 fF, other output largest | transition | 47.827 | 47.817 | 0.011 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 1 fF, other output open | delay | 616.577 | 616.579 | 0.002 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 1 fF, other output open | transition | 47.927 | 47.916 | 0.011 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 39 fF, other output equal | delay | 773.894 | 773.885 | 0.009 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 39 fF, other output equal | transition | 169.645 | 169.610 | 0.035 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 39 fF, other output largest | delay | 773.988 | 773.979 | 0.009 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 39 fF, other output largest | transition | 169.662 | 169.626 | 0.036 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 39 fF, other output open | delay | 773.725 | 773.716 | 0.009 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 39 fF, other output open | transition | 170.403 | 170.373 | 0.031 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 300 fF, other output equal | delay | 1462.090 | 1462.085 | 0.005 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 300 fF, other output equal | transition | 1081.601 | 1081.599 | 0.003 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 300 fF, other output largest | delay | 1462.090 | 1462.085 | 0.005 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 300 fF, other output largest | transition | 1081.601 | 1081.599 | 0.003 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 300 fF, other output open | delay | 1461.918 | 1461.912 | 0.005 | pass |
+| aged_5y | clock slew 2507 ps | Q_N fall, 300 fF, other output open | transition | 1081.608 | 1081.605 | 0.003 | pass |
+| aged_5y | clock slew 2507 ps | Q_N rise, 1 fF, other output equal | delay | 562.749 | 562.744 | 0.005 | pass |
+| aged_5y | clock slew 2507 ps | Q_N rise, 1 fF, other output equal | transition | 27.882 | 27.846 | 0.036 | pass |
+| aged_5y | clock slew 2507 ps | Q_N rise, 1 fF, other output largest | delay | 562.684 | 562.679 | 0.005 | pass |
 | aged_5y | clock slew 2507 ps | Q_N rise, 1 fF, other output largest | transition | 27.780 | 27.745 | 0.034 | pass |
-| aged_5y | clock slew 2507 ps | Q_N rise, 1 fF, other output open | delay | 562.754 | 562.749 | 0.005 | pass |
-| aged_5y | clock slew 2507 ps | Q_N rise, 1 fF, other output open | transition | 27.892 | 27.856 | 0.036 | pass |
-| aged_5y | clock slew 2507 ps | Q_N rise, 39 fF, other output equal | delay | 704.143 | 704.122 | 0.021 | pass |
-| aged_5y | clock slew 2507 ps | Q_N rise, 39 fF, other output equal | transition | 189.192 | 189.175 | 0.017 | pass |
-| aged_5y | clock slew 2507 ps | Q_N rise, 39 fF, other output largest | delay | 704.206 | 704.185 | 0.021 | pass |
-| aged_5y | clock slew 2507 ps | Q_N rise, 39 fF, other output largest | transition | 189.224 | 189.205 | 0.019 | pass |
-| aged_5y | clock slew 2507 ps | Q_N rise, 39 fF, other output open | delay | 704.132 | 704.110 | 0.021 | pass |
-| aged_5y | clock slew 2507 ps | Q_N rise, 39 fF, other output open | transition | 189.665 | 189.644 | 0.021 | pass |
-| aged_5y | clock slew 2507 ps | Q_N rise, 300 fF, other output equal | delay | 1514.013 | 1513.997 | 0.017 | pass |
+| aged_5y | clock slew 2507 ps | Q_N rise, 1 fF, other output open | delay | 562.756 | 562.751 | 0.005 | pass |
+| aged_5y | clock slew 2507 ps | Q_N rise, 1 fF, other output open | transition | 27.893 | 27.856 | 0.036 | pass |
+| aged_5y | clock slew 2507 ps | Q_N rise, 39 fF, other output equal | delay | 704.145 | 704.124 | 0.021 | pass |
+| aged_5y | clock slew 2507 ps | Q_N rise, 39 fF, other output equal | transition | 189.195 | 189.178 | 0.017 | pass |
+| aged_5y | clock slew 2507 ps | Q_N rise, 39 fF, other output largest | delay | 704.208 | 704.187 | 0.021 | pass |
+| aged_5y | clock slew 2507 ps | Q_N rise, 39 fF, other output largest | transition | 189.227 | 189.208 | 0.019 | pass |
+| aged_5y | clock slew 2507 ps | Q_N rise, 39 fF, other output open | delay | 704.133 | 704.112 | 0.021 | pass |
+| aged_5y | clock slew 2507 ps | Q_N rise, 39 fF, other output open | transition | 189.668 | 189.647 | 0.021 | pass |
+| aged_5y | clock slew 2507 ps | Q_N rise, 300 fF, other output equal | delay | 1514.015 | 1513.998 | 0.017 | pass |
 | aged_5y | clock slew 2507 ps | Q_N rise, 300 fF, other output equal | transition | 1353.424 | 1353.423 | 0.001 | pass |
-| aged_5y | clock slew 2507 ps | Q_N rise, 300 fF, other output largest | delay | 1514.013 | 1513.997 | 0.017 | pass |
+| aged_5y | clock slew 2507 ps | Q_N rise, 300 fF, other output largest | delay | 1514.015 | 1513.998 | 0.017 | pass |
 | aged_5y | clock slew 2507 ps | Q_N rise, 300 fF, other output largest | transition | 1353.424 | 1353.423 | 0.001 | pass |
-| aged_5y | clock slew 2507 ps | Q_N rise, 300 fF, other output open | delay | 1513.960 | 1513.944 | 0.017 | pass |
+| aged_5y | clock slew 2507 ps | Q_N rise, 300 fF, other output open | delay | 1513.962 | 1513.945 | 0.017 | pass |
 | aged_5y | clock slew 2507 ps | Q_N rise, 300 fF, other output open | transition | 1353.431 | 1353.430 | 0.001 | pass |
-| aged_5y | D 18.6 ps, clock 18.6 ps | hold fall | hold | -5.395 | -5.452 | 0.057 | pass |
-| aged_5y | D 18.6 ps, clock 18.6 ps | hold rise | hold | -18.822 | -18.791 | 0.031 | pass |
-| aged_5y | D 18.6 ps, clock 18.6 ps | setup fall | setup | 135.499 | 135.470 | 0.030 | pass |
-| aged_5y | D 18.6 ps, clock 18.6 ps | setup rise | setup | 162.315 | 162.331 | 0.016 | pass |
-| aged_5y | D 2507 ps, clock 2507 ps | hold fall | hold | -1.993 | -1.953 | 0.039 | pass |
-| aged_5y | D 2507 ps, clock 2507 ps | hold rise | hold | -393.094 | -392.934 | 0.159 | pass |
-| aged_5y | D 2507 ps, clock 2507 ps | setup fall | setup | 230.877 | 230.849 | 0.028 | pass |
-| aged_5y | D 2507 ps, clock 2507 ps | setup rise | setup | 557.332 | 557.411 | 0.080 | pass |
+| aged_5y | D 18.6 ps, clock 18.6 ps | hold fall | hold | -5.514 | -5.573 | 0.058 | pass |
+| aged_5y | D 18.6 ps, clock 18.6 ps | hold rise | hold | -18.984 | -18.854 | 0.130 | pass |
+| aged_5y | D 18.6 ps, clock 18.6 ps | setup fall | setup | 135.501 | 135.470 | 0.030 | pass |
+| aged_5y | D 18.6 ps, clock 18.6 ps | setup rise | setup | 161.635 | 161.650 | 0.015 | pass |
+| aged_5y | D 2507 ps, clock 2507 ps | hold fall | hold | -3.421 | -3.316 | 0.105 | pass |
+| aged_5y | D 2507 ps, clock 2507 ps | hold rise | hold | -393.110 | -392.951 | 0.159 | pass |
+| aged_5y | D 2507 ps, clock 2507 ps | setup fall | setup | 230.998 | 230.964 | 0.034 | pass |
+| aged_5y | D 2507 ps, clock 2507 ps | setup rise | setup | 554.903 | 554.994 | 0.091 | pass |
 
 ### Inputs
 
@@ -332,7 +332,7 @@ Made by `make lib` build 20261225T023106Z-dc3727d: `twilight checks step-error -
 |---|---|
 | cell and corners of the run | 417e9bfd18109d972662e2b8c5b0d4def30cb089b53bc2dbdf19eea0fab4d06c |
 | cells/cells.toml sg13g2_dfrbp_1 | 3d3d7445c2f8d989d83da0f28496e7a61828de915f53cbc8614713492d0e3775 |
-| constraint seeds from build/char | c79654439d282f643c34f95346ce50a27b569fa3ec40b91b055b02d6e9ae9200 |
+| constraint seeds from build/char | f31aabbd3ee555ad45fc39a7bac69a1d372651c2579f2d75a56aa1c9aacc5243 |
 | decks/constraint.sp | e7855df74cf18a3537155bce0845a71366586d48fc77dd3f3e869a93ca59e0f5 |
 | decks/delay.sp | bdb05109818a39be590f3ad2d6a34d391314c559b2819b2ca07f4db105292022 |
 | ihp-sg13g2/libs.tech/ngspice/.spiceinit | 56ec1880a943fa481c3c321d62857b6240387e39d5aa8ded403835c34edb515d |
@@ -344,7 +344,7 @@ Made by `make lib` build 20261225T023106Z-dc3727d: `twilight checks step-error -
 | ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi | cc15b81ea32dd369747ed7b68277e361772600ef099c897d966b71fc4b991c4d |
 | ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi | 1cf1f80146b6768250d50075c8f56d60b67e01f68648dd267e83d8aaaa94c0e6 |
 | indexes and thresholds | debd215fbe79996543dc253a0df55d60eb5a21000a0bcd421bf30feaf9a58439 |
-| netlist aged_5y sg13g2_dfrbp_1 | 9e5fed4ca3f813d8e23d358b32d141977dcf850e4bb49c67c781c0b8827e45fe |
+| netlist aged_5y sg13g2_dfrbp_1 | f011272117c7ba25bbef462c013020b6d4ba6606b1b301c10f1ff50e7448d0cd |
 | netlist tt sg13g2_dfrbp_1 | 4dcbad67ae897d85be3472df1ef3cdf68935e1aaf9762a98e772559ea1c95169 |
 | ngspice version | fcecebe16697e1e88431d74c03077aedfae5d702661a3fed1cc0638512bfee8c |
 | twilight/cells.py | 5551885fb0d08d120917ee1b1a60bbf076c79a63b4abd5e2a70fd17b8cc9f1a6 |
@@ -360,7 +360,7 @@ Made by `make lib` build 20261225T023106Z-dc3727d: `twilight checks step-error -
 | twilight/kit.py | 97883e28f1d98c9b24255b9f2359d71472b56d13dae6865c94d7be2e67dad8da |
 | twilight/netlist.py | b2599a25cfc1a493d02878ed31bdab46a0feea0b3f3ab3b6573297e06a70ce07 |
 | twilight/spice.py | e2647e2f3c9ad8d48a59bbd8a7fc2367978e464acdc9a23d6fd94259be996d44 |
-| twilight/step_error.py | b562e3fcd1e5a50dffe85ab8de8d7dcb12b09dde8af573b9e79180a1a9ad126e |
+| twilight/step_error.py | 752f6133adcc269fd9eefec8c578b0bd832f44719e4db2ae5179841d2aac45de |
 | twilight/waveform.py | 1bf83f5c5658e73d60fca4ed9d8a32109fe0ac9be96bd47979657066ca6ca692 |
 
 ## sg13g2_dfrbpq_1

@@ -221,6 +221,11 @@ four-year mission times with aged_5y. There is no ten-year library, because no b
 under this model. A design that needs more than about 6.5 years of mission life cannot use
 these cells under this model, because they lose data before then whatever the clock period.
 
+These ages assume that RESET_B is held at VDD. At five years each cell draws 69.4 uA into
+RESET_B through its TDDB resistors, which no library carries, so a RESET_B net driven by a kit
+buffer sags. Eight five-year cells on one sg13g2_buf_1 fail to capture. The RESET_B driver
+must hold the net near VDD against that current.
+
 The ages are pessimistic readings of an assumed model, not predictions for silicon. Both of
 our calibration choices lean the same way: one a for NMOS and PMOS gives an NMOS more shift
 than the paper's rows do, and the five-year K anchor gives lower R_GD than the 5.9-year one,

@@ -889,3 +889,8 @@ Review of faults found after the full libraries
      - moderate
      - TSwP counts only drains at full VDD and sources at full VSS.
      - ``tests/test_stress.py`` (ngspice levels, hand cases)
+   * - K3
+     - Five-year cells draw 69.4 uA each into RESET_B, which no library carries; eight on one sg13g2_buf_1 fail to capture.
+     - moderate
+     - None until TDDB leakage tables; the README and ageing model note say the ages assume RESET_B at VDD.
+     - ``signoff/pending`` (``twilight:later:tddb-leakage``)

@@ -111,7 +111,7 @@ library.
 |---|---|---|
 | tt | yes | fresh |
 | aged_1y | yes | every built cell works |
-| aged_5y | yes | every built cell works |
+| aged_5y | yes | every built cell works while RESET_B is held at VDD. Eight cells on one sg13g2_buf_1 fail to capture (doc/ageing_model.rst). |
 | aged_10y | no | sg13g2_dfrbp_1 and sg13g2_dfrbp_2 stop holding a stored 1 at 6.56 years, sg13g2_dfrbpq_1 at 6.75 years (reports/end_of_life.md, `make lib` build 20261225T121317Z-8a5d0c6) |
 
 Each delay and transition entry has the measured output at the table load and every other

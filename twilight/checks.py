@@ -170,6 +170,23 @@ def run_aged_vs_fresh(args):
     return 1 if wrong else 0
 
 
+# OpenSTA runs
+
+def run_sta(script, files, what):
+    """Runs a Tcl script in OpenSTA in a scratch folder that holds files ({name: text})."""
+    with tempfile.TemporaryDirectory() as work:
+        for name, text in files.items():
+            Path(work, name).write_text(text)
+        Path(work, "run.tcl").write_text("\n".join(script + ["exit", ""]))
+        try:
+            return subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], capture_output=True,
+                                  text=True, timeout=300, cwd=work)
+        except FileNotFoundError:
+            raise CheckError("OpenSTA (sta) not found on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise CheckError(f"OpenSTA did not finish {what} in 300 s") from None
+
+
 # main library and fastest twin read together
 
 def sta_pair(folder):
@@ -178,17 +195,8 @@ def sta_pair(folder):
     mains, twins = sorted(Path(folder).glob("*.lib")), sorted((Path(folder) / "fastest").glob("*.lib"))
     if len(mains) != 1 or len(twins) != 1:
         raise CheckError(f"{folder}: expected one library and one fastest twin, found {len(mains)} and {len(twins)}")
-    with tempfile.TemporaryDirectory() as work:
-        script = Path(work) / "pair.tcl"
-        script.write_text(f"read_liberty {mains[0].resolve()}\nread_liberty -min {twins[0].resolve()}\n"
-                          "puts \"pair read\"\nexit\n")
-        try:
-            done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
-                                  text=True, timeout=300, cwd=work)
-        except FileNotFoundError:
-            raise CheckError("OpenSTA (sta) not found on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise CheckError(f"OpenSTA did not finish reading {folder} in 300 s") from None
+    done = run_sta([f"read_liberty {mains[0].resolve()}", f"read_liberty -min {twins[0].resolve()}",
+                    "puts \"pair read\""], {}, f"reading {folder}")
     lines = (done.stdout + done.stderr).splitlines()
     if done.returncode != 0 or "pair read" not in lines:
         raise CheckError(f"OpenSTA failed reading {folder} (exit {done.returncode}): {' '.join(lines[-3:])}")
@@ -224,7 +232,8 @@ def written_arcs(library):
                 edges = {DELAY_TABLES[t.type] for t in timing.groups if t.type in DELAY_TABLES}
                 if not edges:
                     continue
-                key = (cell.names[0], liberty.unquote(timing.simple("related_pin")), pin.names[0])
+                key = (liberty.unquote(cell.names[0]), liberty.unquote(timing.simple("related_pin")),
+                       liberty.unquote(pin.names[0]))
                 if key in arcs:
                     raise CheckError(f"{key[0]}: two delay arcs from {key[1]} to {key[2]}")
                 arcs[key] = (liberty.unquote(timing.simple("timing_type") or "combinational"), edges)
@@ -236,8 +245,8 @@ def edge_netlist(library):
     instance names by cell."""
     lines, names = ["module edges;"], {}
     for number, cell in enumerate(library.findall("cell"), 1):
-        name, instance = cell.names[0], f"u{number}"
-        pins = [p.names[0] for p in cell.findall("pin")]
+        name, instance = liberty.unquote(cell.names[0]), f"u{number}"
+        pins = [liberty.unquote(p.names[0]) for p in cell.findall("pin")]
         lines.append("  wire " + ", ".join(f"{instance}_{p}" for p in pins) + ";")
         lines.append(f"  {name} {instance} (" + ", ".join(f".{p}({instance}_{p})" for p in pins) + ");")
         names[name] = instance
@@ -269,19 +278,10 @@ def sta_edges(lib_path):
         raise CheckError(f"{lib_path}: no delay arc")
     netlist, instances = edge_netlist(library)
     related = sorted({(cell, pin) for cell, pin, _ in arcs})
-    with tempfile.TemporaryDirectory() as work:
-        Path(work, "edges.v").write_text(netlist)
-        script = [f"read_liberty {Path(lib_path).resolve()}", "read_verilog edges.v", "link_design edges",
-                  "set sta_preset_clear_arcs_enabled 1"]
-        script += [f"report_edges -from {instances[cell]}/{pin}" for cell, pin in related]
-        Path(work, "edges.tcl").write_text("\n".join(script + ["exit", ""]))
-        try:
-            done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "edges.tcl"], capture_output=True,
-                                  text=True, timeout=300, cwd=work)
-        except FileNotFoundError:
-            raise CheckError("OpenSTA (sta) not found on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise CheckError(f"OpenSTA did not finish the edges of {lib_path} in 300 s") from None
+    script = [f"read_liberty {Path(lib_path).resolve()}", "read_verilog edges.v", "link_design edges",
+              "set sta_preset_clear_arcs_enabled 1"]
+    script += [f"report_edges -from {instances[cell]}/{pin}" for cell, pin in related]
+    done = run_sta(script, {"edges.v": netlist}, f"the edges of {lib_path}")
     if done.returncode != 0 or done.stderr.strip():
         raise CheckError(f"OpenSTA failed on the edges of {lib_path} (exit {done.returncode}): "
                          f"{' '.join((done.stdout + done.stderr).splitlines()[-3:])}")

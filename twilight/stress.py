@@ -136,9 +136,8 @@ def settle(devices, nets, sources, stored, rounds, stored_full=None):
                 value, rail = (known.pop() if len(known) == 1 else None), None
             for net in members:
                 new[net], rails[net] = value, rail
-        full = full_level(new, rails, sources, stored_full, touched, channels)
         if new == values:
-            return values, rails, full, conflict
+            return values, rails, full_level(values, rails, sources, stored_full, touched, channels), conflict
         values = new
     return None
 
@@ -151,16 +150,16 @@ def full_level(values, rails, sources, stored_full, touched, channels):
     for net, value in values.items():
         if net not in sources and rails[net] is None:
             full[net] = bool(stored_full.get(net)) and value is not None
+    passing = {}
+    for drain, source, kind in channels:
+        passing.setdefault((drain, kind), []).append(source)
+        passing.setdefault((source, kind), []).append(drain)
     front = [net for net, value, kind in touched if rails[net] == value and kind == FULL[value]]
     while front:
         net = front.pop()
-        if full.get(net):
-            continue
-        full[net] = True
-        for drain, source, kind in channels:
-            for one, other in ((drain, source), (source, drain)):
-                if one == net and kind == FULL[values[net]] and rails[other] == rails[net] and not full.get(other):
-                    front.append(other)
+        if not full.get(net):
+            full[net] = True
+            front += passing.get((net, FULL[values[net]]), [])
     return {net: full.get(net, False) for net in values}
 
 
